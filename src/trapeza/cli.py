@@ -1,0 +1,39 @@
+# SPDX-License-Identifier: Apache-2.0
+"""The `trapeza` command. Each subcommand lives beside the code it drives."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from . import TrapezaError
+
+
+def _add_crc(sub):
+    from . import crc
+    p = sub.add_parser("crc", help="bit-serial LFSR reference CRC")
+    crc.add_arguments(p)
+    p.set_defaults(func=crc.run_cli)
+
+
+def _add_cells(sub):
+    from . import build
+    p = sub.add_parser("cells", help="generate cells and their views into build/")
+    build.add_arguments(p)
+    p.set_defaults(func=build.run_cli)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="trapeza", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    _add_crc(sub)
+    _add_cells(sub)
+    args = ap.parse_args(argv)
+    try:
+        return args.func(args) or 0
+    except TrapezaError as e:
+        print(f"trapeza: error: {e}", file=sys.stderr)
+        return e.exit_code
+
+
+if __name__ == "__main__":
+    sys.exit(main())
