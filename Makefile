@@ -1,0 +1,35 @@
+# Trapeza: `make` builds the library (and, later, the macro) into build/; `make test` checks it.
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PY      ?= python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+JOBS    ?= 2
+SRC     := $(shell find src -name '*.py') $(wildcard sizing/*.toml benches/*)
+
+.PHONY: all cells test test-fast help clean
+.DEFAULT_GOAL := all
+
+all: cells ## build every cell with its views, DRC/LVS checked (build/trapeza_pfal/)
+
+$(BIN)/trapeza: pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(BIN)/pip install -q -e '.[test]'
+	touch $@
+
+build/trapeza_pfal/report.md: $(BIN)/trapeza $(SRC)
+	$(BIN)/trapeza cells --out build -j $(JOBS)
+
+cells: build/trapeza_pfal/report.md ## cells: .mag, GDS, LEF, CDL, LVS and R+C netlists, report
+
+test: $(BIN)/trapeza ## all tests, slow tool checks included, in parallel
+	$(BIN)/pytest -n $(JOBS) -q
+
+test-fast: $(BIN)/trapeza ## tests that run no EDA tool
+	$(BIN)/pytest -q -m "not magic and not klayout and not netgen and not spice"
+
+clean: ## remove build/
+	rm -rf build
+
+help: ## list targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | column -t -s $$'\t'

@@ -1,0 +1,2 @@
+[pfal_buf_1
+wn = 0.42

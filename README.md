@@ -1,0 +1,44 @@
+# Trapeza
+
+A generator for a tiled, four-phase PFAL adiabatic CRC macro on SKY130: its own PFAL
+leaf cells (`trapeza_pfal`), verified through Magic, KLayout, netgen and ngspice.
+
+## Two commands (fresh chip machine)
+
+```
+make          # builds every cell with its views into build/trapeza_pfal/ (DRC/LVS checked)
+make test     # all tests, tool checks included, 2 jobs
+```
+
+Both create `.venv` and install the Python packages pinned in `pyproject.toml` (pytest,
+pytest-xdist; the package itself has no dependencies). Magic, netgen, ngspice and KLayout
+must be on PATH and `$PDK_ROOT/sky130A` must exist; otherwise a one-line error names what is
+missing. `make help` lists the targets. `.ci/run` runs `make test`.
+
+Not built yet: the macro (issue 6), Liberty/Verilog/datasheets (issue 4).
+
+## What `make` writes
+
+`build/trapeza_pfal/cells/<cell>/`: `<cell>.mag` (generated), `<cell>.cdl` (from the circuit
+description, not the layout), `<cell>.gds`, `<cell>.lef`, `<cell>.lvs.spice` and
+`<cell>.pex.spice` (Magic extraction, R+C), and the DRC wrappers `taps/` (cell between tap
+cells) and `array/` (cell beside its mirror, a flipped row above). `build/trapeza_pfal/report.md`
+lists per cell: width in sites, area, transistor count, Magic and KLayout DRC counts, LVS.
+
+## Layout of the code
+
+- `src/trapeza/tech/rules.py` — the one rule table (nm, each value beside its rule ID).
+- `src/trapeza/template.py` — site, tracks, rails, power-clock tracks; see `docs/template.md`.
+- `sizing/trapeza_pfal.toml` — the sizing table (input file, W/L per cell and drive).
+- `src/trapeza/cells/` — generators (plain functions of rules, template, sizing) and the registry.
+- `src/trapeza/circuits.py` — circuit descriptions; `writers/cdl.py` writes CDL from them.
+- `src/trapeza/writers/mag.py` — the .mag writer; `verify/` drives Magic, KLayout, netgen.
+- `src/trapeza/sim.py`, `benches/` — ngspice benches on the extracted netlists.
+- `src/trapeza/crc.py`, `slice_model.py` — the CRC reference models (`trapeza crc ...`),
+  `docs/crc-model.md` for the timing, `tests/cases/` for the vectors.
+
+## CRC reference
+
+```
+.venv/bin/trapeza crc --width 16 --poly 0x1021 --init 0x6363 --message-hex 313233
+```
