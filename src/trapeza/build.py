@@ -83,6 +83,7 @@ def build_library(names: list[str], out: Path, sizing_path: Path = DEFAULT_SIZIN
                   jobs: int = 2, check: bool = True, R: Rules | None = None,
                   T: Template = DEFAULT, progress=print) -> list[dict]:
     check_tools()
+    out = out.resolve()
     R = R or default_rules()
     sizing = load_sizing(sizing_path, R)
     specs = [cells.get(n) for n in names]

@@ -9,7 +9,7 @@ from ..tools import pdk, run
 
 def lvs(layout: Path, schematic: Path, cell: str, workdir: Path) -> dict:
     """Pass = 'Final result: Circuits match uniquely.' and no property errors."""
-    out = workdir / f"{cell}.lvs.txt"
+    out = (workdir / f"{cell}.lvs.txt").resolve()
     setup = pdk() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
     run(["netgen", "-batch", "lvs", f"{layout.resolve()} {cell}", f"{schematic.resolve()} {cell}",
          str(setup), str(out)], workdir, workdir / f"{cell}.netgen.log")
