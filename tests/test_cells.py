@@ -48,3 +48,10 @@ def test_too_wide_pfet_is_refused(R, T):
     from trapeza.cells.pfal import pfal_buf
     with pytest.raises(ValueError, match="does not fit the template"):
         pfal_buf("x", R, T, dict(wn=420, ln=150, wp=2000, lp=150))
+
+
+def test_function_evaluation():
+    inv = CELLS["trapeza_pfal__inv_1"]
+    assert inv.inputs == ["A"]
+    assert [inv.evaluate({"A": a})["Y"] for a in (0, 1)] == [1, 0]
+    assert [CELLS["trapeza_pfal__buf_1"].evaluate({"A": a})["Y"] for a in (0, 1)] == [0, 1]

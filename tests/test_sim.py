@@ -12,8 +12,7 @@ SWING = 0.9  # stated swing: high rail >= 0.9 VDD, low rail <= 0.1 VDD in hold
 
 
 def _func(spec):
-    expr = spec.function["Y"]
-    return lambda a: int(eval(expr, {}, {"A": bool(a)}))  # noqa: S307 (registry literal)
+    return lambda a: spec.evaluate({"A": a})["Y"]
 
 
 def check_hold(result):

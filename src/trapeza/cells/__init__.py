@@ -3,6 +3,7 @@
 needs no new test code: add a CellSpec here and a sizing entry in sizing/*.toml."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from functools import partial
 from typing import Callable
@@ -23,7 +24,26 @@ class CellSpec:
     circuit: Callable[..., circuits.Circuit]  # (name, size) -> Circuit
     sizing: str | None             # key in the sizing table, or None
     kind: str                      # "logic" | "template"
-    function: dict = field(default_factory=dict)  # output -> Python expression of inputs
+    # Logic function of the true output rail, in Verilog operator syntax over the true input
+    # rails (~ & | ^ and parentheses), e.g. "(S & B) | (~S & A)". Every logic input X comes
+    # with its complement rail X_N and every output Y with Y_N = ~Y (dual rail).
+    function: dict = field(default_factory=dict)
+
+    @property
+    def inputs(self) -> list[str]:
+        """True-rail logic inputs, in order of first appearance."""
+        names = []
+        for expr in self.function.values():
+            for tok in re.findall(r"[A-Z][A-Z0-9]*", expr):
+                if tok not in names:
+                    names.append(tok)
+        return names
+
+    def evaluate(self, values: dict[str, int]) -> dict[str, int]:
+        """Outputs (true rails) for 0/1 inputs: ints with ~ are two's complement, so mask."""
+        env = {k: int(v) for k, v in values.items()}
+        return {out: eval(expr, {"__builtins__": {}}, env) & 1  # noqa: S307 (registry literal)
+                for out, expr in self.function.items()}
 
     def build(self, R: Rules, T: Template, sizing: dict) -> Cell:
         return self.layout(self.name, R, T, self.size(sizing))
@@ -45,7 +65,7 @@ def _specs() -> list[CellSpec]:
         CellSpec(n("buf_1"), pfal.pfal_buf, circuits.pfal_buf, "pfal_buf_1", "logic",
                  {"Y": "A"}),
         CellSpec(n("inv_1"), partial(pfal.pfal_buf, invert=True),
-                 partial(circuits.pfal_buf, invert=True), "pfal_inv_1", "logic", {"Y": "not A"}),
+                 partial(circuits.pfal_buf, invert=True), "pfal_inv_1", "logic", {"Y": "~A"}),
         CellSpec(n("tap_1"), tap.tap, circuits.no_devices, None, "template"),
         CellSpec(n("decap_4"), partial(tap.decap, sites=4), circuits.decap, "decap_4", "template"),
     ]
