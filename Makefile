@@ -7,7 +7,7 @@ BIN     := $(VENV)/bin
 JOBS    ?= 2
 SRC     := $(shell find src -name '*.py') $(wildcard sizing/*.toml benches/*)
 
-.PHONY: all cells test test-fast help clean
+.PHONY: all cells block test test-fast help clean
 .DEFAULT_GOAL := all
 
 all: cells ## build every cell with its views, DRC/LVS checked (build/trapeza_pfal/)
@@ -22,11 +22,14 @@ build/trapeza_pfal/report.md: $(BIN)/trapeza $(SRC)
 
 cells: build/trapeza_pfal/report.md ## cells: .mag, GDS, LEF, CDL, LVS and R+C netlists, report
 
+block: build/trapeza_pfal/report.md ## OpenROAD block using every row cell: route, merged-GDS DRC and LVS (build/block/)
+	$(BIN)/trapeza block --build build --out build/block
+
 test: $(BIN)/trapeza ## all tests, slow tool checks included, in parallel
 	$(BIN)/pytest -n $(JOBS) -q
 
 test-fast: $(BIN)/trapeza ## tests that run no EDA tool
-	$(BIN)/pytest -q -m "not magic and not klayout and not netgen and not spice"
+	$(BIN)/pytest -q -m "not magic and not klayout and not netgen and not spice and not openroad"
 
 clean: ## remove build/
 	rm -rf build

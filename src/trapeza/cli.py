@@ -22,11 +22,19 @@ def _add_cells(sub):
     p.set_defaults(func=build.run_cli)
 
 
+def _add_block(sub):
+    from . import block
+    p = sub.add_parser("block", help="place and route a block using every row cell, check it")
+    block.add_arguments(p)
+    p.set_defaults(func=block.run_cli)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="trapeza", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     _add_crc(sub)
     _add_cells(sub)
+    _add_block(sub)
     args = ap.parse_args(argv)
     try:
         return args.func(args) or 0

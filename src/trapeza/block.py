@@ -1,0 +1,554 @@
+# SPDX-License-Identifier: Apache-2.0
+"""A routed block that uses every row cell (issue 7): generated Verilog and SDC, OpenROAD
+place and route with a generated phase grid, merged GDS, DRC in both decks, netgen LVS.
+
+The block is a four-phase pipeline: stage s (s = 0..3) holds one instance of every cell
+of kind 'logic' in the registry, clocked by PC<s>; stage 0 reads the primary dual-rail
+inputs and every later stage reads the previous stage's outputs. One instance of each
+template cell (tap, fill, decap) is instantiated too. See docs/block.md.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import shutil
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import TrapezaError
+from .cells import CELLS, LIB, TAP, CellSpec
+from .template import DEFAULT, Template
+from .tools import check_tools, pdk, run
+from .verify import klayout, magic, netgen
+
+TOP = "trapeza_block"
+PHASES = 4
+ROW_PINS = ("VPWR", "VGND", "VPB", "VNB")
+SPECIAL = ("VPWR", "VGND") + tuple(f"PC{k}" for k in range(PHASES))
+FLOW = Path(__file__).resolve().parent / "flow"
+REPO = Path(__file__).resolve().parents[2]
+
+
+# ----------------------------------------------------------------------------- LEF
+@dataclass
+class Macro:
+    name: str
+    width: float
+    height: float
+    pins: dict          # pin -> {layer: [(x0, y0, x1, y1), ...]}
+    obs: dict           # layer -> rects
+    cls: str = ""
+
+
+def parse_lef(text: str) -> dict[str, Macro]:
+    """Just enough of LEF 5.7 for Magic's cell LEFs: MACRO, SIZE, PIN/PORT/OBS rects."""
+    out: dict[str, Macro] = {}
+    m = None
+    pin = None
+    layer = None
+    in_obs = False
+    for raw in text.splitlines():
+        t = raw.split("#")[0].strip().rstrip(";").split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            m = out[t[1]] = Macro(t[1], 0, 0, {}, {})
+        elif m is None:
+            continue
+        elif t[0] == "CLASS" and pin is None and not in_obs:
+            m.cls = " ".join(t[1:])
+        elif t[0] == "SIZE":
+            m.width, m.height = float(t[1]), float(t[3])
+        elif t[0] == "PIN":
+            pin = t[1]
+            m.pins[pin] = {}
+        elif t[0] == "OBS":
+            in_obs = True
+        elif t[0] == "LAYER":
+            layer = t[1]
+        elif t[0] == "RECT":
+            r = tuple(float(v) for v in t[1:5])
+            tgt = m.obs if in_obs else m.pins[pin]
+            tgt.setdefault(layer, []).append(r)
+        elif t[0] == "END" and len(t) > 1:
+            if t[1] == pin:
+                pin = None
+            elif t[1] == m.name:
+                m = None
+        elif t[0] == "END" and in_obs:
+            in_obs = False
+    return out
+
+
+def cell_dir(build: Path, name: str) -> Path:
+    return build / LIB / "cells" / name
+
+
+def load_macros(build: Path, names: list[str]) -> dict[str, Macro]:
+    out = {}
+    for n in names:
+        p = cell_dir(build, n) / f"{n}.lef"
+        if not p.exists():
+            raise TrapezaError(f"no LEF for {n} ({p}); run `trapeza cells` first")
+        out.update(parse_lef(p.read_text()))
+    return out
+
+
+def pc_riser(m: Macro) -> tuple[float, float, float, float]:
+    """The PC pin's met1 riser: its tallest met1 rect (docs/template.md)."""
+    rects = m.pins.get("PC", {}).get("met1", [])
+    if not rects:
+        raise TrapezaError(f"{m.name}: PC pin has no met1 riser in its LEF")
+    return max(rects, key=lambda r: r[3] - r[1])
+
+
+# ----------------------------------------------------------------------------- netlist
+def row_cells() -> tuple[list[CellSpec], list[CellSpec]]:
+    """(logic cells, template cells) from the registry, in registry order."""
+    logic = [s for s in CELLS.values() if s.kind == "logic"]
+    templ = [s for s in CELLS.values() if s.kind == "template"]
+    return logic, templ
+
+
+def expected_pins(spec: CellSpec) -> list[str]:
+    """The dual-rail pin convention: X, X_N per input, Y, Y_N per output, PC, row pins."""
+    pins = []
+    for x in spec.inputs:
+        pins += [x, f"{x}_N"]
+    for y in spec.function:
+        pins += [y, f"{y}_N"]
+    return pins + ["PC"]
+
+
+def check_convention(logic: list[CellSpec], macros: dict[str, Macro]) -> list[str]:
+    """Cells whose LEF breaks the pin convention, with the reason (reported, not fixed)."""
+    bad = []
+    for s in logic:
+        m = macros[s.name]
+        want = set(expected_pins(s)) | {"VPWR", "VGND"}
+        have = set(m.pins)
+        if not want <= have:
+            bad.append(f"{s.name}: LEF lacks pins {sorted(want - have)}")
+        elif extra := have - want - set(ROW_PINS):
+            bad.append(f"{s.name}: LEF has pins outside the convention {sorted(extra)}")
+        else:
+            try:
+                pc_riser(m)
+            except TrapezaError as e:
+                bad.append(str(e))
+    return bad
+
+
+@dataclass
+class Netlist:
+    verilog: str
+    inputs: list[str]
+    outputs: list[str]
+    instances: list[tuple[str, str, int | None]]   # (instance, cell, phase or None)
+
+
+def _inst(cell: str, name: str, conns: dict[str, str]) -> str:
+    body = ",\n    ".join(f".{p}({n})" for p, n in conns.items())
+    return f"  {cell} {name} (\n    {body}\n  );\n"
+
+
+def gen_netlist(logic: list[CellSpec], templ: list[CellSpec],
+                macros: dict[str, Macro]) -> Netlist:
+    if not logic:
+        raise TrapezaError("the registry has no cell of kind 'logic'")
+    width = max(len(logic), max(len(s.inputs) for s in logic), 2)
+    prev = [(f"in{i}", f"in{i}_n") for i in range(width)]
+    inputs = [n for pair in prev for n in pair]
+    body, wires, insts = [], [], []
+
+    def row(cell: str, conns: dict) -> dict:
+        pins = macros[cell].pins
+        for p, n in (("VPWR", "VPWR"), ("VGND", "VGND"), ("VPB", "VPWR"), ("VNB", "VGND")):
+            if p in pins:
+                conns[p] = n
+        return conns
+
+    outputs: list[str] = []
+    for s in range(PHASES):
+        cur = []
+        for k, spec in enumerate(logic):
+            short = spec.name.split("__", 1)[1]
+            inst = f"s{s}_{short}"
+            conns = {}
+            for j, x in enumerate(spec.inputs):
+                t, f = prev[(k + j) % len(prev)]
+                if j % 2:          # odd inputs read the complement pair (both rails swap)
+                    t, f = f, t
+                conns[x], conns[f"{x}_N"] = t, f
+            for y in spec.function:
+                net = f"s{s}_{short}_{y.lower()}"
+                conns[y], conns[f"{y}_N"] = net, f"{net}_n"
+                cur.append((net, f"{net}_n"))
+            conns["PC"] = f"PC{s}"
+            body.append(_inst(spec.name, inst, row(spec.name, conns)))
+            insts.append((inst, spec.name, s))
+        if s == PHASES - 1:
+            outputs = [n for pair in cur for n in pair]
+        else:
+            wires += [n for pair in cur for n in pair]
+        prev = cur
+    for spec in templ:
+        inst = f"u_{spec.name.split('__', 1)[1]}"
+        body.append(_inst(spec.name, inst, row(spec.name, {})))
+        insts.append((inst, spec.name, None))
+    ports = inputs + outputs + [f"PC{k}" for k in range(PHASES)] + ["VPWR", "VGND"]
+    v = [f"// Generated by trapeza (src/trapeza/block.py) from the cell registry; do not edit.",
+         f"// {len(logic)} logic cells x {PHASES} phases + {len(templ)} template cells.",
+         f"module {TOP} ({', '.join(ports)});"]
+    v += [f"  input {n};" for n in inputs + [f"PC{k}" for k in range(PHASES)]]
+    v += [f"  output {n};" for n in outputs]
+    v += ["  inout VPWR;", "  inout VGND;"]
+    v += [f"  wire {n};" for n in wires]
+    v.append("")
+    return Netlist("\n".join(v) + "\n" + "".join(body) + "endmodule\n", inputs, outputs, insts)
+
+
+def gen_sdc(period: float = 40.0) -> str:
+    q = period / PHASES
+    lines = ["# Generated by trapeza: four power-clocks a quarter period apart (ns)."]
+    for k in range(PHASES):
+        lines.append(f"create_clock -name PC{k} -period {period:g} "
+                     f"-waveform {{{k * q:g} {k * q + period / 2:g}}} [get_ports PC{k}]")
+    lines += ["set_input_delay 0 -clock PC3 [get_ports in*]",
+              "set_output_delay 0 -clock PC0 [get_ports s*]", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------- Verilog -> SPICE
+def verilog_to_spice(text: str, ports: dict[str, list[str]], top: str) -> str:
+    """Structural Verilog (as OpenROAD writes it) to a SPICE subckt. `ports` gives each cell's
+    subckt port order (from its CDL); an unconnected port gets a net of its own."""
+    text = re.sub(r"//.*", "", text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    mod = re.search(r"module\s+(\S+)\s*\((.*?)\);(.*?)endmodule", text, re.S)
+    if not mod or mod.group(1) != top:
+        raise TrapezaError(f"verilog: module {top} not found")
+    mports = [p.strip().lstrip("\\") for p in mod.group(2).split(",") if p.strip()]
+    out = [f".subckt {top} {' '.join(mports)}"]
+    n_open = 0
+    for cell, inst, conn in re.findall(r"(\S+)\s+(\S+)\s*\((\s*\..*?)\);", mod.group(3), re.S):
+        if cell not in ports:
+            raise TrapezaError(f"verilog: instance {inst} of unknown cell {cell}")
+        c = {p: n.strip().lstrip("\\") for p, n in re.findall(r"\.(\w+)\s*\(([^)]*)\)", conn)}
+        nets = []
+        for p in ports[cell]:
+            if c.get(p):
+                nets.append(c[p])
+            else:
+                n_open += 1
+                nets.append(f"_open{n_open}_")
+        out.append(f"X{inst.lstrip(chr(92))} {' '.join(nets)} {cell}")
+    out.append(f".ends {top}")
+    return "\n".join(out) + "\n"
+
+
+def cdl_ports(cdl: Path) -> list[str]:
+    m = re.search(r"^\.subckt\s+\S+\s+(.*)$", cdl.read_text(), re.M)
+    return m.group(1).split() if m else []
+
+
+# ----------------------------------------------------------------------------- OpenROAD
+@dataclass(frozen=True)
+class Floorplan:
+    utilization: float = 0.35
+    margin_x_left: float = 6.90     # room for the VGND (met1) and VPWR (met2) straps
+    margin_x_right: float = 7.36    # room for the four met3 phase straps
+    margin_y: float = 5.44          # room for the I/O pins and routes (one row: the core snaps to rows)
+    tap_distance: float = 7.0       # tapcell -distance: checkerboard, so a row gets a tap every 2x
+    tap_max: float = 15.0           # LU.2/LU.3: any cell edge to the nearest tap in its row
+    route_layers: str = "met1-met4"
+
+
+def _snap(v: float, pitch: float) -> float:
+    return round(math.ceil(v / pitch - 1e-9) * pitch, 3)
+
+
+def floorplan(macros: dict[str, Macro], insts, T: Template, fp: Floorplan) -> dict:
+    sw, H = T.site_w / 1000, T.height / 1000
+    area = sum(macros[c].width * macros[c].height for _, c, _ in insts)
+    side = math.sqrt(area / fp.utilization)
+    rows = max(2, round(side / H))
+    width = _snap(max(area / fp.utilization / (rows * H), 4 * fp.tap_distance / 2), sw)
+    cx0, cy0 = fp.margin_x_left, fp.margin_y
+    cx1, cy1 = round(cx0 + width, 3), round(cy0 + rows * H, 3)
+    dx1, dy1 = round(cx1 + fp.margin_x_right, 3), round(cy1 + fp.margin_y, 3)
+    return {"rows": rows, "core": (cx0, cy0, cx1, cy1), "die": (0, 0, dx1, dy1),
+            "cell_area": area}
+
+
+def _tcl_list(xs) -> str:
+    return "{" + " ".join(str(x) for x in xs) + "}"
+
+
+def write_config(d: Path, build: Path, netlist: Netlist, macros, fpl: dict, T: Template,
+                 fp: Floorplan, libs: list[Path]) -> Path:
+    cx0, cy0, cx1, cy1 = fpl["core"]
+    names = sorted({c for _, c, _ in netlist.instances} | set(macros))
+    grid = {
+        "height": T.height / 1000, "core_x0": cx0, "core_x1": cx1,
+        "pc_y": _tcl_list(T.pc_track_y(k) / 1000 for k in range(PHASES)),
+        "pc_w": T.pc_track_w / 1000, "rail_w": T.rail_w / 1000,
+        "pc_strap_x0": round(cx1 + 1.5, 3), "pc_strap_pitch": 1.2, "pc_strap_w": 0.6,
+        "vgnd_strap_x0": round(cx0 - 5.0, 3), "vpwr_strap_x0": round(cx0 - 2.8, 3),
+        "pwr_strap_w": 1.0,
+    }
+    cfg = {
+        "tech_lef": pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
+        "site_lef": build / LIB / f"{LIB}.site.lef",
+        "cell_lefs": _tcl_list(cell_dir(build, n) / f"{n}.lef" for n in names),
+        "libs": _tcl_list(libs),
+        "verilog": d / f"{TOP}.v", "top": TOP, "site": T.site_name,
+        "die": _tcl_list(fpl["die"]), "core": _tcl_list(fpl["core"]),
+        "core_x0": cx0, "core_x1": cx1, "die_x1": fpl["die"][2],
+        "phases": _tcl_list(f"PC{k}" for k in range(PHASES)),
+        "tap": TAP, "tap_distance": fp.tap_distance, "tap_max": fp.tap_max,
+        "decap": f"{LIB}__decap_4",
+        "fills": _tcl_list(f"{LIB}__fill_{k}" for k in (4, 2, 1)),
+        "density": 0.6, "route_layers": fp.route_layers,
+        "grid": "{" + " ".join(f"{k} {v}" for k, v in grid.items()) + "}",
+    }
+    p = d / "config.tcl"
+    p.write_text("# Generated by trapeza block.py\n" +
+                 "".join(f"set cfg({k}) {v}\n" for k, v in cfg.items()))
+    return p
+
+
+def run_openroad(d: Path) -> dict:
+    """Run the flow; parse TRAPEZA_* lines. A failed run raises with the reason."""
+    log = d / "openroad.log"
+    try:
+        out = run(["openroad", "-no_init", "-exit", str(FLOW / "block.tcl")], d, log,
+                  timeout=1800)
+    except TrapezaError:
+        text = log.read_text() if log.exists() else ""
+        why = re.findall(r"^TRAPEZA_FAIL (.*)$", text, re.M) or \
+            re.findall(r"^\[ERROR.*$", text, re.M) or ["see " + str(log)]
+        raise TrapezaError(f"openroad: {why[-1]}") from None
+    res = {"route_drc": int(re.search(r"^TRAPEZA_ROUTE_DRC (\d+)", out, re.M).group(1)),
+           "phase_vias": int(re.search(r"^TRAPEZA_PHASE_VIAS (\d+)", out, re.M).group(1)),
+           "tap_worst_um": float(re.search(r"^TRAPEZA_TAP_WORST_UM (\S+)", out, re.M).group(1)),
+           "cells": {m: int(c) for m, c in re.findall(r"^TRAPEZA_CELLS (\S+) (\d+)", out, re.M)},
+           "vias": re.findall(r"^TRAPEZA_VIA (\S+) (\S+) (\S+) (\S+)", out, re.M)}
+    for k, *v in re.findall(r"^TRAPEZA_STAT (\S+) (.*)$", out, re.M):
+        res[k] = [float(x) for x in v[0].split()]
+    return res
+
+
+# ----------------------------------------------------------------------------- merge, DRC, LVS
+def _magic(d: Path, tag: str, body: str) -> str:
+    script = d / f"{tag}.tcl"
+    script.write_text(body + "\nquit -noprompt\n")
+    rc = pdk() / "libs.tech" / "magic" / "sky130A.magicrc"
+    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name], d,
+               d / f"{tag}.log", timeout=1800)
+
+
+def _addpaths(build: Path, names) -> str:
+    return "".join(f"addpath {cell_dir(build, n)}\n" for n in names)
+
+
+def merge_gds(d: Path, build: Path, names: list[str]) -> Path:
+    """Magic reads the routed DEF over the full cell layouts (.mag from build/, not the
+    LEF abstracts) and writes <top>.mag and <top>.gds."""
+    tlef = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    out = _magic(d, "merge", _addpaths(build, names) + f"lef read {tlef}\n" +
+                 "".join(f"load {n}\n" for n in names) +
+                 f"load {TOP} -silent\ndef read {TOP}.def\nselect top cell\n"
+                 f'puts "TRAPEZA_CHILDREN [cellname list children]"\n'
+                 f"save {TOP}\ngds write {TOP}.gds\n")
+    kids = set(re.search(r"^TRAPEZA_CHILDREN (.*)$", out, re.M).group(1).split())
+    if abstract := [k for k in kids if k not in names]:
+        raise TrapezaError(f"merge: cells without layout in the block: {abstract}")
+    gds = d / f"{TOP}.gds"
+    if not gds.exists():
+        raise TrapezaError("merge: magic wrote no GDS")
+    return gds
+
+
+def magic_drc(d: Path, build: Path, names: list[str]) -> dict:
+    """drc(full) on the merged block; errors with their locations (um)."""
+    out = _magic(d, "drc", _addpaths(build, names) + f"""load {TOP}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "TRAPEZA_DRC_COUNT [drc list count total]"
+foreach {{why boxes}} [drc listall why] {{
+  foreach b $boxes {{ puts "TRAPEZA_DRC_AT [lmap v $b {{expr {{$v * 0.005}}}}] $why" }}
+}}
+""")
+    m = re.search(r"^TRAPEZA_DRC_COUNT (\d+)$", out, re.M)
+    if not m:
+        raise TrapezaError(f"magic drc on {TOP}: no count ({d})")
+    at = re.findall(r"^TRAPEZA_DRC_AT (\S+ \S+ \S+ \S+) (.*)$", out, re.M)
+    why: dict[str, int] = {}
+    for _, w in at:
+        why[w] = why.get(w, 0) + 1
+    return {"count": int(m.group(1)), "why": why, "at": at[:50]}
+
+
+def extract(d: Path, build: Path, names: list[str]) -> Path:
+    (d / "ext").mkdir(exist_ok=True)
+    _magic(d, "extract", _addpaths(build, names) + f"""load {TOP}
+select top cell
+extract path ext
+extract all
+ext2spice lvs
+ext2spice -p ext -o {TOP}.lvs.spice
+""")
+    return d / f"{TOP}.lvs.spice"
+
+
+def reference_spice(d: Path, build: Path, final_v: Path, names: list[str]) -> Path:
+    """The routed Verilog (OpenROAD's, with taps and fill) as SPICE, with the cells' CDL.
+    Cells with no devices (tap, fill) are left out on both sides: Magic's extraction
+    drops them, and their ties show up as the merged VPWR/VGND nets they make."""
+    ports, cdl, empty = {}, [], set()
+    for n in names:
+        p = cell_dir(build, n) / f"{n}.cdl"
+        text = p.read_text()
+        ports[n] = cdl_ports(p)
+        if not re.search(r"^[XM]", text, re.M):
+            empty.add(n)
+        else:
+            cdl.append(text)
+    top = verilog_to_spice(final_v.read_text(), ports, TOP)
+    top = "\n".join(ln for ln in top.splitlines() if not (ln.startswith("X") and ln.split()[-1] in empty))
+    ref = d / f"{TOP}.ref.spice"
+    ref.write_text("* trapeza block reference: cells' CDL + routed Verilog\n" + "".join(cdl) + top + "\n")
+    return ref
+
+
+# ----------------------------------------------------------------------------- STA
+def find_libs(root: Path) -> list[Path]:
+    return sorted((root / "views" / LIB).glob("*.lib")) if (root / "views" / LIB).is_dir() else []
+
+
+def run_sta(d: Path, libs: list[Path], final_v: Path) -> dict:
+    """OpenSTA per Liberty corner on the routed netlist with the four-clock SDC."""
+    res = {}
+    for lib in libs:
+        tag = lib.stem
+        script = d / f"sta_{tag}.tcl"
+        script.write_text(f"""read_liberty {lib.resolve()}
+read_verilog {final_v.resolve()}
+link_design {TOP}
+read_sdc {(d / f'{TOP}.sdc').resolve()}
+report_checks -path_delay min_max -format full_clock_expanded
+report_wns
+report_tns
+puts "TRAPEZA_STA_WNS [sta::worst_slack_cmd max]"
+""")
+        out = run(["sta", "-no_splash", "-exit", str(script)], d, d / f"sta_{tag}.log")
+        m = re.search(r"^TRAPEZA_STA_WNS (\S+)", out, re.M)
+        if "Error" in out or not m:
+            raise TrapezaError(f"sta on {lib.name}: see {d / f'sta_{tag}.log'}")
+        res[tag] = {"wns_ns": float(m.group(1))}
+    return res
+
+
+# ----------------------------------------------------------------------------- driver
+def build_block(build: Path, out: Path, T: Template = DEFAULT, fp: Floorplan = Floorplan(),
+                root: Path = REPO, progress=print, damage=None) -> dict:
+    """The whole block flow into out/. Returns the report; raises on a failed step.
+    `damage(out_dir)` (tests only) may edit the routed DEF before the merge."""
+    check_tools()
+    for t in ("openroad", "sta"):
+        if shutil.which(t) is None:
+            raise TrapezaError(f"not on PATH: {t}")
+    build, out = build.resolve(), out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    times = {}
+
+    def lap(k):
+        times[k] = round(time.time() - t0 - sum(times.values()), 2)
+        progress(f"[{time.time() - t0:6.1f}s] block: {k}")
+
+    logic, templ = row_cells()
+    names = [s.name for s in logic + templ]
+    macros = load_macros(build, names)
+    if bad := check_convention(logic, macros):
+        raise TrapezaError("cells break the pin convention: " + "; ".join(bad))
+    net = gen_netlist(logic, templ, macros)
+    (out / f"{TOP}.v").write_text(net.verilog)
+    (out / f"{TOP}.sdc").write_text(gen_sdc())
+    fpl = floorplan(macros, net.instances, T, fp)
+    libs = find_libs(root)
+    write_config(out, build, net, macros, fpl, T, fp, [])
+    lap("netlist")
+    pnr = run_openroad(out)
+    lap("openroad")
+    if damage:
+        damage(out)
+    merge_gds(out, build, names)
+    lap("merge")
+    mdrc = magic_drc(out, build, names)
+    lap("magic_drc")
+    kdrc = klayout.drc(out / f"{TOP}.gds", TOP)
+    lap("klayout_drc")
+    ext = extract(out, build, names)
+    ref = reference_spice(out, build, out / f"{TOP}.final.v", names)
+    lvs = netgen.lvs(ext, ref, TOP, out)
+    lap("lvs")
+    if libs:
+        sta = run_sta(out, libs, out / f"{TOP}.final.v")
+    else:
+        sta = {"skipped": f"no Liberty under views/{LIB}/ (issue 4): STA not run"}
+        progress(f"block: STA skipped: {sta['skipped']}")
+    lap("sta")
+    vias = pnr.pop("vias")
+    rep = {
+        "logic_cells": [s.name for s in logic], "template_cells": [s.name for s in templ],
+        "instances": pnr["cells"], "rows": fpl["rows"], "die_um": pnr["die_um"],
+        "core_um": pnr["core_um"], "cell_area_um2": pnr["cell_area_um2"][0],
+        "phase_vias": pnr["phase_vias"], "tap_worst_um": pnr["tap_worst_um"],
+        "route_drc": pnr["route_drc"],
+        "magic_drc": mdrc["count"], "magic_drc_why": mdrc["why"], "magic_drc_at": mdrc["at"],
+        "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
+        "lvs": "match" if lvs["match"] else lvs["final"], "sta": sta,
+        "seconds": times, "wall_s": round(time.time() - t0, 1),
+        "via_list": vias,
+    }
+    (out / "report.json").write_text(json.dumps(rep, indent=1) + "\n")
+    return rep
+
+
+def failures(rep: dict) -> list[str]:
+    bad = []
+    if rep["route_drc"]:
+        bad.append(f"route DRC {rep['route_drc']}")
+    if rep["magic_drc"]:
+        bad.append(f"Magic DRC {rep['magic_drc']} {rep['magic_drc_why']}")
+    if rep["klayout_drc"]:
+        bad.append(f"KLayout DRC {rep['klayout_drc']} {rep['klayout_drc_why']}")
+    if rep["lvs"] != "match":
+        bad.append(f"LVS: {rep['lvs']}")
+    used = set(rep["instances"])
+    if missing := [c for c in rep["logic_cells"] + rep["template_cells"] if c not in used]:
+        bad.append(f"cells not in the block: {missing}")
+    return bad
+
+
+def add_arguments(p) -> None:
+    p.add_argument("--build", type=Path, default=Path("build"), help="where `trapeza cells` wrote")
+    p.add_argument("--out", type=Path, default=Path("build/block"))
+
+
+def run_cli(args) -> int:
+    rep = build_block(args.build, args.out, progress=lambda s: print(s, flush=True))
+    short = {k: v for k, v in rep.items() if k not in ("via_list", "magic_drc_at")}
+    print(json.dumps(short, indent=1))
+    if bad := failures(rep):
+        print("trapeza: error: block: " + "; ".join(bad), file=sys.stderr)
+        return 1
+    return 0
