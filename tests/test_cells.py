@@ -34,20 +34,18 @@ def test_pfal_buf_and_inv_differ_only_in_input_labels(R, T, sizing):
     assert (pa["A"].x0, pa["A_N"].x0) == (pi["A_N"].x0, pi["A"].x0)
     sb = CELLS["trapeza_pfal__buf_1"].schematic(sizing)
     d = {x.name: x for x in sb.devices}
-    assert d["NE1"].g == "A" and d["NE1"].s == "Y"
+    assert (d["EY00"].d, d["EY00"].g, d["EY00"].s) == ("Y", "A", "PC")
     assert len(sb.devices) == 6
 
 
 def test_x2_sizing_fits_template(R, T):
-    from trapeza.cells.pfal import pfal_buf
-    c = pfal_buf("x", R, T, dict(wn=840, ln=150, wp=1680, lp=150))
+    c = CELLS["trapeza_pfal__buf_1"].layout("x", R, T, dict(wn=840, ln=150, wp=1580, lp=150))
     assert c.width % T.site_w == 0
 
 
 def test_too_wide_pfet_is_refused(R, T):
-    from trapeza.cells.pfal import pfal_buf
     with pytest.raises(ValueError, match="does not fit the template"):
-        pfal_buf("x", R, T, dict(wn=420, ln=150, wp=2000, lp=150))
+        CELLS["trapeza_pfal__buf_1"].layout("x", R, T, dict(wn=420, ln=150, wp=2000, lp=150))
 
 
 def test_function_evaluation():

@@ -7,7 +7,8 @@ from trapeza.cells import CELLS
 from trapeza.sim import hold_check
 
 pytestmark = pytest.mark.spice
-LOGIC = [n for n, s in CELLS.items() if s.kind == "logic"]
+# single-input cells here; the characterization sweep (charact.py) proves every cell
+LOGIC = [n for n, s in CELLS.items() if s.kind == "logic" and s.inputs == ["A"]]
 SWING = 0.9  # stated swing: high rail >= 0.9 VDD, low rail <= 0.1 VDD in hold
 
 

@@ -30,19 +30,32 @@ class Circuit:
     devices: tuple[Device, ...]
 
 
-def pfal_buf(name: str, size: dict, invert: bool = False) -> Circuit:
-    """PFAL buffer: Y = A (or Y = !A when invert). Outputs Y/Y_N follow PC in evaluate."""
+def pfal_gate(name: str, size: dict, inputs: list[str], y: list[list[str]],
+              y_n: list[list[str]], pulldown: dict[str, str] | None = None) -> Circuit:
+    """A PFAL gate: the latch core plus evaluation networks PC->Y and PC->Y_N.
+
+    y, y_n: parallel branches, each a series list of input rails read from the output
+    toward PC (e.g. AND2: y=[["A", "B"]], y_n=[["A_N"], ["B_N"]]).
+    pulldown: {output: gate rail} for a reset nfet from that output to VGND (seed 001).
+    """
     wn, ln, wp, lp = size["wn"], size["ln"], size["wp"], size["lp"]
-    a, an = ("A_N", "A") if invert else ("A", "A_N")
-    devs = (
+    devs = [
         Device("P1", PFET_HVT, "Y", "Y_N", "PC", "VPB", wp, lp),    # latch, PC -> Y
         Device("P2", PFET_HVT, "Y_N", "Y", "PC", "VPB", wp, lp),
         Device("N1", NFET, "Y", "Y_N", "VGND", "VNB", wn, ln),      # latch, Y -> ground
         Device("N2", NFET, "Y_N", "Y", "VGND", "VNB", wn, ln),
-        Device("NE1", NFET, "PC", a, "Y", "VNB", wn, ln),           # evaluation tree
-        Device("NE2", NFET, "PC", an, "Y_N", "VNB", wn, ln),
-    )
-    return Circuit(name, ("A", "A_N", "PC", "Y", "Y_N") + ROW_PORTS, devs)
+    ]
+    for out, branches in (("Y", y), ("Y_N", y_n)):
+        for b, branch in enumerate(branches):
+            node = out
+            for k, rail in enumerate(branch):
+                nxt = "PC" if k == len(branch) - 1 else f"{out}_b{b}_{k}"
+                devs.append(Device(f"E{out}{b}{k}", NFET, node, rail, nxt, "VNB", wn, ln))
+                node = nxt
+    for out, rail in (pulldown or {}).items():
+        devs.append(Device(f"R{out}", NFET, out, rail, "VGND", "VNB", wn, ln))
+    rails = [r for x in inputs for r in (x, f"{x}_N")]
+    return Circuit(name, tuple(rails) + ("PC", "Y", "Y_N") + ROW_PORTS, tuple(devs))
 
 
 def no_devices(name: str, size: dict | None = None) -> Circuit:

@@ -31,13 +31,8 @@ class CellSpec:
 
     @property
     def inputs(self) -> list[str]:
-        """True-rail logic inputs, in order of first appearance."""
-        names = []
-        for expr in self.function.values():
-            for tok in re.findall(r"[A-Z][A-Z0-9]*", expr):
-                if tok not in names:
-                    names.append(tok)
-        return names
+        """True-rail logic inputs, sorted (A, B, R, S)."""
+        return sorted({t for e in self.function.values() for t in re.findall(r"[A-Z][A-Z0-9]*", e)})
 
     def evaluate(self, values: dict[str, int]) -> dict[str, int]:
         """Outputs (true rails) for 0/1 inputs: ints with ~ are two's complement, so mask."""
@@ -59,13 +54,54 @@ class CellSpec:
         return self.circuit(self.name, self.size(sizing))
 
 
+# PFAL gates: (name, function, left chain, right chain, Y branches, Y_N branches, pulldown).
+# Chains are the layout's reading of the networks (see cells/pfal.py); branches are the
+# circuit's (see circuits.pfal_gate), written separately so that LVS compares the two.
+PFAL_GATES = [
+    ("buf", "A", ("A", "@PC"), ("A_N", "@PC"), [["A"]], [["A_N"]], None),
+    ("inv", "~A", ("A_N", "@PC"), ("A", "@PC"), [["A_N"]], [["A"]], None),
+    ("and2", "A & B", ("A", "B", "@PC"), ("A_N", "@PC", "B_N", "@Y_N"),
+     [["A", "B"]], [["A_N"], ["B_N"]], None),
+    ("nand2", "~(A & B)", ("A_N", "@PC", "B_N", "@Y"), ("A", "B", "@PC"),
+     [["A_N"], ["B_N"]], [["A", "B"]], None),
+    ("or2", "A | B", ("A", "@PC", "B", "@Y"), ("A_N", "B_N", "@PC"),
+     [["A"], ["B"]], [["A_N", "B_N"]], None),
+    ("nor2", "~(A | B)", ("A_N", "B_N", "@PC"), ("A", "@PC", "B", "@Y_N"),
+     [["A_N", "B_N"]], [["A"], ["B"]], None),
+    ("xor2", "A ^ B", ("A", "B_N", "@PC", "B", "A_N", "@Y"),
+     ("A", "B", "@PC", "B_N", "A_N", "@Y_N"),
+     [["A", "B_N"], ["A_N", "B"]], [["A", "B"], ["A_N", "B_N"]], None),
+    ("xnor2", "~(A ^ B)", ("A", "B", "@PC", "B_N", "A_N", "@Y"),
+     ("A", "B_N", "@PC", "B", "A_N", "@Y_N"),
+     [["A", "B"], ["A_N", "B_N"]], [["A", "B_N"], ["A_N", "B"]], None),
+    ("mux2", "(S & B) | (~S & A)", ("S", "B", "@PC", "A", "S_N", "@Y"),
+     ("S", "B_N", "@PC", "A_N", "S_N", "@Y_N"),
+     [["S", "B"], ["S_N", "A"]], [["S", "B_N"], ["S_N", "A_N"]], None),
+    # Resettable buffers after seed 001 Fig. 5b: while R is 1 a reset nfet holds one rail at
+    # VGND and the other rail follows PC; while R is 0 they are plain buffers.
+    ("rbuf0", "A & ~R", ("R", "@VGND", "/", "@PC", "R_N", "A", "@Y"),
+     ("A_N", "@PC", "R", "@Y_N"), [["A", "R_N"]], [["A_N"], ["R"]], {"Y": "R"}),
+    ("rbuf1", "A | R", ("A", "@PC", "R", "@Y"),
+     ("R", "@VGND", "/", "@PC", "R_N", "A_N", "@Y_N"), [["A"], ["R"]], [["A_N", "R_N"]],
+     {"Y_N": "R"}),
+]
+DRIVES = {"buf": (1, 2), "inv": (1, 2)}
+
+
 def _specs() -> list[CellSpec]:
     n = lambda s: f"{LIB}__{s}"  # noqa: E731
-    out = [
-        CellSpec(n("buf_1"), pfal.pfal_buf, circuits.pfal_buf, "pfal_buf_1", "logic",
-                 {"Y": "A"}),
-        CellSpec(n("inv_1"), partial(pfal.pfal_buf, invert=True),
-                 partial(circuits.pfal_buf, invert=True), "pfal_inv_1", "logic", {"Y": "~A"}),
+    out = []
+    for base, func, left, right, y, y_n, pd in PFAL_GATES:
+        for drive in DRIVES.get(base, (1,)):
+            probe = CellSpec("", None, None, None, "logic", {"Y": func})
+            inputs = probe.inputs
+            pins = tuple(r for x in inputs for r in (x, f"{x}_N"))
+            out.append(CellSpec(
+                n(f"{base}_{drive}"),
+                partial(pfal.pfal_gate, left=left, right=right, pin_order=pins),
+                partial(circuits.pfal_gate, inputs=inputs, y=y, y_n=y_n, pulldown=pd),
+                f"pfal_{base}_{drive}", "logic", {"Y": func}))
+    out += [
         CellSpec(n("tap_1"), tap.tap, circuits.no_devices, None, "template"),
         CellSpec(n("decap_4"), partial(tap.decap, sites=4), circuits.decap, "decap_4", "template"),
     ]

@@ -1,22 +1,29 @@
 # SPDX-License-Identifier: Apache-2.0
-"""PFAL buffer / inverter layout generator (seed 000, Fig. 4a).
+"""PFAL gate layout generator (seed 000 Fig. 4a; resettable buffers after seed 001 Fig. 5b).
 
-Circuit: cross-coupled pfet_01v8_hvt pair P1 (PC->Y, gate Y_N), P2 (PC->Y_N, gate Y);
-cross-coupled nfet_01v8 pair N1 (Y->VGND, gate Y_N), N2 (Y_N->VGND, gate Y);
-evaluation nfets NE1 (PC->Y, gate A) and NE2 (PC->Y_N, gate A_N). The inverter is the
-same drawing with the evaluation gates labelled the other way round.
+Every PFAL gate is one latch core plus two nfet evaluation networks:
+  core   cross-coupled pfet_01v8_hvt P1 (PC->Y, gate Y_N), P2 (PC->Y_N, gate Y) and
+         nfet_01v8 N1 (Y->VGND, gate Y_N), N2 (Y_N->VGND, gate Y);
+  left   the network PC->Y (conducts when Y is 1), drawn leftward from the core's Y column;
+  right  the network PC->Y_N, drawn rightward from the core's Y_N column.
 
-Columns along x (nfet row / pfet row):
+Columns along x, for the buffer (left chain "A @PC", right chain "A_N @PC"):
 
-    c0    gA    ca     G1     cb     G2    cc    gAN    c4
-    PC  | A  |  Y  |  Y_N  | VGND |  Y  | Y_N | A_N |  PC     nfets
-              Y  |  Y_N  |  PC  |  Y  | Y_N                   pfets
+    PC  | A  |  Y  |  Y_N  | VGND |  Y  | Y_N | A_N |  PC     nfet row
+              Y  |  Y_N  |  PC  |  Y  | Y_N                   pfet row
+   <- left chain  ca  G1     cb     G2   cc  right chain ->
 
-The gates G1/G2 are shared by the nfet and pfet rows. Their poly pads sit on the
-template's cross-couple tracks and reach away from the Y/Y_N li columns; li straps on those
-tracks cross over the other gate to close the latch. PC is met1: a bar over the nfet
-PC contacts and a riser in column cb to the pfet PC contact; the tiler drops a via1 where
-the riser crosses the chosen met2 phase track.
+A chain is a sequence of tokens read outward from the core: an input rail (a gate), a
+contact '@NET' (PC, VGND, Y or Y_N) or '/' (a diffusion break). Two gates in a row are in
+series. Y contacts other than the core's are strapped back to it in li1 below the input pads
+(and Y_N likewise), so Y contacts may only be on the left and Y_N contacts on the right.
+
+Every evaluation gate has one poly pad on the template's input track, reaching outward, so
+no two pads share a gap; an input used by several gates gets an mcon and a met1 stub on each
+pad and a met2 wire across the cell above the phase tracks. The core gates' pads sit on the
+cross-couple tracks; li1 straps there close the latch. PC is met1: a bar over the nfet PC
+contacts and a riser in column cb to the pfet PC contact; the tiler drops a via1 where the
+riser crosses the cell's phase track.
 """
 from __future__ import annotations
 
@@ -25,120 +32,242 @@ from ..tech.rules import GRID, Rules
 from ..template import Template
 from .mos import diff_row, li_pad_extension, mcon, poly_pad
 
+OUT = {"left": "Y", "right": "Y_N"}
 
-def pfal_buf(name: str, R: Rules, T: Template, size: dict, invert: bool = False) -> Cell:
+
+def _grid(v: int) -> int:
+    return -(-v // GRID) * GRID
+
+
+def _plan_side(R: Rules, chain: tuple[str, ...], L: int) -> list[tuple]:
+    """Place a chain outward from the core column (u = 0). Returns items
+    ('g', net, u_in) for gates (occupying [u_in, u_in + L]) and ('c', net, u) for contact
+    centres, plus ('end', u_diff_end, u_pad_end) for each diffusion end."""
+    s, pe, g2c = R["licon.size"], R["poly.enclose_licon"], R["licon.to_gate"] + R["licon.size"] // 2
+    pad_gap = s + R["poly.space"]        # a pad reaching into a gap must clear the next poly
+    enc = s // 2 + R["diff.enclose_licon_1dir"]
+    # u: centre of the last contact, or inner edge of the last gate
+    items, u, prev, pad_end, last_gate = [], 0, "core", 0, None
+    for tok in chain:
+        if tok == "/":
+            if prev != "c":
+                raise ValueError(f"chain {chain}: a break must follow a contact")
+            items.append(("end", u + enc, pad_end))
+            prev = "break"
+            continue
+        if tok.startswith("@"):
+            if prev == "g":
+                u = u + L + max(g2c, _grid(pad_gap // 2))
+            elif prev == "break":
+                u = u + 2 * enc + R["diff.space"]
+            else:
+                raise ValueError(f"chain {chain}: two contacts in a row")
+            items.append(("c", tok[1:], u))
+            prev = "c"
+            continue
+        if prev == "core":
+            u_in = max(g2c, pe + R["li.space"] + s // 2 - L)   # pad li clears the core column
+        elif prev == "c":
+            u_in = u + g2c
+        elif prev == "g":
+            u_in = u + L
+        else:
+            raise ValueError(f"chain {chain}: a gate must follow a contact after a break")
+        if last_gate is not None:  # the previous pad reaches into this gap: clear its poly
+            u_in = max(u_in, last_gate + L + pad_gap)
+        items.append(("g", tok, u_in))
+        u, prev, last_gate = u_in, "g", u_in
+        pad_end = u_in + L + s
+    if prev != "c":
+        raise ValueError(f"chain {chain}: must end with a contact")
+    items.append(("end", u + enc, pad_end))
+    return items
+
+
+def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...],
+              right: tuple[str, ...], pin_order: tuple[str, ...] | None = None) -> Cell:
     """Args:
         name: cell name.  R: rule table.  T: template.
-        size: {'wn','ln','wp','lp'} in nm.  invert: label the evaluation gates for Y = !A.
+        size: {'wn','ln','wp','lp'} in nm (all nfets share wn/ln; the core gates run n->p,
+              so lp must equal ln).
+        left, right: evaluation chains (see the module docstring).
     """
     wn, ln, wp, lp = size["wn"], size["ln"], size["wp"], size["lp"]
-    s = R["licon.size"]
-    li_sp = R["li.space"]
-    # --- x plan (gate left edges, contact column centres) from the rules -------------
-    pe = R["poly.enclose_licon"]
-    g2c = R["licon.to_gate"] + s // 2            # gate edge -> diff contact centre
-    pad2col = pe + li_sp + s // 2                 # gate left edge -> column beside a pad reaching away
-    latch_gap = s + R["poly.space"]               # a pad's poly must clear the other latch gate
-    end = s // 2 + R["diff.enclose_licon_1dir"] + R["diff.space"] // 2
-
-    def plan(gA):
-        ca = max(gA + ln + g2c, gA + pad2col)          # A pad reaches left, away from ca
-        g1 = max(ca + g2c, ca + pad2col - ln)          # G1 pad reaches right, away from ca
-        g2 = g1 + ln + latch_gap
-        cb = (g1 + ln + g2) // 2
-        cc = max(g2 + ln + g2c, g2 + pad2col)          # G2 pad reaches left
-        gAN = max(cc + g2c, cc + pad2col - ln)         # A_N pad reaches right
-        return dict(c0=gA - g2c, gA=gA, ca=ca, g1=g1, cb=cb, g2=g2, cc=cc,
-                    gAN=gAN, c4=gAN + ln + g2c)
-    p = plan(0)
-    left = p["c0"] - end
-    right = p["c4"] + end
-    width = T.sites(right - left) * T.site_w
-    shift = -left + (width - (right - left)) // 2 // GRID * GRID
-    p = {k: v + shift for k, v in p.items()}
-    H = T.height
-    c = Cell(name, width, H)
-
-    # --- nfet row ------------------------------------------------------------------
-    ny0 = T.ndiff_y0
-    ncols = diff_row(c, R, "n", ny0, wn,
-                     [(p["gA"], ln), (p["g1"], ln), (p["g2"], ln), (p["gAN"], ln)],
-                     [p["c0"], p["ca"], p["cb"], p["cc"], p["c4"]])
-    # --- pfet row ------------------------------------------------------------------
-    py0 = T.pdiff_y0
-    pcols = diff_row(c, R, "p", py0, wp, [(p["g1"], lp), (p["g2"], lp)],
-                     [p["ca"], p["cb"], p["cc"]])
     if lp != ln:
-        raise ValueError("pfal_buf: shared latch gates need lp == ln")
-    ntop = ny0 + wn
-    ptop = py0 + wp
-    endcap = R["poly.endcap"]
+        raise ValueError(f"{name}: the latch gates are shared by both rows, lp must equal ln")
+    s, li_sp, pe = R["licon.size"], R["li.space"], R["poly.enclose_licon"]
+    g2c = R["licon.to_gate"] + s // 2
+    pad2col = pe + li_sp + s // 2
+    latch_gap = s + R["poly.space"]
+
+    # --- x plan: core, then each chain outward ------------------------------------------
+    core = {"ca": 0}
+    core["g1"] = max(g2c, pad2col - ln)                   # G1 pad reaches right, away from ca
+    core["g2"] = core["g1"] + ln + latch_gap              # G2 pad reaches left, away from cc
+    core["cb"] = (core["g1"] + ln + core["g2"]) // 2
+    core["cc"] = core["g2"] + max(ln + g2c, pad2col)
+    sides = {"left": _plan_side(R, left, ln), "right": _plan_side(R, right, ln)}
+
+    def x_of(side, u, width=0):  # outward distance -> x of the left edge of a [u, u+width] span
+        return core["ca"] - u - width if side == "left" else core["cc"] + u
+
+    half_sp, poly_half = R["diff.space"] // 2, R["poly.space"] // 2
+    left_edge = min(x_of("left", max(it[1] + half_sp, it[2] + poly_half))
+                    for it in sides["left"] if it[0] == "end")
+    right_edge = max(x_of("right", max(it[1] + half_sp, it[2] + poly_half))
+                     for it in sides["right"] if it[0] == "end")
+    width = T.sites(right_edge - left_edge) * T.site_w
+    shift = -left_edge + (width - (right_edge - left_edge)) // 2 // GRID * GRID
+    for k in core:
+        core[k] += shift
+    c = Cell(name, width, T.height)
+
+    # --- nfet row: segments split at diffusion breaks -------------------------------------
+    ny0, py0 = T.ndiff_y0, T.pdiff_y0
+    ntop, ptop = ny0 + wn, py0 + wp
+    seqs = {side: [(it[0], it[1], x_of(side, it[2], ln if it[0] == "g" else 0))
+                   for it in sides[side] if it[0] != "end"] for side in sides}
+    # the left chain read outward is the row read right to left
+    left_seq, right_seq = list(reversed(seqs["left"])), seqs["right"]
+    core_seq = [("c", "Y", core["ca"]), ("g", "Y_N", core["g1"]), ("c", "VGND", core["cb"]),
+                ("g", "Y", core["g2"]), ("c", "Y_N", core["cc"])]
+    row = [(k, n, x, "left") for k, n, x in left_seq] + \
+          [(k, n, x, "core") for k, n, x in core_seq] + \
+          [(k, n, x, "right") for k, n, x in right_seq]
+    # diffusion breaks: two contacts next to each other in the row
+    segs, cur = [], []
+    for it in row:
+        if cur and it[0] == "c" and cur[-1][0] == "c":
+            segs.append(cur)
+            cur = []
+        cur.append(it)
+    segs.append(cur)
+    ncols = {}
+    for seg in segs:
+        ncols.update(diff_row(c, R, "n", ny0, wn, [(x, ln) for k, _, x, _ in seg if k == "g"],
+                              [x for k, _, x, _ in seg if k == "c"]))
+    gates = [(n, x, side) for k, n, x, side in row if k == "g" and side != "core"]
+    contacts = [(n, x, side) for k, n, x, side in row if k == "c" and side != "core"]
+
+    # --- pfet row (core only) ---------------------------------------------------------------
+    pcols = diff_row(c, R, "p", py0, wp, [(core["g1"], lp), (core["g2"], lp)],
+                     [core["ca"], core["cb"], core["cc"]])
     y_in, y_x1, y_x2 = T.track_y(T.in_track), T.track_y(T.x1_track), T.track_y(T.x2_track)
-    _check_rows(R, T, ntop, ptop, ncols, y_in, y_x1, y_x2)
+    ext = li_pad_extension(R)
+    li_top = max(ys[-1] for ys in ncols.values()) + s // 2 + R["li.enclose_licon_1dir"]
+    y_strap = _grid(li_top + li_sp + s // 2)
+    _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2)
 
-    # --- gates: evaluation gates rise to their input pads, latch gates run n->p ----
-    for g in ("gA", "gAN"):
-        c.add("poly", p[g], ntop, p[g] + ln, y_in)
+    # --- evaluation gates: poly up to the input track, a pad reaching outward ----------------
+    pads = {}  # input rail -> [(licon x0, x1)]
+    for net, x, side in gates:
+        c.add("poly", x, ntop, x + ln, y_in)
+        lic = poly_pad(c, R, x, ln, y_in, "l" if side == "left" else "r")
+        pads.setdefault(net, []).append(lic)
+    # --- core gates run n -> p, pads on the cross-couple tracks, straps close the latch ------
     for g in ("g1", "g2"):
-        c.add("poly", p[g], ntop, p[g] + ln, py0)
-        c.add("poly", p[g], ptop, p[g] + ln, ptop + endcap)
-    a_lic = poly_pad(c, R, p["gA"], ln, y_in, "l")
-    an_lic = poly_pad(c, R, p["gAN"], ln, y_in, "r")
-    g1_lic = poly_pad(c, R, p["g1"], ln, y_x1, "r")
-    g2_lic = poly_pad(c, R, p["g2"], ln, y_x2, "l")
-    # li straps closing the latch: G1 (Y_N) -> cc column, G2 (Y) -> ca column
-    c.add("locali", g1_lic[0], y_x1 - s // 2, p["cc"] + s // 2, y_x1 + s // 2)
-    c.add("locali", p["ca"] - s // 2, y_x2 - s // 2, g2_lic[1], y_x2 + s // 2)
-    # Y / Y_N columns from the nfet contacts to the pfet contacts
-    for col in ("ca", "cc"):
-        c.add("locali", p[col] - s // 2, ncols[p[col]][0], p[col] + s // 2, pcols[p[col]][-1])
+        c.add("poly", core[g], ntop, core[g] + ln, py0)
+        c.add("poly", core[g], ptop, core[g] + ln, ptop + R["poly.endcap"])
+    g1_lic = poly_pad(c, R, core["g1"], ln, y_x1, "r")
+    g2_lic = poly_pad(c, R, core["g2"], ln, y_x2, "l")
+    c.add("locali", g1_lic[0], y_x1 - s // 2, core["cc"] + s // 2, y_x1 + s // 2)
+    c.add("locali", core["ca"] - s // 2, y_x2 - s // 2, g2_lic[1], y_x2 + s // 2)
+    for col in ("ca", "cc"):   # Y / Y_N columns from the nfet contacts to the pfet contacts
+        c.add("locali", core[col] - s // 2, ncols[core[col]][0], core[col] + s // 2,
+              pcols[core[col]][-1])
 
-    # --- VGND: cb nfet column down to the rail --------------------------------------
-    c.add("locali", p["cb"] - s // 2, 0, p["cb"] + s // 2, ncols[p["cb"]][0])
-    mcon(c, R, p["cb"], 0)
-    # --- PC in met1: bar over the nfet PC contacts, riser in cb to the pfet PC contact
-    yb = ncols[p["c0"]][0]
-    for col in ("c0", "c4"):
-        mcon(c, R, p[col], yb)
-    ytop = pcols[p["cb"]][0]
-    mcon(c, R, p["cb"], ytop)
+    # --- contacts of the chains: PC to the met1 bar, VGND to the rail, Y/Y_N strapped -------
+    yb = ncols[core["ca"]][0]                      # lowest licon row: the PC bar's height
+    pc_x = [x for n, x, _ in contacts if n == "PC"]
+    for net, x, side in contacts:
+        if net == "PC":
+            mcon(c, R, x, yb)
+        elif net == "VGND":
+            c.add("locali", x - s // 2, 0, x + s // 2, ncols[x][0])
+            mcon(c, R, x, 0)
+        elif net == OUT[side]:
+            core_x = core["ca"] if side == "left" else core["cc"]
+            c.add("locali", x - s // 2, ncols[x][0], x + s // 2, y_strap + s // 2)
+            c.add("locali", min(x, core_x) - s // 2, y_strap - s // 2,
+                  max(x, core_x) + s // 2, y_strap + s // 2)
+        else:
+            raise ValueError(f"{name}: contact @{net} not allowed on the {side} chain")
+    # VGND of the core, down to the rail
+    c.add("locali", core["cb"] - s // 2, 0, core["cb"] + s // 2, ncols[core["cb"]][0])
+    mcon(c, R, core["cb"], 0)
+    # PC: met1 bar over every nfet PC contact, riser in cb up to the pfet PC contact
     m1e, m1e1 = R["m1.enclose_mcon"], R["m1.enclose_mcon_1dir"]
-    c.add("metal1", p["c0"] - s // 2 - m1e1, yb - s // 2 - m1e, p["c4"] + s // 2 + m1e1, yb + s // 2 + m1e)
+    if not pc_x:
+        raise ValueError(f"{name}: no PC contact in either chain")
+    bar_x0 = min(pc_x + [core["cb"]]) - s // 2 - m1e1
+    bar_x1 = max(pc_x + [core["cb"]]) + s // 2 + m1e1
+    c.add("metal1", bar_x0, yb - s // 2 - m1e, bar_x1, yb + s // 2 + m1e)
+    ytop = pcols[core["cb"]][0]
+    mcon(c, R, core["cb"], ytop)
     rw = R["via.size"] + 2 * R["m1.enclose_via"]
-    riser = (p["cb"] - rw // 2, yb - s // 2 - m1e, p["cb"] + rw // 2, ytop + s // 2 + m1e1)
+    riser = (core["cb"] - rw // 2, yb - s // 2 - m1e, core["cb"] + rw // 2, ytop + s // 2 + m1e1)
     c.add("metal1", *riser)
-    # --- rails, wells -----------------------------------------------------------------
+
+    # --- inputs used by several gates: met1 stubs up to a met2 wire above the phase tracks ---
+    via = R["via.size"] + 2 * R["m1.enclose_via"]   # Magic draws via1 with its metal cover
+    dup = sorted(n for n, p in pads.items() if len(p) > 1)
+    e1 = R["m1.enclose_via_1dir"] - R["m1.enclose_via"]   # met1 beyond Magic's via1 cover
+    top_ok = [k for k in range(max(T.pc_tracks) + 2, T.n_tracks)       # stub clears VPWR
+              if T.track_y(k) + via // 2 + e1 + R["m1.space"] <= T.height - T.rail_w // 2]
+    free = top_ok[::2] + top_ok[1::2]   # every other track first: via landings stay apart
+    if len(dup) > len(free):
+        raise ValueError(f"{name}: {len(dup)} shared inputs, only {len(free)} met2 tracks")
+    for net, k in zip(dup, free):
+        yt = T.track_y(k)
+        xs = [(a + b) // 2 for a, b in pads[net]]
+        e2 = R["m2.enclose_via_1dir"] - R["m2.enclose_via"]
+        for x in xs:
+            c.box("viali", x, y_in, s, s)
+            c.add("metal1", x - via // 2, y_in - s // 2 - m1e1, x + via // 2, yt + via // 2 + e1)
+            c.box("via1", x, yt, via, via)
+            c.add("metal2", x - via // 2 - e2, yt - via // 2, x + via // 2 + e2, yt + via // 2)
+        c.add("metal2", min(xs), yt - R["m2.width"] // 2, max(xs), yt + R["m2.width"] // 2)
+
     _rails_and_wells(c, R, T)
 
-    # --- pins ---------------------------------------------------------------------------
-    ext = li_pad_extension(R)
-    ins = ("A_N", "A") if invert else ("A", "A_N")
-    c.pin(ins[0], "locali", a_lic[0], y_in - s // 2 - ext, a_lic[1], y_in + s // 2 + ext, "input")
-    c.pin(ins[1], "locali", an_lic[0], y_in - s // 2 - ext, an_lic[1], y_in + s // 2 + ext, "input")
+    # --- pins ------------------------------------------------------------------------------
+    for net in (pin_order or sorted(pads)):
+        x0, x1 = pads[net][0]
+        c.pin(net, "locali", x0, y_in - s // 2 - ext, x1, y_in + s // 2 + ext, "input")
     y_out = T.track_y(T.out_track)
-    c.pin("Y", "locali", p["ca"] - s // 2, y_out - s // 2, p["ca"] + s // 2, y_out + s // 2, "output")
-    c.pin("Y_N", "locali", p["cc"] - s // 2, y_out - s // 2, p["cc"] + s // 2, y_out + s // 2, "output")
+    for net, col in (("Y", "ca"), ("Y_N", "cc")):
+        c.pin(net, "locali", core[col] - s // 2, y_out - s // 2, core[col] + s // 2,
+              y_out + s // 2, "output")
     c.pin("PC", "metal1", *riser, "input", "clock")
-    c.props["pc_x"] = p["cb"]
+    c.props["pc_x"] = core["cb"]
     return c
 
 
-def _check_rows(R, T, ntop, ptop, ncols, y_in, y_x1, y_x2):
+
+
+def _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2):
     """The template's fixed tracks must leave rule room for this sizing."""
     s = R["licon.size"]
     ext = li_pad_extension(R)
     need = [
         ("input pad above nfet diffusion (licon.14)", y_in - s // 2 - ntop, R["polylicon.to_diff"]),
-        ("input pad li above nfet contact li (li.3)",
-         (y_in - s // 2 - ext) - (ncols[min(ncols)][-1] + s // 2 + R["li.enclose_licon_1dir"]), R["li.space"]),
-        ("cross-couple pad above input pads (npc.2)", (y_x1 - y_in) - s - 2 * R["npc.enclose_polylicon"], R["npc.space"]),
-        ("cross-couple pads apart (npc.2)", (y_x2 - y_x1) - s - 2 * R["npc.enclose_polylicon"], R["npc.space"]),
-        ("pfet diffusion above cross-couple pad (licon.14)", T.pdiff_y0 - (y_x2 + s // 2), R["polylicon.to_diff"]),
+        ("output strap below input pads (li.3)", (y_in - s // 2 - ext) - (y_strap + s // 2),
+         R["li.space"]),
+        ("cross-couple pad above input pads (npc.2)",
+         (y_x1 - y_in) - s - 2 * R["npc.enclose_polylicon"], R["npc.space"]),
+        ("cross-couple pads apart (npc.2)", (y_x2 - y_x1) - s - 2 * R["npc.enclose_polylicon"],
+         R["npc.space"]),
+        ("pfet diffusion above cross-couple pad (licon.14)", T.pdiff_y0 - (y_x2 + s // 2),
+         R["polylicon.to_diff"]),
         ("pfet contact li above cross-couple pad li (li.3)",
-         T.pdiff_y0 + R["diff.enclose_licon_1dir"] - R["li.enclose_licon_1dir"] - (y_x2 + s // 2 + ext), R["li.space"]),
+         T.pdiff_y0 + R["diff.enclose_licon_1dir"] - R["li.enclose_licon_1dir"]
+         - (y_x2 + s // 2 + ext), R["li.space"]),
         ("nwell above nfet diffusion (difftap.9)", T.nwell_y0 - ntop, R["nwell.to_ndiff"]),
         ("nwell below pfet diffusion (difftap.8)", T.pdiff_y0 - T.nwell_y0, R["nwell.enclose_pdiff"]),
-        ("pfet diffusion below the cell top (difftap.3 across rows)", T.height - ptop, R["diff.space"] // 2),
+        ("pfet diffusion below the cell top (difftap.3 across rows)", T.height - ptop,
+         R["diff.space"] // 2),
+        ("pfet gate endcap below the cell top (poly.2 across rows)",
+         T.height - ptop - R["poly.endcap"], R["poly.space"] // 2),
     ]
     for what, have, want in need:
         if have < want:
