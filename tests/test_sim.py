@@ -40,3 +40,57 @@ def test_check_catches_the_wrong_function(views_cache, tmp_path):
     net = views_cache(name) / f"{name}.pex.spice"
     r = hold_check(net, name, _func(CELLS["trapeza_pfal__buf_1"]), "tt_025C_1v80", tmp_path)
     assert check_hold(r) is not None
+
+
+def restorer_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e-9,
+                 swap=False):
+    """Dual-rail A/A_N on phase 0 into the restorer; sample the static Y just before the next
+    input's evaluate (a full cycle after the input's hold) and mid-cycle."""
+    from string import Template as ST
+
+    from trapeza.sim import BENCHES, corner, pc_pwl, subckt_ports
+    from trapeza.tools import pdk, run
+    c = corner(corner_name)
+    n = len(data)
+    node = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "A": "a", "A_N": "a_n",
+            "Y": "y", "Y_N": "y_n"}
+    if swap:   # a damaged hookup: the input rails crossed
+        node["A"], node["A_N"] = node["A_N"], node["A"]
+    meas = []
+    for m in range(n):
+        for tag, t in (("late", (4 * m + 3.9) * T), ("mid", (4 * m + 3.0) * T)):
+            meas.append(f"meas tran {tag}{m} FIND v(y) AT={t:.6g}")
+    meas.append("print " + " ".join(f"late{m} mid{m}" for m in range(n)))
+    deck = ST((BENCHES / "pfal_hold.spice.tmpl").read_text()).substitute(
+        cell=name, models=pdk() / "libs.tech" / "combined" / "continuous", fet=c.fet,
+        netlist=net, temp=c.temp, vdd=c.vdd,
+        sources=f"Va a 0 {pc_pwl(0, T, c.vdd, n, list(data))}\n"
+                f"Va_n a_n 0 {pc_pwl(0, T, c.vdd, n, [1 - d for d in data])}",
+        ports=" ".join(node[p] for p in subckt_ports(net, name)),
+        loads="Cy y 0 10f\nCy_n y_n 0 10f", tstep=f"{T / 100:g}", tstop=f"{4 * n * T:g}",
+        measures="\n".join(meas))
+    (workdir / "r.spice").write_text(deck)
+    out = run(["ngspice", "-b", "r.spice"], workdir, workdir / "r.log")
+    import re
+    v = {k: float(x) for k, x in re.findall(r"^((?:late|mid)\d+)\s*=\s*(\S+)", out, re.M)}
+    assert len(v) == 2 * n, out[-2000:]
+    return [(d, v[f"mid{m}"], v[f"late{m}"]) for m, d in enumerate(data)], c.vdd
+
+
+def held(rows, vdd):
+    return all(((v >= SWING * vdd) if d else (v <= (1 - SWING) * vdd))
+               for d, mid, late in rows for v in (mid, late))
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_restorer_holds_a_static_level(corner, views_cache, tmp_path):
+    name = "trapeza_pfal__restore_1"
+    rows, vdd = restorer_run(views_cache(name) / f"{name}.pex.spice", name, corner, tmp_path)
+    assert held(rows, vdd), rows
+
+
+def test_restorer_check_catches_crossed_inputs(views_cache, tmp_path):
+    name = "trapeza_pfal__restore_1"
+    rows, vdd = restorer_run(views_cache(name) / f"{name}.pex.spice", name, "tt_025C_1v80",
+                             tmp_path, swap=True)
+    assert not held(rows, vdd)

@@ -24,7 +24,7 @@ from .writers.mag import write_mag
 
 
 def lef_class(spec: CellSpec) -> str:
-    if spec.kind == "logic":
+    if spec.kind != "template":
         return "CORE"
     return "CORE WELLTAP" if spec.name == TAP else "CORE SPACER"
 

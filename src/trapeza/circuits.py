@@ -31,17 +31,21 @@ class Circuit:
 
 
 def pfal_gate(name: str, size: dict, inputs: list[str], y: list[list[str]],
-              y_n: list[list[str]], pulldown: dict[str, str] | None = None) -> Circuit:
+              y_n: list[list[str]], pulldown: dict[str, str] | None = None,
+              supply: str = "PC") -> Circuit:
     """A PFAL gate: the latch core plus evaluation networks PC->Y and PC->Y_N.
 
     y, y_n: parallel branches, each a series list of input rails read from the output
     toward PC (e.g. AND2: y=[["A", "B"]], y_n=[["A_N"], ["B_N"]]).
     pulldown: {output: gate rail} for a reset nfet from that output to VGND (seed 001).
+    supply: "VPWR" makes the static latch of the restorer: pfet sources on VPWR and the
+    branches pull their output down to VGND instead of up to PC.
     """
+    far = "PC" if supply == "PC" else "VGND"
     wn, ln, wp, lp = size["wn"], size["ln"], size["wp"], size["lp"]
     devs = [
-        Device("P1", PFET_HVT, "Y", "Y_N", "PC", "VPB", wp, lp),    # latch, PC -> Y
-        Device("P2", PFET_HVT, "Y_N", "Y", "PC", "VPB", wp, lp),
+        Device("P1", PFET_HVT, "Y", "Y_N", supply, "VPB", wp, lp),  # latch, PC -> Y
+        Device("P2", PFET_HVT, "Y_N", "Y", supply, "VPB", wp, lp),
         Device("N1", NFET, "Y", "Y_N", "VGND", "VNB", wn, ln),      # latch, Y -> ground
         Device("N2", NFET, "Y_N", "Y", "VGND", "VNB", wn, ln),
     ]
@@ -49,13 +53,14 @@ def pfal_gate(name: str, size: dict, inputs: list[str], y: list[list[str]],
         for b, branch in enumerate(branches):
             node = out
             for k, rail in enumerate(branch):
-                nxt = "PC" if k == len(branch) - 1 else f"{out}_b{b}_{k}"
+                nxt = far if k == len(branch) - 1 else f"{out}_b{b}_{k}"
                 devs.append(Device(f"E{out}{b}{k}", NFET, node, rail, nxt, "VNB", wn, ln))
                 node = nxt
     for out, rail in (pulldown or {}).items():
         devs.append(Device(f"R{out}", NFET, out, rail, "VGND", "VNB", wn, ln))
     rails = [r for x in inputs for r in (x, f"{x}_N")]
-    return Circuit(name, tuple(rails) + ("PC", "Y", "Y_N") + ROW_PORTS, tuple(devs))
+    clk = ("PC",) if supply == "PC" else ()
+    return Circuit(name, tuple(rails) + clk + ("Y", "Y_N") + ROW_PORTS, tuple(devs))
 
 
 def no_devices(name: str, size: dict | None = None) -> Circuit:

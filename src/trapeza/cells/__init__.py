@@ -23,7 +23,7 @@ class CellSpec:
     layout: Callable[..., Cell]    # (name, rules, template, size) -> Cell
     circuit: Callable[..., circuits.Circuit]  # (name, size) -> Circuit
     sizing: str | None             # key in the sizing table, or None
-    kind: str                      # "logic" | "template"
+    kind: str                      # "logic" (PFAL, PC-clocked) | "restorer" | "template"
     # Logic function of the true output rail, in Verilog operator syntax over the true input
     # rails (~ & | ^ and parentheses), e.g. "(S & B) | (~S & A)". Every logic input X comes
     # with its complement rail X_N and every output Y with Y_N = ~Y (dual rail).
@@ -101,6 +101,16 @@ def _specs() -> list[CellSpec]:
                 partial(pfal.pfal_gate, left=left, right=right, pin_order=pins),
                 partial(circuits.pfal_gate, inputs=inputs, y=y, y_n=y_n, pulldown=pd),
                 f"pfal_{base}_{drive}", "logic", {"Y": func}))
+    # Adiabatic-to-static restorer: the latch core on DC VPWR; the dual-rail input pulls the
+    # opposite rail to VGND during its hold, and the latch keeps Y = A, static, until the next.
+    restorer_in = ["A"]
+    out.append(CellSpec(
+        n("restore_1"),
+        partial(pfal.pfal_gate, left=("A_N", "@VGND"), right=("A", "@VGND"),
+                pin_order=("A", "A_N"), supply="VPWR"),
+        partial(circuits.pfal_gate, inputs=restorer_in, y=[["A_N"]], y_n=[["A"]],
+                supply="VPWR"),
+        "restore_1", "restorer", {"Y": "A"}))
     out += [
         CellSpec(n("tap_1"), tap.tap, circuits.no_devices, None, "template"),
         CellSpec(n("decap_4"), partial(tap.decap, sites=4), circuits.decap, "decap_4", "template"),

@@ -85,12 +85,15 @@ def _plan_side(R: Rules, chain: tuple[str, ...], L: int) -> list[tuple]:
 
 
 def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...],
-              right: tuple[str, ...], pin_order: tuple[str, ...] | None = None) -> Cell:
+              right: tuple[str, ...], pin_order: tuple[str, ...] | None = None,
+              supply: str = "PC") -> Cell:
     """Args:
         name: cell name.  R: rule table.  T: template.
         size: {'wn','ln','wp','lp'} in nm (all nfets share wn/ln; the core gates run n->p,
               so lp must equal ln).
         left, right: evaluation chains (see the module docstring).
+        supply: the pfet sources' net. "PC" for PFAL; "VPWR" turns the core into a static
+              latch whose chains pull Y / Y_N to VGND (the adiabatic-to-static restorer).
     """
     wn, ln, wp, lp = size["wn"], size["ln"], size["wp"], size["lp"]
     if lp != ln:
@@ -195,19 +198,6 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
     # VGND of the core, down to the rail
     c.add("locali", core["cb"] - s // 2, 0, core["cb"] + s // 2, ncols[core["cb"]][0])
     mcon(c, R, core["cb"], 0)
-    # PC: met1 bar over every nfet PC contact, riser in cb up to the pfet PC contact
-    m1e, m1e1 = R["m1.enclose_mcon"], R["m1.enclose_mcon_1dir"]
-    if not pc_x:
-        raise ValueError(f"{name}: no PC contact in either chain")
-    bar_x0 = min(pc_x + [core["cb"]]) - s // 2 - m1e1
-    bar_x1 = max(pc_x + [core["cb"]]) + s // 2 + m1e1
-    c.add("metal1", bar_x0, yb - s // 2 - m1e, bar_x1, yb + s // 2 + m1e)
-    ytop = pcols[core["cb"]][0]
-    mcon(c, R, core["cb"], ytop)
-    rw = R["via.size"] + 2 * R["m1.enclose_via"]
-    riser = (core["cb"] - rw // 2, yb - s // 2 - m1e, core["cb"] + rw // 2, ytop + s // 2 + m1e1)
-    c.add("metal1", *riser)
-
     # --- inputs used by several gates: met1 stubs up to a met2 wire above the phase tracks ---
     via = R["via.size"] + 2 * R["m1.enclose_via"]   # Magic draws via1 with its metal cover
     dup = sorted(n for n, p in pads.items() if len(p) > 1)
@@ -223,14 +213,44 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
         e2 = R["m2.enclose_via_1dir"] - R["m2.enclose_via"]
         for x in xs:
             c.box("viali", x, y_in, s, s)
-            c.add("metal1", x - via // 2, y_in - s // 2 - m1e1, x + via // 2, yt + via // 2 + e1)
+            c.add("metal1", x - via // 2, y_in - s // 2 - R["m1.enclose_mcon_1dir"], x + via // 2, yt + via // 2 + e1)
             c.box("via1", x, yt, via, via)
             c.add("metal2", x - via // 2 - e2, yt - via // 2, x + via // 2 + e2, yt + via // 2)
         c.add("metal2", min(xs), yt - R["m2.width"] // 2, max(xs), yt + R["m2.width"] // 2)
 
+    m1e, m1e1 = R["m1.enclose_mcon"], R["m1.enclose_mcon_1dir"]
+    if supply == "VPWR":   # static latch: pfet sources straight up to the VPWR rail
+        if pc_x:
+            raise ValueError(f"{name}: PC contacts in a VPWR-supplied cell")
+        c.add("locali", core["cb"] - s // 2, pcols[core["cb"]][0], core["cb"] + s // 2, T.height)
+        mcon(c, R, core["cb"], T.height)
+        _rails_and_wells(c, R, T)
+        _signal_pins(c, R, T, core, pads, pin_order, y_in)
+        return c
+    if supply != "PC":
+        raise ValueError(f"{name}: supply {supply!r} is not PC or VPWR")
+    # PC: met1 bar over every nfet PC contact, riser in cb up to the pfet PC contact
+    if not pc_x:
+        raise ValueError(f"{name}: no PC contact in either chain")
+    bar_x0 = min(pc_x + [core["cb"]]) - s // 2 - m1e1
+    bar_x1 = max(pc_x + [core["cb"]]) + s // 2 + m1e1
+    c.add("metal1", bar_x0, yb - s // 2 - m1e, bar_x1, yb + s // 2 + m1e)
+    ytop = pcols[core["cb"]][0]
+    mcon(c, R, core["cb"], ytop)
+    rw = R["via.size"] + 2 * R["m1.enclose_via"]
+    riser = (core["cb"] - rw // 2, yb - s // 2 - m1e, core["cb"] + rw // 2, ytop + s // 2 + m1e1)
+    c.add("metal1", *riser)
+
     _rails_and_wells(c, R, T)
 
-    # --- pins ------------------------------------------------------------------------------
+    _signal_pins(c, R, T, core, pads, pin_order, y_in)
+    c.pin("PC", "metal1", *riser, "input", "clock")
+    c.props["pc_x"] = core["cb"]
+    return c
+
+
+def _signal_pins(c: Cell, R: Rules, T: Template, core: dict, pads: dict, pin_order, y_in: int):
+    s, ext = R["licon.size"], li_pad_extension(R)
     for net in (pin_order or sorted(pads)):
         x0, x1 = pads[net][0]
         c.pin(net, "locali", x0, y_in - s // 2 - ext, x1, y_in + s // 2 + ext, "input")
@@ -238,9 +258,6 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
     for net, col in (("Y", "ca"), ("Y_N", "cc")):
         c.pin(net, "locali", core[col] - s // 2, y_out - s // 2, core[col] + s // 2,
               y_out + s // 2, "output")
-    c.pin("PC", "metal1", *riser, "input", "clock")
-    c.props["pc_x"] = core["cb"]
-    return c
 
 
 
