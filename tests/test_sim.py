@@ -94,3 +94,47 @@ def test_restorer_check_catches_crossed_inputs(views_cache, tmp_path):
     rows, vdd = restorer_run(views_cache(name) / f"{name}.pex.spice", name, "tt_025C_1v80",
                              tmp_path, swap=True)
     assert not held(rows, vdd)
+
+
+def s2a_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e-9):
+    """Static D (VPWR levels, switching in the cell's idle) into the input driver on phase 1;
+    sample the dual-rail output mid-hold."""
+    import re
+    from string import Template as ST
+
+    from trapeza.sim import BENCHES, corner, pc_pwl, subckt_ports
+    from trapeza.tools import pdk, run
+    c = corner(corner_name)
+    n = len(data)
+    pts = []
+    for m, d in enumerate(data):   # D changes 0.2 T into the idle before cycle m evaluates
+        t = (4 * m + 0.2) * T
+        pts += [(t, pts[-1][1] if pts else 0.0), (t + 0.1e-9, d * c.vdd)]
+    pwl = "PWL(0 0 " + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
+    node = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "D": "d", "PC": "pc1",
+            "Y": "y", "Y_N": "y_n"}
+    meas = [f"meas tran {o}{m} FIND v({o}) AT={(1 + 4 * m + 1.5) * T:.6g}"
+            for m in range(n) for o in ("y", "y_n")]
+    meas.append("print " + " ".join(f"y{m} y_n{m}" for m in range(n)))
+    deck = ST((BENCHES / "pfal_hold.spice.tmpl").read_text()).substitute(
+        cell=name, models=pdk() / "libs.tech" / "combined" / "continuous", fet=c.fet,
+        netlist=net, temp=c.temp, vdd=c.vdd,
+        sources=f"Vd d 0 {pwl}\nVpc1 pc1 0 {pc_pwl(1, T, c.vdd, n + 1)}",
+        ports=" ".join(node[p] for p in subckt_ports(net, name)),
+        loads="Cy y 0 10f\nCy_n y_n 0 10f", tstep=f"{T / 100:g}", tstop=f"{4 * (n + 1) * T:g}",
+        measures="\n".join(meas))
+    (workdir / "s.spice").write_text(deck)
+    out = run(["ngspice", "-b", "s.spice"], workdir, workdir / "s.log")
+    v = {k: float(x) for k, x in re.findall(r"^(y(?:_n)?\d+)\s*=\s*(\S+)", out, re.M)}
+    assert len(v) == 2 * n, out[-2000:]
+    return [(d, v[f"y{m}"], v[f"y_n{m}"]) for m, d in enumerate(data)], c.vdd
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "sf_025C_1v80",
+                                    "fs_025C_1v80"])
+def test_input_driver_samples_static_level(corner, views_cache, tmp_path):
+    name = "trapeza_pfal__s2a_1"
+    rows, vdd = s2a_run(views_cache(name) / f"{name}.pex.spice", name, corner, tmp_path)
+    for d, y, yn in rows:
+        hi, lo = (y, yn) if d else (yn, y)
+        assert hi >= SWING * vdd and lo <= (1 - SWING) * vdd, rows

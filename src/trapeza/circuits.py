@@ -32,12 +32,14 @@ class Circuit:
 
 def pfal_gate(name: str, size: dict, inputs: list[str], y: list[list[str]],
               y_n: list[list[str]], pulldown: dict[str, str] | None = None,
-              supply: str = "PC") -> Circuit:
+              supply: str = "PC", static_inv: tuple[str, str] | None = None) -> Circuit:
     """A PFAL gate: the latch core plus evaluation networks PC->Y and PC->Y_N.
 
     y, y_n: parallel branches, each a series list of input rails read from the output
     toward PC (e.g. AND2: y=[["A", "B"]], y_n=[["A_N"], ["B_N"]]).
     pulldown: {output: gate rail} for a reset nfet from that output to VGND (seed 001).
+    static_inv: (in, out) adds a static CMOS inverter on VPWR/VGND (the input driver);
+    its input is then the cell's only logic port.
     supply: "VPWR" makes the static latch of the restorer: pfet sources on VPWR and the
     branches pull their output down to VGND instead of up to PC.
     """
@@ -58,7 +60,13 @@ def pfal_gate(name: str, size: dict, inputs: list[str], y: list[list[str]],
                 node = nxt
     for out, rail in (pulldown or {}).items():
         devs.append(Device(f"R{out}", NFET, out, rail, "VGND", "VNB", wn, ln))
-    rails = [r for x in inputs for r in (x, f"{x}_N")]
+    if static_inv:
+        i, o = static_inv
+        devs.append(Device("PI", PFET_HVT, o, i, "VPWR", "VPB", wp, lp))
+        devs.append(Device("NI", NFET, o, i, "VGND", "VNB", wn, ln))
+        rails = [i]
+    else:
+        rails = [r for x in inputs for r in (x, f"{x}_N")]
     clk = ("PC",) if supply == "PC" else ()
     return Circuit(name, tuple(rails) + clk + ("Y", "Y_N") + ROW_PORTS, tuple(devs))
 

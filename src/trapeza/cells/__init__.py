@@ -23,7 +23,7 @@ class CellSpec:
     layout: Callable[..., Cell]    # (name, rules, template, size) -> Cell
     circuit: Callable[..., circuits.Circuit]  # (name, size) -> Circuit
     sizing: str | None             # key in the sizing table, or None
-    kind: str                      # "logic" (PFAL, PC-clocked) | "restorer" | "template"
+    kind: str          # "logic" (PFAL) | "driver" (static in) | "restorer" (static out) | "template"
     # Logic function of the true output rail, in Verilog operator syntax over the true input
     # rails (~ & | ^ and parentheses), e.g. "(S & B) | (~S & A)". Every logic input X comes
     # with its complement rail X_N and every output Y with Y_N = ~Y (dual rail).
@@ -111,6 +111,15 @@ def _specs() -> list[CellSpec]:
         partial(circuits.pfal_gate, inputs=restorer_in, y=[["A_N"]], y_n=[["A"]],
                 supply="VPWR"),
         "restore_1", "restorer", {"Y": "A"}))
+    # Static-to-adiabatic input driver: a static inverter makes D's complement; a PFAL buffer
+    # on the cell's phase samples the pair. D must be steady through evaluate and hold.
+    out.append(CellSpec(
+        n("s2a_1"),
+        partial(pfal.pfal_gate, left=("D", "@PC"), right=("DB", "@PC"), pin_order=("D",),
+                static_inv=("D", "DB")),
+        partial(circuits.pfal_gate, inputs=["D"], y=[["D"]], y_n=[["DB"]],
+                static_inv=("D", "DB")),
+        "s2a_1", "driver", {"Y": "D"}))
     out += [
         CellSpec(n("tap_1"), tap.tap, circuits.no_devices, None, "template"),
         CellSpec(n("decap_4"), partial(tap.decap, sites=4), circuits.decap, "decap_4", "template"),

@@ -86,7 +86,7 @@ def _plan_side(R: Rules, chain: tuple[str, ...], L: int) -> list[tuple]:
 
 def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...],
               right: tuple[str, ...], pin_order: tuple[str, ...] | None = None,
-              supply: str = "PC") -> Cell:
+              supply: str = "PC", static_inv: tuple[str, str] | None = None) -> Cell:
     """Args:
         name: cell name.  R: rule table.  T: template.
         size: {'wn','ln','wp','lp'} in nm (all nfets share wn/ln; the core gates run n->p,
@@ -94,6 +94,8 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
         left, right: evaluation chains (see the module docstring).
         supply: the pfet sources' net. "PC" for PFAL; "VPWR" turns the core into a static
               latch whose chains pull Y / Y_N to VGND (the adiabatic-to-static restorer).
+        static_inv: (in, out): a static CMOS inverter on VPWR/VGND at the far left, its input
+              and output wired like shared inputs (the static-to-adiabatic input driver).
     """
     wn, ln, wp, lp = size["wn"], size["ln"], size["wp"], size["lp"]
     if lp != ln:
@@ -110,6 +112,19 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
     core["cb"] = (core["g1"] + ln + core["g2"]) // 2
     core["cc"] = core["g2"] + max(ln + g2c, pad2col)
     sides = {"left": _plan_side(R, left, ln), "right": _plan_side(R, right, ln)}
+    island = None
+    if static_inv:   # inverter island beyond the left chain: [VPWR/VGND | gate | out]
+        enc = s // 2 + R["diff.enclose_licon_1dir"]
+        ends = [it for it in sides["left"] if it[0] == "end"]
+        d_end, p_end = max(e[1] for e in ends), max(e[2] for e in ends)
+        u_out = max(d_end + R["diff.space"] + enc, p_end - pe + li_sp + s // 2)
+        via_w = R["via.size"] + 2 * R["m1.enclose_via"]
+        u_g = max(u_out + max(g2c, pad2col - ln), p_end + R["poly.space"],
+                  # the input pad's met1 stub and the output column's stand side by side
+                  u_out + via_w + R["m1.space"] - ln - (s // 2 - pe))
+        u_rail = u_g + ln + max(g2c, _grid(latch_gap // 2))
+        island = {"out": u_out, "g": u_g, "rail": u_rail}
+        sides["left"].append(("end", u_rail + enc, u_g + ln + s))
 
     def x_of(side, u, width=0):  # outward distance -> x of the left edge of a [u, u+width] span
         return core["ca"] - u - width if side == "left" else core["cc"] + u
@@ -155,6 +170,19 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
     # --- pfet row (core only) ---------------------------------------------------------------
     pcols = diff_row(c, R, "p", py0, wp, [(core["g1"], lp), (core["g2"], lp)],
                      [core["ca"], core["cb"], core["cc"]])
+    if island:
+        xi = {k: x_of("left", u, ln if k == "g" else 0) for k, u in island.items()}
+        for kind, y0, w in (("n", ny0, wn), ("p", py0, wp)):
+            cols = diff_row(c, R, kind, y0, w, [(xi["g"], ln)], [xi["rail"], xi["out"]])
+            if kind == "n":
+                ncols.update(cols)
+                c.add("locali", xi["rail"] - s // 2, 0, xi["rail"] + s // 2, cols[xi["rail"]][0])
+                mcon(c, R, xi["rail"], 0)
+            else:
+                icols = cols
+                c.add("locali", xi["rail"] - s // 2, cols[xi["rail"]][0], xi["rail"] + s // 2,
+                      T.height)
+                mcon(c, R, xi["rail"], T.height)
     y_in, y_x1, y_x2 = T.track_y(T.in_track), T.track_y(T.x1_track), T.track_y(T.x2_track)
     ext = li_pad_extension(R)
     li_top = max(ys[-1] for ys in ncols.values()) + s // 2 + R["li.enclose_licon_1dir"]
@@ -171,6 +199,13 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
     for g in ("g1", "g2"):
         c.add("poly", core[g], ntop, core[g] + ln, py0)
         c.add("poly", core[g], ptop, core[g] + ln, ptop + R["poly.endcap"])
+    if island:   # the inverter's gate runs n -> p; its output column joins like a shared input
+        c.add("poly", xi["g"], ntop, xi["g"] + ln, py0)
+        c.add("poly", xi["g"], ptop, xi["g"] + ln, ptop + R["poly.endcap"])
+        pads.setdefault(static_inv[0], []).append(poly_pad(c, R, xi["g"], ln, y_in, "l"))
+        x = xi["out"]
+        c.add("locali", x - s // 2, ncols[x][0], x + s // 2, icols[x][-1])
+        pads.setdefault(static_inv[1], []).append((x - s // 2, x + s // 2))
     g1_lic = poly_pad(c, R, core["g1"], ln, y_x1, "r")
     g2_lic = poly_pad(c, R, core["g2"], ln, y_x2, "l")
     c.add("locali", g1_lic[0], y_x1 - s // 2, core["cc"] + s // 2, y_x1 + s // 2)
