@@ -1,6 +1,7 @@
 # SPDX-License-Identifier: Apache-2.0
 """Damaged copies: each must be caught by the check that guards it."""
 import dataclasses
+import itertools
 
 import pytest
 
@@ -64,3 +65,58 @@ def test_lone_cell_without_taps_is_not_clean(R, T, sizing, tmp_path):
     write_mag(cell, tmp_path)
     m = magic.drc(tmp_path, BUF, gds=False)
     assert any("nwell.4" in w for w in m["why"]) and m["count"] > 0
+
+
+def _swapped_schematic(name, sizing, a, b, tmp_path):
+    """The cell's schematic with input rails a<->b (and a_N<->b_N) exchanged."""
+    spec = CELLS[name]
+    sch = spec.schematic(sizing)
+    ren = {a: b, b: a, f"{a}_N": f"{b}_N", f"{b}_N": f"{a}_N"}
+    devs = tuple(dataclasses.replace(d, g=ren.get(d.g, d.g)) for d in sch.devices)
+    path = tmp_path / f"{name}.swapped.cdl"
+    write_cdl(dataclasses.replace(sch, devices=devs), path)
+    return path
+
+
+@pytest.mark.netgen
+@pytest.mark.spice
+@pytest.mark.parametrize("name, a, b", [("trapeza_pfal__rbuf0_1", "A", "R"),
+                                        ("trapeza_pfal__rbuf1_1", "A", "R"),
+                                        ("trapeza_pfal__mux2_1", "S", "A")])
+def test_swapped_pins_fail_lvs_and_simulation(name, a, b, views_cache, sizing, tmp_path):
+    """Reset and data of a resettable buffer (and S and A of the MUX) swapped: netgen
+    must not match, and the cell driven with the two inputs crossed must fail its truth table."""
+    from trapeza.logicsim import truth_check
+    d = views_cache(name)
+    r = netgen.lvs(d / f"{name}.lvs.spice", _swapped_schematic(name, sizing, a, b, tmp_path),
+                   name, tmp_path)
+    assert not r["match"], r["final"]
+    spec = CELLS[name]
+    combos = [dict(zip(spec.inputs, v)) for v in itertools.product((0, 1), repeat=len(spec.inputs))]
+    if all(spec.evaluate(v) == spec.evaluate({**v, a: v[b], b: v[a]}) for v in combos):
+        pytest.skip(f"{spec.function['Y']} is symmetric in {a} and {b}: only LVS can see it")
+    hook = {a: b.lower(), f"{a}_N": f"{b.lower()}_n", b: a.lower(), f"{b}_N": f"{a.lower()}_n"}
+    bad = truth_check(spec, d / f"{name}.pex.spice", "tt_025C_1v80", tmp_path, hookup=hook)
+    assert bad, "crossed inputs passed the truth table"
+
+
+@pytest.mark.magic
+@pytest.mark.netgen
+def test_inner_node_cut_fails_lvs(R, T, sizing, tmp_path):
+    """The series node between AND2's A and B gates cut out of the diffusion."""
+    name = "trapeza_pfal__and2_1"
+    cell = CELLS[name].build(R, T, sizing)
+    gates = sorted(r.x0 for r in cell.rects if r.layer == "nmos")
+    # AND2's left chain is Y | A | B | PC read outward: the two leftmost gates, series node between
+    xa, xb = gates[0], gates[1]
+    mid = (xa + R["poly.width"] + xb) // 2
+    diff = next(r for r in cell.rects if r.layer == "ndiff" and r.x0 < mid < r.x1)
+    cut = R["diff.space"] // 2
+    cell.rects.remove(diff)
+    cell.add("ndiff", diff.x0, diff.y0, mid - cut, diff.y1)
+    cell.add("ndiff", mid + cut, diff.y0, diff.x1, diff.y1)
+    write_mag(cell, tmp_path)
+    write_cdl(CELLS[name].schematic(sizing), tmp_path / f"{name}.cdl")
+    views = magic.views(tmp_path, name, "CORE", T.site_name)
+    r = netgen.lvs(views["lvs.spice"], tmp_path / f"{name}.cdl", name, tmp_path)
+    assert not r["match"]

@@ -138,3 +138,11 @@ def test_input_driver_samples_static_level(corner, views_cache, tmp_path):
     for d, y, yn in rows:
         hi, lo = (y, yn) if d else (yn, y)
         assert hi >= SWING * vdd and lo <= (1 - SWING) * vdd, rows
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+@pytest.mark.parametrize("name", [n for n, s in CELLS.items() if s.kind == "logic"])
+def test_truth_table_in_hold(name, corner, views_cache, tmp_path):
+    from trapeza.logicsim import truth_check
+    bad = truth_check(CELLS[name], views_cache(name) / f"{name}.pex.spice", corner, tmp_path)
+    assert bad == []
