@@ -32,7 +32,8 @@ class Circuit:
 
 def pfal_gate(name: str, size: dict, inputs: list[str], y: list[list[str]],
               y_n: list[list[str]], pulldown: dict[str, str] | None = None,
-              supply: str = "PC", static_inv: tuple[str, str] | None = None) -> Circuit:
+              supply: str = "PC", static_inv: tuple[str, str] | None = None,
+              pull: str | None = None) -> Circuit:
     """A PFAL gate: the latch core plus evaluation networks PC->Y and PC->Y_N.
 
     y, y_n: parallel branches, each a series list of input rails read from the output
@@ -42,8 +43,10 @@ def pfal_gate(name: str, size: dict, inputs: list[str], y: list[list[str]],
     its input is then the cell's only logic port.
     supply: "VPWR" makes the static latch of the restorer: pfet sources on VPWR and the
     branches pull their output down to VGND instead of up to PC.
+    pull: where the branches end: PC for PFAL (default), VGND for IECRL (2N-2N2P, the
+    networks discharge the output whose function is 0) and for the restorer.
     """
-    far = "PC" if supply == "PC" else "VGND"
+    far = pull or ("PC" if supply == "PC" else "VGND")
     wn, ln, wp, lp = size["wn"], size["ln"], size["wp"], size["lp"]
     devs = [
         Device("P1", PFET_HVT, "Y", "Y_N", supply, "VPB", wp, lp),  # latch, PC -> Y

@@ -85,7 +85,17 @@ PFAL_GATES = [
      ("R", "@VGND", "/", "@PC", "R_N", "A_N", "@Y_N"), [["A"], ["R"]], [["A_N", "R_N"]],
      {"Y_N": "R"}),
 ]
-DRIVES = {"buf": (1, 2), "inv": (1, 2)}
+# The read word driver: a buffer sized for a word line of 16 latch inputs.
+PFAL_GATES.append(("wdrv", "A", ("A", "@PC"), ("A_N", "@PC"), [["A"]], [["A_N"]], None))
+DRIVES = {"buf": (1, 2), "inv": (1, 2), "wdrv": (4,)}
+# IECRL (2N-2N2P) for comparison: the same latch core, but the networks discharge to VGND
+# the rail whose function is 0 (so Y's network is the complement function).
+IECRL_GATES = [
+    ("buf", "A", ("A_N", "@VGND"), ("A", "@VGND"), [["A_N"]], [["A"]]),
+    ("xor2", "A ^ B", ("A", "B", "@VGND", "B_N", "A_N", "@Y"),
+     ("A", "B_N", "@VGND", "B", "A_N", "@Y_N"),
+     [["A", "B"], ["A_N", "B_N"]], [["A", "B_N"], ["A_N", "B"]]),
+]
 
 
 def _specs() -> list[CellSpec]:
@@ -101,6 +111,14 @@ def _specs() -> list[CellSpec]:
                 partial(pfal.pfal_gate, left=left, right=right, pin_order=pins),
                 partial(circuits.pfal_gate, inputs=inputs, y=y, y_n=y_n, pulldown=pd),
                 f"pfal_{base}_{drive}", "logic", {"Y": func}))
+    for base, func, left, right, y, y_n in IECRL_GATES:
+        inputs = CellSpec("", None, None, None, "logic", {"Y": func}).inputs
+        pins = tuple(r for x in inputs for r in (x, f"{x}_N"))
+        out.append(CellSpec(
+            f"trapeza_iecrl__{base}_1",
+            partial(pfal.pfal_gate, left=left, right=right, pin_order=pins),
+            partial(circuits.pfal_gate, inputs=inputs, y=y, y_n=y_n, pull="VGND"),
+            f"iecrl_{base}_1", "logic", {"Y": func}))
     # Adiabatic-to-static restorer: the latch core on DC VPWR; the dual-rail input pulls the
     # opposite rail to VGND during its hold, and the latch keeps Y = A, static, until the next.
     restorer_in = ["A"]

@@ -264,12 +264,12 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
         return c
     if supply != "PC":
         raise ValueError(f"{name}: supply {supply!r} is not PC or VPWR")
-    # PC: met1 bar over every nfet PC contact, riser in cb up to the pfet PC contact
-    if not pc_x:
-        raise ValueError(f"{name}: no PC contact in either chain")
-    bar_x0 = min(pc_x + [core["cb"]]) - s // 2 - m1e1
-    bar_x1 = max(pc_x + [core["cb"]]) + s // 2 + m1e1
-    c.add("metal1", bar_x0, yb - s // 2 - m1e, bar_x1, yb + s // 2 + m1e)
+    # PC: met1 bar over every nfet PC contact, riser in cb up to the pfet PC contact (an
+    # IECRL gate has no nfet PC contact: its networks pull down to VGND; the riser remains)
+    if pc_x:
+        bar_x0 = min(pc_x + [core["cb"]]) - s // 2 - m1e1
+        bar_x1 = max(pc_x + [core["cb"]]) + s // 2 + m1e1
+        c.add("metal1", bar_x0, yb - s // 2 - m1e, bar_x1, yb + s // 2 + m1e)
     ytop = pcols[core["cb"]][0]
     mcon(c, R, core["cb"], ytop)
     rw = R["via.size"] + 2 * R["m1.enclose_via"]
