@@ -1,0 +1,337 @@
+# SPDX-License-Identifier: Apache-2.0
+"""The CRC macro's logical plan and its transistor-level proof.
+
+The plan maps the slice model (slice_model.build_datapath) gate by gate onto library cells,
+every net dual rail (NET / NET_N), each instance clocked by its gate's phase:
+
+    buf -> buf_1   rbuf -> rbuf0_1 (A, R)   xor -> xor2_1   and -> and2_1
+    mux -> mux2_1 (S = sel, A = in0, B = in1); a mux whose in0 is the constant 0 is
+           sel & in1 -> and2_1 (A = sel, B = in1), so no constant rails are needed.
+
+Programmable (default, the paper's unit): the polynomial bits G[i] and initial value bits
+B[i] are static dual-rail pins. Fixed: they are folded into the logic at generation —
+g_i = 1 makes the AND a buffer of R0, g_i = 0 removes the polynomial gates and makes the
+slice XOR a buffer; b_i = 0 / 1 makes the load MUX a reset-low / reset-high buffer of R3.
+
+Rows (the tiler's plan): one per slice, [poly AND, poly MUX, slice gates by phase], taps
+at both ends and every 15 um. The schematic netlist written here is the LVS reference: it
+comes from this plan, never from the layout.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template as StrTemplate
+
+from . import TrapezaError
+from .cells import CELLS, LIB
+from .crc import check_params, lfsr
+from .sim import BENCHES, corner, pc_pwl, subckt_ports
+from .slice_model import EXTERNAL_PHASE, ZERO, build_datapath, simulate
+from .tools import pdk, run
+
+MAX_WIDTH = 32
+PHASES = 4
+
+
+@dataclass(frozen=True)
+class Inst:
+    name: str          # e.g. s3_xor
+    cell: str          # library cell
+    phase: int
+    conns: dict        # logical pin (A, B, R, S, Y) -> logical net
+    gate: str          # slice-model gate name it implements
+    row: int           # slice row it is placed in
+
+
+@dataclass
+class Plan:
+    width: int
+    poly: int
+    init: int
+    fixed: bool
+    name: str
+    insts: list[Inst] = field(default_factory=list)
+    inputs: list[str] = field(default_factory=list)    # logical input nets (dual rail)
+    outputs: list[str] = field(default_factory=list)   # CR0..CR(n-1)
+
+    def rails(self, net: str) -> tuple[str, str]:
+        return _rail(net), _rail(net) + "_N"
+
+    def ports(self) -> list[str]:
+        """Top ports: dual-rail inputs, dual-rail CRC outputs, phases, rails."""
+        p = [r for n in self.inputs for r in self.rails(n)]
+        p += [r for n in self.outputs for r in self.rails(n)]
+        return p + [f"PC{k}" for k in range(PHASES)] + ["VPWR", "VGND"]
+
+
+def _rail(net: str) -> str:
+    """Logical net -> SPICE/Verilog-safe rail name (s3.d -> s3_d)."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", net)
+
+
+def _cell(base: str) -> str:
+    return f"{LIB}__{base}"
+
+
+def plan(width: int = 16, poly: int = 0x1021, init: int = 0x6363, fixed: bool = False,
+         name: str | None = None) -> Plan:
+    if not 2 <= width <= MAX_WIDTH:
+        raise TrapezaError(f"macro width {width} is outside what the tiler supports "
+                           f"(2..{MAX_WIDTH})")
+    try:
+        check_params(width, poly, init)
+    except ValueError as e:
+        raise TrapezaError(str(e)) from None
+    if fixed and not poly & 1:
+        raise TrapezaError(f"fixed polynomial {poly:#x} has no x^0 term; the fixed tiler "
+                           "needs g0 = 1 (use the programmable unit)")
+    name = name or (f"trapeza_crc{width}_{poly:0{(width + 3) // 4}x}_{init:0{(width + 3) // 4}x}"
+                    + ("_fixed" if fixed else ""))
+    dp = build_datapath(width)
+    pl = Plan(width, poly, init, fixed, name)
+    removed: set[str] = set()
+    for g in dp.gates:
+        row = g.slice if g.slice is not None else int(g.name[1:].split(".")[0])
+        inst_name = _rail(g.name)
+        ins = list(g.inputs)
+        if fixed and g.kind == "and" and g.name.startswith("p"):
+            i = int(g.name[1:].split(".")[0])
+            if (poly >> i) & 1:
+                pl.insts.append(Inst(inst_name, _cell("buf_1"), g.phase, {"A": "R0", "Y": g.output},
+                                     g.name, row))
+            else:
+                removed.add(g.output)
+            continue
+        if fixed and g.name.startswith("p") and g.kind == "mux":
+            if ins[0] in removed:
+                removed.add(g.output)
+                continue
+        if fixed and g.kind == "xor" and ins[1] in removed:
+            pl.insts.append(Inst(inst_name, _cell("buf_1"), g.phase, {"A": ins[0], "Y": g.output},
+                                 g.name, row))
+            continue
+        if fixed and g.kind == "mux" and ins[2].startswith("b"):
+            bit = (init >> int(ins[2][1:])) & 1
+            pl.insts.append(Inst(inst_name, _cell(f"rbuf{bit}_1"), g.phase,
+                                 {"A": ins[1], "R": ins[0], "Y": g.output}, g.name, row))
+            continue
+        if g.kind == "buf":
+            conns = {"A": ins[0]}
+        elif g.kind == "rbuf":
+            conns = {"A": ins[0], "R": ins[1]}
+            cell = "rbuf0_1"
+        elif g.kind in ("xor", "and"):
+            conns = {"A": ins[0], "B": ins[1]}
+        elif g.kind == "mux" and ins[1] == ZERO:
+            conns, cell = {"A": ins[0], "B": ins[2]}, "and2_1"
+        elif g.kind == "mux":
+            conns, cell = {"S": ins[0], "A": ins[1], "B": ins[2]}, "mux2_1"
+        else:
+            raise TrapezaError(f"no cell for gate {g.name} ({g.kind})")
+        if g.kind in ("buf", "xor", "and"):
+            cell = {"buf": "buf_1", "xor": "xor2_1", "and": "and2_1"}[g.kind]
+        conns["Y"] = g.output
+        pl.insts.append(Inst(inst_name, _cell(cell), g.phase, conns, g.name, row))
+    driven = {i.conns["Y"] for i in pl.insts}
+    seen: dict[str, None] = {}
+    for i in pl.insts:
+        for pin, net in i.conns.items():
+            if pin != "Y" and net not in driven:
+                seen.setdefault(net)
+    pl.inputs = sorted(seen, key=_port_key)
+    pl.outputs = [f"CR{i}" for i in range(width)]
+    for i in pl.insts:
+        if i.cell not in CELLS:
+            raise TrapezaError(f"plan uses {i.cell}, which is not in the library")
+    return pl
+
+
+def _port_key(net: str):
+    m = re.fullmatch(r"([A-Za-z]+)(\d*)", net)
+    return (m.group(1), int(m.group(2) or -1)) if m else (net, 0)
+
+
+def inst_pins(inst: Inst) -> dict[str, str]:
+    """Cell pin -> top-level rail for one instance."""
+    out = {}
+    for pin, net in inst.conns.items():
+        t, f = _rail(net), _rail(net) + "_N"
+        out[pin], out[f"{pin}_N"] = t, f
+    out.update({"PC": f"PC{inst.phase}", "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR",
+                "VNB": "VGND"})
+    return out
+
+
+def write_schematic(pl: Plan, path: Path, cdl_of) -> Path:
+    """The LVS reference netlist: top subckt of cell instances, with the cells' CDL.
+    `cdl_of(cell)` returns the path of a cell's CDL (or, for simulation, its netlist)."""
+    cells = sorted({i.cell for i in pl.insts})
+    lines = [f"* {pl.name}: generated by trapeza from the logical plan, do not edit"]
+    lines += [f".include {cdl_of(c)}" for c in cells]
+    lines.append(f".subckt {pl.name} {' '.join(pl.ports())}")
+    order = {c: subckt_ports(cdl_of(c), c) for c in cells}
+    for i in pl.insts:
+        pins = inst_pins(i)
+        lines.append(f"X{i.name} {' '.join(pins[p] for p in order[i.cell])} {i.cell}")
+    lines.append(f".ends {pl.name}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_verilog(pl: Plan, path: Path) -> Path:
+    """Structural Verilog of the plan (cell instances, dual-rail nets, power pins)."""
+    ports = pl.ports()
+    lines = [f"// {pl.name}: generated by trapeza from the logical plan, do not edit",
+             f"module {pl.name} ({', '.join(ports)});"]
+    ins = [r for n in pl.inputs for r in pl.rails(n)] + [f"PC{k}" for k in range(PHASES)]
+    outs = [r for n in pl.outputs for r in pl.rails(n)]
+    lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
+    lines += ["  inout VPWR;", "  inout VGND;"]
+    wires = sorted({r for i in pl.insts for r in inst_pins(i).values()} - set(ports))
+    lines += [f"  wire {w};" for w in wires]
+    for i in pl.insts:
+        conn = ", ".join(f".{p}({n})" for p, n in inst_pins(i).items())
+        lines.append(f"  {i.cell} {i.name} ({conn});")
+    lines.append("endmodule")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------ transistor-level proof
+@dataclass
+class Stimulus:
+    bits: list[int]
+    reset_cycles: int = 1
+
+    @property
+    def cycles(self) -> int:
+        return self.reset_cycles + len(self.bits)
+
+
+def _schedule(pl: Plan, st: Stimulus) -> list[dict]:
+    """Per cycle: the levels of m and R0..R3 as the slice model consumes them."""
+    sch = [{"R0": 0, "R1": 1, "R2": 1, "R3": 1, "m": 0} for _ in range(st.reset_cycles)]
+    sch += [{"R0": 1, "R1": 0, "R2": 0, "R3": 0, "m": b} for b in st.bits]
+    return sch
+
+
+LEAD = 1   # an idle power-clock cycle before the model's cycle 0 (sources of phase 3
+           # for model cycle 0 evaluate in it)
+
+
+def sources(pl: Plan, st: Stimulus, T: float, vdd: float) -> list[str]:
+    """Power-clocks, the dual-rail control/message trapezoids on their driving phase, and the
+    static G/B levels. Model cycle c is power-clock cycle c + LEAD. A net read by phase
+    (p + 1) mod 4 in model cycle c is driven by phase p = EXTERNAL_PHASE[net] in the cycle
+    whose hold covers that read: the same cycle, or the one before when p = 3."""
+    n_cyc = st.cycles + LEAD
+    out = [f"VPC{k} PC{k} 0 {pc_pwl(k, T, vdd, n_cyc + 1)}" for k in range(PHASES)]
+    sch = _schedule(pl, st)
+    for net in pl.inputs:
+        base = net if net in EXTERNAL_PHASE else re.match(r"[A-Za-z]+", net).group(0)
+        t, f = pl.rails(net)
+        if base in ("g", "b"):
+            bit = ((pl.poly if base == "g" else pl.init) >> int(net[1:])) & 1
+            out += [f"V{t} {t} 0 {vdd * bit:g}", f"V{f} {f} 0 {vdd * (1 - bit):g}"]
+            continue
+        ph = EXTERNAL_PHASE[base]
+        back = 1 if ph == PHASES - 1 else 0
+        level = [0] * n_cyc
+        for c, lv in enumerate(sch):
+            level[c + LEAD - back] = lv[base]
+        out.append(f"V{t} {t} 0 {pc_pwl(ph, T, vdd, n_cyc, level)}")
+        out.append(f"V{f} {f} 0 {pc_pwl(ph, T, vdd, n_cyc, [1 - v for v in level])}")
+    return out
+
+
+def simulate_macro(pl: Plan, netlist: Path, st: Stimulus, corner_name: str, workdir: Path,
+                   T: float = 25e-9, subckt: str | None = None, probe_gates: bool = True,
+                   cload: float = 10e-15) -> dict:
+    """Run the macro netlist in ngspice and read, mid-hold, every gate output of the plan
+    (per phase) and the CRC register after each cycle. Returns {'trace': {(cycle, inst):
+    (v_true, v_false)}, 'vdd': v}."""
+    c = corner(corner_name)
+    top = subckt or pl.name
+    ports = subckt_ports(netlist, top)
+    lines = [f"* {pl.name} at {c.name}: generated by trapeza, do not edit",
+             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 "
+             "mismatch_factor=1"]
+    m = pdk() / "libs.tech" / "combined" / "continuous"
+    for f in (f"parameters_fet_{c.fet}", "parameters_res_nom", "parameters_cap_nom",
+              "models_global", "models_fet"):
+        lines.append(f".include {m}/{f}.spice")
+    lines += [f".include {netlist.resolve()}", ".option method=gear", f".temp {c.temp}",
+              f"VVPWR VPWR 0 {c.vdd}", "VVGND VGND 0 0"]
+    lines += sources(pl, st, T, c.vdd)
+    lines.append(f"Xmacro {' '.join(ports)} {top}")
+    for net in pl.outputs:   # the register outputs carry the bench's 10 fF load
+        for r in pl.rails(net):
+            lines.append(f"Cl_{r} {r} 0 {cload:g}")
+    probes = []
+    for cyc in range(st.cycles):
+        for i in pl.insts:
+            if not probe_gates and i.conns["Y"] not in pl.outputs:
+                continue
+            t_mid = (4 * (cyc + LEAD) + i.phase + 1.5) * T
+            y = _rail(i.conns["Y"])
+            for k, node in enumerate((y, y + "_N")):
+                key = f"p{len(probes)}"
+                probes.append((key, cyc, i.name, k, node, t_mid))
+    node_path = {}
+    for _, _, iname, _, node, _ in probes:
+        # an output rail that is a top port is visible as is; an internal one inside Xmacro
+        node_path[node] = node if node in ports else f"xmacro.{node}"
+    meas = [f"meas tran {k} FIND v({node_path[n]}) AT={t:.6g}" for k, _, _, _, n, t in probes]
+    lines += [".control", "set noaskquit",
+              f"tran {T / 50:g} {4 * (st.cycles + LEAD + 1) * T:g}"]
+    lines += meas
+    # print in chunks: ngspice's print line has a length limit
+    keys = [p[0] for p in probes]
+    for j in range(0, len(keys), 40):
+        lines.append("print " + " ".join(keys[j:j + 40]))
+    lines += ["quit", ".endc", ".end"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{pl.name}.{c.name}.spice"
+    deck.write_text("\n".join(lines) + "\n")
+    out = run(["ngspice", "-b", deck.name], workdir, deck.with_suffix(".log"), timeout=3600)
+    vals = dict(re.findall(r"^(p\d+)\s*=\s*(\S+)", out, re.M))
+    if len(vals) != len(probes):
+        raise TrapezaError(f"{pl.name} at {c.name}: ngspice gave {len(vals)} of "
+                           f"{len(probes)} probes, see {deck.with_suffix('.log')}")
+    trace: dict = {}
+    for key, cyc, iname, k, _, _ in probes:
+        trace.setdefault((cyc, iname), [None, None])[k] = float(vals[key])
+    return {"trace": trace, "vdd": c.vdd}
+
+
+def compare(pl: Plan, st: Stimulus, result: dict, swing: float = 0.9) -> dict:
+    """Compare the transistor trace with the slice model, phase by phase, and decode the
+    CRC. Returns {'crc': int|None, 'expected': int, 'mismatches': [...]}."""
+    model = simulate(pl.width, pl.poly, pl.init, st.bits, reset_cycles=st.reset_cycles)
+    vdd = result["vdd"]
+    mism = []
+    by_name = {i.name: i for i in pl.insts}
+    decoded: dict[tuple[int, str], int | None] = {}
+    for (cyc, iname), (vt, vf) in result["trace"].items():
+        inst = by_name[iname]
+        if vt >= swing * vdd and vf <= (1 - swing) * vdd:
+            bit = 1
+        elif vf >= swing * vdd and vt <= (1 - swing) * vdd:
+            bit = 0
+        else:
+            bit = None
+        decoded[(cyc, iname)] = bit
+        want = model.trace[4 * cyc + inst.phase + 1].get(inst.gate)
+        if want is not None and bit != want:
+            mism.append(f"cycle {cyc} {inst.gate} ({inst.cell} on PC{inst.phase}): "
+                        f"{_rail(inst.conns['Y'])}={vt:.3f} V, _N={vf:.3f} V, model {want}")
+    last = st.cycles - 1
+    bits = [decoded.get((last, _rail(f"s{i}.mux"))) for i in range(pl.width)]
+    crc = None if None in bits else sum(b << i for i, b in enumerate(bits))
+    expected = lfsr(pl.width, pl.poly, pl.init, st.bits)
+    return {"crc": crc, "expected": expected, "mismatches": mism,
+            "model_register": model.register}
