@@ -29,12 +29,21 @@ def _add_block(sub):
     p.set_defaults(func=block.run_cli)
 
 
+def _add_kitxor(sub):
+    from .verify import kitxor
+    p = sub.add_parser("kitxor", help="XOR every cell against same-width kit cells "
+                       "(hd, hdll): no cell may equal a kit cell")
+    kitxor.add_arguments(p)
+    p.set_defaults(func=kitxor.run_cli)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="trapeza", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     _add_crc(sub)
     _add_cells(sub)
     _add_block(sub)
+    _add_kitxor(sub)
     args = ap.parse_args(argv)
     try:
         return args.func(args) or 0
