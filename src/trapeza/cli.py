@@ -37,6 +37,13 @@ def _add_kitxor(sub):
     p.set_defaults(func=kitxor.run_cli)
 
 
+def _add_macro(sub):
+    from . import macro
+    p = sub.add_parser("macro", help="the n-slice CRC macro: plan, netlists, layout")
+    macro.add_arguments(p)
+    p.set_defaults(func=macro.run_cli)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="trapeza", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -44,6 +51,7 @@ def main(argv: list[str] | None = None) -> int:
     _add_cells(sub)
     _add_block(sub)
     _add_kitxor(sub)
+    _add_macro(sub)
     args = ap.parse_args(argv)
     try:
         return args.func(args) or 0

@@ -20,7 +20,7 @@ comes from this plan, never from the layout.
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace as _replace
 from pathlib import Path
 from string import Template as StrTemplate
 
@@ -43,6 +43,11 @@ class Inst:
     conns: dict        # logical pin (A, B, R, S, Y) -> logical net
     gate: str          # slice-model gate name it implements
     row: int           # slice row it is placed in
+    tap: int | None = None   # the phase track its PC pin is tapped to (None: its phase)
+
+    @property
+    def pc(self) -> int:
+        return self.phase if self.tap is None else self.tap
 
 
 @dataclass
@@ -76,7 +81,9 @@ def _cell(base: str) -> str:
 
 
 def plan(width: int = 16, poly: int = 0x1021, init: int = 0x6363, fixed: bool = False,
-         name: str | None = None) -> Plan:
+         name: str | None = None, wrong_phase: str | None = None) -> Plan:
+    """wrong_phase: a damaged copy for tests, the named instance's power-clock tap moved to
+    the next phase track (its logical phase, which the model uses, is unchanged)."""
     if not 2 <= width <= MAX_WIDTH:
         raise TrapezaError(f"macro width {width} is outside what the tiler supports "
                            f"(2..{MAX_WIDTH})")
@@ -91,7 +98,9 @@ def plan(width: int = 16, poly: int = 0x1021, init: int = 0x6363, fixed: bool = 
                     + ("_fixed" if fixed else ""))
     dp = build_datapath(width)
     pl = Plan(width, poly, init, fixed, name)
-    removed: set[str] = set()
+    # fixed polynomial: g_i = 0 removes PA_i and PG_i (and the gates that make them)
+    removed = {f"{k}{i}" for i in range(width) if fixed and not (poly >> i) & 1
+               for k in ("PA", "PG")}
     for g in dp.gates:
         row = g.slice if g.slice is not None else int(g.name[1:].split(".")[0])
         inst_name = _rail(g.name)
@@ -101,13 +110,9 @@ def plan(width: int = 16, poly: int = 0x1021, init: int = 0x6363, fixed: bool = 
             if (poly >> i) & 1:
                 pl.insts.append(Inst(inst_name, _cell("buf_1"), g.phase, {"A": "R0", "Y": g.output},
                                      g.name, row))
-            else:
-                removed.add(g.output)
             continue
-        if fixed and g.name.startswith("p") and g.kind == "mux":
-            if ins[0] in removed:
-                removed.add(g.output)
-                continue
+        if g.output in removed:
+            continue
         if fixed and g.kind == "xor" and ins[1] in removed:
             pl.insts.append(Inst(inst_name, _cell("buf_1"), g.phase, {"A": ins[0], "Y": g.output},
                                  g.name, row))
@@ -142,6 +147,11 @@ def plan(width: int = 16, poly: int = 0x1021, init: int = 0x6363, fixed: bool = 
                 seen.setdefault(net)
     pl.inputs = sorted(seen, key=_port_key)
     pl.outputs = [f"CR{i}" for i in range(width)]
+    if wrong_phase:
+        if wrong_phase not in {i.name for i in pl.insts}:
+            raise TrapezaError(f"wrong_phase: no instance {wrong_phase}")
+        pl.insts = [i if i.name != wrong_phase else
+                    _replace(i, tap=(i.phase + 1) % PHASES) for i in pl.insts]
     for i in pl.insts:
         if i.cell not in CELLS:
             raise TrapezaError(f"plan uses {i.cell}, which is not in the library")
@@ -159,7 +169,7 @@ def inst_pins(inst: Inst) -> dict[str, str]:
     for pin, net in inst.conns.items():
         t, f = _rail(net), _rail(net) + "_N"
         out[pin], out[f"{pin}_N"] = t, f
-    out.update({"PC": f"PC{inst.phase}", "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR",
+    out.update({"PC": f"PC{inst.pc}", "VPWR": "VPWR", "VGND": "VGND", "VPB": "VPWR",
                 "VNB": "VGND"})
     return out
 
@@ -327,7 +337,7 @@ def compare(pl: Plan, st: Stimulus, result: dict, swing: float = 0.9) -> dict:
         decoded[(cyc, iname)] = bit
         want = model.trace[4 * cyc + inst.phase + 1].get(inst.gate)
         if want is not None and bit != want:
-            mism.append(f"cycle {cyc} {inst.gate} ({inst.cell} on PC{inst.phase}): "
+            mism.append(f"cycle {cyc} {inst.gate} ({inst.cell} on PC{inst.pc}): "
                         f"{_rail(inst.conns['Y'])}={vt:.3f} V, _N={vf:.3f} V, model {want}")
     last = st.cycles - 1
     bits = [decoded.get((last, _rail(f"s{i}.mux"))) for i in range(pl.width)]
@@ -335,3 +345,71 @@ def compare(pl: Plan, st: Stimulus, result: dict, swing: float = 0.9) -> dict:
     expected = lfsr(pl.width, pl.poly, pl.init, st.bits)
     return {"crc": crc, "expected": expected, "mismatches": mism,
             "model_register": model.register}
+
+
+# ------------------------------------------------------------------ command line
+def write_plan_views(pl: Plan, out: Path, cdl_of) -> dict:
+    """Verilog, LVS schematic and a short report for a plan, into `out` (atomically)."""
+    import json
+    import shutil
+    tmp = out.with_name(out.name + ".partial")
+    shutil.rmtree(tmp, ignore_errors=True)
+    tmp.mkdir(parents=True)
+    try:
+        write_verilog(pl, tmp / f"{pl.name}.v")
+        write_schematic(pl, tmp / f"{pl.name}.sch.spice", cdl_of)
+        rep = report(pl)
+        (tmp / "report.json").write_text(json.dumps(rep, indent=1) + "\n")
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise
+    shutil.rmtree(out, ignore_errors=True)
+    tmp.rename(out)
+    return rep
+
+
+def report(pl: Plan, sizing: dict | None = None) -> dict:
+    """Instance, transistor and cell-area counts of a plan (cells only, no routing)."""
+    from .sizing import DEFAULT_SIZING, load_sizing
+    from .tech.rules import default_rules
+    from .template import DEFAULT
+    R = default_rules()
+    sizing = sizing or load_sizing(DEFAULT_SIZING, R)
+    per_cell: dict[str, int] = {}
+    for i in pl.insts:
+        per_cell[i.cell] = per_cell.get(i.cell, 0) + 1
+    tr = sum(len(CELLS[c].schematic(sizing).devices) * k for c, k in per_cell.items())
+    area = sum(CELLS[c].build(R, DEFAULT, sizing).width * DEFAULT.height * k
+               for c, k in per_cell.items()) / 1e6
+    rows = {}
+    for i in pl.insts:
+        rows.setdefault(i.row, []).append(i.cell)
+    return {"name": pl.name, "width": pl.width, "poly": f"{pl.poly:#x}", "init": f"{pl.init:#x}",
+            "fixed": pl.fixed, "instances": len(pl.insts), "transistors": tr,
+            "cell_area_um2": round(area, 2), "cells": per_cell,
+            "cells_per_slice": {r: len(v) for r, v in sorted(rows.items())}}
+
+
+def add_arguments(p) -> None:
+    p.add_argument("--width", default="16", help="CRC width n (default 16)")
+    p.add_argument("--poly", default="0x1021", help="generator polynomial, x^n implied")
+    p.add_argument("--init", default="0x6363", help="initial register load")
+    p.add_argument("--fixed", action="store_true",
+                   help="fold polynomial and init into the logic (default: programmable pins)")
+    p.add_argument("--out", type=Path, default=Path("build"))
+
+
+def run_cli(args) -> int:
+    from .crc import _parse_int
+    from .sizing import DEFAULT_SIZING, load_sizing  # noqa: F401 (validates the table)
+    width = _parse_int("width", args.width)
+    pl = plan(width, _parse_int("poly", args.poly), _parse_int("init", args.init), args.fixed)
+    cells = args.out.resolve() / LIB / "cells"
+    missing = sorted({i.cell for i in pl.insts if not (cells / i.cell / f"{i.cell}.cdl").exists()})
+    if missing:
+        raise TrapezaError(f"cells not built in {cells}: {', '.join(missing)} (run `make cells`)")
+    out = args.out.resolve() / "macro" / pl.name
+    rep = write_plan_views(pl, out, lambda c: cells / c / f"{c}.cdl")
+    print(f"{pl.name}: {rep['instances']} cells, {rep['transistors']} transistors, "
+          f"{rep['cell_area_um2']} um2 of cells -> {out}")
+    return 0

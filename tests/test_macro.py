@@ -1,0 +1,100 @@
+# SPDX-License-Identifier: Apache-2.0
+"""The CRC macro plan and its transistor-level proof against the slice model.
+
+The proof here runs the plan's netlist of the cells' Magic-extracted R+C netlists (wires
+between cells ideal); cases come from tests/cases/crc_cases.json."""
+import json
+
+import pytest
+
+from conftest import CASES
+from trapeza import macro
+from trapeza.cli import main
+
+
+def _case(width, poly, init, nbits):
+    cases = json.loads((CASES / "crc_cases.json").read_text())["cases"]
+    return next(c for c in cases if c["width"] == width and int(c["poly"], 16) == poly
+                and int(c["init"], 16) == init and len(c["bits"]) == nbits)
+
+
+@pytest.mark.parametrize("args, needle", [
+    (["--width", "1"], "macro width 1 is outside what the tiler supports"),
+    (["--width", "33"], "macro width 33 is outside what the tiler supports"),
+    (["--width", "8", "--init", "0", "--poly", "0x1FF"], "poly 0x1ff does not fit in 8 bits"),
+    (["--width", "8", "--poly", "7", "--init", "0x100"], "init 0x100 does not fit in 8 bits"),
+    (["--width", "8", "--poly", "0x1G"], "--poly '0x1G' is not an integer"),
+    (["--width", "8", "--init", "0", "--poly", "0x06", "--fixed"], "has no x^0 term"),
+])
+def test_bad_macro_input(args, needle, tmp_path, capsys):
+    assert main(["macro", "--out", str(tmp_path)] + args) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and needle in err[0], err
+    assert not (tmp_path / "macro").exists()
+
+
+def test_plan_structure_and_linear_growth(sizing):
+    pl = macro.plan(16, 0x1021, 0x6363)
+    kinds = sorted(i.cell.split("__")[1] for i in pl.insts)
+    assert len(pl.insts) == 16 * 4 + 16 + 15 == 95
+    assert kinds.count("xor2_1") == 16 and kinds.count("mux2_1") == 16
+    assert kinds.count("rbuf0_1") == 16 and kinds.count("buf_1") == 15
+    assert kinds.count("and2_1") == 16 + 16     # poly ANDs, poly MUXes with a 0 input, s0.gate
+    assert {f"G{i}" for i in range(16)} <= {r for n in pl.inputs for r in pl.rails(n)} or \
+        {f"g{i}" for i in range(16)} <= set(pl.inputs)
+    reps = [macro.report(macro.plan(n, 0x3, 0x0), sizing) for n in (8, 16, 32)]
+    t = [r["transistors"] for r in reps]
+    assert t[2] - t[1] == 2 * (t[1] - t[0])       # linear in n
+    a = [r["cell_area_um2"] for r in reps]
+    assert abs((a[2] - a[1]) - 2 * (a[1] - a[0])) < 0.05   # rounded to 0.01 um2
+
+
+def test_fixed_plan_folds_constants():
+    pl = macro.plan(16, 0x1021, 0x6363, fixed=True)
+    assert pl.inputs == ["R0", "R1", "R2", "R3", "m"]
+    cells = [i.cell.split("__")[1] for i in pl.insts]
+    # 0x1021 has 3 ones: three poly buffers + three poly ANDs (PG) + s0.gate; 16 load muxes
+    # become reset buffers by init bit, 13 slice XORs become buffers
+    assert cells.count("rbuf1_1") == bin(0x6363).count("1")
+    assert cells.count("xor2_1") == 1 + 2   # s0.xor and the two slices with g_i = 1 (i > 0)
+
+
+def _proof(name_cells, views_cache, width, poly, init, nbits, corner, tmp_path, **kw):
+    case = _case(width, poly, init, nbits)
+    pl = macro.plan(width, poly, init, **kw)
+    net = macro.write_schematic(pl, tmp_path / "macro.spice",
+                                lambda c: views_cache(c) / f"{c}.pex.spice")
+    st = macro.Stimulus([int(b) for b in case["bits"]])
+    res = macro.simulate_macro(pl, net, st, corner, tmp_path)
+    return macro.compare(pl, st, res), int(case["crc"], 16)
+
+
+@pytest.mark.spice
+def test_n8_macro_reproduces_the_model(views_cache, tmp_path):
+    cmp, want = _proof(None, views_cache, 8, 0x1D, 0x00, 8, "tt_025C_1v80", tmp_path)
+    assert cmp["expected"] == want and cmp["crc"] == want
+    assert cmp["mismatches"] == []
+
+
+@pytest.mark.spice
+def test_n16_macro_reproduces_the_model(views_cache, tmp_path):
+    cmp, want = _proof(None, views_cache, 16, 0x1021, 0x6363, 8, "tt_025C_1v80", tmp_path)
+    assert cmp["expected"] == want == 0x1156 and cmp["crc"] == want
+    assert cmp["mismatches"] == []
+
+
+@pytest.mark.spice
+def test_wrong_phase_tap_is_caught(views_cache, tmp_path):
+    """One slice's power-clock tap moved to the next phase track: the model comparison fails."""
+    cmp, want = _proof(None, views_cache, 8, 0x1D, 0x00, 8, "tt_025C_1v80", tmp_path,
+                       wrong_phase="s3_rbuf")
+    assert cmp["mismatches"]
+    assert cmp["crc"] != want
+
+
+@pytest.mark.slow
+@pytest.mark.spice
+def test_n16_fixed_macro_at_ss(views_cache, tmp_path):
+    cmp, want = _proof(None, views_cache, 16, 0x1021, 0x6363, 8, "ss_100C_1v60", tmp_path,
+                       fixed=True)
+    assert cmp["crc"] == want and cmp["mismatches"] == []
