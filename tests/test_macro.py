@@ -98,3 +98,27 @@ def test_n16_fixed_macro_at_ss(views_cache, tmp_path):
     cmp, want = _proof(None, views_cache, 16, 0x1021, 0x6363, 8, "ss_100C_1v60", tmp_path,
                        fixed=True)
     assert cmp["crc"] == want and cmp["mismatches"] == []
+
+
+@pytest.mark.magic
+@pytest.mark.klayout
+def test_tiles_are_clean_and_abut(R, T, sizing, tmp_path):
+    """The tiler's unrouted macro (tiles of abutting cells, phase tracks, one via1 per
+    cell on its phase) is clean in both decks; rows are padded to one width."""
+    from trapeza import tiler
+    from trapeza.verify import klayout, magic
+    pl = macro.plan(8, 0x07, 0x00)
+    top, placed = tiler.write_tiles(pl, R, T, sizing, tmp_path)
+    assert top.height == 8 * T.height
+    tiles = {i.cell.name for i in top.instances}
+    assert len(tiles) == 2                       # the LSB row and the identical slice rows
+    rows = {}
+    for p in placed:
+        rows.setdefault(p.row, []).append(p)
+    for r in rows.values():   # rows abut end to end, no gaps, a tap at both ends
+        r.sort(key=lambda p: p.x)
+        assert r[0].cell.endswith("tap_1") and r[-1].cell.endswith("tap_1")
+        assert r[-1].x + T.site_w == top.width
+    m = magic.drc(tmp_path, top.name)
+    k = klayout.drc(tmp_path / f"{top.name}.gds", top.name)
+    assert m["count"] == 0 and k["count"] == 0, (m, k)

@@ -30,19 +30,22 @@ def pc_via(c: Cell, R: Rules, T: Template, x: int, row: int, phase: int) -> None
     c.box("via1", x, _row_y(T, row, T.pc_track_y(phase)), size, size)
 
 
-def place_row(c: Cell, R: Rules, T: Template, cells: list[tuple[Cell, str]], row: int,
-              phase: int = 0) -> None:
-    """Abut `cells` [(cell, 'N' or 'MY')] left to right in row `row`."""
+def place_row(c: Cell, R: Rules, T: Template, cells: list[tuple], row: int,
+              phase: int = 0, names: list[str] | None = None) -> None:
+    """Abut `cells` [(cell, 'N' or 'MY'[, phase])] left to right in row `row`; a cell with a
+    PC riser gets its via1 on its own phase track, or on `phase`."""
     x = 0
-    for k, (cell, orient) in enumerate(cells):
+    for k, item in enumerate(cells):
+        cell, orient = item[0], item[1]
+        ph = item[2] if len(item) > 2 and item[2] is not None else phase
         if row % 2:
             orient = {"N": "MX", "MY": "R180"}[orient]
-        c.place(cell, f"r{row}c{k}", x, row * T.height, orient)
+        c.place(cell, names[k] if names else f"r{row}c{k}", x, row * T.height, orient)
         if "pc_x" in cell.props:
             px = cell.props["pc_x"]
             if orient in ("MY", "R180"):
                 px = cell.width - px
-            pc_via(c, R, T, x + px, row, phase)
+            pc_via(c, R, T, x + px, row, ph)
         x += cell.width
 
 
