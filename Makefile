@@ -7,7 +7,7 @@ BIN     := $(VENV)/bin
 JOBS    ?= 2
 SRC     := $(shell find src -name '*.py') $(wildcard sizing/*.toml benches/*)
 
-.PHONY: all cells block test test-fast help clean
+.PHONY: all cells block views test test-fast help clean
 .DEFAULT_GOAL := all
 
 all: cells ## build every cell with its views, DRC/LVS checked (build/trapeza_pfal/)
@@ -24,6 +24,9 @@ cells: build/trapeza_pfal/report.md ## cells: .mag, GDS, LEF, CDL, LVS and R+C n
 
 block: build/trapeza_pfal/report.md ## OpenROAD block using every row cell: route, merged-GDS DRC and LVS (build/block/)
 	$(BIN)/trapeza block --build build --out build/block
+
+views: $(BIN)/trapeza ## characterize every logic cell (ngspice, 5 corners): views/trapeza_pfal/ + build/trapeza_pfal/datasheets/
+	$(BIN)/trapeza views --out build -j $(JOBS)
 
 test: $(BIN)/trapeza ## all tests, slow tool checks included, in parallel
 	$(BIN)/pytest -n $(JOBS) -q

@@ -29,6 +29,14 @@ def _add_block(sub):
     p.set_defaults(func=block.run_cli)
 
 
+def _add_views(sub):
+    from . import views
+    p = sub.add_parser("views", help="characterize logic cells; write Liberty, Verilog, "
+                       "merged LEF into views/ and datasheets into build/")
+    views.add_arguments(p)
+    p.set_defaults(func=views.run_cli)
+
+
 def _add_kitxor(sub):
     from .verify import kitxor
     p = sub.add_parser("kitxor", help="XOR every cell against same-width kit cells "
@@ -49,6 +57,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     _add_crc(sub)
     _add_cells(sub)
+    _add_views(sub)
     _add_block(sub)
     _add_kitxor(sub)
     _add_macro(sub)

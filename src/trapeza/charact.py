@@ -1,0 +1,574 @@
+# SPDX-License-Identifier: Apache-2.0
+"""Characterization of every logic cell on its Magic-extracted R+C netlist (issue 4).
+
+One ngspice session per (cell, corner) runs benches/pfal_char.spice.tmpl: ideal dual-rail
+sources on phase 1 feed a driver stage of the same family (trapeza_pfal__buf_1) on phase 2,
+which feeds the cell on phase 3; the session sweeps the ramp time T with alterparam/reset.
+
+The deck holds several copies of the stage side by side:
+  load copies  one per output load C_L (each rail loaded), each with its own PC and VPWR
+               source, so delay, transition, energy per cycle and input charge are measured;
+  skew copies  at the reference load, sources and drivers shifted by s*T (s < 0: data
+               arrive early and leave early; s > 0: late), for setup and hold.
+Each copy runs one cycle per input combination (plus a warm-up cycle).
+
+Definitions (all measured from the waveforms, nothing assumed):
+  digital PC edge   the power-clock crossing VDD/2 (mid-ramp of evaluate: rising edge);
+  cell_rise         the rail that evaluates to 1 crossing VDD/2, minus the PC rising edge;
+  rise_transition   its 10%..90% VDD time;
+  energy per cycle  integral over one 4T cycle of the power drawn from the cell's PC source
+                    plus its DC VPWR (well) source, both rails loaded with C_L;
+  swing             in the hold window the rail at 1 stays >= SWING*VDD and the rail at 0
+                    <= (1-SWING)*VDD (asserted; failure names cell, corner, node);
+  leakage           DC power from VPWR at t=0, every power-clock at 0 (the idle state);
+                    in hold, coupling from the recovering inputs hides any PC leakage;
+  residual          the highest voltage on any output rail during idle. The pfet_01v8_hvt
+                    bulks sit on DC VPWR, so the rail that was high is left at about |Vtp|
+                    after recovery: it is measured and reported, not claimed to be zero;
+  setup / hold      at the latest (earliest) data skew that still passes the swing and
+                    function check: PC rising edge minus the data rail's rising VDD/2 time
+                    (data rail's falling VDD/2 time minus the PC rising edge);
+  input cap         charge into the cell's input rail during the driver's evaluate ramp,
+                    divided by the voltage it reaches.
+"""
+from __future__ import annotations
+
+import bisect
+import hashlib
+import itertools
+import json
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template as StrTemplate
+
+from . import TrapezaError
+from .cells import CELLS, CellSpec
+from .sim import BENCHES, corner, subckt_ports
+from .tools import pdk
+
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "sf_025C_1v80", "fs_025C_1v80", "ff_n40C_1v95")
+DRIVER = "trapeza_pfal__buf_1"
+SWING = 0.9                       # stated swing, every logic cell: hi >= 0.9 VDD, lo <= 0.1 VDD
+RESIDUAL_LIMIT = 0.6              # stated bound on any rail in recovery-end/idle, x VDD
+REF_RAMP = 25e-9                  # reference point of datasheets and checks
+REF_LOAD = 10e-15
+TABLE_RAMPS = (25e-9, 50e-9, 100e-9, 250e-9)   # Liberty index_1 (must all pass)
+PROBE_RAMPS = (2.5e-9, 5e-9, 10e-9)     # swept and reported (pass or fail), not in the tables
+TABLE_LOADS = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15)  # Liberty index_2, on each rail
+SKEWS = (-0.75, -0.5, -0.25, 0.5, 0.75, 1.0, 1.25)  # data skew, fraction of T
+PHASE_AT = (1.0, 1.5, 3.0, 3.5)   # sample points in a cycle, units of T from evaluate start
+PHASE_NAMES = ("evaluate_end", "hold_mid", "recover_end", "idle_mid")
+STEPS = 100                       # time steps per ramp time (tmax = T/STEPS)
+# Phase of each stage (a cycle of phase p starts its evaluate at (p + 4m) T)
+PH_SRC, PH_DRV, PH_DUT = 1, 2, 3
+
+
+def logic_cells() -> list[str]:
+    return [n for n, s in CELLS.items() if s.kind == "logic"]
+
+
+def ramp_tag(T: float) -> str:
+    """The ngspice value string for a ramp (also the wave file name): 2.5n, 25n, 250n."""
+    return f"{T * 1e9:g}n"
+
+
+def sequence(spec: CellSpec) -> list[dict[str, int]]:
+    """Input combinations, one per cycle: a warm-up cycle, then every combination."""
+    ins = spec.inputs
+    combos = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    return [combos[-1]] + combos
+
+
+# ------------------------------------------------------------------------------------ deck
+
+def _pwl(phase: float, cycles: list[int], shift: float = 0.0) -> str:
+    """Trapezoids of `phase`, drawn in the cycles listed; times in units of the param T."""
+    pts = ["0 0"]
+    last = 0.0
+    for m in cycles:
+        t0 = phase + 4 * m + shift
+        if t0 <= last:
+            raise TrapezaError(f"pwl: phase {phase} shift {shift} starts before t=0")
+        pts += [f"{{{t0:g}*T}} 0", f"{{{t0 + 1:g}*T}} {{VDD}}", f"{{{t0 + 2:g}*T}} {{VDD}}",
+                f"{{{t0 + 3:g}*T}} 0"]
+        last = t0 + 3
+    return "PWL(" + " ".join(pts) + ")"
+
+
+@dataclass
+class Copy:
+    tag: str
+    load: float
+    skew: float
+    energy: bool      # own PC/VPWR sources, input current probes
+
+
+@dataclass
+class Bench:
+    spec: CellSpec
+    corner: str
+    copies: list[Copy]
+    seq: list[dict[str, int]]
+    ramps: tuple[float, ...]
+    vectors: list[str] = field(default_factory=list)
+
+    @property
+    def outputs(self) -> list[str]:
+        return list(self.spec.function)
+
+
+def make_bench(spec: CellSpec, corner_name: str, netlists: dict[str, Path], ramps,
+               loads=TABLE_LOADS, skews=SKEWS) -> tuple[str, Bench]:
+    c = corner(corner_name)
+    seq = sequence(spec)
+    n = len(seq)
+    copies = [Copy(f"l{i}", cl, 0.0, True) for i, cl in enumerate(loads)]
+    copies += [Copy(f"s{i}", REF_LOAD, s, False) for i, s in enumerate(skews) if s != 0.0]
+    b = Bench(spec, corner_name, copies, seq, tuple(ramps))
+    ins, outs = spec.inputs, b.outputs
+    ports = subckt_ports(netlists[spec.name], spec.name)
+    dports = subckt_ports(netlists[DRIVER], DRIVER)
+    known = {"VPWR", "VPB", "VGND", "VNB", "PC"} | set(ins) | {i + "_N" for i in ins} \
+        | set(outs) | {o + "_N" for o in outs}
+    unknown = [p for p in ports if p not in known]
+    if unknown:
+        raise TrapezaError(f"{spec.name}: the bench does not know ports {unknown} "
+                           f"(function inputs {ins}, outputs {outs})")
+    for p in known - {"VPB", "VNB"}:
+        if p not in ports:
+            raise TrapezaError(f"{spec.name}: extracted netlist lacks port {p}")
+    L, vec = [], []
+    allcyc = list(range(n))
+    # DUT power-clock: one source per energy copy, a shared one for the skew copies
+    L.append(f"Vpcs pcs 0 {_pwl(PH_DUT, allcyc)}")
+    shifts = sorted({cp.skew for cp in copies})
+    for s in shifts:
+        k = f"{s:+.4f}".replace("+", "p").replace("-", "m").replace(".", "")
+        L.append(f"Vpcd_{k} pcd_{k} 0 {_pwl(PH_DRV + s, allcyc)}")
+        for x in ins:
+            ones = [m for m in allcyc if seq[m][x]]
+            zeros = [m for m in allcyc if not seq[m][x]]
+            L.append(f"Vsrc_{x}_{k} src_{x}_{k} 0 {_pwl(PH_SRC + s, ones)}")
+            L.append(f"Vsrc_{x}n_{k} src_{x}n_{k} 0 {_pwl(PH_SRC + s, zeros)}")
+    vec.append("v(pcs)")
+    for cp in copies:
+        j = cp.tag
+        k = f"{cp.skew:+.4f}".replace("+", "p").replace("-", "m").replace(".", "")
+        node = {"VGND": "0", "VNB": "0"}
+        if cp.energy:
+            L.append(f"Vpc_{j} pc_{j} 0 {_pwl(PH_DUT, allcyc)}")
+            L.append(f"Vvp_{j} vp_{j} 0 {{VDD}}")
+            node.update(PC=f"pc_{j}", VPWR=f"vp_{j}", VPB=f"vp_{j}")
+            vec += [f"v(pc_{j})", f"i(Vpc_{j})", f"i(Vvp_{j})"]
+        else:
+            node.update(PC="pcs", VPWR="vpwr", VPB="vpwr")
+        for x in ins:
+            dn = {"A": f"src_{x}_{k}", "A_N": f"src_{x}n_{k}", "PC": f"pcd_{k}",
+                  "Y": f"d_{x}_{j}", "Y_N": f"d_{x}n_{j}", "VPWR": "vpwr", "VPB": "vpwr",
+                  "VGND": "0", "VNB": "0"}
+            L.append(f"Xd_{x}_{j} " + " ".join(dn[p] for p in dports) + f" {DRIVER}")
+            if cp.energy:
+                L.append(f"Vm_{x}_{j} d_{x}_{j} i_{x}_{j} 0")
+                L.append(f"Vm_{x}n_{j} d_{x}n_{j} i_{x}n_{j} 0")
+                node[x], node[x + "_N"] = f"i_{x}_{j}", f"i_{x}n_{j}"
+                vec += [f"i(Vm_{x}_{j})", f"i(Vm_{x}n_{j})"]
+            else:
+                node[x], node[x + "_N"] = f"d_{x}_{j}", f"d_{x}n_{j}"
+            vec += [f"v({node[x]})", f"v({node[x + '_N']})"]
+        for o in outs:
+            node[o], node[o + "_N"] = f"o_{o}_{j}", f"o_{o}n_{j}"
+            L.append(f"C_{o}_{j} o_{o}_{j} 0 {cp.load:g}")
+            L.append(f"C_{o}n_{j} o_{o}n_{j} 0 {cp.load:g}")
+            vec += [f"v(o_{o}_{j})", f"v(o_{o}n_{j})"]
+        L.append(f"Xdut_{j} " + " ".join(node.get(p, "0") for p in ports) + f" {spec.name}")
+        cp.node = node  # type: ignore[attr-defined]
+    b.vectors = vec
+    inc = "\n".join(f".include {p.resolve()}" for p in
+                    dict.fromkeys([netlists[DRIVER], netlists[spec.name]]))
+    deck = StrTemplate((BENCHES / "pfal_char.spice.tmpl").read_text()).substitute(
+        cell=spec.name, corner=c.name, driver=DRIVER,
+        models=pdk() / "libs.tech" / "combined" / "continuous", fet=c.fet, includes=inc,
+        vdd=c.vdd, temp=c.temp, circuit="\n".join(L), ramps=" ".join(map(ramp_tag, ramps)),
+        periods=PH_DUT + 4 * n, steps=STEPS, vectors=" ".join(vec))
+    return deck, b
+
+
+# ------------------------------------------------------------------------------- waveforms
+
+class Wave:
+    """Columns of one wrdata file (single time scale)."""
+
+    def __init__(self, path: Path, vectors: list[str]):
+        lines = path.read_text().splitlines()
+        rows = [ln.split() for ln in lines[1:] if ln.strip()]
+        self.t = [float(r[0]) for r in rows]
+        if len(rows[0]) != len(vectors) + 1:
+            raise TrapezaError(f"{path}: {len(rows[0]) - 1} columns for {len(vectors)} vectors")
+        self.col = {v.lower(): [float(r[i + 1]) for r in rows] for i, v in enumerate(vectors)}
+
+    def v(self, name: str) -> list[float]:
+        return self.col[name.lower()]
+
+    def _idx(self, t0: float, t1: float) -> tuple[int, int]:
+        return bisect.bisect_left(self.t, t0), bisect.bisect_right(self.t, t1)
+
+    def at(self, name: str, t: float) -> float:
+        y, i = self.v(name), bisect.bisect_left(self.t, t)
+        i = min(max(i, 1), len(self.t) - 1)
+        t0, t1 = self.t[i - 1], self.t[i]
+        return y[i - 1] + (y[i] - y[i - 1]) * (t - t0) / (t1 - t0)
+
+    def extreme(self, name: str, t0: float, t1: float) -> tuple[float, float]:
+        i0, i1 = self._idx(t0, t1)
+        seg = self.v(name)[i0:i1] + [self.at(name, t0), self.at(name, t1)]
+        return min(seg), max(seg)
+
+    def cross(self, name: str, level: float, t0: float, t1: float, rising: bool = True):
+        """First time in [t0, t1] the vector crosses `level` in the given direction."""
+        y = self.v(name)
+        i0, i1 = self._idx(t0, t1)
+        for i in range(max(i0, 1), min(i1 + 1, len(y))):
+            a, b = y[i - 1], y[i]
+            if (rising and a < level <= b) or (not rising and a > level >= b):
+                return self.t[i - 1] + (level - a) * (self.t[i] - self.t[i - 1]) / (b - a)
+        return None
+
+    def integral(self, f, t0: float, t1: float) -> float:
+        """Trapezoidal integral of f(index) over [t0, t1] (whole samples inside)."""
+        i0, i1 = self._idx(t0, t1)
+        s = 0.0
+        for i in range(i0 + 1, i1):
+            s += 0.5 * (f(i) + f(i - 1)) * (self.t[i] - self.t[i - 1])
+        return s
+
+
+# --------------------------------------------------------------------------------- analysis
+
+class CharError(TrapezaError):
+    pass
+
+
+def _check_copy(b: Bench, w: Wave, cp: Copy, T: float, vdd: float) -> list[str]:
+    """Function and swing of every cycle of one copy; returns failure texts (empty: pass)."""
+    errs = []
+    for m, combo in enumerate(b.seq):
+        want = b.spec.evaluate(combo)
+        ev0 = (PH_DUT + 4 * m) * T
+        for o in b.outputs:
+            hi, lo = (o, o + "_N") if want[o] else (o + "_N", o)
+            hmin = w.extreme(f"v({cp.node[hi]})", ev0 + T, ev0 + 2 * T)[0]
+            lmax = w.extreme(f"v({cp.node[lo]})", ev0 + T, ev0 + 2 * T)[1]
+            if hmin < SWING * vdd:
+                errs.append(f"node {hi} (copy {cp.tag}) cycle {m} inputs {combo}: "
+                            f"min {hmin:.3f} V in hold, want >= {SWING * vdd:.3f} V")
+            if lmax > (1 - SWING) * vdd:
+                errs.append(f"node {lo} (copy {cp.tag}) cycle {m} inputs {combo}: "
+                            f"max {lmax:.3f} V in hold, want <= {(1 - SWING) * vdd:.3f} V")
+    return errs
+
+
+def analyse_ramp(b: Bench, w: Wave, T: float, vdd: float) -> dict:
+    """Everything measured at one ramp time. Raises nothing: failures are listed."""
+    res = {"T": T, "fail": {}, "loads": {}}
+    for cp in b.copies:
+        e = _check_copy(b, w, cp, T, vdd)
+        if e:
+            res["fail"][cp.tag] = e
+    for cp in (c for c in b.copies if c.energy):
+        if cp.tag in res["fail"]:
+            continue
+        d = {"delay": {}, "trans": {}, "fall": {}, "residual": {}, "energy": [], "cin": {},
+             "truth": [], "leak": [], "pc_cap": [], "phases": []}
+        pc = f"v(pc_{cp.tag})"
+        missing: list[str] = []
+        ipc, ivp = w.v(f"i(Vpc_{cp.tag})"), w.v(f"i(Vvp_{cp.tag})")
+        vpc = w.v(pc)
+        d["leak"].append(abs(vdd * ivp[0]))
+        for m, combo in enumerate(b.seq):
+            want = b.spec.evaluate(combo)
+            ev0 = (PH_DUT + 4 * m) * T
+            t_pc = w.cross(pc, vdd / 2, ev0, ev0 + T)
+            t_pcf = w.cross(pc, vdd / 2, ev0 + 2 * T, ev0 + 3 * T, rising=False)
+            row = {"in": combo, "want": want}
+            for o in b.outputs:
+                hi = o if want[o] else o + "_N"
+                n = f"v({cp.node[hi]})"
+                t50 = w.cross(n, vdd / 2, ev0, ev0 + 2 * T)
+                t10 = w.cross(n, 0.1 * vdd, ev0, ev0 + 2 * T)
+                t90 = w.cross(n, 0.9 * vdd, ev0, ev0 + 2 * T)
+                tf = w.cross(n, vdd / 2, ev0 + 2 * T, ev0 + 4 * T, rising=False)
+                if None in (t_pc, t50, t10, t90):
+                    missing.append(f"node {hi} (copy {cp.tag}) cycle {m} inputs {combo}: "
+                                   "no 10/50/90 % rising crossing in evaluate/hold")
+                    continue
+                d["delay"].setdefault(hi, []).append(t50 - t_pc)
+                d["trans"].setdefault(hi, []).append(t90 - t10)
+                d["fall"].setdefault(hi, []).append(None if tf is None else tf - t_pcf)
+                for r in (o, o + "_N"):
+                    rn = f"v({cp.node[r]})"
+                    d["residual"].setdefault(r, []).append(
+                        w.extreme(rn, ev0 + 3 * T, ev0 + 4 * T)[1])
+                    row[r] = w.at(rn, ev0 + 1.5 * T)
+            # samples at the end of evaluate, mid-hold, end of recovery, mid-idle
+            d["phases"].append({r: [w.at(f"v({cp.node[r]})", ev0 + k * T) for k in PHASE_AT]
+                                for o in b.outputs for r in (o, o + "_N")})
+            if m > 0:  # the warm-up cycle starts from an uncharged state
+                d["energy"].append(w.integral(
+                    lambda i: -vpc[i] * ipc[i] - vdd * ivp[i], ev0, ev0 + 4 * T))
+                # PC pin capacitance: charge in evaluate over VDD, less the loaded rails
+                q = w.integral(lambda i: -ipc[i], ev0, ev0 + T)
+                d["pc_cap"].append(q / vdd - len(b.outputs) * cp.load)  # one rail per output
+            for x in b.spec.inputs:
+                r = x if combo[x] else x + "_N"
+                cur = w.v(f"i(Vm_{r.replace('_N', 'n')}_{cp.tag})")
+                e0 = (PH_DRV + 4 * m) * T
+                q = w.integral(lambda i: cur[i], e0, e0 + T)
+                vin = w.at(f"v({cp.node[r]})", e0 + T)
+                d["cin"].setdefault(r, []).append(q / vin)
+            d["truth"].append(row)
+        if missing:
+            res["fail"][cp.tag] = missing
+            continue
+        res["loads"][cp.load] = d
+    # setup / hold from the skew copies (reference load) and the unskewed reference copy
+    ok = {0.0: not any(c.load == REF_LOAD and c.energy and c.tag in res["fail"]
+                       for c in b.copies)}
+    for cp in b.copies:
+        if not cp.energy:
+            ok[cp.skew] = cp.tag not in res["fail"]
+    ref = next(c for c in b.copies if c.energy and c.load == REF_LOAD)
+    late = 0.0
+    for s in sorted(k for k in ok if k > 0):
+        if not ok[s]:
+            break
+        late = s
+    early = 0.0
+    for s in sorted((k for k in ok if k < 0), reverse=True):
+        if not ok[s]:
+            break
+        early = s
+    res["skew_ok"] = {f"{k:g}": v for k, v in sorted(ok.items())}
+    res["skew_pass"] = (early, late)
+
+    def copy_at(s):
+        return ref if s == 0.0 else next(c for c in b.copies if not c.energy and c.skew == s)
+    setup, hold = [], []
+    for m, combo in enumerate(b.seq):
+        ev0 = (PH_DUT + 4 * m) * T
+        t_pc = w.cross("v(pcs)", vdd / 2, ev0, ev0 + T)
+        for x in b.spec.inputs:
+            r = x if combo[x] else x + "_N"
+            cl, ce = copy_at(late), copy_at(early)
+            tr = w.cross(f"v({cl.node[r]})", vdd / 2, ev0 - 2 * T, ev0 + 2 * T)
+            tf = w.cross(f"v({ce.node[r]})", vdd / 2, ev0 - 2 * T, ev0 + 3 * T, rising=False)
+            if tr is not None:
+                setup.append(t_pc - tr)
+            if tf is not None:
+                hold.append(tf - t_pc)
+    res["setup"] = max(setup) if setup else None
+    res["hold"] = max(hold) if hold else None
+    res["setup_bounded"] = late < max(SKEWS)
+    res["hold_bounded"] = early > min(SKEWS)
+    return res
+
+
+def _summarise(spec: CellSpec, corner_name: str, per: dict[float, dict], vdd: float,
+               b: Bench) -> dict:
+    """Tables over (ramp, load) from the per-ramp analyses; raises for a table point failing."""
+    for T in TABLE_RAMPS:
+        if T not in per:
+            continue
+        r = per[T]
+        bad = [e for tag, errs in r["fail"].items() if tag.startswith("l") for e in errs]
+        if bad:
+            raise CharError(f"{spec.name} at {corner_name}, ramp {T * 1e9:g} ns: "
+                            f"{bad[0]} ({len(bad)} failures)")
+    tab = [T for T in TABLE_RAMPS if T in per]
+    rails = [r for o in spec.function for r in (o, o + "_N")]
+    loads = sorted(per[tab[0]]["loads"]) if tab else []
+    out = {"cell": spec.name, "corner": corner_name, "vdd": vdd, "swing": SWING,
+           "ramps": tab, "loads": loads, "rails": rails, "inputs": spec.inputs}
+
+    def table(f):
+        return [[f(per[T]["loads"][cl]) for cl in loads] for T in tab]
+    out["cell_rise"] = {r: table(lambda d, r=r: max(d["delay"][r])) for r in rails}
+    out["rise_transition"] = {r: table(lambda d, r=r: max(d["trans"][r])) for r in rails}
+    out["energy"] = table(lambda d: sum(d["energy"]) / len(d["energy"]))
+    out["energy_max"] = table(lambda d: max(d["energy"]))
+    falls = [f for T in tab for d in per[T]["loads"].values() for r in rails
+             for f in d["fall"].get(r, []) if True]
+    out["fall_crosses_half"] = all(f is not None for f in falls)
+    ref = per[REF_RAMP]["loads"][REF_LOAD]
+    out["ref"] = {
+        "delay": {r: max(ref["delay"][r]) for r in rails},
+        "fall": {r: (None if None in ref["fall"][r] else max(ref["fall"][r])) for r in rails},
+        "energy": sum(ref["energy"]) / len(ref["energy"]),
+        "truth": ref["truth"],
+        "phases": ref["phases"],
+    }
+    out["residual"] = {r: max(v for T in tab for d in per[T]["loads"].values()
+                              for v in d["residual"][r]) for r in rails}
+    out["residual_ref"] = {r: max(ref["residual"][r]) for r in rails}
+    hmin, lmax = [], []
+    for T in tab:
+        for d in per[T]["loads"].values():
+            for row in d["truth"]:
+                for o in spec.function:
+                    hi, lo = (o, o + "_N") if row["want"][o] else (o + "_N", o)
+                    hmin.append(row[hi])
+                    lmax.append(row[lo])
+    out["hold_high_min"], out["hold_low_max"] = min(hmin), max(lmax)
+    out["cin"] = {p: max(v for T in tab for d in per[T]["loads"].values()
+                         for v in d["cin"].get(p, [])) for p in
+                  [r for x in spec.inputs for r in (x, x + "_N")]}
+    out["pc_cap"] = max(v for d in per[REF_RAMP]["loads"].values() for v in d["pc_cap"])
+    out["leakage"] = max(v for T in tab for d in per[T]["loads"].values() for v in d["leak"])
+    for T in tab:
+        for k in ("setup", "hold"):
+            if per[T][k] is None:
+                raise CharError(f"{spec.name} at {corner_name}, ramp {T * 1e9:g} ns: no data "
+                                f"rail edge found for {k}")
+    out["setup"] = [per[T]["setup"] for T in tab]
+    out["hold"] = [per[T]["hold"] for T in tab]
+    out["skew_pass"] = {ramp_tag(T): per[T]["skew_pass"] for T in tab}
+    # energy over every ramp swept (probe ramps included) at the reference load
+    out["energy_vs_ramp"] = {}
+    out["probe"] = {}
+    for T, r in sorted(per.items()):
+        bad = [e for tag, errs in r["fail"].items() if tag.startswith("l") for e in errs]
+        lf = sorted({c.load for c in b.copies if c.energy and c.tag in r["fail"]})
+        out["probe"][ramp_tag(T)] = {
+            "pass_fF": [round(cl * 1e15, 3) for cl in sorted(r["loads"])],
+            "fail_fF": [round(cl * 1e15, 3) for cl in lf],
+            "first_failure": bad[0] if bad else None}
+        d = r["loads"].get(REF_LOAD)
+        if d and d["energy"]:
+            out["energy_vs_ramp"][ramp_tag(T)] = sum(d["energy"]) / len(d["energy"])
+    return out
+
+
+def _ngspice(deck: Path, timeout: int = 3600) -> str:
+    """ngspice in batch, one thread (sessions run side by side instead)."""
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env, text=True,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       stdin=subprocess.DEVNULL, timeout=timeout)
+    deck.with_suffix(".log").write_text(p.stdout)
+    if p.returncode != 0:
+        raise TrapezaError(f"ngspice failed (exit {p.returncode}), see {deck.with_suffix('.log')}")
+    return p.stdout
+
+
+def _session(spec, corner_name, netlists, workdir: Path, tag: str, ramps, loads, skews,
+             vdd: float) -> dict[float, dict]:
+    deck, b = make_bench(spec, corner_name, netlists, ramps, loads, skews)
+    d = workdir / tag
+    d.mkdir(parents=True, exist_ok=True)
+    for f in d.glob("wave_*"):
+        f.unlink()
+    path = d / f"{spec.name}.{corner_name}.{tag}.spice"
+    path.write_text(deck)
+    try:
+        _ngspice(path)
+    except (TrapezaError, subprocess.TimeoutExpired) as e:
+        raise CharError(f"{spec.name} at {corner_name}: the extracted netlist did not "
+                        f"simulate: {e}") from None
+    per = {}
+    for T in ramps:
+        f = d / f"wave_{ramp_tag(T)}"
+        if not f.exists() or f.stat().st_size == 0:
+            if T in TABLE_RAMPS:
+                raise CharError(f"{spec.name} at {corner_name}: no waveform for ramp "
+                                f"{T * 1e9:g} ns (simulation failed), see {path.with_suffix('.log')}")
+            continue
+        per[T] = analyse_ramp(b, Wave(f, b.vectors), T, vdd)
+        f.unlink()
+    return per, b
+
+
+def characterize(name: str, corner_name: str, netlists: dict[str, Path], workdir: Path,
+                 ramps=TABLE_RAMPS + PROBE_RAMPS, loads=TABLE_LOADS, skews=SKEWS) -> dict:
+    """Run one (cell, corner) and return its summary (tables in SI units). Two ngspice
+    sessions: the load copies over every ramp, the skew copies (reference load) over the
+    table ramps. Fails (CharError naming cell, corner and node) when a table ramp does not
+    simulate or a rail misses the stated swing or the function."""
+    spec = CELLS[name]
+    c = corner(corner_name)
+    ramps = tuple(sorted(ramps))
+    # a result is reused only for identical decks and netlists (incremental `make views`)
+    h = hashlib.sha256()
+    for sk in ((), skews):
+        h.update(make_bench(spec, corner_name, netlists, ramps, loads, sk)[0].encode())
+    for p in sorted({netlists[name], netlists[DRIVER]}):
+        h.update(p.read_bytes())
+    h.update(Path(__file__).read_bytes())
+    key = h.hexdigest()
+    cache = workdir / "result.json"
+    if cache.exists():
+        old = json.loads(cache.read_text())
+        if old.get("key") == key:
+            return old["result"]
+    t0 = time.time()
+    per, b = _session(spec, corner_name, netlists, workdir, "loads", ramps, loads, (), c.vdd)
+    if skews:
+        tab = tuple(T for T in ramps if T in TABLE_RAMPS)
+        sk, _ = _session(spec, corner_name, netlists, workdir, "skews", tab, (REF_LOAD,),
+                         skews, c.vdd)
+        for T, r in sk.items():
+            for k in ("skew_ok", "skew_pass", "setup", "hold", "setup_bounded", "hold_bounded"):
+                per[T][k] = r[k]
+            per[T]["fail"].update({f"skew:{t}": e for t, e in r["fail"].items()
+                                   if t.startswith("s")})
+    out = _summarise(spec, corner_name, per, c.vdd, b)
+    out["temp"] = c.temp
+    out["sim_seconds"] = round(time.time() - t0, 1)
+    out = json.loads(json.dumps(out))  # the form it has when read back
+    cache.write_text(json.dumps({"key": key, "result": out}))
+    return out
+
+
+def quick_check(name: str, corner_name: str, netlists: dict[str, Path], workdir: Path,
+                T: float = REF_RAMP) -> dict:
+    """The functional proof on its own: one ramp, reference load, no skew copies."""
+    return characterize(name, corner_name, netlists, workdir, ramps=(T,), loads=(REF_LOAD,),
+                        skews=())
+
+
+def characterize_library(names, corners, netlists: dict[str, Path], workdir: Path,
+                         jobs: int = 2, progress=print, **char) -> dict[str, dict[str, dict]]:
+    """{corner: {cell: summary}} for every (cell, corner), `jobs` ngspice sessions at once."""
+    t0 = time.time()
+    pairs = [(n, c) for c in corners for n in names]
+
+    def one(p):
+        n, c = p
+        try:
+            r = characterize(n, c, netlists, workdir / c / n, **char)
+        except CharError as e:
+            progress(f"[{time.time() - t0:6.1f}s] {n} {c}: FAILED: {e}")
+            return p, e
+        progress(f"[{time.time() - t0:6.1f}s] {n} {c}: {r['sim_seconds']} s")
+        return p, r
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        res = list(ex.map(one, pairs))
+    bad = [r for _, r in res if isinstance(r, Exception)]
+    if bad:
+        raise CharError(f"{len(bad)} of {len(res)} (cell, corner) runs failed:\n  "
+                        + "\n  ".join(str(e) for e in bad))
+    out: dict[str, dict[str, dict]] = {c: {} for c in corners}
+    for (n, c), r in res:
+        out[c][n] = r
+    return out
+
+
+def save(results: dict, path: Path) -> None:
+    path.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+
+
+def cpu_count() -> int:
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()

@@ -15,7 +15,15 @@ pytest-xdist; the package itself has no dependencies). Magic, netgen, ngspice an
 must be on PATH and `$PDK_ROOT/sky130A` must exist; otherwise a one-line error names what is
 missing. `make help` lists the targets. `.ci/run` runs `make test`.
 
-Not built yet: the macro (issue 6), Liberty/Verilog/datasheets (issue 4).
+Not built yet: the macro (issue 6).
+
+`make views` characterizes every logic cell with ngspice on its extracted R+C netlist at five
+corners and rewrites the committed `views/trapeza_pfal/` (Liberty per corner, Verilog models
+with specify blocks, merged LEF, measured data) and the datasheets in
+`build/trapeza_pfal/datasheets/`; see `docs/views.md`. It is slow (minutes per corner), so
+`make test` only checks the committed views against the sources and re-simulates one arc per
+cell. `scripts/bench_char.py` reports its wall time. matplotlib (datasheet figures) is pinned in
+the `test` and `docs` extras.
 
 ## What `make` writes
 
