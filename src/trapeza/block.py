@@ -2,10 +2,10 @@
 """A routed block that uses every row cell (issue 7): generated Verilog and SDC, OpenROAD
 place and route with a generated phase grid, merged GDS, DRC in both decks, netgen LVS.
 
-The block is a four-phase pipeline: stage s (s = 0..3) holds one instance of every cell
-of kind 'logic' in the registry, clocked by PC<s>; stage 0 reads the primary dual-rail
-inputs and every later stage reads the previous stage's outputs. One instance of each
-template cell (tap, fill, decap) is instantiated too. See docs/block.md.
+The block is a four-phase pipeline: input drivers on PC3, stage s (s = 0..3, on PC<s>)
+holding the kind 'logic' cells k with k mod 4 = s, restorers after stage 3; each stage
+reads the previous one's dual-rail pairs. One instance of each template cell (tap, fill,
+decap) is instantiated too. See docs/block.md.
 """
 from __future__ import annotations
 
@@ -14,6 +14,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -98,6 +99,59 @@ def load_macros(build: Path, names: list[str]) -> dict[str, Macro]:
     return out
 
 
+CUTS_SCRIPT = r'''
+import json, pya
+cfg = json.load(open(cfg_path))
+out = {}
+for name, gds in cfg["cells"].items():
+    ly = pya.Layout(); ly.read(gds)
+    top = ly.cell(name)
+    res = {}
+    for lef, spec in cfg["layers"].items():
+        l, d = map(int, spec.split("/"))
+        i = ly.find_layer(l, d)
+        if i is None:
+            continue
+        r = pya.Region(top.begin_shapes_rec(i)).merged()
+        res[lef] = [[b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu]
+                    for b in (p.bbox() for p in r.each())]
+    out[name] = res
+json.dump(out, open(cfg["out"], "w"))
+'''
+CUT_LAYERS = {"mcon": "67/44", "via": "68/44", "via2": "69/44"}
+
+
+def flow_lefs(build: Path, names: list[str], d: Path) -> dict[str, Path]:
+    """Cell LEFs for the router: Magic's LEF plus the cell's contact cuts (mcon, via1,
+    via2 from its GDS) as OBS, so a router via never lands on or beside a cell's own cut
+    (Magic writes metal only; without the cuts the router overlapped a cell's via1)."""
+    d.mkdir(parents=True, exist_ok=True)
+    cfg = d / "cuts.json"
+    out = d / "cuts.out.json"
+    cfg.write_text(json.dumps({"cells": {n: str(cell_dir(build, n) / f"{n}.gds") for n in names},
+                               "layers": CUT_LAYERS, "out": str(out)}))
+    (d / "cuts.py").write_text(CUTS_SCRIPT)
+    run(["klayout", "-b", "-r", str(d / "cuts.py"), "-rd", f"cfg_path={cfg}"], d,
+        d / "cuts.log")
+    cuts = json.loads(out.read_text())
+    res = {}
+    for n in names:
+        text = (cell_dir(build, n) / f"{n}.lef").read_text()
+        obs = "".join(f"      LAYER {layer} ;\n" + "".join(
+            f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;\n" for x0, y0, x1, y1 in rects)
+            for layer, rects in cuts[n].items() if rects)
+        if obs:
+            if re.search(r"^\s*OBS\s*$", text, re.M):
+                text = re.sub(r"^(\s*OBS\s*\n)", lambda m: m.group(1) + obs, text, count=1,
+                              flags=re.M)
+            else:
+                text = text.replace(f"END {n}\n", f"  OBS\n{obs}  END\nEND {n}\n", 1)
+        p = d / f"{n}.lef"
+        p.write_text(text)
+        res[n] = p
+    return res
+
+
 def pc_riser(m: Macro) -> tuple[float, float, float, float]:
     """The PC pin's met1 riser: its tallest met1 rect (docs/template.md)."""
     rects = m.pins.get("PC", {}).get("met1", [])
@@ -108,14 +162,27 @@ def pc_riser(m: Macro) -> tuple[float, float, float, float]:
 
 # ----------------------------------------------------------------------------- netlist
 def row_cells() -> tuple[list[CellSpec], list[CellSpec]]:
-    """(logic cells, template cells) from the registry, in registry order."""
-    logic = [s for s in CELLS.values() if s.kind == "logic"]
+    """(cells with logic, template cells) from the registry, in registry order. Cells with
+    logic are kinds 'logic' (PFAL/IECRL gates), 'driver' (static in) and 'restorer'
+    (static out); any other kind with a function is taken as 'logic'."""
+    logic = [s for s in CELLS.values() if s.kind != "template"]
     templ = [s for s in CELLS.values() if s.kind == "template"]
     return logic, templ
 
 
+def pin_roles(spec: CellSpec, macro: "Macro") -> dict:
+    """Which LEF pins a cell's instance connects: inputs as (X, X_N or None), outputs as
+    (Y, Y_N or None), and whether it has a PC pin. Dual rail: X_N/Y_N exist for adiabatic
+    pins; a driver's static input has no complement."""
+    pins = set(macro.pins)
+    ins = [(x, f"{x}_N" if f"{x}_N" in pins else None) for x in spec.inputs]
+    outs = [(y, f"{y}_N" if f"{y}_N" in pins else None) for y in spec.function]
+    return {"in": ins, "out": outs, "pc": "PC" in pins}
+
+
 def expected_pins(spec: CellSpec) -> list[str]:
-    """The dual-rail pin convention: X, X_N per input, Y, Y_N per output, PC, row pins."""
+    """The dual-rail pin convention of a kind 'logic' cell: X, X_N per input, Y, Y_N per
+    output, PC (plus the row pins)."""
     pins = []
     for x in spec.inputs:
         pins += [x, f"{x}_N"]
@@ -124,18 +191,24 @@ def expected_pins(spec: CellSpec) -> list[str]:
     return pins + ["PC"]
 
 
-def check_convention(logic: list[CellSpec], macros: dict[str, Macro]) -> list[str]:
+def check_convention(logic: list[CellSpec], macros: dict[str, "Macro"]) -> list[str]:
     """Cells whose LEF breaks the pin convention, with the reason (reported, not fixed)."""
     bad = []
     for s in logic:
         m = macros[s.name]
-        want = set(expected_pins(s)) | {"VPWR", "VGND"}
         have = set(m.pins)
+        if s.kind == "logic":
+            want = set(expected_pins(s)) | {"VPWR", "VGND"}
+        else:   # driver: static inputs; restorer: static outputs, maybe no PC
+            want = set(s.inputs) | set(s.function) | {"VPWR", "VGND"}
         if not want <= have:
             bad.append(f"{s.name}: LEF lacks pins {sorted(want - have)}")
-        elif extra := have - want - set(ROW_PINS):
+            continue
+        r = pin_roles(s, m)
+        known = {p for pair in r["in"] + r["out"] for p in pair if p} | set(ROW_PINS) | {"PC"}
+        if extra := have - known:
             bad.append(f"{s.name}: LEF has pins outside the convention {sorted(extra)}")
-        else:
+        elif r["pc"]:
             try:
                 pc_riser(m)
             except TrapezaError as e:
@@ -156,14 +229,24 @@ def _inst(cell: str, name: str, conns: dict[str, str]) -> str:
     return f"  {cell} {name} (\n    {body}\n  );\n"
 
 
-def gen_netlist(logic: list[CellSpec], templ: list[CellSpec],
-                macros: dict[str, Macro]) -> Netlist:
-    if not logic:
+def _short(spec: CellSpec) -> str:
+    lib, base = spec.name.split("__", 1)
+    return base if lib == LIB else f"{lib.split('_', 1)[-1]}_{base}"
+
+
+def gen_netlist(logic: list[CellSpec], templ: list[CellSpec], macros) -> Netlist:
+    """The four-phase pipeline (docs/block.md):
+    drivers (phase 3, static primary inputs) -> stage 0 .. stage 3 (phase s: the kind
+    'logic' cells k with k mod 4 = s, reading the previous stage's pairs round-robin) ->
+    restorers (phase 0, static outputs). Template cells: one instance each."""
+    gates = [s for s in logic if s.kind not in ("driver", "restorer")]
+    drivers = [s for s in logic if s.kind == "driver"]
+    restorers = [s for s in logic if s.kind == "restorer"]
+    if not gates:
         raise TrapezaError("the registry has no cell of kind 'logic'")
-    width = max(len(logic), max(len(s.inputs) for s in logic), 2)
-    prev = [(f"in{i}", f"in{i}_n") for i in range(width)]
-    inputs = [n for pair in prev for n in pair]
-    body, wires, insts = [], [], []
+    roles = {s.name: pin_roles(s, macros[s.name]) for s in logic}
+    width = max(-(-len(gates) // PHASES), max(len(s.inputs) for s in gates), 2)
+    body, wires, insts, inputs, outputs = [], [], [], [], []
 
     def row(cell: str, conns: dict) -> dict:
         pins = macros[cell].pins
@@ -172,39 +255,79 @@ def gen_netlist(logic: list[CellSpec], templ: list[CellSpec],
                 conns[p] = n
         return conns
 
-    outputs: list[str] = []
+    def place(spec, inst, phase, sources, prefix):
+        """Connect spec's inputs from `sources` (pairs), make its output nets."""
+        r = roles[spec.name]
+        conns, made = {}, []
+        for j, (x, xn) in enumerate(r["in"]):
+            t, f = sources[j]
+            if j % 2 and xn:      # odd inputs read the complement pair (both rails swap)
+                t, f = f, t
+            conns[x] = t
+            if xn:
+                conns[xn] = f
+        for y, yn in r["out"]:
+            net = f"{prefix}_{y.lower()}"
+            conns[y] = net
+            if yn:
+                conns[yn] = f"{net}_n"
+            made.append((net, f"{net}_n" if yn else None))
+        if r["pc"]:
+            conns["PC"] = f"PC{phase}"
+        body.append(_inst(spec.name, inst, row(spec.name, conns)))
+        insts.append((inst, spec.name, phase if r["pc"] else None))
+        return made
+
+    prev = []
+    for spec in drivers:
+        pis = [f"d_{_short(spec)}_{x.lower()}" for x, _ in roles[spec.name]["in"]]
+        inputs += pis
+        made = place(spec, f"drv_{_short(spec)}", PHASES - 1, [(p, None) for p in pis],
+                     f"drv_{_short(spec)}")
+        prev += [m for m in made if m[1]]
+        wires += [n for m in made for n in m if n]
+    i = 0
+    while len(prev) < width:
+        prev.append((f"in{i}", f"in{i}_n"))
+        inputs += [f"in{i}", f"in{i}_n"]
+        i += 1
     for s in range(PHASES):
         cur = []
-        for k, spec in enumerate(logic):
-            short = spec.name.split("__", 1)[1]
-            inst = f"s{s}_{short}"
-            conns = {}
-            for j, x in enumerate(spec.inputs):
-                t, f = prev[(k + j) % len(prev)]
-                if j % 2:          # odd inputs read the complement pair (both rails swap)
-                    t, f = f, t
-                conns[x], conns[f"{x}_N"] = t, f
-            for y in spec.function:
-                net = f"s{s}_{short}_{y.lower()}"
-                conns[y], conns[f"{y}_N"] = net, f"{net}_n"
-                cur.append((net, f"{net}_n"))
-            conns["PC"] = f"PC{s}"
-            body.append(_inst(spec.name, inst, row(spec.name, conns)))
-            insts.append((inst, spec.name, s))
-        if s == PHASES - 1:
-            outputs = [n for pair in cur for n in pair]
-        else:
-            wires += [n for pair in cur for n in pair]
+        # gate k sits in stage k mod 4 (so every cell appears once and every phase is used);
+        # a stage with no gate of its own gets buffer copies of the first gates
+        mine = [g for k, g in enumerate(gates) if k % PHASES == s] or [gates[s % len(gates)]]
+        for k, spec in enumerate(mine):
+            n_in = len(roles[spec.name]["in"])
+            src = [prev[(k + j) % len(prev)] for j in range(n_in)]
+            made = place(spec, f"s{s}_{_short(spec)}", s, src, f"s{s}_{_short(spec)}")
+            cur += made
+        wires += [n for m in cur for n in m if n]
         prev = cur
+    last = prev
+    for k, spec in enumerate(restorers):
+        n_in = len(roles[spec.name]["in"])
+        src = [last[(k + j) % len(last)] for j in range(n_in)]
+        made = place(spec, f"rst_{_short(spec)}", 0, src, f"rst_{_short(spec)}")
+        outputs += [n for m in made for n in m if n]
+    # the last stage's pairs not read by a restorer leave the block as outputs
+    read = {n for ln in body[-len(restorers):] for n in re.findall(r"\((s3_\w+)\)", ln)} \
+        if restorers else set()
+    for m in last:
+        for n in m:
+            if n and n not in read:
+                outputs.append(n)
+    wires = [w for w in wires if w not in outputs]
     for spec in templ:
-        inst = f"u_{spec.name.split('__', 1)[1]}"
+        inst = f"u_{_short(spec)}"
         body.append(_inst(spec.name, inst, row(spec.name, {})))
         insts.append((inst, spec.name, None))
-    ports = inputs + outputs + [f"PC{k}" for k in range(PHASES)] + ["VPWR", "VGND"]
-    v = [f"// Generated by trapeza (src/trapeza/block.py) from the cell registry; do not edit.",
-         f"// {len(logic)} logic cells x {PHASES} phases + {len(templ)} template cells.",
+    pcs = [f"PC{k}" for k in range(PHASES)]
+    ports = inputs + outputs + pcs + ["VPWR", "VGND"]
+    v = ["// Generated by trapeza (src/trapeza/block.py) from the cell registry; do not edit.",
+         f"// {len(drivers)} drivers, {len(gates)} logic cells x {PHASES} phases, "
+         f"{len(restorers)} restorers, {len(templ)} template cells.",
          f"module {TOP} ({', '.join(ports)});"]
-    v += [f"  input {n};" for n in inputs + [f"PC{k}" for k in range(PHASES)]]
+    v += [f"  input {n};" for n in inputs + pcs]
     v += [f"  output {n};" for n in outputs]
     v += ["  inout VPWR;", "  inout VGND;"]
     v += [f"  wire {n};" for n in wires]
@@ -219,7 +342,8 @@ def gen_sdc(period: float = 40.0) -> str:
         lines.append(f"create_clock -name PC{k} -period {period:g} "
                      f"-waveform {{{k * q:g} {k * q + period / 2:g}}} [get_ports PC{k}]")
     lines += ["set_input_delay 0 -clock PC3 [get_ports in*]",
-              "set_output_delay 0 -clock PC0 [get_ports s*]", ""]
+              "set_input_delay 0 -clock PC3 [get_ports d_*]",
+              "set_output_delay 0 -clock PC0 [all_outputs]", ""]
     return "\n".join(lines)
 
 
@@ -259,7 +383,7 @@ def cdl_ports(cdl: Path) -> list[str]:
 # ----------------------------------------------------------------------------- OpenROAD
 @dataclass(frozen=True)
 class Floorplan:
-    utilization: float = 0.35
+    utilization: float = 0.30
     margin_x_left: float = 6.90     # room for the VGND (met1) and VPWR (met2) straps
     margin_x_right: float = 7.36    # room for the four met3 phase straps
     margin_y: float = 5.44          # room for the I/O pins and routes (one row: the core snaps to rows)
@@ -290,7 +414,7 @@ def _tcl_list(xs) -> str:
 
 
 def write_config(d: Path, build: Path, netlist: Netlist, macros, fpl: dict, T: Template,
-                 fp: Floorplan, libs: list[Path]) -> Path:
+                 fp: Floorplan, libs: list[Path], lefs: dict[str, Path]) -> Path:
     cx0, cy0, cx1, cy1 = fpl["core"]
     names = sorted({c for _, c, _ in netlist.instances} | set(macros))
     grid = {
@@ -304,7 +428,7 @@ def write_config(d: Path, build: Path, netlist: Netlist, macros, fpl: dict, T: T
     cfg = {
         "tech_lef": pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
         "site_lef": build / LIB / f"{LIB}.site.lef",
-        "cell_lefs": _tcl_list(cell_dir(build, n) / f"{n}.lef" for n in names),
+        "cell_lefs": _tcl_list(lefs[n] for n in names),
         "libs": _tcl_list(libs),
         "verilog": d / f"{TOP}.v", "top": TOP, "site": T.site_name,
         "die": _tcl_list(fpl["die"]), "core": _tcl_list(fpl["core"]),
@@ -313,7 +437,7 @@ def write_config(d: Path, build: Path, netlist: Netlist, macros, fpl: dict, T: T
         "tap": TAP, "tap_distance": fp.tap_distance, "tap_max": fp.tap_max,
         "decap": f"{LIB}__decap_4",
         "fills": _tcl_list(f"{LIB}__fill_{k}" for k in (4, 2, 1)),
-        "density": 0.6, "route_layers": fp.route_layers,
+        "density": 0.4, "route_layers": fp.route_layers,
         "grid": "{" + " ".join(f"{k} {v}" for k, v in grid.items()) + "}",
     }
     p = d / "config.tcl"
@@ -322,17 +446,21 @@ def write_config(d: Path, build: Path, netlist: Netlist, macros, fpl: dict, T: T
     return p
 
 
-def run_openroad(d: Path) -> dict:
+def run_openroad(d: Path, timeout: int = 1800) -> dict:
     """Run the flow; parse TRAPEZA_* lines. A failed run raises with the reason."""
     log = d / "openroad.log"
-    try:
-        out = run(["openroad", "-no_init", "-exit", str(FLOW / "block.tcl")], d, log,
-                  timeout=1800)
-    except TrapezaError:
-        text = log.read_text() if log.exists() else ""
-        why = re.findall(r"^TRAPEZA_FAIL (.*)$", text, re.M) or \
-            re.findall(r"^\[ERROR.*$", text, re.M) or ["see " + str(log)]
-        raise TrapezaError(f"openroad: {why[-1]}") from None
+    with open(log, "w") as f:   # streamed, so a long run can be watched
+        try:
+            rc = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "block.tcl")],
+                                cwd=d, stdout=f, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, timeout=timeout).returncode
+        except subprocess.TimeoutExpired:
+            raise TrapezaError(f"openroad: no result after {timeout} s, see {log}") from None
+    out = log.read_text()
+    if rc != 0:
+        why = re.findall(r"^TRAPEZA_FAIL (.*)$", out, re.M) or \
+            re.findall(r"^\[ERROR.*$", out, re.M) or ["see " + str(log)]
+        raise TrapezaError(f"openroad (exit {rc}): {why[-1]}")
     res = {"route_drc": int(re.search(r"^TRAPEZA_ROUTE_DRC (\d+)", out, re.M).group(1)),
            "phase_vias": int(re.search(r"^TRAPEZA_PHASE_VIAS (\d+)", out, re.M).group(1)),
            "tap_worst_um": float(re.search(r"^TRAPEZA_TAP_WORST_UM (\S+)", out, re.M).group(1)),
@@ -428,6 +556,13 @@ def reference_spice(d: Path, build: Path, final_v: Path, names: list[str]) -> Pa
     return ref
 
 
+def block_lvs(d: Path, build: Path, names: list[str]) -> dict:
+    """netgen: Magic's extraction of <top>.mag against the routed Verilog + CDL."""
+    ext = extract(d, build, names)
+    ref = reference_spice(d, build, d / f"{TOP}.final.v", names)
+    return netgen.lvs(ext, ref, TOP, d)
+
+
 # ----------------------------------------------------------------------------- STA
 def find_libs(root: Path) -> list[Path]:
     return sorted((root / "views" / LIB).glob("*.lib")) if (root / "views" / LIB).is_dir() else []
@@ -484,7 +619,8 @@ def build_block(build: Path, out: Path, T: Template = DEFAULT, fp: Floorplan = F
     (out / f"{TOP}.sdc").write_text(gen_sdc())
     fpl = floorplan(macros, net.instances, T, fp)
     libs = find_libs(root)
-    write_config(out, build, net, macros, fpl, T, fp, [])
+    lefs = flow_lefs(build, names, out / "lef")
+    write_config(out, build, net, macros, fpl, T, fp, [], lefs)
     lap("netlist")
     pnr = run_openroad(out)
     lap("openroad")
@@ -496,9 +632,7 @@ def build_block(build: Path, out: Path, T: Template = DEFAULT, fp: Floorplan = F
     lap("magic_drc")
     kdrc = klayout.drc(out / f"{TOP}.gds", TOP)
     lap("klayout_drc")
-    ext = extract(out, build, names)
-    ref = reference_spice(out, build, out / f"{TOP}.final.v", names)
-    lvs = netgen.lvs(ext, ref, TOP, out)
+    lvs = block_lvs(out, build, names)
     lap("lvs")
     if libs:
         sta = run_sta(out, libs, out / f"{TOP}.final.v")
@@ -513,6 +647,7 @@ def build_block(build: Path, out: Path, T: Template = DEFAULT, fp: Floorplan = F
         "core_um": pnr["core_um"], "cell_area_um2": pnr["cell_area_um2"][0],
         "phase_vias": pnr["phase_vias"], "tap_worst_um": pnr["tap_worst_um"],
         "route_drc": pnr["route_drc"],
+        "phase_of": {i: ph for i, _, ph in net.instances if ph is not None},
         "magic_drc": mdrc["count"], "magic_drc_why": mdrc["why"], "magic_drc_at": mdrc["at"],
         "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
         "lvs": "match" if lvs["match"] else lvs["final"], "sta": sta,

@@ -52,7 +52,7 @@ puts "TRAPEZA_PHASE_VIAS $n_vias"
 
 set_routing_layers -signal $cfg(route_layers)
 global_route -verbose
-detailed_route -output_drc route_drc.rpt -verbose 0
+detailed_route -output_drc route_drc.rpt -verbose 1
 set drc 0
 if {[file exists route_drc.rpt]} {
   set f [open route_drc.rpt]; set t [read $f]; close $f

@@ -1,0 +1,199 @@
+# SPDX-License-Identifier: Apache-2.0
+"""Issue 7: the row cells in a real block. Generated netlist and SDC (no tools); cell LEF
+against GDS pins (KLayout); the OpenROAD block with its merged-GDS DRC in both decks and
+netgen LVS, and a damaged copy (a PC via1 moved to the wrong phase stripe) that must fail."""
+import re
+import shutil
+import time
+from pathlib import Path
+
+import pytest
+
+from trapeza import block
+from trapeza.cells import CELLS
+from trapeza.verify import lefpins
+
+LOGIC = [n for n, s in CELLS.items() if s.kind == "logic"]
+WITH_LOGIC = [n for n, s in CELLS.items() if s.kind != "template"]
+
+
+def _macro(views_cache, name):
+    return block.parse_lef((views_cache(name) / f"{name}.lef").read_text())[name]
+
+
+# ------------------------------------------------------------------ no tools
+class FakeMacro:
+    def __init__(self, pins):
+        self.pins = {p: {} for p in pins}
+
+
+def _fake_macros():
+    out = {}
+    for n, s in CELLS.items():
+        if s.kind == "logic":
+            pins = block.expected_pins(s) + ["VPWR", "VGND", "VPB", "VNB"]
+        elif s.kind == "driver":
+            pins = s.inputs + ["Y", "Y_N", "PC", "VPWR", "VGND"]
+        elif s.kind == "restorer":
+            pins = [p for x in s.inputs for p in (x, x + "_N")] + ["Y", "Y_N", "VPWR", "VGND"]
+        else:
+            pins = ["VPWR", "VGND"]
+        out[n] = FakeMacro(pins)
+    return out
+
+
+def test_netlist_uses_every_row_cell_on_its_phase():
+    logic, templ = block.row_cells()
+    assert {s.name for s in logic} == set(WITH_LOGIC) and templ
+    net = block.gen_netlist(logic, templ, _fake_macros())
+    used = {c for _, c, _ in net.instances}
+    assert used == set(CELLS)
+    for inst, cell, ph in net.instances:
+        if ph is None:
+            continue
+        m = re.search(rf"{cell} {inst} \((.*?)\);", net.verilog, re.S)
+        assert f".PC(PC{ph})" in m.group(1), inst
+        assert inst.startswith((f"s{ph}_", "drv_", "rst_"))
+    # every kind 'logic' cell is in stage (registry index mod 4), on that phase
+    for k, n in enumerate(LOGIC):
+        assert (f"s{k % 4}_" , k % 4) in {(i[:3], ph) for i, c, ph in net.instances if c == n}
+    assert {ph for *_, ph in net.instances} >= set(range(block.PHASES))
+    # dual rail: each input X reads a (Y, Y_N) pair of one earlier cell or primary input
+    for inst, cell, ph in net.instances:
+        if ph is None:
+            continue
+        body = re.search(rf"{cell} {inst} \((.*?)\);", net.verilog, re.S).group(1)
+        conns = dict(re.findall(r"\.(\w+)\(([^)]*)\)", body))
+        for x in CELLS[cell].inputs:
+            if f"{x}_N" not in conns:
+                continue
+            t, f = conns[x], conns[f"{x}_N"]
+            assert {t.removesuffix("_n"), f.removesuffix("_n")} == {min(t, f, key=len)}, (inst, x)
+
+
+def test_sdc_has_four_clocks_a_quarter_period_apart():
+    sdc = block.gen_sdc(40)
+    rise = [float(m) for m in re.findall(r"-waveform \{(\S+) ", sdc)]
+    assert rise == [0, 10, 20, 30]
+    assert all(f"[get_ports PC{k}]" in sdc for k in range(4))
+
+
+def test_verilog_to_spice_keeps_port_order_and_marks_open_pins():
+    v = ("module trapeza_block (a, b, PC0, VPWR, VGND);\n input a; output b;\n"
+         " trapeza_pfal__buf_1 u1 (.A_N(x), .A(a), .Y(b), .PC(PC0), .VPWR(VPWR), .VGND(VGND));\n"
+         "endmodule\n")
+    ports = {"trapeza_pfal__buf_1": ["A", "A_N", "PC", "Y", "Y_N", "VPWR", "VGND", "VPB", "VNB"]}
+    sp = block.verilog_to_spice(v, ports, "trapeza_block")
+    lines = sp.splitlines()
+    assert lines[0] == ".subckt trapeza_block a b PC0 VPWR VGND"
+    assert lines[1].split() == ["Xu1", "a", "x", "PC0", "b", "_open1_", "VPWR", "VGND",
+                                "_open2_", "_open3_", "trapeza_pfal__buf_1"]
+
+
+# ------------------------------------------------------------------ LEF views (Magic, KLayout)
+@pytest.mark.magic
+@pytest.mark.klayout
+@pytest.mark.parametrize("name", list(CELLS))
+def test_cell_lef_agrees_with_gds_pins(name, views_cache, T, tmp_path):
+    d = views_cache(name)
+    m = _macro(views_cache, name)
+    r = lefpins.check(m.pins, d / f"{name}.gds", name, tmp_path)
+    assert r["errors"] == [], r
+    assert set(m.pins) <= set(r["labels"])
+    # met2 and above belong to the phase stripes and the router: only the PC pin's riser
+    # crosses the stripe band, and no cell shape may sit on a stripe.
+    band = [(T.pc_track_y(k) - T.pc_track_w // 2) / 1000 for k in range(4)]
+    for pin, g in list(m.pins.items()) + [("OBS", m.obs)]:
+        for x0, y0, x1, y1 in g.get("met2", []):
+            assert all(y1 <= b - 0.14 or y0 >= b + T.pc_track_w / 1000 + 0.14 for b in band), \
+                (name, pin, "met2 shape within spacing of a phase stripe")
+        assert not any(k in g for k in ("met3", "met4", "met5")), (name, pin)
+    if "PC" in m.pins:
+        x0, y0, x1, y1 = block.pc_riser(m)
+        for k in range(4):   # the riser crosses every stripe with room for the via1 pad
+            y = T.pc_track_y(k) / 1000
+            assert y0 <= y - 0.16 and y + 0.16 <= y1, (name, k)
+        assert x1 - x0 >= 0.26
+
+
+@pytest.mark.magic
+@pytest.mark.klayout
+def test_lef_pin_moved_off_its_shape_is_caught(views_cache, tmp_path):
+    name = "trapeza_pfal__buf_1"
+    m = _macro(views_cache, name)
+    x0, y0, x1, y1 = m.pins["A"]["li1"][0]
+    m.pins["A"]["li1"][0] = (x0 + 0.3, y0, x1 + 0.3, y1)
+    r = lefpins.check(m.pins, views_cache(name) / f"{name}.gds", name, tmp_path)
+    assert any(e.startswith("A: LEF li1 rect not on drawn li1") for e in r["errors"]), r
+    assert any("A: GDS label" in e for e in r["errors"]), r
+
+
+# ------------------------------------------------------------------ the block
+@pytest.fixture(scope="session")
+def routed(tmp_path_factory, views_cache):
+    for n in CELLS:
+        views_cache(n)
+    build = views_cache(next(iter(CELLS))).parents[2]
+    out = tmp_path_factory.mktemp("block")
+    t0 = time.time()
+    rep = block.build_block(build, out, progress=lambda s: None)
+    rep["_test_wall_s"] = round(time.time() - t0, 1)
+    return build, out, rep
+
+
+@pytest.mark.openroad
+@pytest.mark.magic
+@pytest.mark.klayout
+@pytest.mark.netgen
+def test_block_routes_clean_and_matches(routed, capsys):
+    build, out, rep = routed
+    with capsys.disabled():
+        print(f"\n[block] {len(rep['logic_cells'])} logic cells, {sum(rep['instances'].values())}"
+              f" instances, core {rep['core_um']} um, route DRC {rep['route_drc']}, Magic DRC "
+              f"{rep['magic_drc']}, KLayout DRC {rep['klayout_drc']}, LVS {rep['lvs']}, "
+              f"wall {rep['_test_wall_s']} s {rep['seconds']}")
+    assert set(rep["instances"]) == set(CELLS)
+    assert rep["route_drc"] == 0
+    assert rep["magic_drc"] == 0, rep["magic_drc_why"]
+    assert rep["klayout_drc"] == 0, rep["klayout_drc_why"]
+    assert rep["lvs"] == "match"
+    assert rep["tap_worst_um"] <= 15.0
+    assert rep["phase_vias"] == len(rep["phase_of"]) >= block.PHASES * len(LOGIC)
+    # one via per PC pin, on the stripe of the phase the Verilog gives that instance
+    assert sorted(i for i, *_ in rep["via_list"]) == sorted(rep["phase_of"])
+    for inst, ph, _, _ in rep["via_list"]:
+        assert ph == f"PC{rep['phase_of'][inst]}", (inst, ph)
+
+
+def _move_one_pc_via(out: Path, rep: dict, T) -> str:
+    """Damage: the first logic instance's via1 moves to the next phase's stripe."""
+    cfg = (out / "config.tcl").read_text()
+    cy0 = float(re.search(r"set cfg\(core\) \{\S+ (\S+)", cfg).group(1))
+    inst, ph, x, y = rep["via_list"][0]
+    x, y, k = float(x), float(y), int(ph[2:])
+    H = T.height / 1000
+    r = int((y - cy0) // H)
+    y0 = cy0 + r * H
+    pcy = [T.pc_track_y(j) / 1000 for j in range(4)]
+    k2 = (k + 1) % 4
+    y2 = y0 + pcy[k2] if r % 2 == 0 else y0 + H - pcy[k2]
+    d = out / f"{block.TOP}.def"
+    text = d.read_text()
+    old = f"( {round(x * 1000)} {round(y * 1000)} ) M1M2_PR_R"
+    assert text.count(old) == 1, old
+    d.write_text(text.replace(old, f"( {round(x * 1000)} {round(y2 * 1000)} ) M1M2_PR_R"))
+    return inst
+
+
+@pytest.mark.openroad
+@pytest.mark.magic
+@pytest.mark.netgen
+def test_pc_via_on_wrong_phase_stripe_fails_lvs(routed, T, tmp_path):
+    build, out, rep = routed
+    for f in (f"{block.TOP}.def", f"{block.TOP}.final.v", "config.tcl"):
+        shutil.copy(out / f, tmp_path / f)
+    _move_one_pc_via(tmp_path, rep, T)
+    names = list(CELLS)
+    block.merge_gds(tmp_path, build, names)
+    r = block.block_lvs(tmp_path, build, names)
+    assert not r["match"], r

@@ -1,0 +1,93 @@
+# The trapeza block: every row cell, placed and routed (issue 7)
+
+`make block` (or `trapeza block --build build --out build/block`) takes the cells that
+`trapeza cells` built and proves they work in a routed block:
+
+1. **Netlist** (`src/trapeza/block.py`, `gen_netlist`): generated from the registry
+   `CELLS`, so a new cell is picked up without code changes. A four-phase pipeline:
+   - `drv_*`: every cell of kind `driver` (static inputs `d_*`), on PC3;
+   - stages `s0_*` .. `s3_*`: the cells of kind `logic`, in registry order, go to stage
+     k mod 4, so each appears once and each phase is used (a stage left empty gets a copy
+     of an earlier gate); stage *s* is on phase PC*s*. Stage 0 reads the drivers' pairs and primary dual-rail inputs
+     `in<i>`/`in<i>_n`; stage *s* reads stage *s-1*'s (Y, Y_N) pairs round-robin
+     (odd-numbered inputs take the pair swapped, Y_N as X and Y as X_N);
+   - `rst_*`: every cell of kind `restorer`, on PC0 if it has a PC pin, reading stage 3;
+   - one instance of each `template` cell (tap, decap, fills).
+   Pins follow the dual-rail convention: inputs X and X_N, outputs Y and Y_N, PC, VPWR,
+   VGND, VPB (tied to VPWR), VNB (tied to VGND). A cell whose LEF breaks it is reported
+   with its name and the pins in question, and the flow stops.
+2. **SDC** (`gen_sdc`): PC0..PC3 are four clocks of one period a quarter period apart.
+3. **OpenROAD** (`src/trapeza/flow/block.tcl`): the sky130 tech LEF, our
+   `trapeza_pfal.site.lef` (SITE `trapeza_site` 0.46 x 5.44) and the cell LEFs that Magic
+   wrote; `initialize_floorplan` on `trapeza_site` (odd rows MX); the phase and rail grid
+   (below); `tapcell` with `trapeza_pfal__tap_1` (checkerboard, `-distance 7`, and the flow
+   checks every cell edge lies <= 15 um from a tap in its row); pins on the top/bottom
+   edges; global and detailed placement; `filler_placement` with decap_4, fill_4/2/1;
+   then one via1 per PC pin; global and detailed route on met1-met4. The script exits
+   non-zero (`TRAPEZA_FAIL ...`) on a placement error, a tap gap, a PC riser that does not
+   cross its stripe, or any detailed-route violation.
+4. **Merged GDS**: Magic loads the full cell layouts (`build/.../<cell>.mag`) and reads
+   the routed DEF over them (`def read`), so every abstract is replaced by the cell's
+   layout; it writes `trapeza_block.mag` and `.gds`. Magic `drc(full)` and the kit's
+   `sky130A_mr.drc` (feol, beol, offgrid) run on it.
+5. **LVS**: Magic extracts the merged block (`ext2spice lvs`); the reference is OpenROAD's
+   routed Verilog (`write_verilog -include_pwr_gnd`, so taps and fills are in it)
+   converted to SPICE (`verilog_to_spice`) together with every cell's CDL (written from
+   the circuit description, not the layout). netgen must report `Circuits match uniquely`
+   with no property errors. Cells without devices (tap, fill) are left out of the
+   reference: Magic's extraction drops them, and their ties show as the merged VPWR/VGND.
+6. **STA**: OpenSTA reads each Liberty file found under `views/trapeza_pfal/*.lib`
+   (issue 4), the routed Verilog and the SDC, and reports timing per corner. With no
+   Liberty there yet, the step is skipped with a message in the report.
+
+`build/block/report.json` holds the numbers: instances per cell, rows, die and core, cell
+area, phase vias, worst tap distance, route DRC, Magic and KLayout DRC counts by rule,
+LVS result, STA, and the time of each step.
+
+## The phase and rail grid (`src/trapeza/flow/phase_grid.tcl`)
+
+The power-clocks are **special nets** (`setSpecial`, USE CLOCK), so the router never
+routes them; the grid draws them as special wires with odb:
+
+- **Stripes**: per row, four met2 stripes of nets PC0..PC3, 0.28 um wide, at the template
+  heights 0.85, 1.53, 2.21, 2.89 um above the row's bottom edge for R0 rows, and mirrored
+  (5.44 - y) in MX rows; from the core's left edge to the phase's strap on the right.
+- **Vias**: for each instance with a PC pin, the riser is the tallest met1 rect of its PC
+  pin in the LEF (docs/template.md); its x is mirrored for MY/R180 instances. The flow
+  reads the net on the instance's PC pin (from the Verilog), finds that phase's stripe in
+  the instance's row, checks the riser crosses it with room for the via pad, and drops
+  **one** `M1M2_PR_R` (met1 0.26 x 0.32, exactly the riser width; met2 0.32 x 0.26, inside
+  the 0.28 stripe). No via goes to the other three stripes: the riser only crosses them.
+- **Phase straps**: right of the core, one vertical met3 strap (0.6 um) per phase at
+  1.5 + 1.2 k um past the core, joined to that phase's stripe in every row by an
+  `M2M3_PR_R`. Stripe k ends on strap k; straps of other phases cross it on met3. The block
+  pins PC0..PC3 are these straps.
+- **Rails**: met1, 0.48 um, on every row edge (VGND at R0 bottoms, VPWR at MX bottoms),
+  over the cells' own rails; they run left past the core to a met1 VGND strap (1 um, at
+  core - 5.0 um) and a met2 VPWR strap (at core - 2.8 um, via1 at each VPWR rail). VGND
+  rails pass under the met2 VPWR strap; VPWR rails stop before the VGND strap. The block
+  pins VPWR and VGND are these straps. The wells reach the rails through the tap cells.
+
+What the router is left with: met1 between the rails and the cells' own met1 (PC
+risers/bars, pin straps), met2 above the stripe band (y > 3.03 um in an R0 row: the
+stripes take 0.71-3.03 um, where a met2 wire of 0.14 cannot pass between two stripes
+0.40 um apart), met3 and met4. The cell LEF test checks that no cell shape on met2 comes
+within the met2 spacing of a stripe and no cell uses met3 or above.
+
+## Cell LEF against GDS (`src/trapeza/verify/lefpins.py`)
+
+For every cell (`tests/test_block.py`): each LEF pin rect on li1/met1/met2/nwell lies on
+the drawn layer in the cell's GDS; each GDS pin label lies inside the LEF pin of that name
+(a second label on the same net, such as the tap's VPB on its VPWR nwell, is an alias
+and must lie on that pin); each GDS pin shape lies inside the LEF pin whose label it
+carries; each logic cell's PC riser crosses all four stripes. A LEF pin moved 0.3 um off
+its shape is caught.
+
+## Tests and CI
+
+`tests/test_block.py` (markers `openroad`, `magic`, `klayout`, `netgen`): the netlist
+uses every registry cell on its phase, the SDC's four clocks, the Verilog-to-SPICE
+conversion, the LEF/GDS agreement per cell and its damaged copy, and the block: route
+DRC 0, Magic and KLayout DRC 0, LVS match, one via per PC pin on the right stripe. A
+damaged copy of the routed DEF, with one PC via1 moved to the next phase's stripe, must
+fail LVS. The test prints the block's wall time and the time of each step.
