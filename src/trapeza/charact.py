@@ -15,7 +15,7 @@ Each copy runs one cycle per input combination (plus a warm-up cycle).
 Definitions (all measured from the waveforms, nothing assumed):
   digital PC edge   the power-clock crossing VDD/2 (mid-ramp of evaluate: rising edge);
   cell_rise         the rail that evaluates to 1 crossing VDD/2, minus the PC rising edge;
-  rise_transition   its 10%..90% VDD time;
+  rise_transition   its 10%..90% VDD time (from evaluate start if it starts above 10%);
   energy per cycle  integral over one 4T cycle of the power drawn from the cell's PC source
                     plus its DC VPWR (well) source, both rails loaded with C_L;
   swing             in the hold window the rail at 1 stays >= SWING*VDD and the rail at 0
@@ -63,6 +63,7 @@ TABLE_LOADS = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15)  # Liberty index_2, on each 
 SKEWS = (-0.75, -0.5, -0.25, 0.5, 0.75, 1.0, 1.25)  # data skew, fraction of T
 PHASE_AT = (1.0, 1.5, 3.0, 3.5)   # sample points in a cycle, units of T from evaluate start
 PHASE_NAMES = ("evaluate_end", "hold_mid", "recover_end", "idle_mid")
+ANALYSIS_VERSION = "1"            # bump when the analysis changes: invalidates cached results
 STEPS = 100                       # time steps per ramp time (tmax = T/STEPS)
 # Phase of each stage (a cycle of phase p starts its evaluate at (p + 4m) T)
 PH_SRC, PH_DRV, PH_DUT = 1, 2, 3
@@ -300,6 +301,8 @@ def analyse_ramp(b: Bench, w: Wave, T: float, vdd: float) -> dict:
                 n = f"v({cp.node[hi]})"
                 t50 = w.cross(n, vdd / 2, ev0, ev0 + 2 * T)
                 t10 = w.cross(n, 0.1 * vdd, ev0, ev0 + 2 * T)
+                if t10 is None and w.at(n, ev0) >= 0.1 * vdd:
+                    t10 = ev0  # the rail starts above 10 % (a residual): from evaluate start
                 t90 = w.cross(n, 0.9 * vdd, ev0, ev0 + 2 * T)
                 tf = w.cross(n, vdd / 2, ev0 + 2 * T, ev0 + 4 * T, rising=False)
                 if None in (t_pc, t50, t10, t90):
@@ -506,7 +509,7 @@ def characterize(name: str, corner_name: str, netlists: dict[str, Path], workdir
         h.update(make_bench(spec, corner_name, netlists, ramps, loads, sk)[0].encode())
     for p in sorted({netlists[name], netlists[DRIVER]}):
         h.update(p.read_bytes())
-    h.update(Path(__file__).read_bytes())
+    h.update(ANALYSIS_VERSION.encode())
     key = h.hexdigest()
     cache = workdir / "result.json"
     if cache.exists():
