@@ -488,6 +488,8 @@ def merge_gds(d: Path, build: Path, names: list[str]) -> Path:
     """Magic reads the routed DEF over the full cell layouts (.mag from build/, not the
     LEF abstracts) and writes <top>.mag and <top>.gds."""
     tlef = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    for old in (d / f"{TOP}.mag", d / f"{TOP}.gds"):   # `load` would reuse an old layout
+        old.unlink(missing_ok=True)
     out = _magic(d, "merge", _addpaths(build, names) + f"lef read {tlef}\n" +
                  "".join(f"load {n}\n" for n in names) +
                  f"load {TOP} -silent\ndef read {TOP}.def\nselect top cell\n"

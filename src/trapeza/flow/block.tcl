@@ -4,6 +4,7 @@
 # Floorplan on trapeza_site, taps, placement, fill, the phase and rail grid (phase_grid.tcl),
 # global and detailed route. Any violation ends the run with a non-zero exit.
 source config.tcl
+set_thread_count [exec nproc]
 source [file join [file dirname [info script]] phase_grid.tcl]
 
 proc fail {msg} { puts "TRAPEZA_FAIL $msg"; exit 1 }
