@@ -44,7 +44,11 @@ def rows_of(pl: Plan) -> list[list]:
     return [sorted(rows[r], key=order) for r in sorted(rows)]
 
 
-def place(pl: Plan, R: Rules, T: Template, sizing: dict) -> tuple[list[Placed], int]:
+GAP_SITES = 2   # fill between logic cells: pin access for the router (li1 pins, crowded met1)
+
+
+def place(pl: Plan, R: Rules, T: Template, sizing: dict,
+          gap_sites: int = GAP_SITES) -> tuple[list[Placed], int]:
     """Returns the placement and the row width (nm)."""
     width = {c: CELLS[c].build(R, T, sizing).width for c in {i.cell for i in pl.insts}}
     tap_w = CELLS[TAP].build(R, T, sizing).width
@@ -60,8 +64,13 @@ def place(pl: Plan, R: Rules, T: Template, sizing: dict) -> tuple[list[Placed], 
             k += 1
         tap()
         for i in insts:
-            if x + width[i.cell] - last_tap > LATCHUP:
+            gap = gap_sites * T.site_w if placed[-1].cell != TAP else 0
+            if x + gap + width[i.cell] - last_tap > LATCHUP:
                 tap()
+                gap = 0
+            if gap:
+                placed.append(Placed(f"gap_r{r}_{x}", f"{LIB}__fill_{gap_sites}", x, r, None))
+                x += gap
             placed.append(Placed(i.name, i.cell, x, r, i.pc))
             x += width[i.cell]
         tap()
