@@ -7,10 +7,10 @@ BIN     := $(VENV)/bin
 JOBS    ?= 2
 SRC     := $(shell find src -name '*.py') $(wildcard sizing/*.toml benches/*)
 
-.PHONY: all cells block views test test-fast help clean
+.PHONY: all cells macro block views test test-fast help clean
 .DEFAULT_GOAL := all
 
-all: cells ## build every cell with its views, DRC/LVS checked (build/trapeza_pfal/)
+all: cells macro ## cells with their views (DRC/LVS checked) and the default macro (n=16, 0x1021, 0x6363)
 
 $(BIN)/trapeza: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -21,6 +21,9 @@ build/trapeza_pfal/report.md: $(BIN)/trapeza $(SRC)
 	$(BIN)/trapeza cells --out build -j $(JOBS)
 
 cells: build/trapeza_pfal/report.md ## cells: .mag, GDS, LEF, CDL, LVS and R+C netlists, report
+
+macro: build/trapeza_pfal/report.md ## default CRC macro: plan, Verilog, LVS schematic, tiles (build/macro/)
+	$(BIN)/trapeza macro --out build --width 16 --poly 0x1021 --init 0x6363
 
 block: build/trapeza_pfal/report.md ## OpenROAD block using every row cell: route, merged-GDS DRC and LVS (build/block/)
 	$(BIN)/trapeza block --build build --out build/block

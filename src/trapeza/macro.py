@@ -410,6 +410,17 @@ def run_cli(args) -> int:
         raise TrapezaError(f"cells not built in {cells}: {', '.join(missing)} (run `make cells`)")
     out = args.out.resolve() / "macro" / pl.name
     rep = write_plan_views(pl, out, lambda c: cells / c / f"{c}.cdl")
+    # the tiler's rows as tile .mag files and their (unrouted) top, with a GDS of it
+    from . import tiler
+    from .sizing import DEFAULT_SIZING as S, load_sizing as L
+    from .tech.rules import default_rules
+    from .template import DEFAULT
+    from .verify import magic
+    R = default_rules()
+    top, _ = tiler.write_tiles(pl, R, DEFAULT, L(S, R), out / "tiles")
+    d = magic.drc(out / "tiles", top.name)
+    rep["tiles_magic_drc"] = d["count"]
+    print(f"{pl.name}: tiles in {out / 'tiles'}, Magic DRC {d['count']}")
     print(f"{pl.name}: {rep['instances']} cells, {rep['transistors']} transistors, "
           f"{rep['cell_area_um2']} um2 of cells -> {out}")
     return 0
