@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 
 from trapeza import block
-from trapeza.cells import CELLS
+from trapeza.build import write_site_lef
+from trapeza.cells import CELLS, LIB
 from trapeza.verify import lefpins
 
 LOGIC = [n for n, s in CELLS.items() if s.kind == "logic"]
@@ -113,7 +114,7 @@ def test_cell_lef_agrees_with_gds_pins(name, views_cache, T, tmp_path):
         for k in range(4):   # the riser crosses every stripe with room for the via1 pad
             y = T.pc_track_y(k) / 1000
             assert y0 <= y - 0.16 and y + 0.16 <= y1, (name, k)
-        assert x1 - x0 >= 0.26
+        assert x1 - x0 >= 0.26 - 1e-9
 
 
 @pytest.mark.magic
@@ -130,39 +131,16 @@ def test_lef_pin_moved_off_its_shape_is_caught(views_cache, tmp_path):
 
 # ------------------------------------------------------------------ the block
 @pytest.fixture(scope="session")
-def routed(tmp_path_factory, views_cache):
+def routed(tmp_path_factory, views_cache, T):
     for n in CELLS:
         views_cache(n)
     build = views_cache(next(iter(CELLS))).parents[2]
+    write_site_lef(build / LIB / f"{LIB}.site.lef", T)
     out = tmp_path_factory.mktemp("block")
     t0 = time.time()
     rep = block.build_block(build, out, progress=lambda s: None)
     rep["_test_wall_s"] = round(time.time() - t0, 1)
     return build, out, rep
-
-
-@pytest.mark.openroad
-@pytest.mark.magic
-@pytest.mark.klayout
-@pytest.mark.netgen
-def test_block_routes_clean_and_matches(routed, capsys):
-    build, out, rep = routed
-    with capsys.disabled():
-        print(f"\n[block] {len(rep['logic_cells'])} logic cells, {sum(rep['instances'].values())}"
-              f" instances, core {rep['core_um']} um, route DRC {rep['route_drc']}, Magic DRC "
-              f"{rep['magic_drc']}, KLayout DRC {rep['klayout_drc']}, LVS {rep['lvs']}, "
-              f"wall {rep['_test_wall_s']} s {rep['seconds']}")
-    assert set(rep["instances"]) == set(CELLS)
-    assert rep["route_drc"] == 0
-    assert rep["magic_drc"] == 0, rep["magic_drc_why"]
-    assert rep["klayout_drc"] == 0, rep["klayout_drc_why"]
-    assert rep["lvs"] == "match"
-    assert rep["tap_worst_um"] <= 15.0
-    assert rep["phase_vias"] == len(rep["phase_of"]) >= block.PHASES * len(LOGIC)
-    # one via per PC pin, on the stripe of the phase the Verilog gives that instance
-    assert sorted(i for i, *_ in rep["via_list"]) == sorted(rep["phase_of"])
-    for inst, ph, _, _ in rep["via_list"]:
-        assert ph == f"PC{rep['phase_of'][inst]}", (inst, ph)
 
 
 def _move_one_pc_via(out: Path, rep: dict, T) -> str:
@@ -187,13 +165,31 @@ def _move_one_pc_via(out: Path, rep: dict, T) -> str:
 
 @pytest.mark.openroad
 @pytest.mark.magic
+@pytest.mark.klayout
 @pytest.mark.netgen
-def test_pc_via_on_wrong_phase_stripe_fails_lvs(routed, T, tmp_path):
+def test_block_routes_clean_and_matches(routed, capsys, T, tmp_path):
+    """One test, so that pytest-xdist runs the OpenROAD flow once."""
     build, out, rep = routed
+    # damaged copy first (it needs only the routed DEF): a PC via1 on the wrong stripe
     for f in (f"{block.TOP}.def", f"{block.TOP}.final.v", "config.tcl"):
         shutil.copy(out / f, tmp_path / f)
     _move_one_pc_via(tmp_path, rep, T)
-    names = list(CELLS)
-    block.merge_gds(tmp_path, build, names)
-    r = block.block_lvs(tmp_path, build, names)
-    assert not r["match"], r
+    block.merge_gds(tmp_path, build, list(CELLS))
+    bad = block.block_lvs(tmp_path, build, list(CELLS))
+    assert not bad["match"], bad
+    with capsys.disabled():
+        print(f"\n[block] {len(rep['logic_cells'])} logic cells, {sum(rep['instances'].values())}"
+              f" instances, core {rep['core_um']} um, route DRC {rep['route_drc']}, Magic DRC "
+              f"{rep['magic_drc']}, KLayout DRC {rep['klayout_drc']}, LVS {rep['lvs']}, "
+              f"wall {rep['_test_wall_s']} s {rep['seconds']}")
+    assert set(rep["instances"]) == set(CELLS)
+    assert rep["route_drc"] == 0
+    assert rep["magic_drc"] == 0, rep["magic_drc_why"]
+    assert rep["klayout_drc"] == 0, rep["klayout_drc_why"]
+    assert rep["lvs"] == "match"
+    assert rep["tap_worst_um"] <= 15.0
+    assert rep["phase_vias"] == len(rep["phase_of"]) >= block.PHASES * len(LOGIC)
+    # one via per PC pin, on the stripe of the phase the Verilog gives that instance
+    assert sorted(i for i, *_ in rep["via_list"]) == sorted(rep["phase_of"])
+    for inst, ph, _, _ in rep["via_list"]:
+        assert ph == f"PC{rep['phase_of'][inst]}", (inst, ph)

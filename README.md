@@ -8,6 +8,7 @@ leaf cells (`trapeza_pfal`), verified through Magic, KLayout, netgen and ngspice
 ```
 make          # builds every cell with its views into build/trapeza_pfal/ (DRC/LVS checked)
 make test     # all tests, tool checks included, 2 jobs
+make block    # OpenROAD block with every row cell: route, merged-GDS DRC and LVS (docs/block.md)
 ```
 
 Both create `.venv` and install the Python packages pinned in `pyproject.toml` (pytest,

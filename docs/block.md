@@ -91,3 +91,14 @@ conversion, the LEF/GDS agreement per cell and its damaged copy, and the block: 
 DRC 0, Magic and KLayout DRC 0, LVS match, one via per PC pin on the right stripe. A
 damaged copy of the routed DEF, with one PC via1 moved to the next phase's stripe, must
 fail LVS. The test prints the block's wall time and the time of each step.
+
+## Open problem: rail contacts of the cells (reported, not fixed here)
+
+Rows share their rails (odd rows MX), so the cells of two rows meet at every rail. The cells'
+rail mcons and li1 stubs straddle the cell edge (y = -0.085 .. 0.085) at x positions that
+are not on a common grid: the tap at a site centre (0.23 um), buf/inv at a site boundary
+(1.38 um), decap_4 at 0.28, 1.56 and 1.455 um. Two cells of adjacent rows with unaligned
+contacts then give mcon.2 / li.3 (and partial mcon overlaps, ct.1_b / ct.2) on the shared
+rail. The single-cell wrappers never show it: their flipped copy is aligned. The fix
+belongs in the cell template (every rail contact at x = 0.23 + 0.46 k, i.e. site centres,
+which mirror onto site centres); the block flow reports the count and fails until then.
