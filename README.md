@@ -6,7 +6,7 @@ leaf cells (`trapeza_pfal`), verified through Magic, KLayout, netgen and ngspice
 ## Two commands (fresh chip machine)
 
 ```
-make          # builds every cell with its views into build/trapeza_pfal/ (DRC/LVS checked)
+make          # every cell with its views (DRC/LVS checked) and the default macro plan (n=16)
 make test     # all tests, tool checks included, 2 jobs
 make block    # OpenROAD block with every row cell: route, merged-GDS DRC and LVS (docs/block.md)
 ```
@@ -16,7 +16,11 @@ pytest-xdist; the package itself has no dependencies). Magic, netgen, ngspice an
 must be on PATH and `$PDK_ROOT/sky130A` must exist; otherwise a one-line error names what is
 missing. `make help` lists the targets. `.ci/run` runs `make test`.
 
-Not built yet: the macro (issue 6).
+The default macro (n=16, poly 0x1021, init 0x6363, `trapeza macro`) is built as its plan:
+structural Verilog, the LVS schematic, tiles and report in `build/macro/<name>/`; its
+transistor-level proof runs on the cells' extracted netlists. The routed macro layout is not
+done yet (routing does not converge); see `docs/macro.md`. Not built yet: the latch-array
+message buffer and the static CMOS comparison.
 
 `make views` characterizes every logic cell with ngspice on its extracted R+C netlist at five
 corners and rewrites the committed `views/trapeza_pfal/` (Liberty per corner, Verilog models
