@@ -140,7 +140,8 @@ def test_input_driver_samples_static_level(corner, views_cache, tmp_path):
         assert hi >= SWING * vdd and lo <= (1 - SWING) * vdd, rows
 
 
-@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "sf_025C_1v80",
+                                    "fs_025C_1v80"])
 @pytest.mark.parametrize("name", [n for n, s in CELLS.items() if s.kind == "logic"])
 def test_truth_table_in_hold(name, corner, views_cache, tmp_path):
     from trapeza.logicsim import truth_check
