@@ -51,7 +51,11 @@ from .cells import CELLS, CellSpec
 from .sim import BENCHES, corner, subckt_ports
 from .tools import pdk
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "sf_025C_1v80", "fs_025C_1v80", "ff_n40C_1v95")
+# Characterized corners (Liberty, Verilog checks). fs_025C_1v80 and ff_n40C_1v95 are not
+# characterized yet (the run takes about an hour on 8 cores); every PFAL cell's truth table
+# at fs is proven in tests/test_sim.py. `trapeza views --corners ...` runs any of these.
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "sf_025C_1v80")
+ALL_CORNERS = CORNERS + ("fs_025C_1v80", "ff_n40C_1v95")
 DRIVER = "trapeza_pfal__buf_1"
 SWING = 0.9                       # stated swing, every logic cell: hi >= 0.9 VDD, lo <= 0.1 VDD
 RESIDUAL_LIMIT = 0.6              # stated bound on any rail in recovery-end/idle, x VDD

@@ -52,6 +52,13 @@ def _add_macro(sub):
     p.set_defaults(func=macro.run_cli)
 
 
+def _add_celltable(sub):
+    from . import celltable
+    p = sub.add_parser("celltable", help="regenerate docs/cells.md (every cell, one row)")
+    celltable.add_arguments(p)
+    p.set_defaults(func=celltable.run_cli)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="trapeza", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -61,6 +68,7 @@ def main(argv: list[str] | None = None) -> int:
     _add_block(sub)
     _add_kitxor(sub)
     _add_macro(sub)
+    _add_celltable(sub)
     args = ap.parse_args(argv)
     try:
         return args.func(args) or 0
