@@ -70,6 +70,9 @@ def write_views(results: dict[str, dict[str, dict]], cell_dirs: dict[str, Path],
     shutil.rmtree(tmp, ignore_errors=True)
     written = []
     ar = areas({n: cell_dirs[n] for n in results[next(iter(results))]})
+    # cells in name order everywhere: the data is stored with sorted keys, and the tests
+    # regenerate Liberty and Verilog from it
+    results = {c: dict(sorted(res.items())) for c, res in results.items()}
     for corner, res in results.items():
         p = tmp / "lib" / f"{lib_name(corner)}.lib"
         write_liberty(corner, res, ar, p)
