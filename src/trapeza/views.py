@@ -28,7 +28,16 @@ REF_CORNER = "tt_025C_1v80"
 
 
 def netlist_hash(path: Path) -> str:
-    return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+    """Hash of an extracted netlist's content, not its order: Magic's ext2spice writes the
+    same R, C and devices in a different order (and numbering) from run to run, so each
+    element line is hashed without its name, sorted; comments are left out."""
+    lines = []
+    for ln in path.read_text().splitlines():
+        t = ln.split()
+        if not t or ln.startswith("*"):
+            continue
+        lines.append(" ".join(t[1:]) if t[0][0].upper() in "RCXM" else ln.strip())
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()[:16]
 
 
 def build_cells(names, out: Path, jobs: int = 2) -> dict[str, Path]:
