@@ -186,7 +186,9 @@ def test_block_routes_clean_and_matches(routed, capsys, T, tmp_path):
     assert rep["route_drc"] == 0
     assert rep["lvs"] == "match"
     assert rep["tap_worst_um"] <= 15.0
-    assert rep["phase_vias"] == len(rep["phase_of"]) >= block.PHASES * len(LOGIC)
+    # one instance per logic cell (stage k mod 4) plus the drivers, every phase in use
+    assert rep["phase_vias"] == len(rep["phase_of"]) >= len(LOGIC)
+    assert set(rep["phase_of"].values()) == set(range(block.PHASES))
     # one via per PC pin, on the stripe of the phase the Verilog gives that instance
     assert sorted(i for i, *_ in rep["via_list"]) == sorted(rep["phase_of"])
     for inst, ph, _, _ in rep["via_list"]:
