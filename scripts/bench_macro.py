@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
+"""Benchmark (not a test): macro plan + tiler wall time, transistor count and cell area
+against n, and with --sim the wall time of the transistor-level proof (cells' R+C netlists,
+ideal wires) on an 8-bit message at tt. Needs `make cells` first for --sim.
+
+    .venv/bin/python scripts/bench_macro.py [--sim] [--build build] [n ...]
+"""
+from __future__ import annotations
+
+import argparse
+import tempfile
+import time
+from pathlib import Path
+
+from trapeza import macro, tiler
+from trapeza.cells import LIB
+from trapeza.sizing import DEFAULT_SIZING, load_sizing
+from trapeza.tech.rules import default_rules
+from trapeza.template import DEFAULT
+
+
+def main() -> None:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("widths", nargs="*", type=int, default=[8, 16, 32])
+    ap.add_argument("--sim", action="store_true")
+    ap.add_argument("--build", type=Path, default=Path("build"))
+    a = ap.parse_args()
+    R = default_rules()
+    sizing = load_sizing(DEFAULT_SIZING, R)
+    print("| n | cells | transistors | cell area um2 | tiled area um2 | plan+tiles s | sim s |")
+    print("|---|---|---|---|---|---|---|")
+    for n in a.widths:
+        with tempfile.TemporaryDirectory() as tmp:
+            t0 = time.time()
+            pl = macro.plan(n, 0x3, 0x0)
+            top, _ = tiler.write_tiles(pl, R, DEFAULT, sizing, Path(tmp))
+            t_tile = time.time() - t0
+            rep = macro.report(pl, sizing)
+            t_sim = "-"
+            if a.sim:
+                cells = a.build.resolve() / LIB / "cells"
+                net = macro.write_schematic(pl, Path(tmp) / "m.spice",
+                                            lambda c: cells / c / f"{c}.pex.spice")
+                t1 = time.time()
+                st = macro.Stimulus([1, 0, 1, 1, 0, 0, 1, 0])
+                res = macro.simulate_macro(pl, net, st, "tt_025C_1v80", Path(tmp))
+                ok = macro.compare(pl, st, res)
+                t_sim = f"{time.time() - t1:.0f} ({'ok' if ok['crc'] == ok['expected'] else 'FAIL'})"
+            print(f"| {n} | {rep['instances']} | {rep['transistors']} | {rep['cell_area_um2']:.0f} "
+                  f"| {top.width * top.height / 1e6:.0f} | {t_tile:.2f} | {t_sim} |", flush=True)
+
+
+if __name__ == "__main__":
+    main()

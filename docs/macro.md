@@ -60,6 +60,14 @@ distinct row is a tile `.mag` of placed instances with its four met2 phase track
 via1 per cell onto its phase; the top `.mag` stacks the tiles. The unrouted n = 8 macro is
 0 errors in Magic drc(full) and the KLayout deck (a test).
 
+## Benchmark
+
+`scripts/bench_macro.py [--sim]` (not a test) prints, per n, cells, transistors, cell area,
+tiled area (rows with taps, fill and gaps) and the plan+tiler wall time; `--sim` adds the
+proof's ngspice time. Measured: n = 8 / 16 / 32: 47 / 95 / 191 cells, 434 / 874 / 1,754
+transistors, 1,166 / 2,347 / 4,710 um2 of cells, 1,381 / 2,763 / 5,525 um2 tiled,
+0.02 / 0.06 / 0.10 s; ngspice proof about 35 s (n = 8) and 110 s (n = 16) at tt.
+
 ## Routing: not done
 
 `src/trapeza/macro_pnr.py` + `flow/macro.tcl` fix the tiler's placement in OpenROAD and use
