@@ -193,10 +193,10 @@ def test_block_routes_clean_and_matches(routed, capsys, T, tmp_path):
     assert sorted(i for i, *_ in rep["via_list"]) == sorted(rep["phase_of"])
     for inst, ph, _, _ in rep["via_list"]:
         assert ph == f"PC{rep['phase_of'][inst]}", (inst, ph)
-    # Known defect (docs/block.md, issue 7): the cells' rail contacts are not all on site
-    # centres, so contacts of cells in rows sharing a rail collide. Fixing it changes every
-    # cell's layout and its characterization; until then the merged GDS is reported, not
-    # passed: this is an expected failure with the counts, and passes once both are 0.
-    if rep["magic_drc"] or rep["klayout_drc"]:
-        pytest.xfail(f"merged block DRC: Magic {rep['magic_drc']} {rep['magic_drc_why']}, "
-                     f"KLayout {rep['klayout_drc']} {rep['klayout_drc_why']}")
+    # merged GDS: every cell's rail contacts sit on site centres, so rows sharing a rail merge
+    assert rep["magic_drc"] == 0, (rep["magic_drc_why"], rep["magic_drc_at"][:5])
+    assert rep["klayout_drc"] == 0, rep["klayout_drc_why"]
+    # OpenSTA on every committed Liberty corner, four clocks a ramp apart: met
+    libs = sorted(p.stem for p in block.find_libs(block.REPO))
+    assert libs and sorted(rep["sta"]) == libs, rep["sta"]
+    assert all(r["wns_ns"] >= 0 for r in rep["sta"].values()), rep["sta"]

@@ -177,12 +177,10 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
             if kind == "n":
                 ncols.update(cols)
                 c.add("locali", xi["rail"] - s // 2, 0, xi["rail"] + s // 2, cols[xi["rail"]][0])
-                mcon(c, R, xi["rail"], 0)
             else:
                 icols = cols
                 c.add("locali", xi["rail"] - s // 2, cols[xi["rail"]][0], xi["rail"] + s // 2,
                       T.height)
-                mcon(c, R, xi["rail"], T.height)
     y_in, y_x1, y_x2 = T.track_y(T.in_track), T.track_y(T.x1_track), T.track_y(T.x2_track)
     ext = li_pad_extension(R)
     li_top = max(ys[-1] for ys in ncols.values()) + s // 2 + R["li.enclose_licon_1dir"]
@@ -222,7 +220,6 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
             mcon(c, R, x, yb)
         elif net == "VGND":
             c.add("locali", x - s // 2, 0, x + s // 2, ncols[x][0])
-            mcon(c, R, x, 0)
         elif net == OUT[side]:
             core_x = core["ca"] if side == "left" else core["cc"]
             c.add("locali", x - s // 2, ncols[x][0], x + s // 2, y_strap + s // 2)
@@ -232,7 +229,6 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
             raise ValueError(f"{name}: contact @{net} not allowed on the {side} chain")
     # VGND of the core, down to the rail
     c.add("locali", core["cb"] - s // 2, 0, core["cb"] + s // 2, ncols[core["cb"]][0])
-    mcon(c, R, core["cb"], 0)
     # --- inputs used by several gates: met1 stubs up to a met2 wire above the phase tracks ---
     via = R["via.size"] + 2 * R["m1.enclose_via"]   # Magic draws via1 with its metal cover
     dup = sorted(n for n, p in pads.items() if len(p) > 1)
@@ -258,7 +254,6 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
         if pc_x:
             raise ValueError(f"{name}: PC contacts in a VPWR-supplied cell")
         c.add("locali", core["cb"] - s // 2, pcols[core["cb"]][0], core["cb"] + s // 2, T.height)
-        mcon(c, R, core["cb"], T.height)
         _rails_and_wells(c, R, T)
         _signal_pins(c, R, T, core, pads, pin_order, y_in)
         return c
@@ -326,10 +321,20 @@ def _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2):
             raise ValueError(f"sizing does not fit the template: {what}: {have} nm < {want} nm")
 
 
-def _rails_and_wells(c: Cell, R: Rules, T: Template) -> None:
+def _rails_and_wells(c: Cell, R: Rules, T: Template, contacts: bool = True) -> None:
+    """met1 rails, nwell, bulk labels; with `contacts`, an li1 strip along each rail and
+    an mcon at every site centre. Rows that share a rail are offset by whole sites, so
+    their rail contacts land on the same spots and merge (the cell's li stubs end on the
+    strip, never with a contact of their own off the site grid)."""
     H, W, hw = T.height, c.width, T.rail_w // 2
     c.add("metal1", 0, -hw, W, hw)
     c.add("metal1", 0, H - hw, W, H + hw)
+    if contacts:
+        m = R["mcon.size"]
+        for y in (0, H):
+            c.add("locali", 0, y - m // 2, W, y + m // 2)
+            for x in range(T.site_w // 2, W, T.site_w):
+                mcon(c, R, x, y)
     c.add("nwell", 0, T.nwell_y0, W, H + T.nwell_overhang)
     c.pin("VGND", "metal1", 0, -hw, W, hw, "inout", "ground")
     c.pin("VPWR", "metal1", 0, H - hw, W, H + hw, "inout", "power")

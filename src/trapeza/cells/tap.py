@@ -20,7 +20,6 @@ def _tap_stack(c: Cell, R: Rules, xc: int, half: int, y_lo: int, y_hi: int, kind
     c.box(cont, xc, yc, s, s)
     e = R["li.enclose_licon_1dir"]  # li.5 past the licon on both ends of the column
     c.add("locali", xc - s // 2, min(yc - e, rail_y) - s // 2, xc + s // 2, max(yc + e, rail_y) + s // 2)
-    mcon(c, R, xc, rail_y)
 
 
 def tap(name: str, R: Rules, T: Template, size: dict | None = None) -> Cell:
@@ -49,7 +48,7 @@ def tap(name: str, R: Rules, T: Template, size: dict | None = None) -> Cell:
 def fill(name: str, R: Rules, T: Template, size: dict | None = None, sites: int = 1) -> Cell:
     """Fill: rails and nwell only, `sites` wide."""
     c = Cell(name, sites * T.site_w, T.height)
-    _rails_and_wells(c, R, T)
+    _rails_and_wells(c, R, T, contacts=False)
     return c
 
 
@@ -67,11 +66,9 @@ def decap(name: str, R: Rules, T: Template, size: dict, sites: int = 4) -> Cell:
     ys = diff_row(c, R, "n", y0, wn, [(xl, ln)], cols)
     for xc in cols:
         c.add("locali", xc - s // 2, 0, xc + s // 2, ys[xc][0])
-        mcon(c, R, xc, 0)
     y_in = T.track_y(T.in_track)
     c.add("poly", xl, y0 + wn, xl + ln, y_in)
     lx0, lx1 = poly_pad(c, R, xl, ln, y_in, "r")
     c.add("locali", lx0, y_in, lx1, T.height)
-    mcon(c, R, (lx0 + lx1) // 2, T.height)
     _rails_and_wells(c, R, T)
     return c

@@ -92,13 +92,16 @@ DRC 0, Magic and KLayout DRC 0, LVS match, one via per PC pin on the right strip
 damaged copy of the routed DEF, with one PC via1 moved to the next phase's stripe, must
 fail LVS. The test prints the block's wall time and the time of each step.
 
-## Open problem: rail contacts of the cells (reported, not fixed here)
+## Rail contacts (fixed)
 
-Rows share their rails (odd rows MX), so the cells of two rows meet at every rail. The cells'
-rail mcons and li1 stubs straddle the cell edge (y = -0.085 .. 0.085) at x positions that
-are not on a common grid: the tap at a site centre (0.23 um), buf/inv at a site boundary
-(1.38 um), decap_4 at 0.28, 1.56 and 1.455 um. Two cells of adjacent rows with unaligned
-contacts then give mcon.2 / li.3 (and partial mcon overlaps, ct.1_b / ct.2) on the shared
-rail. The single-cell wrappers never show it: their flipped copy is aligned. The fix
-belongs in the cell template (every rail contact at x = 0.23 + 0.46 k, i.e. site centres,
-which mirror onto site centres); the block flow reports the count and fails until then.
+Rows share their rails (odd rows MX), so the cells of two rows meet at every rail. Every
+cell that contacts a rail draws an li1 strip along it (y = -0.085 .. 0.085, the cell's full
+width) with an mcon at every site centre (x = 0.23 + 0.46 k); its own li1 stubs end on the
+strip. Sites mirror onto sites, so the contacts of two rows coincide and merge. Fill cells
+have no contacts (only rails). Before this, contacts off the site grid gave 58 Magic and 62
+KLayout errors on the merged block; now both are 0 and the test asserts it.
+
+OpenSTA reads every committed Liberty corner (views/trapeza_pfal/lib) with the SDC at the
+Liberty's reference ramp (period 4 x 25 ns, clock transition 25 ns); the test asserts a
+non-negative worst slack at each corner. s2a_1 and restore_1 have no Liberty yet (they are
+drivers, not characterized), so STA treats them as black boxes.

@@ -12,6 +12,8 @@ Numbers below are the defaults; a test checks the template against the rule tabl
   `trapeza_pfal__tap_1` ties them to VPWR/VGND. Place taps at least every 15 um (LU.2/LU.3).
 - Power-clocks: four met2 tracks **PC0..PC3**, 0.28 um wide, across the row at tracks
   2, 4, 6, 8 (y = 0.85, 1.53, 2.21, 2.89 um). The phases never use the met1 rails.
+- Rail contacts: an li1 strip on each rail (0.17 tall, centred on it) with an mcon at every
+  site centre; fill cells have none. Rows that share a rail then share identical contacts.
 - Cell PC pin: a met1 **riser** (0.26 um wide) in one contact column, from the nfet PC
   contacts (y ~ 0.55) to the pfet PC contact (y ~ 3.77); it crosses all four phase tracks.
   **One layout serves every phase**: the tiler (and the test wrappers) drop one via1 where
