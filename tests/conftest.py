@@ -39,3 +39,64 @@ def views_cache(tmp_path_factory, R, T, sizing):
             done[name] = root / LIB / "cells" / name
         return done[name]
     return get
+
+
+# ----------------------------------------------------------------------- CI stage report
+# Each test module is a CI stage. The summary prints, per stage, its count of checks, the
+# summed test time and its wall span (first start to last end, across the xdist workers),
+# and lists every damaged-copy test (marker `damage`) as caught or NOT caught.
+import json  # noqa: E402
+import time  # noqa: E402
+
+_STAGES: dict[str, dict] = {}
+_DAMAGE: dict[str, tuple[str, str]] = {}
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "damage(what): a damaged copy the harness must catch")
+
+
+def pytest_collection_modifyitems(items):
+    for it in items:
+        m = it.get_closest_marker("damage")
+        if m:
+            it.user_properties.append(("damage", m.args[0] if m.args else it.name))
+
+
+def pytest_runtest_logreport(report):
+    stage = report.nodeid.split("::")[0].removeprefix("tests/").removesuffix(".py")
+    s = _STAGES.setdefault(stage, {"passed": 0, "failed": 0, "skipped": 0, "xfailed": 0,
+                                   "sum_s": 0.0, "t0": None, "t1": None})
+    s["sum_s"] += report.duration
+    now = time.time()
+    s["t0"] = min(s["t0"] or now - report.duration, now - report.duration)
+    s["t1"] = max(s["t1"] or now, now)
+    dmg = dict(report.user_properties).get("damage")
+    if report.when == "call" or (report.when == "setup" and report.outcome != "passed"):
+        if hasattr(report, "wasxfail"):
+            s["xfailed"] += 1
+        else:
+            s[report.outcome] += 1
+        if dmg:
+            _DAMAGE[report.nodeid] = (dmg, "caught" if report.outcome == "passed"
+                                      else "NOT caught" if report.outcome == "failed"
+                                      else report.outcome)
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _STAGES:
+        return
+    w = terminalreporter
+    w.section("CI stages")
+    w.line(f"{'stage':<22}{'passed':>7}{'failed':>7}{'skip':>6}{'xfail':>6}"
+           f"{'test s':>9}{'wall s':>9}")
+    for name, s in sorted(_STAGES.items(), key=lambda kv: kv[1]["t0"]):
+        w.line(f"{name:<22}{s['passed']:>7}{s['failed']:>7}{s['skipped']:>6}{s['xfailed']:>6}"
+               f"{s['sum_s']:>9.1f}{s['t1'] - s['t0']:>9.1f}")
+    if _DAMAGE:
+        w.section("damaged copies")
+        for nodeid, (what, verdict) in sorted(_DAMAGE.items()):
+            w.line(f"{verdict:<11} {what}  ({nodeid})")
+    out = Path(__file__).resolve().parents[1] / "build" / "ci_stages.json"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text(json.dumps({"stages": _STAGES, "damage": _DAMAGE}, indent=1) + "\n")

@@ -119,6 +119,7 @@ def test_cell_lef_agrees_with_gds_pins(name, views_cache, T, tmp_path):
 
 @pytest.mark.magic
 @pytest.mark.klayout
+@pytest.mark.damage("a LEF pin moved off its shape")
 def test_lef_pin_moved_off_its_shape_is_caught(views_cache, tmp_path):
     name = "trapeza_pfal__buf_1"
     m = _macro(views_cache, name)
@@ -167,6 +168,7 @@ def _move_one_pc_via(out: Path, rep: dict, T) -> str:
 @pytest.mark.magic
 @pytest.mark.klayout
 @pytest.mark.netgen
+@pytest.mark.damage("a PC via1 moved to the wrong phase stripe of the routed block (LVS)")
 def test_block_routes_clean_and_matches(routed, capsys, T, tmp_path):
     """One test, so that pytest-xdist runs the OpenROAD flow once."""
     build, out, rep = routed

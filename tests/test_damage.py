@@ -18,6 +18,7 @@ BUF = "trapeza_pfal__buf_1"
 @pytest.mark.magic
 @pytest.mark.klayout
 @pytest.mark.parametrize("rule, value", [("poly.space", 150), ("li.space", 120)])
+@pytest.mark.damage("a spacing cut below its rule (DRC)")
 def test_spacing_cut_below_rule_is_caught(rule, value, R, T, sizing, tmp_path):
     D = R.replace(**{rule: value})
     cell = CELLS[BUF].build(D, T, sizing)
@@ -30,6 +31,7 @@ def test_spacing_cut_below_rule_is_caught(rule, value, R, T, sizing, tmp_path):
 
 
 @pytest.mark.netgen
+@pytest.mark.damage("two inputs swapped in a schematic (LVS)")
 def test_swapped_inputs_in_schematic_fail_lvs(views_cache, sizing, tmp_path):
     d = views_cache(BUF)
     sch = CELLS["trapeza_pfal__inv_1"].circuit(BUF, sizing["pfal_buf_1"])  # A/A_N swapped
@@ -42,6 +44,7 @@ def test_swapped_inputs_in_schematic_fail_lvs(views_cache, sizing, tmp_path):
 
 @pytest.mark.magic
 @pytest.mark.netgen
+@pytest.mark.damage("the only contact of a node removed (LVS)")
 def test_removed_contact_fails_lvs(R, T, sizing, tmp_path):
     """The only poly contact of input A removed: A is no longer a gate, LVS must fail."""
     cell = CELLS[BUF].build(R, T, sizing)
@@ -59,6 +62,7 @@ def test_removed_contact_fails_lvs(R, T, sizing, tmp_path):
 @pytest.mark.magic
 @pytest.mark.klayout
 @pytest.mark.netgen
+@pytest.mark.damage("a lone cell without taps (DRC)")
 def test_lone_cell_without_taps_is_not_clean(R, T, sizing, tmp_path):
     """Why the harness places cells between taps: alone, Magic reports the tap rules."""
     cell = CELLS[BUF].build(R, T, sizing)
@@ -83,6 +87,7 @@ def _swapped_schematic(name, sizing, a, b, tmp_path):
 @pytest.mark.parametrize("name, a, b", [("trapeza_pfal__rbuf0_1", "A", "R"),
                                         ("trapeza_pfal__rbuf1_1", "A", "R"),
                                         ("trapeza_pfal__mux2_1", "S", "A")])
+@pytest.mark.damage("asymmetric/resettable cell pins swapped (LVS, sim)")
 def test_swapped_pins_fail_lvs_and_simulation(name, a, b, views_cache, sizing, tmp_path):
     """Reset and data of a resettable buffer (and S and A of the MUX) swapped: netgen
     must not match, and the cell driven with the two inputs crossed must fail its truth table."""
@@ -102,6 +107,7 @@ def test_swapped_pins_fail_lvs_and_simulation(name, a, b, views_cache, sizing, t
 
 @pytest.mark.magic
 @pytest.mark.netgen
+@pytest.mark.damage("an inner node cut (LVS)")
 def test_inner_node_cut_fails_lvs(R, T, sizing, tmp_path):
     """The series node between AND2's A and B gates cut out of the diffusion."""
     name = "trapeza_pfal__and2_1"

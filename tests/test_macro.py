@@ -84,6 +84,7 @@ def test_n16_macro_reproduces_the_model(views_cache, tmp_path):
 
 
 @pytest.mark.spice
+@pytest.mark.damage("a slice's PC tap on the wrong phase track (CRC model)")
 def test_wrong_phase_tap_is_caught(views_cache, tmp_path):
     """One slice's power-clock tap moved to the next phase track: the model comparison fails."""
     cmp, want = _proof(None, views_cache, 8, 0x1D, 0x00, 8, "tt_025C_1v80", tmp_path,

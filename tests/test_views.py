@@ -257,6 +257,7 @@ def arc_error(lib_text: str, name: str, rail: str, measured: float) -> float:
 
 @pytest.mark.spice
 @pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.damage("a Liberty delay halved (10% arc check)")
 def test_one_arc_resimulates_within_10_percent(name, nets, tmp_path_factory):
     res = quick(name, "tt_025C_1v80", nets, tmp_path_factory)
     text = (LIBDIR / f"{lib_name('tt_025C_1v80')}.lib").read_text()
@@ -281,6 +282,7 @@ def test_one_arc_resimulates_within_10_percent(name, nets, tmp_path_factory):
 # --------------------------------------------------------------------------------- bad input
 
 @pytest.mark.spice
+@pytest.mark.damage("a latch pfet cut: no swing, no Liberty")
 def test_cut_pfet_fails_loudly_and_writes_no_liberty(nets, tmp_path):
     """inv_1 with its Y latch pfet disconnected from Y: Y can no longer reach the swing.
     The run must fail naming cell, corner and node, and no Liberty may be written."""
