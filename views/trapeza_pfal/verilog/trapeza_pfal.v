@@ -28,10 +28,10 @@ module trapeza_iecrl__buf_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (3.857, 4.147);
-    (PC => Y_N) = (3.856, 4.150);
-    $setuphold(posedge PC, A, -0.199, 7.782);
-    $setuphold(posedge PC, A_N, -0.199, 7.782);
+    (PC => Y) = (3.861, 4.158);
+    (PC => Y_N) = (3.859, 4.161);
+    $setuphold(posedge PC, A, -0.201, 7.798);
+    $setuphold(posedge PC, A_N, -0.201, 7.798);
   endspecify
 endmodule
 `endcelldefine
@@ -66,12 +66,12 @@ module trapeza_iecrl__xor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (4.001, 4.427);
-    (PC => Y_N) = (3.987, 4.417);
-    $setuphold(posedge PC, A, -0.284, 9.155);
-    $setuphold(posedge PC, A_N, -0.284, 9.155);
-    $setuphold(posedge PC, B, -0.284, 9.155);
-    $setuphold(posedge PC, B_N, -0.284, 9.155);
+    (PC => Y) = (4.009, 4.453);
+    (PC => Y_N) = (3.995, 4.443);
+    $setuphold(posedge PC, A, -0.286, 9.175);
+    $setuphold(posedge PC, A_N, -0.286, 9.175);
+    $setuphold(posedge PC, B, -0.286, 9.175);
+    $setuphold(posedge PC, B_N, -0.286, 9.175);
   endspecify
 endmodule
 `endcelldefine
@@ -106,12 +106,12 @@ module trapeza_pfal__and2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.991, 4.106);
-    (PC => Y_N) = (0.521, 4.223);
-    $setuphold(posedge PC, A, -0.172, 14.022);
-    $setuphold(posedge PC, A_N, -0.172, 14.022);
-    $setuphold(posedge PC, B, -0.172, 14.022);
-    $setuphold(posedge PC, B_N, -0.172, 14.022);
+    (PC => Y) = (0.994, 4.116);
+    (PC => Y_N) = (0.523, 4.242);
+    $setuphold(posedge PC, A, -0.174, 14.038);
+    $setuphold(posedge PC, A_N, -0.174, 14.038);
+    $setuphold(posedge PC, B, -0.174, 14.038);
+    $setuphold(posedge PC, B_N, -0.174, 14.038);
   endspecify
 endmodule
 `endcelldefine
@@ -146,10 +146,10 @@ module trapeza_pfal__buf_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.564, 4.096);
-    (PC => Y_N) = (0.501, 4.098);
-    $setuphold(posedge PC, A, -0.175, 13.926);
-    $setuphold(posedge PC, A_N, -0.175, 13.926);
+    (PC => Y) = (0.565, 4.106);
+    (PC => Y_N) = (0.502, 4.109);
+    $setuphold(posedge PC, A, -0.177, 13.942);
+    $setuphold(posedge PC, A_N, -0.177, 13.942);
   endspecify
 endmodule
 `endcelldefine
@@ -184,10 +184,10 @@ module trapeza_pfal__buf_2 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.235, 3.978);
-    (PC => Y_N) = (0.235, 3.982);
-    $setuphold(posedge PC, A, -0.178, 14.019);
-    $setuphold(posedge PC, A_N, -0.178, 14.019);
+    (PC => Y) = (0.236, 3.992);
+    (PC => Y_N) = (0.236, 3.996);
+    $setuphold(posedge PC, A, -0.180, 14.035);
+    $setuphold(posedge PC, A_N, -0.180, 14.035);
   endspecify
 endmodule
 `endcelldefine
@@ -222,10 +222,10 @@ module trapeza_pfal__inv_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.501, 4.096);
-    (PC => Y_N) = (0.564, 4.098);
-    $setuphold(posedge PC, A, -0.175, 13.926);
-    $setuphold(posedge PC, A_N, -0.175, 13.926);
+    (PC => Y) = (0.503, 4.106);
+    (PC => Y_N) = (0.565, 4.109);
+    $setuphold(posedge PC, A, -0.177, 13.942);
+    $setuphold(posedge PC, A_N, -0.177, 13.942);
   endspecify
 endmodule
 `endcelldefine
@@ -260,10 +260,10 @@ module trapeza_pfal__inv_2 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.235, 3.978);
-    (PC => Y_N) = (0.235, 3.982);
-    $setuphold(posedge PC, A, -0.178, 14.019);
-    $setuphold(posedge PC, A_N, -0.178, 14.019);
+    (PC => Y) = (0.236, 3.992);
+    (PC => Y_N) = (0.236, 3.996);
+    $setuphold(posedge PC, A, -0.180, 14.035);
+    $setuphold(posedge PC, A_N, -0.180, 14.035);
   endspecify
 endmodule
 `endcelldefine
@@ -298,14 +298,14 @@ module trapeza_pfal__mux2_1 (A, A_N, B, B_N, S, S_N, PC, Y, Y_N, VPWR, VGND, VPB
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (1.429, 4.331);
-    (PC => Y_N) = (1.430, 4.333);
-    $setuphold(posedge PC, A, 6.075, 14.798);
-    $setuphold(posedge PC, A_N, 6.075, 14.798);
-    $setuphold(posedge PC, B, 6.075, 14.798);
-    $setuphold(posedge PC, B_N, 6.075, 14.798);
-    $setuphold(posedge PC, S, 6.075, 14.798);
-    $setuphold(posedge PC, S_N, 6.075, 14.798);
+    (PC => Y) = (1.438, 4.356);
+    (PC => Y_N) = (1.438, 4.358);
+    $setuphold(posedge PC, A, 6.073, 14.816);
+    $setuphold(posedge PC, A_N, 6.073, 14.816);
+    $setuphold(posedge PC, B, 6.073, 14.816);
+    $setuphold(posedge PC, B_N, 6.073, 14.816);
+    $setuphold(posedge PC, S, 6.073, 14.816);
+    $setuphold(posedge PC, S_N, 6.073, 14.816);
   endspecify
 endmodule
 `endcelldefine
@@ -340,12 +340,12 @@ module trapeza_pfal__nand2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.521, 4.221);
-    (PC => Y_N) = (0.990, 4.108);
-    $setuphold(posedge PC, A, -0.172, 14.022);
-    $setuphold(posedge PC, A_N, -0.172, 14.022);
-    $setuphold(posedge PC, B, -0.172, 14.022);
-    $setuphold(posedge PC, B_N, -0.172, 14.022);
+    (PC => Y) = (0.523, 4.239);
+    (PC => Y_N) = (0.993, 4.118);
+    $setuphold(posedge PC, A, -0.174, 14.038);
+    $setuphold(posedge PC, A_N, -0.174, 14.038);
+    $setuphold(posedge PC, B, -0.174, 14.038);
+    $setuphold(posedge PC, B_N, -0.174, 14.038);
   endspecify
 endmodule
 `endcelldefine
@@ -380,12 +380,12 @@ module trapeza_pfal__nor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.878, 4.091);
-    (PC => Y_N) = (0.719, 4.223);
-    $setuphold(posedge PC, A, -0.172, 14.020);
-    $setuphold(posedge PC, A_N, -0.172, 14.020);
-    $setuphold(posedge PC, B, -0.172, 14.020);
-    $setuphold(posedge PC, B_N, -0.172, 14.020);
+    (PC => Y) = (0.880, 4.101);
+    (PC => Y_N) = (0.722, 4.242);
+    $setuphold(posedge PC, A, -0.174, 14.036);
+    $setuphold(posedge PC, A_N, -0.174, 14.036);
+    $setuphold(posedge PC, B, -0.174, 14.036);
+    $setuphold(posedge PC, B_N, -0.174, 14.036);
   endspecify
 endmodule
 `endcelldefine
@@ -420,12 +420,12 @@ module trapeza_pfal__or2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.719, 4.220);
-    (PC => Y_N) = (0.877, 4.093);
-    $setuphold(posedge PC, A, -0.172, 14.020);
-    $setuphold(posedge PC, A_N, -0.172, 14.020);
-    $setuphold(posedge PC, B, -0.172, 14.020);
-    $setuphold(posedge PC, B_N, -0.172, 14.020);
+    (PC => Y) = (0.722, 4.239);
+    (PC => Y_N) = (0.879, 4.103);
+    $setuphold(posedge PC, A, -0.174, 14.036);
+    $setuphold(posedge PC, A_N, -0.174, 14.036);
+    $setuphold(posedge PC, B, -0.174, 14.036);
+    $setuphold(posedge PC, B_N, -0.174, 14.036);
   endspecify
 endmodule
 `endcelldefine
@@ -460,12 +460,12 @@ module trapeza_pfal__rbuf0_1 (A, A_N, R, R_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.927, 4.323);
-    (PC => Y_N) = (0.522, 4.242);
-    $setuphold(posedge PC, A, -0.172, 14.660);
-    $setuphold(posedge PC, A_N, -0.172, 14.660);
-    $setuphold(posedge PC, R, -0.172, 14.660);
-    $setuphold(posedge PC, R_N, -0.172, 14.660);
+    (PC => Y) = (0.931, 4.347);
+    (PC => Y_N) = (0.524, 4.261);
+    $setuphold(posedge PC, A, -0.174, 14.679);
+    $setuphold(posedge PC, A_N, -0.174, 14.679);
+    $setuphold(posedge PC, R, -0.174, 14.679);
+    $setuphold(posedge PC, R_N, -0.174, 14.679);
   endspecify
 endmodule
 `endcelldefine
@@ -500,12 +500,12 @@ module trapeza_pfal__rbuf1_1 (A, A_N, R, R_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.523, 4.240);
-    (PC => Y_N) = (0.926, 4.326);
-    $setuphold(posedge PC, A, -0.171, 14.660);
-    $setuphold(posedge PC, A_N, -0.171, 14.660);
-    $setuphold(posedge PC, R, -0.171, 14.660);
-    $setuphold(posedge PC, R_N, -0.171, 14.660);
+    (PC => Y) = (0.525, 4.259);
+    (PC => Y_N) = (0.930, 4.350);
+    $setuphold(posedge PC, A, -0.173, 14.679);
+    $setuphold(posedge PC, A_N, -0.173, 14.679);
+    $setuphold(posedge PC, R, -0.173, 14.679);
+    $setuphold(posedge PC, R_N, -0.173, 14.679);
   endspecify
 endmodule
 `endcelldefine
@@ -540,10 +540,10 @@ module trapeza_pfal__wdrv_4 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.212, 4.037);
-    (PC => Y_N) = (0.212, 4.041);
-    $setuphold(posedge PC, A, -0.179, 14.045);
-    $setuphold(posedge PC, A_N, -0.179, 14.045);
+    (PC => Y) = (0.213, 4.051);
+    (PC => Y_N) = (0.213, 4.055);
+    $setuphold(posedge PC, A, -0.181, 14.060);
+    $setuphold(posedge PC, A_N, -0.181, 14.060);
   endspecify
 endmodule
 `endcelldefine
@@ -578,12 +578,12 @@ module trapeza_pfal__xnor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (1.366, 4.333);
-    (PC => Y_N) = (1.342, 4.348);
-    $setuphold(posedge PC, A, -0.265, 15.098);
-    $setuphold(posedge PC, A_N, -0.265, 15.098);
-    $setuphold(posedge PC, B, -0.265, 15.098);
-    $setuphold(posedge PC, B_N, -0.265, 15.098);
+    (PC => Y) = (1.375, 4.358);
+    (PC => Y_N) = (1.351, 4.373);
+    $setuphold(posedge PC, A, -0.267, 15.120);
+    $setuphold(posedge PC, A_N, -0.267, 15.120);
+    $setuphold(posedge PC, B, -0.267, 15.120);
+    $setuphold(posedge PC, B_N, -0.267, 15.120);
   endspecify
 endmodule
 `endcelldefine
@@ -618,12 +618,12 @@ module trapeza_pfal__xor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (1.341, 4.347);
-    (PC => Y_N) = (1.367, 4.335);
-    $setuphold(posedge PC, A, -0.265, 15.098);
-    $setuphold(posedge PC, A_N, -0.265, 15.098);
-    $setuphold(posedge PC, B, -0.265, 15.098);
-    $setuphold(posedge PC, B_N, -0.265, 15.098);
+    (PC => Y) = (1.350, 4.372);
+    (PC => Y_N) = (1.376, 4.360);
+    $setuphold(posedge PC, A, -0.267, 15.121);
+    $setuphold(posedge PC, A_N, -0.267, 15.121);
+    $setuphold(posedge PC, B, -0.267, 15.121);
+    $setuphold(posedge PC, B_N, -0.267, 15.121);
   endspecify
 endmodule
 `endcelldefine
