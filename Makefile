@@ -28,7 +28,7 @@ macro: build/trapeza_pfal/report.md ## default CRC macro: plan, Verilog, LVS sch
 block: build/trapeza_pfal/report.md ## OpenROAD block using every row cell: route, merged-GDS DRC and LVS (build/block/)
 	$(BIN)/trapeza block --build build --out build/block
 
-views: $(BIN)/trapeza ## characterize every logic cell (ngspice, tt/ss/sf): views/trapeza_pfal/ + build/trapeza_pfal/datasheets/
+views: $(BIN)/trapeza ## characterize every logic cell (ngspice, tt/ss/sf/fs/ff): views/trapeza_pfal/ + build/trapeza_pfal/datasheets/
 	$(BIN)/trapeza views --out build -j $(JOBS)
 
 test: $(BIN)/trapeza ## all tests, slow tool checks included, in parallel

@@ -123,3 +123,47 @@ def test_tiles_are_clean_and_abut(R, T, sizing, tmp_path):
     m = magic.drc(tmp_path, top.name)
     k = klayout.drc(tmp_path / f"{top.name}.gds", top.name)
     assert m["count"] == 0 and k["count"] == 0, (m, k)
+
+
+# ------------------------------------------------------------------ routed layout (issue 6)
+@pytest.mark.magic
+@pytest.mark.klayout
+@pytest.mark.netgen
+@pytest.mark.damage("two nets swapped in the routed macro's schematic (LVS)")
+def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp_path):
+    """The tiler's own routing of a 4-slice programmable macro: both DRC decks 0 on the
+    merged layout, LVS of its extraction against the schematic written from the plan, and
+    a schematic with two nets swapped must not match."""
+    import time
+
+    from trapeza import macro_layout
+    from trapeza.cells import CELLS
+    from trapeza.macro_pnr import _cell_dir  # noqa: F401
+    from trapeza.verify import netgen
+    pl = macro.plan(4, 0x7, 0x0)
+    placed_cells = {i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}
+    build = None
+    for c in sorted(placed_cells):
+        build = views_cache(c).parents[2]
+    t0 = time.time()
+    rep = macro_layout.build_layout(pl, build, tmp_path / "layout", progress=lambda s: None)
+    with capsys.disabled():
+        print(f"\n[macro layout] n=4: {rep['pin_stacks']} pin stacks, {rep['nets_routed']} nets, "
+              f"die {rep['die_um']} um, Magic {rep['magic_drc']}, KLayout {rep['klayout_drc']}, "
+              f"LVS {rep['lvs']}, {time.time() - t0:.0f} s {rep['seconds']}")
+    pins = sum(2 * (len(CELLS[i.cell].inputs) + 1) for i in pl.insts)
+    assert rep["pin_stacks"] == pins
+    assert rep["magic_drc"] == 0, rep["magic_drc_at"][:5]
+    assert rep["klayout_drc"] == 0, rep["klayout_drc_why"]
+    assert rep["lvs"] == "match"
+    # damaged copy: the schematic with a mux's select and data nets swapped
+    d = tmp_path / "layout"
+    sch = (d / f"{pl.name}.sch.spice").read_text().splitlines()
+    k = next(i for i, ln in enumerate(sch) if ln.startswith("Xs1_mux "))
+    f = sch[k].split()
+    a, b = f.index("R3"), f.index("s1_x")      # select and data of a MUX2: not symmetric
+    f[a], f[b] = f[b], f[a]
+    sch[k] = " ".join(f)
+    bad = tmp_path / "bad.sch.spice"
+    bad.write_text("\n".join(sch) + "\n")
+    assert not netgen.lvs(d / f"{pl.name}.lvs.spice", bad, pl.name, tmp_path)["match"]

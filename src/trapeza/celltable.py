@@ -62,7 +62,7 @@ def markdown(rs: list[dict]) -> str:
             "sky130_fd_sc_hd function; its energy is one output transition into 10 fF "
             "(internal + 0.5 C V^2 = 16.2 fJ) at tt. DRC: Magic taps/array, KLayout "
             "taps/array. Corners: characterized (Liberty) corners; every PFAL cell's truth "
-            "table is also proven at tt, ss, sf and fs in the tests.\n\n"
+            "table is also proven at every one of them in the tests.\n\n"
             "| cell | sites | area um2 | transistors | stated swing | E/cycle fJ | DRC | LVS "
             "| corners | kit cell | kit area um2 | kit E fJ |\n"
             "|---|---|---|---|---|---|---|---|---|---|---|---|\n")

@@ -54,8 +54,8 @@ from .tools import pdk
 # Characterized corners (Liberty, Verilog checks). fs_025C_1v80 and ff_n40C_1v95 are not
 # characterized yet (the run takes about an hour on 8 cores); every PFAL cell's truth table
 # at fs is proven in tests/test_sim.py. `trapeza views --corners ...` runs any of these.
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "sf_025C_1v80")
-ALL_CORNERS = CORNERS + ("fs_025C_1v80", "ff_n40C_1v95")
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "sf_025C_1v80", "fs_025C_1v80", "ff_n40C_1v95")
+ALL_CORNERS = CORNERS
 DRIVER = "trapeza_pfal__buf_1"
 SWING = 0.9                       # stated swing, every logic cell: hi >= 0.9 VDD, lo <= 0.1 VDD
 RESIDUAL_LIMIT = 0.6              # stated bound on any rail in recovery-end/idle, x VDD
@@ -71,6 +71,19 @@ ANALYSIS_VERSION = "1"            # bump when the analysis changes: invalidates 
 STEPS = 100                       # time steps per ramp time (tmax = T/STEPS)
 # Phase of each stage (a cycle of phase p starts its evaluate at (p + 4m) T)
 PH_SRC, PH_DRV, PH_DUT = 1, 2, 3
+
+
+def netlist_hash(path: Path) -> str:
+    """Hash of an extracted netlist's content, not its order: Magic's ext2spice writes the
+    same R, C and devices in a different order (and numbering) from run to run, so each
+    element line is hashed without its name, sorted; comments are left out."""
+    lines = []
+    for ln in path.read_text().splitlines():
+        t = ln.split()
+        if not t or ln.startswith("*"):
+            continue
+        lines.append(" ".join(t[1:]) if t[0][0].upper() in "RCXM" else ln.strip())
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()[:16]
 
 
 def logic_cells() -> list[str]:
@@ -512,7 +525,7 @@ def characterize(name: str, corner_name: str, netlists: dict[str, Path], workdir
     for sk in ((), skews):
         h.update(make_bench(spec, corner_name, netlists, ramps, loads, sk)[0].encode())
     for p in sorted({netlists[name], netlists[DRIVER]}):
-        h.update(p.read_bytes())
+        h.update(netlist_hash(p).encode())   # content, not Magic's varying line order
     h.update(ANALYSIS_VERSION.encode())
     key = h.hexdigest()
     cache = workdir / "result.json"

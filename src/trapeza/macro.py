@@ -397,6 +397,9 @@ def add_arguments(p) -> None:
     p.add_argument("--fixed", action="store_true",
                    help="fold polynomial and init into the logic (default: programmable pins)")
     p.add_argument("--out", type=Path, default=Path("build"))
+    p.add_argument("--layout", action="store_true",
+                   help="also route the macro (trapeza.router) and check it: Magic and "
+                        "KLayout DRC, netgen LVS against the plan (build/macro/<name>/layout)")
 
 
 def run_cli(args) -> int:
@@ -423,4 +426,14 @@ def run_cli(args) -> int:
     print(f"{pl.name}: tiles in {out / 'tiles'}, Magic DRC {d['count']}")
     print(f"{pl.name}: {rep['instances']} cells, {rep['transistors']} transistors, "
           f"{rep['cell_area_um2']} um2 of cells -> {out}")
+    if getattr(args, "layout", False):
+        from .macro_layout import build_layout
+        lay = build_layout(pl, args.out, out / "layout")
+        bad = [k for k in ("magic_drc", "klayout_drc") if lay[k]] + \
+            (["lvs"] if lay["lvs"] != "match" else [])
+        print(f"{pl.name}: routed layout {lay['die_um'][0]} x {lay['die_um'][1]} um, Magic DRC "
+              f"{lay['magic_drc']}, KLayout DRC {lay['klayout_drc']}, LVS {lay['lvs']}")
+        if bad:
+            raise TrapezaError(f"{pl.name}: routed layout fails {', '.join(bad)} "
+                               f"(see {out / 'layout' / 'layout.json'})")
     return 0

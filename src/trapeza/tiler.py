@@ -93,17 +93,18 @@ def place(pl: Plan, R: Rules, T: Template, sizing: dict,
     return placed, full
 
 
-def write_tiles(pl: Plan, R: Rules, T: Template, sizing: dict, out: Path) -> tuple[Cell, list]:
-    """Tile .mag per distinct row and the macro's top .mag of tiles (no signal routing).
-    Returns (top cell, placement)."""
-    placed, full = place(pl, R, T, sizing)
-    lib = {}
+def tiles_cell(pl: Plan, R: Rules, T: Template, sizing: dict, placed: list, full: int,
+               lib: dict | None = None) -> tuple[Cell, dict]:
+    """The cell of tiles: one tile per distinct row (placed cells, the row's phase tracks,
+    one via1 per cell onto its phase track), placed row over row (odd rows MX)."""
+    lib = dict(lib or {})
     for p in placed:
         if p.cell not in lib:
             lib[p.cell] = CELLS[p.cell].build(R, T, sizing)
     tiles: dict[str, Cell] = {}
-    top = Cell(pl.name + "_tiles", full, T.height * (max(p.row for p in placed) + 1))
-    for r in range(max(p.row for p in placed) + 1):
+    rows = max(p.row for p in placed) + 1
+    top = Cell(pl.name + "_tiles", full, T.height * rows)
+    for r in range(rows):
         row = [p for p in placed if p.row == r]
         key = hashlib.sha1(repr([(p.cell, p.phase) for p in row]).encode()).hexdigest()[:8]
         name = f"{pl.name}_tile_{key}"
@@ -114,5 +115,13 @@ def write_tiles(pl: Plan, R: Rules, T: Template, sizing: dict, out: Path) -> tup
             harness.pc_tracks(t, R, T, 1)
             tiles[name] = t
         top.place(tiles[name], f"row{r}", 0, r * T.height, "MX" if r % 2 else "N")
+    return top, tiles
+
+
+def write_tiles(pl: Plan, R: Rules, T: Template, sizing: dict, out: Path) -> tuple[Cell, list]:
+    """Tile .mag per distinct row and the macro's top .mag of tiles (no signal routing).
+    Returns (top cell, placement)."""
+    placed, full = place(pl, R, T, sizing)
+    top, _ = tiles_cell(pl, R, T, sizing, placed, full)
     write_mag(top, out)
     return top, placed

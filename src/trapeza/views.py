@@ -13,6 +13,7 @@ import time
 from pathlib import Path
 
 from . import TrapezaError, charact
+from .charact import netlist_hash  # noqa: F401  (views' netlist identity)
 from .build import build_cell, write_site_lef
 from .cells import CELLS, LIB
 from .sizing import DEFAULT_SIZING, load_sizing
@@ -25,19 +26,6 @@ from .writers.verilog import write_verilog
 ROOT = Path(__file__).resolve().parents[2]
 VIEWS = ROOT / "views" / LIB
 REF_CORNER = "tt_025C_1v80"
-
-
-def netlist_hash(path: Path) -> str:
-    """Hash of an extracted netlist's content, not its order: Magic's ext2spice writes the
-    same R, C and devices in a different order (and numbering) from run to run, so each
-    element line is hashed without its name, sorted; comments are left out."""
-    lines = []
-    for ln in path.read_text().splitlines():
-        t = ln.split()
-        if not t or ln.startswith("*"):
-            continue
-        lines.append(" ".join(t[1:]) if t[0][0].upper() in "RCXM" else ln.strip())
-    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()[:16]
 
 
 def build_cells(names, out: Path, jobs: int = 2) -> dict[str, Path]:

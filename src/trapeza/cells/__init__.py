@@ -80,7 +80,7 @@ PFAL_GATES = [
     # Resettable buffers after seed 001 Fig. 5b: while R is 1 a reset nfet holds one rail at
     # VGND and the other rail follows PC; while R is 0 they are plain buffers.
     ("rbuf0", "A & ~R", ("R", "@VGND", "/", "@PC", "R_N", "A", "@Y"),
-     ("A_N", "@PC", "R", "@Y_N"), [["A", "R_N"]], [["A_N"], ["R"]], {"Y": "R"}),
+     ("R", "@PC", "A_N", "@Y_N"), [["A", "R_N"]], [["A_N"], ["R"]], {"Y": "R"}),
     ("rbuf1", "A | R", ("A", "@PC", "R", "@Y"),
      ("R", "@VGND", "/", "@PC", "R_N", "A_N", "@Y_N"), [["A"], ["R"]], [["A_N", "R_N"]],
      {"Y_N": "R"}),

@@ -460,12 +460,12 @@ module trapeza_pfal__rbuf0_1 (A, A_N, R, R_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.931, 4.347);
-    (PC => Y_N) = (0.524, 4.261);
-    $setuphold(posedge PC, A, -0.174, 14.679);
-    $setuphold(posedge PC, A_N, -0.174, 14.679);
-    $setuphold(posedge PC, R, -0.174, 14.679);
-    $setuphold(posedge PC, R_N, -0.174, 14.679);
+    (PC => Y) = (0.932, 4.352);
+    (PC => Y_N) = (0.527, 4.276);
+    $setuphold(posedge PC, A, -0.173, 14.763);
+    $setuphold(posedge PC, A_N, -0.173, 14.763);
+    $setuphold(posedge PC, R, -0.173, 14.763);
+    $setuphold(posedge PC, R_N, -0.173, 14.763);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,319 @@
+# SPDX-License-Identifier: Apache-2.0
+"""The macro's routed layout (issue 6): the tiler's tiles, signal routing drawn by
+trapeza.router, power and phase straps, edge pins. Checked by Magic drc(full), the kit's
+KLayout deck and netgen LVS against the plan's schematic (written from the plan, not from
+layout); extracted with R and C for the end-to-end ngspice proof.
+
+Floorplan (x grows right):  input pins | VPWR, VGND met2 straps | rows of tiles |
+routing margin | PC0..PC3 met4 straps | output pins. Every phase stripe (met2, in the
+tiles) runs out to its strap and lands on it through via2 and via3.
+"""
+from __future__ import annotations
+
+import json
+import random
+import time
+from pathlib import Path
+
+from . import TrapezaError, macro, router, tiler
+from .cells import CELLS, LIB
+from .geom import Cell
+from .macro import PHASES, inst_pins
+from .macro_pnr import _cell_dir, _magic
+from .router import Grid, Obstacles, RouteError
+from .sizing import DEFAULT_SIZING, load_sizing
+from .tech.rules import Rules, default_rules
+from .template import DEFAULT, Template
+from .tools import check_tools
+from .verify import klayout, netgen
+from .writers.mag import write_mag
+
+LEFT_COLS = 8        # grid columns left of the cells: input pins, then the power straps
+RIGHT_COLS = 14      # right of the cells: routing, four PC straps, output pins
+# Where pin stacks prefer their via1 (row-local nm): inputs just above the phase stripes,
+# outputs near the top of their li1 columns, so adjacent input and output pins stack apart.
+IN_VIA_Y, OUT_VIA_Y = 3300, 4100
+GAP_SITES = 4         # fill between logic cells: met3/met4 room for the pin landings
+
+
+def _flip(T: Template, r: int, y: int) -> int:
+    return r * T.height + (T.height - y if r % 2 else y)
+
+
+def layout(pl: macro.Plan, R: Rules, T: Template, sizing: dict, progress=print,
+           keep_going: bool = False) -> tuple[Cell, dict]:
+    """The routed top cell (tiles as subcells, routing and straps in the top) and a summary.
+    keep_going: record pins without access in the summary (["no_access"]) and stop before
+    routing, instead of raising at the first."""
+    placed, W = tiler.place(pl, R, T, sizing, gap_sites=GAP_SITES)
+    rows = max(p.row for p in placed) + 1
+    H = T.height
+    lib = {c: CELLS[c].build(R, T, sizing) for c in {p.cell for p in placed}}
+    G0 = Grid(0, 0, 0, 0)
+    px = G0.px
+    G = Grid(x0=-LEFT_COLS * px + px // 2, y0=0,
+             nx=LEFT_COLS + -(-W // px) + RIGHT_COLS, ny=rows * T.n_tracks + 1)
+    obs = Obstacles()
+    insts = {i.name: i for i in pl.insts}
+
+    # --- obstacles: every cell's shapes, owned by the net of its pin (or by itself) -------
+    pin_li = {}     # (inst, pin) -> (pin rect, [li rects of its component])
+    for p in placed:
+        c = lib[p.cell]
+        rects = router.flat_rects(c, p.x, p.row * H, "MX" if p.row % 2 else "N")
+        comp = router.components(rects)
+        names = {}
+        conns = inst_pins(insts[p.name]) if p.name in insts else {}
+        for pin in c.pins:
+            if pin.layer != "locali":
+                continue
+            pr = router.flat_rects(Cell("p", c.width, c.height, [pin_rect(pin)]), p.x,
+                                   p.row * H, "MX" if p.row % 2 else "N")[0][1]
+            for k, (l, r) in enumerate(rects):
+                if l == "locali" and router._overlap(r, pr):
+                    names[comp[k]] = conns.get(pin.name, pin.name if pin.name in
+                                               ("VPWR", "VGND") else f"{p.name}.{pin.name}")
+                    if pin.name in conns:
+                        pin_li[(p.name, pin.name)] = (pr, [rr for kk, (ll, rr) in enumerate(rects)
+                                                           if ll == "locali" and comp[kk] == comp[k]])
+                    break
+        for k, (l, r) in enumerate(rects):
+            if l in router.SPACE:
+                obs.add(l, r, names.get(comp[k], f"{p.name}#{comp[k]}"))
+    # phase stripes and the tiles' PC vias (met2 / via1)
+    via1 = R["via.size"] + 2 * R["m1.enclose_via"]
+    for r in range(rows):
+        for ph in range(PHASES):
+            y = _flip(T, r, T.pc_track_y(ph))
+            obs.add("metal2", (0, y - T.pc_track_w // 2, W, y + T.pc_track_w // 2), f"PC{ph}")
+    for p in placed:
+        c = lib[p.cell]
+        if "pc_x" in c.props and p.phase is not None:
+            x, y = p.x + c.props["pc_x"], _flip(T, p.row, T.pc_track_y(p.phase))
+            obs.add("via1", (x - via1 // 2, y - via1 // 2, x + via1 // 2, y + via1 // 2),
+                    f"PC{p.phase}")
+
+    # --- phase straps on met4 at the right, one via2+via3 per stripe ----------------------
+    i_cells_end = LEFT_COLS + -(-W // px)
+    pc_col = {ph: i_cells_end + 3 + 2 * ph for ph in range(PHASES)}
+    for ph, i in pc_col.items():
+        for j in range(G.ny):
+            G.take(i, j, 1, f"PC{ph}")
+        for r in range(rows):
+            y = _flip(T, r, T.pc_track_y(ph))     # between two nodes: its pad needs four
+            for dj in (-1, 0, 1, 2):
+                G.take(i, (y - G.y0) // G.py + dj, 0, f"PC{ph}")
+
+    # --- pin access -----------------------------------------------------------------------
+    nets: dict[str, list] = {}
+    stacks = []
+    # Per instance, all its pins; a pin that finds no clear stack undoes the instance's
+    # stacks and the next pin order is tried (outputs have one li1 column, shared inputs
+    # pads on both chains, so which goes first matters).
+    p_row = {p.name: p.row for p in placed}
+    no_access = []
+    for i in pl.insts:
+        ins_ = [n for p in sorted(CELLS[i.cell].inputs) for n in (p, p + "_N")]
+        order = ["Y", "Y_N"] + ins_
+        tries = 40
+        rnd = random.Random(i.name)     # deterministic per instance
+        for k in range(tries):   # a pin that failed goes first; later, shuffled orders
+            done = []
+            try:
+                for name in order:
+                    if (i.name, name) not in pin_li:
+                        raise TrapezaError(f"{i.name}: pin {name} not found on li1")
+                    pr, li = pin_li[(i.name, name)]
+                    net = inst_pins(i)[name]
+                    pref = _flip(T, p_row[i.name], OUT_VIA_Y if name in ("Y", "Y_N") else IN_VIA_Y)
+                    a = router.choose_access(R, G, obs, net, pr, li, prefer_y=pref)
+                    for l, rr in a.rects:
+                        obs.add(l, rr, net)
+                    G.take(*a.node, 0, net)
+                    G.take(*a.partner, 0, net)
+                    done.append(a)
+                break
+            except RouteError as e:
+                for a in done:
+                    for l, rr in a.rects:
+                        obs.remove(l, rr, a.net)
+                    del G.owner[(*a.node, 0)]
+                    del G.owner[(*a.partner, 0)]
+                if k == tries - 1:
+                    if not keep_going:
+                        raise TrapezaError(f"{pl.name}: {i.name}.{name}: {e}") from None
+                    no_access.append(f"{i.name}.{name}")
+                    done = []
+                    break
+                order.remove(name)
+                order.insert(0, name)
+                if k >= len(order):
+                    rnd.shuffle(order)
+        stacks += done
+        for a in done:
+            nets.setdefault(a.net, []).extend([a.node, a.partner])
+    progress(f"{pl.name}: {len(stacks)} pin stacks")
+    if no_access:
+        return None, {"pin_stacks": len(stacks), "no_access": no_access}
+
+    # --- routing --------------------------------------------------------------------------
+    ins = {r for n in pl.inputs for r in pl.rails(n)}
+    outs = {r for n in pl.outputs for r in pl.rails(n)}
+    left = [(0, j) for j in range(0, G.ny)]
+    right = [(G.nx - 1, j) for j in range(0, G.ny)]
+    no_via = set()   # via3 may stack on a terminal's via2
+
+    def span(n):
+        t = nets[n]
+        return (max(i for i, _ in t) - min(i for i, _ in t)) + (max(j for _, j in t) - min(j for _, j in t))
+    edges = {n: (left if n in ins else right) for n in nets if n in ins or n in outs}
+    try:
+        # no via3 on a pin landing: its met3 would be one pad, below m3.6
+        paths = router.route_all(G, nets, edges, progress=progress)
+    except RouteError as e:
+        raise TrapezaError(f"{pl.name}: routing failed: {e}") from None
+    edge_pin = {}
+    for n in edges:      # the edge node the net's tree reached
+        col = 0 if n in ins else G.nx - 1
+        edge_pin[n] = next(p[-1][:2] for p in paths[n] if p[-1][0] == col and p[-1][:2] in edges[n])
+    missing = sorted((ins | outs) - set(edge_pin))
+    if missing:
+        raise TrapezaError(f"{pl.name}: ports without a pin: {', '.join(missing)}")
+    progress(f"{pl.name}: {len(paths)} nets routed")
+
+    # --- draw -----------------------------------------------------------------------------
+    x_lo = G.xy(0, 0)[0] - px // 2
+    x_hi = G.xy(G.nx - 1, 0)[0] + px // 2
+    top = Cell(pl.name, x_hi - x_lo, rows * H)
+    tiles_cell, _ = tiler.tiles_cell(pl, R, T, sizing, placed, W, lib)
+    top.place(tiles_cell, "tiles", 0, 0)
+    for a in stacks:
+        for l, rr in a.rects:
+            top.add(l, *rr)
+    pad = router.node_pad(R) // 2
+    w3 = R["m3.width"] // 2
+    per_net: dict[str, dict[str, list]] = {}
+    for n, ps in paths.items():
+        per_net[n] = router.path_rects(R, G, ps)
+    for a in stacks:     # landing pad and its stub to the partner node: never a lone pad (m3.6)
+        x, y = G.xy(*a.node)
+        xq = G.xy(*a.partner)[0]
+        m3 = per_net.setdefault(a.net, {"metal3": [], "metal4": [], "via3": []})["metal3"]
+        m3 += [(x - pad, y - pad, x + pad, y + pad), (min(x, xq) - w3, y - w3, max(x, xq) + w3, y + w3)]
+    for n, by in per_net.items():
+        for layer, rects in by.items():
+            if layer == "via3":
+                for r in rects:
+                    top.add(layer, *r)
+                continue
+            for r in router.close_gaps(rects, R["m3.space" if layer == "metal3" else "m4.space"]):
+                top.add(layer, *r)
+    for n, (i, j) in edge_pin.items():
+        x, y = G.xy(i, j)
+        x0, x1 = (x_lo, x + pad) if i == 0 else (x - pad, x_hi)
+        top.add("metal3", x0, y - w3, x1, y + w3)
+        top.pin(n, "metal3", x0, y - w3, x1, y + w3, "input" if n in ins else "output")
+    # phase straps
+    v2 = R["via2.size"] + 2 * R["m2.enclose_via2"]
+    v3 = R["via3.size"] + 2 * R["m3.enclose_via3"]
+    for ph, i in pc_col.items():
+        x = G.xy(i, 0)[0]
+        top.add("metal4", x - w3, 0, x + w3, rows * H)
+        top.pin(f"PC{ph}", "metal4", x - w3, rows * H - 2 * w3, x + w3, rows * H, "input", "clock")
+        for r in range(rows):
+            y = _flip(T, r, T.pc_track_y(ph))
+            top.add("metal2", W, y - T.pc_track_w // 2, x + v2 // 2 + 45, y + T.pc_track_w // 2)
+            top.add("via2", x - v2 // 2, y - v2 // 2, x + v2 // 2, y + v2 // 2)
+            ph_h = -(-R["m3.area"] // (2 * pad)) // 2 // 5 * 5 + 10   # tall enough for m3.6
+            top.add("metal3", x - pad, y - ph_h, x + pad, y + ph_h)
+            top.add("via3", x - v3 // 2, y - v3 // 2, x + v3 // 2, y + v3 // 2)
+            top.add("metal4", x - pad, y - pad, x + pad, y + pad)
+    # power straps (met2) on the left, each rail run out to its strap with via1s
+    sw = 600
+    straps = {"VGND": -2 * px, "VPWR": -4 * px}    # strap centre x
+    for net, xc in straps.items():
+        top.add("metal2", xc - sw // 2, -T.rail_w // 2, xc + sw // 2, rows * H + T.rail_w // 2)
+        top.pin(net, "metal2", xc - sw // 2, rows * H - sw, xc + sw // 2, rows * H, "inout",
+                "ground" if net == "VGND" else "power")
+    for k in range(rows + 1):
+        net = "VGND" if k % 2 == 0 else "VPWR"
+        xc, y = straps[net], k * H
+        top.add("metal1", xc - sw // 2, y - T.rail_w // 2, 0, y + T.rail_w // 2)
+        for dx in (-via1 // 2 - 40, via1 // 2 + 40):
+            top.add("via1", xc + dx - via1 // 2, y - via1 // 2, xc + dx + via1 // 2, y + via1 // 2)
+    info = {"rows": rows, "row_width_um": W / 1000, "pin_stacks": len(stacks),
+            "nets_routed": len(paths),
+            "wire_nodes": sum(len(p) for ps in paths.values() for p in ps),
+            "die_um": [round((x_hi - x_lo) / 1000, 3), round(rows * H / 1000, 3)],
+            "origin_um": [x_lo / 1000, 0]}
+    return top, info
+
+
+def pin_rect(pin):
+    from .geom import Rect
+    return Rect(pin.layer, pin.x0, pin.y0, pin.x1, pin.y1)
+
+
+def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
+                 pex: bool = False, progress=print) -> dict:
+    """Routed top .mag, GDS, Magic + KLayout DRC, LVS; returns the report (layout.json)."""
+    check_tools()
+    R = default_rules()
+    sizing = load_sizing(DEFAULT_SIZING, R)
+    t0, times = time.time(), {}
+
+    def lap(k):
+        times[k] = round(time.time() - t0 - sum(times.values()), 1)
+        progress(f"[{time.time() - t0:6.1f}s] {pl.name}: {k}")
+    top, info = layout(pl, R, T, sizing, progress)
+    lap("route")
+    d = out.resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    write_mag(top, d)
+    def leaves(c):
+        return {c.name} if not c.instances else set().union(*(leaves(i.cell) for i in c.instances))
+    names = sorted(leaves(top))
+    for n in names:
+        if not (_cell_dir(build.resolve(), n) / f"{n}.mag").exists():
+            raise TrapezaError(f"cell {n} not built in {build / LIB}")
+    top_name = pl.name
+    ext = ""
+    if pex:
+        ext = (f"extresist tolerance 10\nextresist all\next2spice lvs\next2spice cthresh 0\n"
+               f"ext2spice rthresh 0\next2spice extresist on\n"
+               f"ext2spice -p ext -o {top_name}.pex.spice\n")
+    log = _magic(d, "check", f"""load {top_name}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "TRAPEZA_DRC_COUNT [drc list count total]"
+foreach {{why boxes}} [drc listall why] {{ foreach b $boxes {{ puts "TRAPEZA_DRC_AT [lmap v $b {{expr {{$v * 0.005}}}}] $why" }} }}
+gds write {top_name}.gds
+file mkdir ext
+extract path ext
+extract all
+ext2spice lvs
+ext2spice -p ext -o {top_name}.lvs.spice
+{ext}""", build.resolve(), names)
+    import re
+    m = re.search(r"^TRAPEZA_DRC_COUNT (\d+)$", log, re.M)
+    if not m:
+        raise TrapezaError(f"magic drc on {top_name}: no count ({d / 'check.log'})")
+    at = re.findall(r"^TRAPEZA_DRC_AT (.*)$", log, re.M)
+    why = {}
+    for a in at:
+        w = a.split(None, 4)[4]
+        why[w] = why.get(w, 0) + 1
+    lap("magic drc, gds, extraction")
+    kdrc = klayout.drc(d / f"{top_name}.gds", top_name)
+    lap("klayout drc")
+    sch = macro.write_schematic(pl, d / f"{top_name}.sch.spice",
+                                lambda c: _cell_dir(build.resolve(), c) / f"{c}.cdl")
+    lvs = netgen.lvs(d / f"{top_name}.lvs.spice", sch, top_name, d)
+    lap("lvs")
+    rep = {"name": top_name, **info, "magic_drc": int(m.group(1)), "magic_drc_why": why,
+           "magic_drc_at": at[:20], "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
+           "lvs": "match" if lvs["match"] else lvs["final"], "seconds": times}
+    (d / "layout.json").write_text(json.dumps(rep, indent=1) + "\n")
+    return rep

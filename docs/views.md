@@ -2,12 +2,12 @@
 
 `make views` (= `trapeza views --out build -j $(JOBS)`) rebuilds every cell, characterizes
 every registry cell with `kind == "logic"` at the corners in `charact.CORNERS`
-(tt_025C_1v80, ss_100C_1v60, sf_025C_1v80 today; fs and ff are `ALL_CORNERS`, not yet run) on its Magic-extracted R+C
+(tt_025C_1v80, ss_100C_1v60, sf_025C_1v80, fs_025C_1v80, ff_n40C_1v95) on its Magic-extracted R+C
 netlist, and writes, only if every (cell, corner) passes:
 
 | file | content |
 |---|---|
-| `views/trapeza_pfal/lib/trapeza_pfal__<corner>.lib` | Liberty per corner: tt_025C_1v80, ss_100C_1v60, sf_025C_1v80 (fs, ff: not yet) |
+| `views/trapeza_pfal/lib/trapeza_pfal__<corner>.lib` | Liberty per corner: tt_025C_1v80, ss_100C_1v60, sf_025C_1v80, fs_025C_1v80, ff_n40C_1v95 |
 | `views/trapeza_pfal/verilog/trapeza_pfal.v` | Verilog model per cell with specify block |
 | `views/trapeza_pfal/trapeza_pfal.lef` | merged LEF: the site plus every cell's MACRO as Magic wrote it |
 | `views/trapeza_pfal/char/<corner>.json` | the measured data the Liberty is written from, with the SHA-256 of each R+C netlist |
