@@ -341,17 +341,24 @@ def route_net(G: Grid, net: str, terms: list[tuple], targets_edge: list[tuple] |
 
 
 def close_gaps(rects: list[tuple], space: int) -> list[tuple]:
-    """One net's rects on one layer, merged, with every slot or hole narrower than `space`
-    filled (a closing: grow by space/2, shrink back). Parallel wires of a net on
-    neighbouring rows would otherwise leave a slot below the spacing rule."""
+    """One net's rects on one layer, merged, with every slot narrower than `space` between
+    facing edges filled (KLayout space check, projection metrics, so only the area between
+    the facing parts is added). Parallel wires of a net on neighbouring rows would otherwise
+    leave a slot below the spacing rule."""
     import klayout.db as kdb
     reg = kdb.Region()
     for r in rects:
         reg.insert(kdb.Box(*r))
-    h = space // 2 - 1          # a gap of exactly `space` is legal and stays open
-    closed = reg.merged().sized(h, h, 2).sized(-h, -h, 2)
+    reg = reg.merged()
+    for _ in range(3):
+        gaps = reg.space_check(space, False, kdb.Metrics.Projection)
+        if gaps.is_empty():
+            break
+        reg = (reg + gaps.polygons()).merged()
     out = []
-    for trap in closed.decompose_trapezoids_to_region().each():
+    for trap in reg.decompose_trapezoids_to_region().each():
+        if not trap.is_box():
+            raise ValueError(f"close_gaps: non-Manhattan piece {trap}")
         b = trap.bbox()
         out.append((b.left, b.bottom, b.right, b.top))
     return out

@@ -6,26 +6,26 @@ Regenerate: `trapeza cells --out build && trapeza kitxor --report docs/kitxor.md
 
 | cell | width um | kit cells compared | closest kit cell | orient | dy um | XOR um2 | diff | tap | poly | licon | li1 | met1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| trapeza_pfal__buf_1 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 12.76 | 2.03 | 0.00 | 2.16 | 0.60 | 4.18 | 3.79 |
-| trapeza_pfal__buf_2 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 15.55 | 3.93 | 0.00 | 2.38 | 0.92 | 4.53 | 3.79 |
-| trapeza_pfal__inv_1 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 12.76 | 2.03 | 0.00 | 2.16 | 0.60 | 4.18 | 3.79 |
-| trapeza_pfal__inv_2 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 15.55 | 3.93 | 0.00 | 2.38 | 0.92 | 4.53 | 3.79 |
-| trapeza_pfal__and2_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 13.99 | 2.47 | 0.00 | 2.69 | 0.52 | 3.50 | 4.80 |
-| trapeza_pfal__nand2_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 13.99 | 2.47 | 0.00 | 2.69 | 0.52 | 3.50 | 4.80 |
-| trapeza_pfal__or2_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 13.99 | 2.47 | 0.00 | 2.69 | 0.52 | 3.50 | 4.80 |
-| trapeza_pfal__nor2_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 13.99 | 2.47 | 0.00 | 2.69 | 0.52 | 3.50 | 4.80 |
-| trapeza_pfal__xor2_1 | 5.98 | 37 | sky130_fd_sc_hd__dlxtn_2 | MX | 0.00 | 33.73 | 5.73 | 0.00 | 5.71 | 1.79 | 9.54 | 10.96 |
-| trapeza_pfal__xnor2_1 | 5.98 | 37 | sky130_fd_sc_hd__dlxtn_2 | MX | 0.00 | 33.73 | 5.73 | 0.00 | 5.71 | 1.79 | 9.54 | 10.96 |
-| trapeza_pfal__mux2_1 | 5.98 | 37 | sky130_fd_sc_hd__dlxtn_2 | MX | 0.00 | 31.94 | 5.73 | 0.00 | 5.71 | 1.79 | 9.54 | 9.17 |
-| trapeza_pfal__rbuf0_1 | 5.06 | 26 | sky130_fd_sc_hdll__and3b_4 | R0 | 0.00 | 25.74 | 6.34 | 0.00 | 3.20 | 1.32 | 8.20 | 6.67 |
-| trapeza_pfal__rbuf1_1 | 5.06 | 26 | sky130_fd_sc_hdll__and3b_4 | MY | 0.00 | 25.76 | 6.34 | 0.00 | 3.21 | 1.32 | 8.20 | 6.67 |
-| trapeza_pfal__wdrv_4 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 15.82 | 4.20 | 0.00 | 2.38 | 0.92 | 4.53 | 3.79 |
-| trapeza_iecrl__buf_1 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 12.22 | 2.03 | 0.00 | 2.16 | 0.60 | 4.13 | 3.30 |
-| trapeza_iecrl__xor2_1 | 5.98 | 37 | sky130_fd_sc_hd__dlxtn_2 | MX | 0.00 | 33.00 | 5.73 | 0.00 | 5.71 | 1.79 | 9.54 | 10.23 |
-| trapeza_pfal__restore_1 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 10.91 | 1.49 | 0.00 | 2.03 | 0.52 | 4.22 | 2.65 |
-| trapeza_pfal__s2a_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 16.79 | 3.09 | 0.00 | 2.75 | 0.64 | 4.19 | 6.12 |
+| trapeza_pfal__buf_1 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 12.79 | 2.03 | 0.00 | 2.16 | 0.60 | 4.21 | 3.79 |
+| trapeza_pfal__buf_2 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 15.58 | 3.93 | 0.00 | 2.38 | 0.92 | 4.56 | 3.79 |
+| trapeza_pfal__inv_1 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 12.79 | 2.03 | 0.00 | 2.16 | 0.60 | 4.21 | 3.79 |
+| trapeza_pfal__inv_2 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 15.58 | 3.93 | 0.00 | 2.38 | 0.92 | 4.56 | 3.79 |
+| trapeza_pfal__and2_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 14.02 | 2.47 | 0.00 | 2.69 | 0.52 | 3.53 | 4.80 |
+| trapeza_pfal__nand2_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 14.02 | 2.47 | 0.00 | 2.69 | 0.52 | 3.53 | 4.80 |
+| trapeza_pfal__or2_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 14.02 | 2.47 | 0.00 | 2.69 | 0.52 | 3.53 | 4.80 |
+| trapeza_pfal__nor2_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 14.02 | 2.47 | 0.00 | 2.69 | 0.52 | 3.53 | 4.80 |
+| trapeza_pfal__xor2_1 | 5.98 | 37 | sky130_fd_sc_hd__dlxtn_2 | MX | 0.00 | 33.76 | 5.73 | 0.00 | 5.71 | 1.79 | 9.57 | 10.96 |
+| trapeza_pfal__xnor2_1 | 5.98 | 37 | sky130_fd_sc_hd__dlxtn_2 | MX | 0.00 | 33.76 | 5.73 | 0.00 | 5.71 | 1.79 | 9.57 | 10.96 |
+| trapeza_pfal__mux2_1 | 5.98 | 37 | sky130_fd_sc_hd__dlxtn_2 | MX | 0.00 | 31.97 | 5.73 | 0.00 | 5.71 | 1.79 | 9.57 | 9.17 |
+| trapeza_pfal__rbuf0_1 | 5.06 | 26 | sky130_fd_sc_hdll__and3b_4 | R0 | 0.00 | 25.79 | 6.34 | 0.00 | 3.20 | 1.32 | 8.26 | 6.67 |
+| trapeza_pfal__rbuf1_1 | 5.06 | 26 | sky130_fd_sc_hdll__and3b_4 | MY | 0.00 | 25.81 | 6.34 | 0.00 | 3.21 | 1.32 | 8.26 | 6.67 |
+| trapeza_pfal__wdrv_4 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 15.85 | 4.20 | 0.00 | 2.38 | 0.92 | 4.56 | 3.79 |
+| trapeza_iecrl__buf_1 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 12.30 | 2.03 | 0.00 | 2.16 | 0.60 | 4.21 | 3.30 |
+| trapeza_iecrl__xor2_1 | 5.98 | 37 | sky130_fd_sc_hd__dlxtn_2 | MX | 0.00 | 33.09 | 5.73 | 0.00 | 5.71 | 1.79 | 9.63 | 10.23 |
+| trapeza_pfal__restore_1 | 2.76 | 47 | sky130_fd_sc_hd__lpflow_bleeder_1 | R0 | 0.00 | 10.97 | 1.49 | 0.00 | 2.03 | 0.52 | 4.28 | 2.65 |
+| trapeza_pfal__s2a_1 | 3.68 | 78 | sky130_fd_sc_hd__fill_8 | R0 | 0.00 | 16.82 | 3.09 | 0.00 | 2.75 | 0.64 | 4.22 | 6.12 |
 | trapeza_pfal__tap_1 | 0.46 | 10 | sky130_fd_sc_hd__fill_1 | R0 | 0.00 | 0.95 | 0.00 | 0.16 | 0.00 | 0.06 | 0.30 | 0.44 |
-| trapeza_pfal__decap_4 | 1.84 | 25 | sky130_fd_sc_hd__fill_4 | R0 | 0.00 | 6.54 | 1.32 | 0.00 | 1.82 | 0.14 | 1.49 | 1.77 |
+| trapeza_pfal__decap_4 | 1.84 | 25 | sky130_fd_sc_hd__fill_4 | R0 | 0.00 | 6.57 | 1.32 | 0.00 | 1.82 | 0.14 | 1.52 | 1.77 |
 | trapeza_pfal__fill_1 | 0.46 | 10 | sky130_fd_sc_hd__fill_1 | R0 | 0.00 | 0.60 | 0.00 | 0.00 | 0.00 | 0.00 | 0.16 | 0.44 |
 | trapeza_pfal__fill_2 | 0.92 | 5 | sky130_fd_sc_hd__fill_2 | R0 | 0.00 | 1.20 | 0.00 | 0.00 | 0.00 | 0.00 | 0.31 | 0.88 |
 | trapeza_pfal__fill_4 | 1.84 | 25 | sky130_fd_sc_hd__fill_4 | R0 | 0.00 | 2.39 | 0.00 | 0.00 | 0.00 | 0.00 | 0.63 | 1.77 |
