@@ -274,6 +274,10 @@ def simulate_macro(pl: Plan, netlist: Path, st: Stimulus, corner_name: str, work
     for f in (f"parameters_fet_{c.fet}", "parameters_res_nom", "parameters_cap_nom",
               "models_global", "models_fet"):
         lines.append(f".include {m}/{f}.spice")
+    if "VSUBS" not in ports and re.search(r"\bVSUBS\b", netlist.read_text()):
+        # Magic's extraction of a routed layout names the p-substrate VSUBS inside the
+        # hierarchy; the taps hold it at VGND, so the bench does too
+        lines += [".global VSUBS", "VVSUBS VSUBS 0 0"]
     lines += [f".include {netlist.resolve()}", ".option method=gear", f".temp {c.temp}",
               f"VVPWR VPWR 0 {c.vdd}", "VVGND VGND 0 0"]
     lines += sources(pl, st, T, c.vdd)

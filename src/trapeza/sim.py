@@ -46,7 +46,9 @@ def pc_pwl(phase: int, T: float, vdd: float, cycles: int, gate: list[int] | None
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist.read_text(), re.M | re.I)
+    """Port names of `.subckt cell`, continuation ('+') lines included."""
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     if not m:
         raise TrapezaError(f"{netlist}: no .subckt {cell}")
     return m.group(1).split()

@@ -71,9 +71,6 @@ def write_views(results: dict[str, dict[str, dict]], cell_dirs: dict[str, Path],
     # regenerate Liberty and Verilog from it
     results = {c: dict(sorted(res.items())) for c, res in results.items()}
     for corner, res in results.items():
-        p = tmp / "lib" / f"{lib_name(corner)}.lib"
-        write_liberty(corner, res, ar, p)
-        written.append(p)
         data = {"corner": corner, "netlist_sha256": {n: hashes[n] for n in res},
                 "area_um2": {n: ar[n] for n in res},
                 "cells": {n: {k: v for k, v in r.items() if k != "sim_seconds"}
@@ -81,6 +78,11 @@ def write_views(results: dict[str, dict[str, dict]], cell_dirs: dict[str, Path],
         q = tmp / "char" / f"{corner}.json"
         q.parent.mkdir(parents=True, exist_ok=True)
         q.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+        # Liberty from the stored data, exactly as the tests regenerate it
+        stored = json.loads(q.read_text())
+        p = tmp / "lib" / f"{lib_name(corner)}.lib"
+        write_liberty(corner, stored["cells"], stored["area_um2"], p)
+        written.append(p)
     ref = results.get(REF_CORNER) or results[next(iter(results))]
     write_verilog(ref, tmp / "verilog" / f"{LIB}.v")
     site = next(iter(cell_dirs.values())).parents[1] / f"{LIB}.site.lef"

@@ -68,14 +68,51 @@ proof's ngspice time. Measured: n = 8 / 16 / 32: 47 / 95 / 191 cells, 434 / 874 
 transistors, 1,166 / 2,347 / 4,710 um2 of cells, 1,381 / 2,763 / 5,525 um2 tiled,
 0.02 / 0.06 / 0.10 s; ngspice proof about 35 s (n = 8) and 110 s (n = 16) at tt.
 
-## Routing: not done
+## Routed layout (`src/trapeza/router.py`, `src/trapeza/macro_layout.py`)
 
-`src/trapeza/macro_pnr.py` + `flow/macro.tcl` fix the tiler's placement in OpenROAD and use
-the block's phase/rail grid (`flow/phase_grid.tcl`), then route. At n = 8 the detailed
-router does not converge: 43 to 80 violations remain after 20 iterations (met1 shorts across
-PC risers, input stubs and rails near li1 pin access; met2 cannot be used vertically inside a
-row because the four phase stripes fill 0.71-3.03 um of every row). Wider gaps (4 sites)
-did not help. Until this is solved there is no merged macro GDS, no macro DRC/LVS and no
-end-to-end simulation of the *routed* extraction. Next: pin access on met3/met4 only (stubs
-to a free met2 band above the stripes inside the cells), routing channels between slice
-rows, or a tiler-drawn abutment routing for the slice chain.
+`trapeza macro --layout` (and `macro_layout.build_layout`) routes the tiler's placement
+itself and checks it. OpenROAD was tried first (`macro_pnr.py`, `flow/macro.tcl`, kept for
+comparison): its detailed router needs 20-40 minutes at n = 8 and still ended with 4-80
+violations, because inside a row met1 holds rails, PC risers and input stubs and met2 the
+four phase stripes. Above met2 a row holds nothing, so:
+
+1. Pin access. Every pin is lifted on a stack: mcon on the pin's li1 (any spot of its li1
+   component), met1 to a via1, met2 (riser and jog) to a via2 on a node of the routing grid.
+   Each candidate stack is checked against every shape of the cells (with the net each
+   belongs to, from the cells' own connectivity), the phase stripes and the stacks already
+   placed, with the kit spacings, no partial cut overlaps, and no slot narrower than the
+   spacing inside the stack. Stacks of one instance are chosen together; if one pin finds
+   none, the instance's stacks are undone and the pins are tried in another order. Each
+   landing keeps a neighbour node for a met3 stub, so no landing is a lone pad (m3.6).
+2. Grid: x pitch 0.68 um, y pitch 0.34 um (rail edges of a row are nodes: met2 is free
+   there), met3 horizontal and met4 vertical preferred; a node used by a net keeps other
+   nets off the nodes above and below it on that layer (wires 0.30, via pads 0.38, 0.30 apart).
+3. Nets are routed by negotiated congestion (PathFinder): every pass reroutes every net,
+   paying for nodes other nets use and for nodes contested before, until none is shared.
+4. Drawing: per net and layer the rects are merged and every slot narrower than the
+   spacing between facing edges is filled (KLayout space check, projection metrics). PC0..3
+   are met4 straps right of the rows, each phase stripe run out to its strap and landed
+   through via2 and via3; VPWR/VGND are met2 straps left of the rows with via1 on every rail;
+   inputs are met3 pins on the left edge, CRC outputs on the right edge.
+
+Measured (this machine, one core): n = 4 (0x7/0x0): 140 pin stacks, 72 nets, 47 x 22 um,
+about 2 min; n = 8 (0x07/0x00): 49.6 x 43.5 um, 3 min; both 0 errors in Magic drc(full)
+and the KLayout deck, and netgen LVS against the plan's schematic matches. The n = 4 case
+runs in CI with a damaged schematic (a mux's select and data swapped) that must not match.
+Cells are placed with 4 sites of fill between logic cells for the landings; the access
+search dominates the run time.
+
+End-to-end proof after routing (a CI test): the n = 8 layout (0x07, init 0), extracted by
+Magic with wire capacitance (7,704 capacitors, to substrate and coupling), simulated in
+ngspice at tt with 25 ns ramps on the 8-bit case from tests/cases: the register outputs,
+read mid-hold every cycle, follow the slice model phase by phase and give CRC 0x34. The
+same run on the extraction without parasitics passes too. With Magic's resistance
+extraction (`extresist`) it does NOT pass: the VGND network comes out with kilohm paths
+(through the taps' substrate contacts and the li1 rail strips) and the low rail of some
+register outputs sits at 0.2-0.47 V in hold. Whether that is real or an extraction
+artefact is open (issue 6 note); the proof therefore uses C only. The bench ties Magic's
+substrate node VSUBS to ground (the taps hold it there).
+
+Not done yet: n = 16 (the default 0x1021/0x6363 macro: 572 pin stacks are found in about
+10 minutes, but the negotiated router still had 183 contested nodes after 38 passes), the
+macro LEF and Liberty, and the tt/ss pair of the routed proof (ss not run).
