@@ -7,7 +7,7 @@ BIN     := $(VENV)/bin
 JOBS    ?= 2
 SRC     := $(shell find src -name '*.py') $(wildcard sizing/*.toml benches/*)
 
-.PHONY: all cells macro block views test test-fast help clean
+.PHONY: all cells macro macro-layout block views test test-fast help clean
 .DEFAULT_GOAL := all
 
 all: cells macro ## cells with their views (DRC/LVS checked) and the default macro (n=16, 0x1021, 0x6363)
@@ -24,6 +24,9 @@ cells: build/trapeza_pfal/report.md ## cells: .mag, GDS, LEF, CDL, LVS and R+C n
 
 macro: build/trapeza_pfal/report.md ## default CRC macro: plan, Verilog, LVS schematic, tiles (build/macro/)
 	$(BIN)/trapeza macro --out build --width 16 --poly 0x1021 --init 0x6363
+
+macro-layout: build/trapeza_pfal/report.md ## routed 8-slice macro (0x07): layout, Magic/KLayout DRC, LVS (build/macro/trapeza_crc8_07_00/layout)
+	$(BIN)/trapeza macro --out build --width 8 --poly 0x07 --init 0x00 --layout
 
 block: build/trapeza_pfal/report.md ## OpenROAD block using every row cell: route, merged-GDS DRC and LVS (build/block/)
 	$(BIN)/trapeza block --build build --out build/block

@@ -18,8 +18,11 @@ missing. `make help` lists the targets. `.ci/run` runs `make test`.
 
 The default macro (n=16, poly 0x1021, init 0x6363, `trapeza macro`) is built as its plan:
 structural Verilog, the LVS schematic, tiles and report in `build/macro/<name>/`; its
-transistor-level proof runs on the cells' extracted netlists. The routed macro layout is not
-done yet (routing does not converge); see `docs/macro.md`. Not built yet: the latch-array
+transistor-level proof runs on the cells' extracted netlists. `trapeza macro --layout` also
+routes it with the project's own router and checks the layout (Magic and KLayout DRC, netgen
+LVS against the plan): `make macro-layout` does that for the 8-slice macro (0x07), which is
+clean and, extracted with wire capacitance, reproduces the CRC in ngspice (a CI test). The
+16-slice layout does not route yet; see `docs/macro.md`. Not built yet: the latch-array
 message buffer and the static CMOS comparison.
 
 `make views` characterizes every logic cell with ngspice on its extracted R+C netlist at five
