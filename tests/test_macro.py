@@ -156,6 +156,8 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     assert rep["magic_drc"] == 0, rep["magic_drc_at"][:5]
     assert rep["klayout_drc"] == 0, rep["klayout_drc_why"]
     assert rep["lvs"] == "match"
+    # the macro LEF (Magic, everything but the pins hidden) has exactly the plan's ports
+    assert rep["lef_pins"] == sorted(pl.ports())
     # damaged copy: the schematic with a mux's select and data nets swapped
     d = tmp_path / "layout"
     sch = (d / f"{pl.name}.sch.spice").read_text().splitlines()

@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import json
 import random
+import re
 import time
 from pathlib import Path
 
@@ -291,13 +292,13 @@ drc catchup
 puts "TRAPEZA_DRC_COUNT [drc list count total]"
 foreach {{why boxes}} [drc listall why] {{ foreach b $boxes {{ puts "TRAPEZA_DRC_AT [lmap v $b {{expr {{$v * 0.005}}}}] $why" }} }}
 gds write {top_name}.gds
+lef write {top_name}.lef -hide
 file mkdir ext
 extract path ext
 extract all
 ext2spice lvs
 ext2spice -p ext -o {top_name}.lvs.spice
 {ext}""", build.resolve(), names)
-    import re
     m = re.search(r"^TRAPEZA_DRC_COUNT (\d+)$", log, re.M)
     if not m:
         raise TrapezaError(f"magic drc on {top_name}: no count ({d / 'check.log'})")
@@ -313,7 +314,9 @@ ext2spice -p ext -o {top_name}.lvs.spice
                                 lambda c: _cell_dir(build.resolve(), c) / f"{c}.cdl")
     lvs = netgen.lvs(d / f"{top_name}.lvs.spice", sch, top_name, d)
     lap("lvs")
-    rep = {"name": top_name, **info, "magic_drc": int(m.group(1)), "magic_drc_why": why,
+    lef = d / f"{top_name}.lef"
+    lef_pins = sorted(re.findall(r"^\s*PIN (\S+)", lef.read_text(), re.M)) if lef.exists() else []
+    rep = {"name": top_name, **info, "lef_pins": lef_pins, "magic_drc": int(m.group(1)), "magic_drc_why": why,
            "magic_drc_at": at[:20], "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
            "lvs": "match" if lvs["match"] else lvs["final"], "seconds": times}
     (d / "layout.json").write_text(json.dumps(rep, indent=1) + "\n")

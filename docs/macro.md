@@ -93,7 +93,9 @@ four phase stripes. Above met2 a row holds nothing, so:
    spacing between facing edges is filled (KLayout space check, projection metrics). PC0..3
    are met4 straps right of the rows, each phase stripe run out to its strap and landed
    through via2 and via3; VPWR/VGND are met2 straps left of the rows with via1 on every rail;
-   inputs are met3 pins on the left edge, CRC outputs on the right edge.
+   inputs are met3 pins on the left edge, CRC outputs on the right edge. Magic writes the
+   macro LEF (`lef write -hide`: pins, the rest obstruction); the test checks its pins are
+   exactly the plan's ports.
 
 Measured (this machine, one core): n = 4 (0x7/0x0): 140 pin stacks, 72 nets, 47 x 22 um,
 about 2 min; n = 8 (0x07/0x00): 49.6 x 43.5 um, 3 min; both 0 errors in Magic drc(full)
@@ -115,4 +117,4 @@ substrate node VSUBS to ground (the taps hold it there).
 
 Not done yet: n = 16 (the default 0x1021/0x6363 macro: 572 pin stacks are found in about
 10 minutes, but the negotiated router still had 183 contested nodes after 38 passes), the
-macro LEF and Liberty, and the tt/ss pair of the routed proof (ss not run).
+macro Liberty, and the tt/ss pair of the routed proof (ss not run).
