@@ -62,7 +62,7 @@ def test_maze_router_connects_terminals_and_keeps_off_other_nets():
         if j not in (4, 5, 6, 7, 8):
             G.take(10, j, 0, "w")
             G.take(10, j, 1, "w")
-    paths = router.route_net(G, "n", [(2, 2), (17, 9), (3, 10)])
+    paths = router.route_all(G, {"n": [(2, 2), (17, 9), (3, 10)]}, {})["n"]
     nodes = {n for p in paths for n in p}
     assert {(2, 2, 0), (17, 9, 0), (3, 10, 0)} <= nodes
     for i, j, L in nodes:          # no node of n on, above or below one of w
@@ -106,4 +106,4 @@ def test_maze_router_reports_a_blocked_net():
         for L in (0, 1):
             G.take(5, j, L, "w")
     with pytest.raises(RouteError, match="net n"):
-        router.route_net(G, "n", [(1, 1), (8, 1)])
+        router.route_all(G, {"n": [(1, 1), (8, 1)]}, {})

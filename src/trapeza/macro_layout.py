@@ -50,8 +50,7 @@ def layout(pl: macro.Plan, R: Rules, T: Template, sizing: dict, progress=print,
     rows = max(p.row for p in placed) + 1
     H = T.height
     lib = {c: CELLS[c].build(R, T, sizing) for c in {p.cell for p in placed}}
-    G0 = Grid(0, 0, 0, 0)
-    px = G0.px
+    px = Grid.px
     G = Grid(x0=-LEFT_COLS * px + px // 2, y0=0,
              nx=LEFT_COLS + -(-W // px) + RIGHT_COLS, ny=rows * T.n_tracks + 1)
     obs = Obstacles()
@@ -162,14 +161,8 @@ def layout(pl: macro.Plan, R: Rules, T: Template, sizing: dict, progress=print,
     outs = {r for n in pl.outputs for r in pl.rails(n)}
     left = [(0, j) for j in range(0, G.ny)]
     right = [(G.nx - 1, j) for j in range(0, G.ny)]
-    no_via = set()   # via3 may stack on a terminal's via2
-
-    def span(n):
-        t = nets[n]
-        return (max(i for i, _ in t) - min(i for i, _ in t)) + (max(j for _, j in t) - min(j for _, j in t))
     edges = {n: (left if n in ins else right) for n in nets if n in ins or n in outs}
     try:
-        # no via3 on a pin landing: its met3 would be one pad, below m3.6
         paths = router.route_all(G, nets, edges, progress=progress)
     except RouteError as e:
         raise TrapezaError(f"{pl.name}: routing failed: {e}") from None

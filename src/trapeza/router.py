@@ -274,70 +274,7 @@ def node_pad(R: Rules) -> int:
 
 
 # ----------------------------------------------------------------------------- maze router
-PREF = (0, 1)          # met3 runs in x (layer 0), met4 in y (layer 1)
-STEP, WRONG, VIA = 1, 6, 4
-
-
-def route_net(G: Grid, net: str, terms: list[tuple], targets_edge: list[tuple] | None = None,
-              no_via: set | None = None) -> list[list[tuple]]:
-    """Connect terminals (i, j) on met3 one by one to the growing tree; `targets_edge`
-    (nodes on an edge column) must be reached too, at any one of them. Returns the paths as
-    lists of (i, j, L)."""
-    no_via = no_via or set()
-    tree = {(terms[0][0], terms[0][1], 0)}
-    todo = [[(t[0], t[1], 0)] for t in terms[1:]]
-    if targets_edge:
-        todo.append([(i, j, 0) for i, j in targets_edge])
-    paths = []
-    for goal in todo:
-        gs = set(goal)
-        if gs & tree:
-            continue
-        gi = [g[0] for g in goal]
-        gj = [g[1] for g in goal]
-
-        def h(n):
-            return min(abs(n[0] - a) for a in gi) + min(abs(n[1] - b) for b in gj)
-        dist = {n: 0 for n in tree}
-        prev = {}
-        pq = [(h(n), 0, n) for n in tree]
-        heapq.heapify(pq)
-        hit = None
-        while pq:
-            f, d, n = heapq.heappop(pq)
-            if d > dist.get(n, 1 << 60):
-                continue
-            if n in gs:
-                hit = n
-                break
-            i, j, L = n
-            steps = []
-            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                along = (di != 0) if L == 0 else (dj != 0)
-                steps.append(((i + di, j + dj, L), STEP if along else WRONG))
-            if (i, j) not in no_via:
-                steps.append(((i, j, 1 - L), VIA))
-            for m, c in steps:
-                if not G.free(m[0], m[1], m[2], net):
-                    continue
-                if c == VIA and not G.free(i, j, L, net):
-                    continue
-                nd = d + c
-                if nd < dist.get(m, 1 << 60):
-                    dist[m] = nd
-                    prev[m] = n
-                    heapq.heappush(pq, (nd + h(m), nd, m))
-        if hit is None:
-            raise RouteError(f"net {net}: no path to {goal[0][:2]}")
-        path = [hit]
-        while path[-1] not in tree:
-            path.append(prev[path[-1]])
-        path.reverse()
-        for n in path:
-            G.take(*n, net)
-            tree.add(n)
-        paths.append(path)
-    return paths
+STEP, WRONG, VIA = 1, 6, 4     # costs: along the layer's direction, across it, a via3
 
 
 def close_gaps(rects: list[tuple], space: int) -> list[tuple]:
