@@ -52,6 +52,13 @@ def _add_macro(sub):
     p.set_defaults(func=macro.run_cli)
 
 
+def _add_latch(sub):
+    from . import latch
+    p = sub.add_parser("latch", help="the PFAL enable latch: plan, schematic, ngspice proof")
+    latch.add_arguments(p)
+    p.set_defaults(func=latch.run_cli)
+
+
 def _add_celltable(sub):
     from . import celltable
     p = sub.add_parser("celltable", help="regenerate docs/cells.md (every cell, one row)")
@@ -68,6 +75,7 @@ def main(argv: list[str] | None = None) -> int:
     _add_block(sub)
     _add_kitxor(sub)
     _add_macro(sub)
+    _add_latch(sub)
     _add_celltable(sub)
     args = ap.parse_args(argv)
     try:

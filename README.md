@@ -22,8 +22,9 @@ transistor-level proof runs on the cells' extracted netlists. `trapeza macro --l
 routes it with the project's own router and checks the layout (Magic and KLayout DRC, netgen
 LVS against the plan): `make macro-layout` does that for the 8-slice macro (0x07), which is
 clean and, extracted with wire capacitance, reproduces the CRC in ngspice (a CI test). The
-16-slice layout does not route yet; see `docs/macro.md`. Not built yet: the latch-array
-message buffer and the static CMOS comparison.
+16-slice layout does not route yet; see `docs/macro.md`. The enable latch (`trapeza latch`,
+`docs/latch.md`) is a four-phase loop of existing cells, proven in ngspice and routed clean.
+Not built yet: the latch-array message buffer and the static CMOS comparison.
 
 `make views` characterizes every logic cell with ngspice on its extracted R+C netlist at five
 corners and rewrites the committed `views/trapeza_pfal/` (Liberty per corner, Verilog models
