@@ -2,9 +2,11 @@
 # SPDX-License-Identifier: Apache-2.0
 """Benchmark (not a test): macro plan + tiler wall time, transistor count and cell area
 against n, and with --sim the wall time of the transistor-level proof (cells' R+C netlists,
-ideal wires) on an 8-bit message at tt. Needs `make cells` first for --sim.
+ideal wires) on an 8-bit message at tt; with --layout the routed layout's wall time (access,
+routing, Magic DRC and extraction, KLayout DRC, LVS) and its die. Needs `make cells` first
+for --sim and --layout.
 
-    .venv/bin/python scripts/bench_macro.py [--sim] [--build build] [n ...]
+    .venv/bin/python scripts/bench_macro.py [--sim] [--layout] [--build build] [n ...]
 """
 from __future__ import annotations
 
@@ -24,12 +26,14 @@ def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("widths", nargs="*", type=int, default=[8, 16, 32])
     ap.add_argument("--sim", action="store_true")
+    ap.add_argument("--layout", action="store_true")
     ap.add_argument("--build", type=Path, default=Path("build"))
     a = ap.parse_args()
     R = default_rules()
     sizing = load_sizing(DEFAULT_SIZING, R)
-    print("| n | cells | transistors | cell area um2 | tiled area um2 | plan+tiles s | sim s |")
-    print("|---|---|---|---|---|---|---|")
+    print("| n | cells | transistors | cell area um2 | tiled area um2 | plan+tiles s | sim s "
+          "| routed die um | route s | layout total s | DRC M/K, LVS |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for n in a.widths:
         with tempfile.TemporaryDirectory() as tmp:
             t0 = time.time()
@@ -47,8 +51,16 @@ def main() -> None:
                 res = macro.simulate_macro(pl, net, st, "tt_025C_1v80", Path(tmp))
                 ok = macro.compare(pl, st, res)
                 t_sim = f"{time.time() - t1:.0f} ({'ok' if ok['crc'] == ok['expected'] else 'FAIL'})"
+            lay = ["-"] * 4
+            if a.layout:
+                from trapeza.macro_layout import build_layout
+                t1 = time.time()
+                r = build_layout(pl, a.build, Path(tmp) / "layout", progress=lambda s: None)
+                lay = [f"{r['die_um'][0]} x {r['die_um'][1]}", f"{r['seconds']['route']:.0f}",
+                       f"{time.time() - t1:.0f}", f"{r['magic_drc']}/{r['klayout_drc']}, {r['lvs']}"]
             print(f"| {n} | {rep['instances']} | {rep['transistors']} | {rep['cell_area_um2']:.0f} "
-                  f"| {top.width * top.height / 1e6:.0f} | {t_tile:.2f} | {t_sim} |", flush=True)
+                  f"| {top.width * top.height / 1e6:.0f} | {t_tile:.2f} | {t_sim} | "
+                  + " | ".join(lay) + " |", flush=True)
 
 
 if __name__ == "__main__":

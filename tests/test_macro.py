@@ -175,6 +175,39 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
 @pytest.mark.klayout
 @pytest.mark.netgen
 @pytest.mark.spice
+def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
+    """The default macro (n = 16, 0x1021, init 0x6363): routed, both DRC decks 0, LVS
+    match, LEF pins = the plan's ports; its extraction (devices and connectivity, no wire
+    parasitics) gives the reference CRC at tt, phase by phase (docs/macro.md)."""
+    import time
+
+    from trapeza import macro_layout
+    from trapeza.cells import CELLS
+    pl = macro.plan(16, 0x1021, 0x6363)
+    build = None
+    for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):
+        build = views_cache(c).parents[2]
+    t0 = time.time()
+    d = tmp_path / "layout"
+    rep = macro_layout.build_layout(pl, build, d, progress=lambda s: None)
+    assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
+    assert rep["lef_pins"] == sorted(pl.ports())
+    case = _case(16, 0x1021, 0x6363, 8)
+    st = macro.Stimulus([int(b) for b in case["bits"]])
+    res = macro.simulate_macro(pl, d / f"{pl.name}.lvs.spice", st, "tt_025C_1v80",
+                               tmp_path / "sim", probe_gates=False)
+    cmp = macro.compare(pl, st, res)
+    with capsys.disabled():
+        print(f"\n[macro routed] n=16: die {rep['die_um']} um, route {rep['seconds']['route']} s, "
+              f"CRC {cmp['crc']} (want {case['crc']}), {time.time() - t0:.0f} s")
+    assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16) == 0x1156
+    assert cmp["mismatches"] == []
+
+
+@pytest.mark.magic
+@pytest.mark.klayout
+@pytest.mark.netgen
+@pytest.mark.spice
 def test_routed_n8_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
     """n = 8 (0x07, init 0): route, both DRC decks, LVS, Magic extraction with wire
     capacitance, ngspice at tt with 25 ns ramps on 8 message bits: the register outputs,
@@ -193,11 +226,13 @@ def test_routed_n8_macro_reproduces_the_model_after_extraction(views_cache, caps
     assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
     case = _case(8, 0x07, 0x00, 8)
     st = macro.Stimulus([int(b) for b in case["bits"]])
-    res = macro.simulate_macro(pl, d / f"{pl.name}.pex.spice", st, "tt_025C_1v80",
-                               tmp_path / "sim", probe_gates=False)
-    cmp = macro.compare(pl, st, res)
-    with capsys.disabled():
-        print(f"\n[macro routed proof] n=8: die {rep['die_um']} um, CRC {cmp['crc']} "
-              f"(want {int(case['crc'], 16)}), {time.time() - t0:.0f} s")
-    assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16)
-    assert cmp["mismatches"] == []
+    # tt only: with mux2_1 as the register mux, ss fails after routing (docs/macro.md)
+    for corner in ("tt_025C_1v80",):
+        res = macro.simulate_macro(pl, d / f"{pl.name}.pex.spice", st, corner,
+                                   tmp_path / f"sim_{corner}", probe_gates=False)
+        cmp = macro.compare(pl, st, res)
+        with capsys.disabled():
+            print(f"\n[macro routed proof] n=8 {corner}: die {rep['die_um']} um, CRC {cmp['crc']} "
+                  f"(want {int(case['crc'], 16)}), {time.time() - t0:.0f} s")
+        assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16), corner
+        assert cmp["mismatches"] == [], corner

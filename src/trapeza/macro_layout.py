@@ -4,8 +4,9 @@ trapeza.router, power and phase straps, edge pins. Checked by Magic drc(full), t
 KLayout deck and netgen LVS against the plan's schematic (written from the plan, not from
 layout); extracted with R and C for the end-to-end ngspice proof.
 
-Floorplan (x grows right):  input pins | VPWR, VGND met2 straps | rows of tiles |
-routing margin | PC0..PC3 met4 straps | output pins. Every phase stripe (met2, in the
+Floorplan (x grows right):  left pins | VPWR, VGND met2 straps | rows of tiles |
+routing margin | PC0..PC3 met4 straps | right pins. Each port sits on the edge nearer
+its pins: CRC outputs and load values right, polynomial bits left. Every phase stripe (met2, in the
 tiles) runs out to its strap and lands on it through via2 and via3.
 """
 from __future__ import annotations
@@ -161,14 +162,18 @@ def layout(pl: macro.Plan, R: Rules, T: Template, sizing: dict, progress=print,
     outs = {r for n in pl.outputs for r in pl.rails(n)}
     left = [(0, j) for j in range(0, G.ny)]
     right = [(G.nx - 1, j) for j in range(0, G.ny)]
-    edges = {n: (left if n in ins else right) for n in nets if n in ins or n in outs}
+    # each port on the edge nearer its pins: the load values b_i feed the slice's last gate
+    # and would otherwise cross every row from the left (n = 16 did not route that way)
+    mid = LEFT_COLS + -(-W // px) / 2
+    side = {n: sum(i for i, _ in nodes) / len(nodes) > mid for n, nodes in nets.items()}
+    edges = {n: (right if side[n] else left) for n in nets if n in ins or n in outs}
     try:
         paths = router.route_all(G, nets, edges, progress=progress)
     except RouteError as e:
         raise TrapezaError(f"{pl.name}: routing failed: {e}") from None
     edge_pin = {}
     for n in edges:      # the edge node the net's tree reached
-        col = 0 if n in ins else G.nx - 1
+        col = G.nx - 1 if edges[n] is right else 0
         edge_pin[n] = next(p[-1][:2] for p in paths[n] if p[-1][0] == col and p[-1][:2] in edges[n])
     missing = sorted((ins | outs) - set(edge_pin))
     if missing:

@@ -144,7 +144,16 @@ class Access:
                                              # stub, so the landing never is a lone pad (m3.6)
 
 
+_CUTS: dict = {}
+
+
 def _cuts(R: Rules):
+    if id(R) not in _CUTS:       # called millions of times in the access search
+        _CUTS[id(R)] = (R, _cut_sizes(R))
+    return _CUTS[id(R)][1]
+
+
+def _cut_sizes(R: Rules):
     m = R["mcon.size"] // 2
     v1 = (R["via.size"] + 2 * R["m1.enclose_via"]) // 2                # 130, Magic's via1
     v1e = R["m1.enclose_via_1dir"] - R["m1.enclose_via"]               # 30 more, one axis
@@ -227,6 +236,34 @@ def notch_free(R: Rules, shapes: list[tuple]) -> bool:
     return True
 
 
+def _clear_via1_heights(R: Rules, obs: Obstacles, net: str, xp: int, ym: int,
+                        heights: range) -> list[int]:
+    """The heights yv of `heights` at which lower(R, xp, ym, yv) is clear. The mcon is the
+    same for all and the met1 only grows as yv moves away from ym, so the met1 is clear on
+    one interval around ym (found by bisection on each side); only the via1 and its met2
+    pad are checked at every height inside it."""
+    first = lower(R, xp, ym, ym)
+    if not clear(R, obs, first[:2], net):
+        return []
+
+    def m1_ok(yv):
+        return clear(R, obs, [lower(R, xp, ym, yv)[1]], net)
+
+    def reach(side):          # the farthest clear index of `side` (ordered away from ym)
+        lo, hi = -1, len(side)
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if m1_ok(side[mid]):
+                lo = mid
+            else:
+                hi = mid
+        return lo
+    up = [y for y in heights if y >= ym]
+    down = [y for y in reversed(heights) if y < ym]
+    ok = down[:reach(down) + 1][::-1] + up[:reach(up) + 1]
+    return [yv for yv in ok if clear(R, obs, lower(R, xp, ym, yv)[2:], net)]
+
+
 def choose_access(R: Rules, G: Grid, obs: Obstacles, net: str, pin: tuple, li: list[tuple],
                   reach: int = 2000, step: int = 10, prefer_y: int | None = None) -> Access:
     """The cheapest clear stack from the pin's li1 (macro nm) to a free met3 node. First
@@ -234,8 +271,8 @@ def choose_access(R: Rules, G: Grid, obs: Obstacles, net: str, pin: tuple, li: l
     to nodes within `reach`, cheapest total length first."""
     lows = []
     for xp, ym in _mcon_spots(R, pin, li):
-        ok = [yv for yv in range(-(-(ym - 3000) // step) * step, ym + 3500, step)
-              if clear(R, obs, lower(R, xp, ym, yv), net)]
+        ok = _clear_via1_heights(R, obs, net, xp, ym, range(-(-(ym - 3000) // step) * step,
+                                                            ym + 3500, step))
         # keep the ends of each clear run and a sample inside it
         keep = [y for k, y in enumerate(ok) if k == 0 or k == len(ok) - 1 or
                 ok[k - 1] != y - step or ok[k + 1] != y + step or y % 170 == 0]
@@ -423,8 +460,9 @@ def route_all(G: Grid, nets: dict[str, list[tuple]], edges: dict[str, list[tuple
             paths.append(path)
         return paths
 
+    redo = order
     for p in range(passes):
-        for net in order:
+        for net in redo:
             for n in {n for path in routes.get(net, ()) for n in path}:     # rip up
                 del use[n][net]
             routes[net] = one(net)
@@ -442,5 +480,12 @@ def route_all(G: Grid, nets: dict[str, list[tuple]], edges: dict[str, list[tuple
             return routes
         for n in bad:
             hist[n] = hist.get(n, 0) + 1
+        # after the first passes only the nets near a contested node are rerouted: the rest
+        # stay as costs, so a late pass takes seconds, not the whole net list
+        near = {(n[0], n[1] + dj, n[2]) for n in bad for dj in (-1, 0, 1)}
+        hot = {o for m in near for o in use.get(m, ())}
+        redo = order if p < 2 else [n for n in order if n in hot]
         pf = min(pf * 1.6, 1e4)   # bounded: costs must stay finite
-    raise RouteError(f"{len(bad)} nodes still contested after {passes} passes, e.g. {bad[0]}")
+    err = RouteError(f"{len(bad)} nodes still contested after {passes} passes, e.g. {bad[0]}")
+    err.contested, err.routes = bad, routes
+    raise err

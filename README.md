@@ -6,7 +6,7 @@ leaf cells (`trapeza_pfal`), verified through Magic, KLayout, netgen and ngspice
 ## Two commands (fresh chip machine)
 
 ```
-make          # every cell with its views (DRC/LVS checked) and the default macro plan (n=16)
+make          # every cell with its views (DRC/LVS checked) and the default macro (n=16), routed and checked
 make test     # all tests, tool checks included, 2 jobs
 make block    # OpenROAD block with every row cell: route, merged-GDS DRC and LVS (docs/block.md)
 ```
@@ -16,15 +16,18 @@ pytest-xdist; the package itself has no dependencies). Magic, netgen, ngspice an
 must be on PATH and `$PDK_ROOT/sky130A` must exist; otherwise a one-line error names what is
 missing. `make help` lists the targets. `.ci/run` runs `make test`.
 
-The default macro (n=16, poly 0x1021, init 0x6363, `trapeza macro`) is built as its plan:
-structural Verilog, the LVS schematic, tiles and report in `build/macro/<name>/`; its
-transistor-level proof runs on the cells' extracted netlists. `trapeza macro --layout` also
-routes it with the project's own router and checks the layout (Magic and KLayout DRC, netgen
-LVS against the plan): `make macro-layout` does that for the 8-slice macro (0x07), which is
-clean and, extracted with wire capacitance, reproduces the CRC in ngspice (a CI test). The
-16-slice layout does not route yet; see `docs/macro.md`. The enable latch (`trapeza latch`,
+The default macro (n=16, poly 0x1021, init 0x6363, `trapeza macro --layout`) is built as its
+plan (structural Verilog, the LVS schematic, tiles, report in `build/macro/<name>/`) and as a
+routed layout by the project's own router (`layout/`: top .mag, GDS, LEF; Magic and KLayout
+DRC 0, netgen LVS match against the plan; about 1 minute). `make macro-layout` does the same
+for the 8-slice macro (0x07). Proofs: the plan on the cells' extracted netlists (n=8, n=16);
+the routed n=8 extracted with wire capacitance at tt, and the routed n=16 extracted without
+wire parasitics, reproduce the CRC in ngspice (CI tests). The routed n=16 with wire
+capacitance, and n=8 at ss, do NOT yet: the PFAL idle residual on the register rails wins
+the next load against the wire load (`docs/macro.md`). The enable latch (`trapeza latch`,
 `docs/latch.md`) is a four-phase loop of existing cells, proven in ngspice and routed clean.
-Not built yet: the latch-array message buffer and the static CMOS comparison.
+Not built yet: the macro Liberty, the latch-array message buffer and the static CMOS
+comparison.
 
 `make views` characterizes every logic cell with ngspice on its extracted R+C netlist at five
 corners and rewrites the committed `views/trapeza_pfal/` (Liberty per corner, Verilog models

@@ -17,7 +17,7 @@ onto library cells; every net is dual rail (`NET`, `NET_N`), each instance's PC 
 | rbuf (in AND NOT reset) | `trapeza_pfal__rbuf0_1` | A = in, R = reset |
 | xor | `trapeza_pfal__xor2_1` | A, B |
 | and | `trapeza_pfal__and2_1` | A, B |
-| mux (sel, in0, in1) | `trapeza_pfal__mux2_1` | S = sel, A = in0, B = in1 |
+| mux (sel, in0, in1) | `trapeza_pfal__mux2_2` (x2 trees: it drives the register net) | S = sel, A = in0, B = in1 |
 | mux with in0 = constant 0 | `trapeza_pfal__and2_1` | A = sel, B = in1 (no constant rails needed) |
 
 n = 16: 95 cells (16 xor2, 16 mux2, 16 rbuf0, 15 buf, 32 and2), 874 transistors,
@@ -97,24 +97,57 @@ four phase stripes. Above met2 a row holds nothing, so:
    macro LEF (`lef write -hide`: pins, the rest obstruction); the test checks its pins are
    exactly the plan's ports.
 
-Measured (this machine, one core): n = 4 (0x7/0x0): 140 pin stacks, 72 nets, 47 x 22 um,
-about 2 min; n = 8 (0x07/0x00): 49.6 x 43.5 um, 3 min; both 0 errors in Magic drc(full)
-and the KLayout deck, and netgen LVS against the plan's schematic matches. The n = 4 case
-runs in CI with a damaged schematic (a mux's select and data swapped) that must not match.
-Cells are placed with 4 sites of fill between logic cells for the landings; the access
-search dominates the run time.
+Routing passes: the first two passes reroute every net; after that only the nets that
+use a contested node or its halo are ripped up and rerouted (the rest stay as costs), so a
+late pass takes a fraction of a second. Ports sit on the edge nearer their pins: CRC
+outputs and the load values b_i on the right (b_i feed each slice's last gate; from the
+left they crossed every row, and n = 16 stayed at ~165 contested nodes), the polynomial
+bits g_i and the controls on the side of their gates.
+Pin access: the met1 of a stack only grows as its via1 moves away from the mcon, so the
+clear via1 heights are one interval per side, found by bisection; only the via1 and its
+met2 pad are checked at each height. Same stacks as the exhaustive scan (checked equal at
+n = 8), six times faster.
 
-End-to-end proof after routing (a CI test): the n = 8 layout (0x07, init 0), extracted by
-Magic with wire capacitance (7,704 capacitors, to substrate and coupling), simulated in
-ngspice at tt with 25 ns ramps on the 8-bit case from tests/cases: the register outputs,
-read mid-hold every cycle, follow the slice model phase by phase and give CRC 0x34. The
-same run on the extraction without parasitics passes too. With Magic's resistance
-extraction (`extresist`) it does NOT pass: the VGND network comes out with kilohm paths
-(through the taps' substrate contacts and the li1 rail strips) and the low rail of some
-register outputs sits at 0.2-0.47 V in hold. Whether that is real or an extraction
-artefact is open (issue 6 note); the proof therefore uses C only. The bench ties Magic's
-substrate node VSUBS to ground (the taps hold it there).
+Measured (this machine, one core each):
 
-Not done yet: n = 16 (the default 0x1021/0x6363 macro: 572 pin stacks are found in about
-10 minutes, but the negotiated router still had 183 contested nodes after 38 passes), the
-macro Liberty, and the tt/ss pair of the routed proof (ss not run).
+| n | poly / init | pin stacks | route (access + routing) | die um | Magic / KLayout DRC | LVS | total |
+|---|---|---|---|---|---|---|---|
+| 8 | 0x07 / 0x00 | 284 | 20 s (7 passes) | 49.6 x 43.5 | 0 / 0 | match | 31 s |
+| 16 | 0x1021 / 0x6363 | 572 | 41 s (14 passes) | 49.6 x 87.0 | 0 / 0 | match | 60 s |
+
+(before this session's changes: n = 8 about 3 min; n = 16 did not route.) `make` builds the
+default 16-slice macro this way (`trapeza macro --layout`): tiles, routed top .mag, GDS, LEF
+and both DRC decks and LVS in `build/macro/trapeza_crc16_1021_6363/layout/`.
+`scripts/bench_macro.py --layout` prints the same against n.
+
+### Proof after routing
+
+| netlist simulated (ngspice, 25 ns ramps) | n = 8 (0x07/0x00) | n = 16 (0x1021/0x6363) |
+|---|---|---|
+| Magic extraction, devices only (no wire parasitics) | tt: CRC 0x34, 0 mismatches | tt: CRC 0x1156, 0 mismatches (CI test) |
+| Magic extraction with wire capacitance (to substrate and coupling) | tt: CRC 0x34, 0 mismatches (CI test); **ss_100C_1v60: fails**, CRC 0xc0, 37 mismatches | **tt: fails**, CRC 0x90ff, 35 mismatches |
+| with resistance (`extresist`) | fails (VGND kilohm paths, see below) | not run |
+
+Why the C-extracted runs fail (measured on the n = 16 waveforms): after recovery a PFAL
+output's high rail is left at the idle residual (~|Vtp|, about 0.86 V on CR15), because
+the pfet turns off before the rail reaches 0. In the load cycle the register mux (S = R3 =
+1, B = b15 = 0) has no conducting tree onto that rail, so the residual stays; when PC3 rises
+the rail that starts at 0.86 V with its pfet on wins against the other rail charged
+through the evaluation tree, whose load is the long routed CR15/CR15_N (~25 fF each, plus
+the bench's 10 fF). The first wrong bit is CR15 loaded as 1 instead of 0 in cycle 0; the
+rest follows through the feedback. The same residual at ss makes n = 8 fail. This is a cell
+(sizing) problem that the wire capacitance exposes, not a wiring error (LVS matches and the
+device-only extraction computes the right CRC). Candidate fixes, not done: a stronger
+register mux (mux2 at x2, wider evaluation trees relative to the cross-coupled pfets), a
+discharge of both rails during the idle phase, or balanced (paired) routing of dual rails.
+
+The tt n = 8 C-extracted proof stays in CI; the n = 16 routed layout is in CI with DRC,
+LVS, LEF pins and the device-only extracted proof.
+
+The bench ties Magic's substrate node VSUBS to ground (the taps hold it there). With
+Magic's resistance extraction (`extresist`) the n = 8 proof does not pass either: the VGND
+network comes out with kilohm paths (through the taps' substrate contacts and the li1 rail
+strips); whether that is real or an extraction artefact is open.
+
+Not done yet: the macro Liberty (in progress, `docs/macro-liberty.md` if landed), the
+C-extracted n = 16 and ss proofs (above).
