@@ -26,8 +26,9 @@ wire parasitics, reproduce the CRC in ngspice (CI tests). The routed n=16 with w
 capacitance, and n=8 at ss, do NOT yet: the PFAL idle residual on the register rails wins
 the next load against the wire load (`docs/macro.md`). The enable latch (`trapeza latch`,
 `docs/latch.md`) is a four-phase loop of existing cells, proven in ngspice and routed clean.
-Not built yet: the macro Liberty, the latch-array message buffer and the static CMOS
-comparison.
+`macro_liberty.write_macro_liberty` writes the macro's Liberty from a routed, C-extracted
+layout, measured in ngspice at tt (`docs/macro-liberty.md`; not yet part of `make`).
+Not built yet: the latch-array message buffer and the static CMOS comparison.
 
 `make views` characterizes every logic cell with ngspice on its extracted R+C netlist at five
 corners and rewrites the committed `views/trapeza_pfal/` (Liberty per corner, Verilog models

@@ -149,5 +149,6 @@ Magic's resistance extraction (`extresist`) the n = 8 proof does not pass either
 network comes out with kilohm paths (through the taps' substrate contacts and the li1 rail
 strips); whether that is real or an extraction artefact is open.
 
-Not done yet: the macro Liberty (in progress, `docs/macro-liberty.md` if landed), the
-C-extracted n = 16 and ss proofs (above).
+The macro Liberty: `docs/macro-liberty.md`. Not done yet: the C-extracted n = 16 and ss
+proofs (above; branch `wip/mux2_2` makes the first and n = 8 at ss pass with an x2 register
+mux, but the block with every cell then leaves one OpenROAD route violation).
