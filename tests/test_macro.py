@@ -37,7 +37,7 @@ def test_plan_structure_and_linear_growth(sizing):
     pl = macro.plan(16, 0x1021, 0x6363)
     kinds = sorted(i.cell.split("__")[1] for i in pl.insts)
     assert len(pl.insts) == 16 * 4 + 16 + 15 == 95
-    assert kinds.count("xor2_1") == 16 and kinds.count("mux2_1") == 16
+    assert kinds.count("xor2_1") == 16 and kinds.count("mux2_2") == 16
     assert kinds.count("rbuf0_1") == 16 and kinds.count("buf_1") == 15
     assert kinds.count("and2_1") == 16 + 16     # poly ANDs, poly MUXes with a 0 input, s0.gate
     assert {f"G{i}" for i in range(16)} <= {r for n in pl.inputs for r in pl.rails(n)} or \
@@ -177,8 +177,9 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
 @pytest.mark.spice
 def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
     """The default macro (n = 16, 0x1021, init 0x6363): routed, both DRC decks 0, LVS
-    match, LEF pins = the plan's ports; its extraction (devices and connectivity, no wire
-    parasitics) gives the reference CRC at tt, phase by phase (docs/macro.md)."""
+    match, LEF pins = the plan's ports; extracted with wire capacitance, ngspice at tt
+    with 25 ns ramps gives the reference CRC, the register matching the slice model in
+    every cycle."""
     import time
 
     from trapeza import macro_layout
@@ -189,19 +190,22 @@ def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_ca
         build = views_cache(c).parents[2]
     t0 = time.time()
     d = tmp_path / "layout"
-    rep = macro_layout.build_layout(pl, build, d, progress=lambda s: None)
+    rep = macro_layout.build_layout(pl, build, d, pex=True, progress=lambda s: None)
     assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
     assert rep["lef_pins"] == sorted(pl.ports())
     case = _case(16, 0x1021, 0x6363, 8)
     st = macro.Stimulus([int(b) for b in case["bits"]])
-    res = macro.simulate_macro(pl, d / f"{pl.name}.lvs.spice", st, "tt_025C_1v80",
-                               tmp_path / "sim", probe_gates=False)
-    cmp = macro.compare(pl, st, res)
-    with capsys.disabled():
-        print(f"\n[macro routed] n=16: die {rep['die_um']} um, route {rep['seconds']['route']} s, "
-              f"CRC {cmp['crc']} (want {case['crc']}), {time.time() - t0:.0f} s")
-    assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16) == 0x1156
-    assert cmp["mismatches"] == []
+    # tt only: at ss_100C_1v60 the n = 16 extraction still fails (docs/macro.md)
+    for corner in ("tt_025C_1v80",):
+        res = macro.simulate_macro(pl, d / f"{pl.name}.pex.spice", st, corner,
+                                   tmp_path / f"sim_{corner}", probe_gates=False)
+        cmp = macro.compare(pl, st, res)
+        with capsys.disabled():
+            print(f"\n[macro routed proof] n=16 {corner}: die {rep['die_um']} um, route "
+                  f"{rep['seconds']['route']} s, CRC {cmp['crc']} (want {case['crc']}), "
+                  f"{time.time() - t0:.0f} s")
+        assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16) == 0x1156, corner
+        assert cmp["mismatches"] == [], corner
 
 
 @pytest.mark.magic
@@ -226,8 +230,7 @@ def test_routed_n8_macro_reproduces_the_model_after_extraction(views_cache, caps
     assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
     case = _case(8, 0x07, 0x00, 8)
     st = macro.Stimulus([int(b) for b in case["bits"]])
-    # tt only: with mux2_1 as the register mux, ss fails after routing (docs/macro.md)
-    for corner in ("tt_025C_1v80",):
+    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
         res = macro.simulate_macro(pl, d / f"{pl.name}.pex.spice", st, corner,
                                    tmp_path / f"sim_{corner}", probe_gates=False)
         cmp = macro.compare(pl, st, res)

@@ -18,6 +18,7 @@ KIT = REPO / "tests" / "fixtures" / "kit_reference_tt.json"
 KIT_OF = {"buf_1": "buf_1", "buf_2": "buf_2", "inv_1": "inv_1", "inv_2": "inv_2",
           "wdrv_4": "buf_2", "and2_1": "and2_1", "nand2_1": "nand2_1", "or2_1": "or2_1",
           "nor2_1": "nor2_1", "xor2_1": "xor2_1", "xnor2_1": "xnor2_1", "mux2_1": "mux2_1",
+          "mux2_2": "mux2_1",
           "rbuf0_1": "dfrtp_1", "rbuf1_1": "dfrtp_1", "tap_1": "tapvpwrvgnd_1",
           "fill_1": "fill_1", "decap_4": "decap_3", "s2a_1": "buf_1", "restore_1": "dlxtp_1"}
 SWING = {"logic": "0.9/0.1 VDD in hold", "driver": "0.9/0.1 VDD in hold",

@@ -5,7 +5,7 @@ The plan maps the slice model (slice_model.build_datapath) gate by gate onto lib
 every net dual rail (NET / NET_N), each instance clocked by its gate's phase:
 
     buf -> buf_1   rbuf -> rbuf0_1 (A, R)   xor -> xor2_1   and -> and2_1
-    mux -> mux2_1 (S = sel, A = in0, B = in1); a mux whose in0 is the constant 0 is
+    mux -> mux2_2 (S = sel, A = in0, B = in1; x2: it drives the register net); a mux whose in0 is the constant 0 is
            sel & in1 -> and2_1 (A = sel, B = in1), so no constant rails are needed.
 
 Programmable (default, the paper's unit): the polynomial bits G[i] and initial value bits
@@ -132,7 +132,9 @@ def plan(width: int = 16, poly: int = 0x1021, init: int = 0x6363, fixed: bool = 
         elif g.kind == "mux" and ins[1] == ZERO:
             conns, cell = {"A": ins[0], "B": ins[2]}, "and2_1"
         elif g.kind == "mux":
-            conns, cell = {"S": ins[0], "A": ins[1], "B": ins[2]}, "mux2_1"
+            # the register mux drives the routed register net, the next slice and the
+            # output pin: x2 trees, or the previous cycle's idle residual wins (docs/macro.md)
+            conns, cell = {"S": ins[0], "A": ins[1], "B": ins[2]}, "mux2_2"
         else:
             raise TrapezaError(f"no cell for gate {g.name} ({g.kind})")
         if g.kind in ("buf", "xor", "and"):

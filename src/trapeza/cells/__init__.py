@@ -87,7 +87,7 @@ PFAL_GATES = [
 ]
 # The read word driver: a buffer sized for a word line of 16 latch inputs.
 PFAL_GATES.append(("wdrv", "A", ("A", "@PC"), ("A_N", "@PC"), [["A"]], [["A_N"]], None))
-DRIVES = {"buf": (1, 2), "inv": (1, 2), "wdrv": (4,)}
+DRIVES = {"buf": (1, 2), "inv": (1, 2), "mux2": (1, 2), "wdrv": (4,)}
 # IECRL (2N-2N2P) for comparison: the same latch core, but the networks discharge to VGND
 # the rail whose function is 0 (so Y's network is the complement function).
 IECRL_GATES = [

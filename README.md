@@ -21,10 +21,8 @@ plan (structural Verilog, the LVS schematic, tiles, report in `build/macro/<name
 routed layout by the project's own router (`layout/`: top .mag, GDS, LEF; Magic and KLayout
 DRC 0, netgen LVS match against the plan; about 1 minute). `make macro-layout` does the same
 for the 8-slice macro (0x07). Proofs: the plan on the cells' extracted netlists (n=8, n=16);
-the routed n=8 extracted with wire capacitance at tt, and the routed n=16 extracted without
-wire parasitics, reproduce the CRC in ngspice (CI tests). The routed n=16 with wire
-capacitance, and n=8 at ss, do NOT yet: the PFAL idle residual on the register rails wins
-the next load against the wire load (`docs/macro.md`). The enable latch (`trapeza latch`,
+the routed n=8 (tt and ss) and n=16 (tt) extracted with wire capacitance reproduce the CRC
+in ngspice (CI tests). The routed n=16 at ss does NOT yet (`docs/macro.md`). The enable latch (`trapeza latch`,
 `docs/latch.md`) is a four-phase loop of existing cells, proven in ngspice and routed clean.
 `macro_liberty.write_macro_liberty` writes the macro's Liberty from a routed, C-extracted
 layout, measured in ngspice at tt (`docs/macro-liberty.md`; not yet part of `make`).

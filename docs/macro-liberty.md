@@ -84,13 +84,7 @@ at least once (this is checked). A bench load of 10 fF sits on every CRC rail.
   - *Not monotonic:* if a side passes again beyond its first failure, the header says so
     and the Liberty keeps the contiguous value.
 
-## Measured (this machine, register mux `mux2_2`)
-
-These numbers were measured with the register mux as `mux2_2` (x2 evaluation trees), which
-is on branch `wip/mux2_2`, not yet on main: the OpenROAD block with every cell left one met1
-short once `mux2_2` joined it. On main the register mux is `mux2_1`; with it the n = 16
-routed extraction fails its load cycle (below) and the writer refuses to write a Liberty for
-it. n = 4 (the test) passes with either.
+## Measured (this machine, current plan: register mux `mux2_2`)
 
 | | n = 4 (0x7 / 0x0) | n = 8 (0x07 / 0x00) | n = 16 (0x1021 / 0x6363) |
 |---|---|---|---|

@@ -114,6 +114,7 @@ Measured (this machine, one core each):
 |---|---|---|---|---|---|---|---|
 | 8 | 0x07 / 0x00 | 284 | 20 s (7 passes) | 49.6 x 43.5 | 0 / 0 | match | 31 s |
 | 16 | 0x1021 / 0x6363 | 572 | 41 s (14 passes) | 49.6 x 87.0 | 0 / 0 | match | 60 s |
+| 32 | 0x3 / 0x0 (bench) | | 224 s (machine loaded) | 49.6 x 174.1 | 0 / 0 | match | 316 s |
 
 (before this session's changes: n = 8 about 3 min; n = 16 did not route.) `make` builds the
 default 16-slice macro this way (`trapeza macro --layout`): tiles, routed top .mag, GDS, LEF
@@ -122,33 +123,32 @@ and both DRC decks and LVS in `build/macro/trapeza_crc16_1021_6363/layout/`.
 
 ### Proof after routing
 
-| netlist simulated (ngspice, 25 ns ramps) | n = 8 (0x07/0x00) | n = 16 (0x1021/0x6363) |
+The register mux (the slice's phase-3 gate, which drives the routed register net, the next
+slice and the output pin) is `mux2_2`: the same layout width as `mux2_1`, evaluation trees
+0.84 um instead of 0.42 um. With `mux2_1` there the routed macros failed after extraction
+with wire capacitance (n = 16 at tt: CRC 0x90ff, 35 mismatches; n = 8 at ss: CRC 0xc0, 37
+mismatches), though LVS matched and the device-only extraction computed the right CRC.
+Measured on the n = 16 waveforms: after recovery a PFAL output's high rail is left at the
+idle residual (~|Vtp|, 0.86 V on CR15), since the pfet turns off before the rail reaches 0.
+In the load cycle (S = R3 = 1, B = b15 = 0) no evaluation tree of the mux conducts onto that
+rail, so the residual stays; when PC3 rises, that rail, starting at 0.86 V with its pfet on,
+beat the other rail, charged through a 2-high tree of 0.42 um nfets into the long routed
+register net (~25 fF per rail plus the bench's 10 fF). Doubling the tree width in the
+extracted netlist alone fixed it; halving the pfets did not.
+
+| netlist (ngspice, 25 ns ramps, 8-bit case) | n = 8 (0x07/0x00) | n = 16 (0x1021/0x6363) |
 |---|---|---|
-| Magic extraction, devices only (no wire parasitics) | tt: CRC 0x34, 0 mismatches | tt: CRC 0x1156, 0 mismatches (CI test) |
-| Magic extraction with wire capacitance (to substrate and coupling) | tt: CRC 0x34, 0 mismatches (CI test); **ss_100C_1v60: fails**, CRC 0xc0, 37 mismatches | **tt: fails**, CRC 0x90ff, 35 mismatches |
-| with resistance (`extresist`) | fails (VGND kilohm paths, see below) | not run |
+| routed, Magic extraction with wire C (substrate and coupling), tt | CRC 0x34, 0 mismatches (CI) | CRC 0x1156, 0 mismatches (CI) |
+| the same, ss_100C_1v60 | CRC 0x34, 0 mismatches (CI) | **fails**: CRC 0x0f77, 19 mismatches, first CR6 in cycle 3 |
+| routed, with resistance (`extresist`) | fails (VGND kilohm paths, below) | not run |
 
-Why the C-extracted runs fail (measured on the n = 16 waveforms): after recovery a PFAL
-output's high rail is left at the idle residual (~|Vtp|, about 0.86 V on CR15), because
-the pfet turns off before the rail reaches 0. In the load cycle the register mux (S = R3 =
-1, B = b15 = 0) has no conducting tree onto that rail, so the residual stays; when PC3 rises
-the rail that starts at 0.86 V with its pfet on wins against the other rail charged
-through the evaluation tree, whose load is the long routed CR15/CR15_N (~25 fF each, plus
-the bench's 10 fF). The first wrong bit is CR15 loaded as 1 instead of 0 in cycle 0; the
-rest follows through the feedback. The same residual at ss makes n = 8 fail. This is a cell
-(sizing) problem that the wire capacitance exposes, not a wiring error (LVS matches and the
-device-only extraction computes the right CRC). Candidate fixes, not done: a stronger
-register mux (mux2 at x2, wider evaluation trees relative to the cross-coupled pfets), a
-discharge of both rails during the idle phase, or balanced (paired) routing of dual rails.
-
-The tt n = 8 C-extracted proof stays in CI; the n = 16 routed layout is in CI with DRC,
-LVS, LEF pins and the device-only extracted proof.
+The n = 16 ss failure is not in a load cycle (the first wrong bit is CR6 = 1 in cycle 3, a
+shift cycle), so another gate of the chain (xor2_1 or rbuf0_1 with routed loads) is the
+next candidate for the same residual-vs-tree race; not analysed yet.
 
 The bench ties Magic's substrate node VSUBS to ground (the taps hold it there). With
 Magic's resistance extraction (`extresist`) the n = 8 proof does not pass either: the VGND
 network comes out with kilohm paths (through the taps' substrate contacts and the li1 rail
 strips); whether that is real or an extraction artefact is open.
 
-The macro Liberty: `docs/macro-liberty.md`. Not done yet: the C-extracted n = 16 and ss
-proofs (above; branch `wip/mux2_2` makes the first and n = 8 at ss pass with an x2 register
-mux, but the block with every cell then leaves one OpenROAD route violation).
+The macro Liberty: `docs/macro-liberty.md`. Not done yet: the n = 16 proof at ss (above).
