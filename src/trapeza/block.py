@@ -388,7 +388,9 @@ def cdl_ports(cdl: Path) -> list[str]:
 # ----------------------------------------------------------------------------- OpenROAD
 @dataclass(frozen=True)
 class Floorplan:
-    utilization: float = 0.30
+    # 0.30 left one met1 short that detailed route never cleared (a cross-row route through
+    # the VGND rail) once the x2 register mux joined the block; 0.25 and 0.35 route clean
+    utilization: float = 0.25
     margin_x_left: float = 6.90     # room for the VGND (met1) and VPWR (met2) straps
     margin_x_right: float = 7.36    # room for the four met3 phase straps
     margin_y: float = 5.44          # room for the I/O pins and routes (one row: the core snaps to rows)
