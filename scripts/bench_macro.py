@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # SPDX-License-Identifier: Apache-2.0
 """Benchmark (not a test): macro plan + tiler wall time, transistor count and cell area
-against n, and with --sim the wall time of the transistor-level proof (cells' R+C netlists,
-ideal wires) on an 8-bit message at tt; with --layout the routed layout's wall time (access,
-routing, Magic DRC and extraction, KLayout DRC, LVS) and its die. Needs `make cells` first
+against n, and with --sim the wall time of the transistor-level proof on an 8-bit message at
+tt (every gate read in every cycle against the slice model); with --layout the routed
+layout's wall time (access, routing, Magic DRC and extraction, KLayout DRC, LVS) and its die.
+With both, the proof runs on the routed layout extracted with wire capacitance; --sim alone
+uses the cells' R+C netlists with ideal wires. Needs `make cells` first
 for --sim and --layout.
 
     .venv/bin/python scripts/bench_macro.py [--sim] [--layout] [--build build] [n ...]
@@ -41,23 +43,30 @@ def main() -> None:
             top, _ = tiler.write_tiles(pl, R, DEFAULT, sizing, Path(tmp))
             t_tile = time.time() - t0
             rep = macro.report(pl, sizing)
-            t_sim = "-"
-            if a.sim:
-                cells = a.build.resolve() / LIB / "cells"
-                net = macro.write_schematic(pl, Path(tmp) / "m.spice",
-                                            lambda c: cells / c / f"{c}.pex.spice")
-                t1 = time.time()
-                st = macro.Stimulus([1, 0, 1, 1, 0, 0, 1, 0])
-                res = macro.simulate_macro(pl, net, st, "tt_025C_1v80", Path(tmp))
-                ok = macro.compare(pl, st, res)
-                t_sim = f"{time.time() - t1:.0f} ({'ok' if ok['crc'] == ok['expected'] else 'FAIL'})"
             lay = ["-"] * 4
+            nodes = None
             if a.layout:
-                from trapeza.macro_layout import build_layout
+                from trapeza.macro_layout import build_layout, extracted_nodes
                 t1 = time.time()
-                r = build_layout(pl, a.build, Path(tmp) / "layout", progress=lambda s: None)
+                r = build_layout(pl, a.build, Path(tmp) / "layout", pex=a.sim,
+                                 progress=lambda s: None)
                 lay = [f"{r['die_um'][0]} x {r['die_um'][1]}", f"{r['seconds']['route']:.0f}",
                        f"{time.time() - t1:.0f}", f"{r['magic_drc']}/{r['klayout_drc']}, {r['lvs']}"]
+            t_sim = "-"
+            if a.sim:
+                if a.layout:    # the routed layout, extracted with wire capacitance
+                    net = Path(tmp) / "layout" / f"{pl.name}.pex.spice"
+                    nodes = extracted_nodes(net, pl.name, r["inst_paths"])
+                else:           # the cells' R+C netlists, ideal wires
+                    cells = a.build.resolve() / LIB / "cells"
+                    net = macro.write_schematic(pl, Path(tmp) / "m.spice",
+                                                lambda c: cells / c / f"{c}.pex.spice")
+                t1 = time.time()
+                st = macro.Stimulus([1, 0, 1, 1, 0, 0, 1, 0])
+                res = macro.simulate_macro(pl, net, st, "tt_025C_1v80", Path(tmp), nodes=nodes)
+                ok = macro.compare(pl, st, res)
+                good = ok["crc"] == ok["expected"] and not ok["mismatches"]
+                t_sim = f"{time.time() - t1:.0f} ({'ok' if good else 'FAIL'})"
             print(f"| {n} | {rep['instances']} | {rep['transistors']} | {rep['cell_area_um2']:.0f} "
                   f"| {top.width * top.height / 1e6:.0f} | {t_tile:.2f} | {t_sim} | "
                   + " | ".join(lay) + " |", flush=True)

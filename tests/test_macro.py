@@ -171,20 +171,16 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     assert not netgen.lvs(d / f"{pl.name}.lvs.spice", bad, pl.name, tmp_path)["match"]
 
 
-@pytest.mark.magic
-@pytest.mark.klayout
-@pytest.mark.netgen
-@pytest.mark.spice
-def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
-    """The default macro (n = 16, 0x1021, init 0x6363): routed, both DRC decks 0, LVS
-    match, LEF pins = the plan's ports; extracted with wire capacitance, ngspice at tt
-    with 25 ns ramps gives the reference CRC, the register matching the slice model in
-    every cycle."""
+def _routed_proof(views_cache, tmp_path, capsys, width, poly, init, corners):
+    """Route the macro, check both DRC decks, LVS and the LEF pins, extract it with wire
+    capacitance and run 8 message bits at each corner with 25 ns ramps: every gate output,
+    read mid-hold of its phase in every cycle, must follow the slice model and the register
+    must give the reference CRC."""
     import time
 
     from trapeza import macro_layout
     from trapeza.cells import CELLS
-    pl = macro.plan(16, 0x1021, 0x6363)
+    pl = macro.plan(width, poly, init)
     build = None
     for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):
         build = views_cache(c).parents[2]
@@ -193,19 +189,30 @@ def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_ca
     rep = macro_layout.build_layout(pl, build, d, pex=True, progress=lambda s: None)
     assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
     assert rep["lef_pins"] == sorted(pl.ports())
-    case = _case(16, 0x1021, 0x6363, 8)
+    net = d / f"{pl.name}.pex.spice"
+    nodes = macro_layout.extracted_nodes(net, pl.name, rep["inst_paths"])
+    case = _case(width, poly, init, 8)
     st = macro.Stimulus([int(b) for b in case["bits"]])
-    # tt only: at ss_100C_1v60 the n = 16 extraction still fails (docs/macro.md)
-    for corner in ("tt_025C_1v80",):
-        res = macro.simulate_macro(pl, d / f"{pl.name}.pex.spice", st, corner,
-                                   tmp_path / f"sim_{corner}", probe_gates=False)
+    for corner in corners:
+        res = macro.simulate_macro(pl, net, st, corner, tmp_path / f"sim_{corner}", nodes=nodes)
         cmp = macro.compare(pl, st, res)
         with capsys.disabled():
-            print(f"\n[macro routed proof] n=16 {corner}: die {rep['die_um']} um, route "
-                  f"{rep['seconds']['route']} s, CRC {cmp['crc']} (want {case['crc']}), "
-                  f"{time.time() - t0:.0f} s")
-        assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16) == 0x1156, corner
-        assert cmp["mismatches"] == [], corner
+            print(f"\n[macro routed proof] n={width} {corner}: die {rep['die_um']} um, route "
+                  f"{rep['seconds']['route']} s, {len(res['trace'])} gate reads, CRC "
+                  f"{cmp['crc']:#x} (want {case['crc']}), {time.time() - t0:.0f} s")
+        assert len(res["trace"]) == len(pl.insts) * st.cycles
+        assert cmp["mismatches"] == [], (corner, cmp["mismatches"][:5])
+        assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16), corner
+
+
+@pytest.mark.magic
+@pytest.mark.klayout
+@pytest.mark.netgen
+@pytest.mark.spice
+def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
+    """The default macro (n = 16, 0x1021, init 0x6363), routed and extracted (CRC 0x1156)."""
+    # tt only: at ss_100C_1v60 the n = 16 extraction still fails (docs/macro.md)
+    _routed_proof(views_cache, tmp_path, capsys, 16, 0x1021, 0x6363, ["tt_025C_1v80"])
 
 
 @pytest.mark.magic
@@ -213,29 +220,5 @@ def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_ca
 @pytest.mark.netgen
 @pytest.mark.spice
 def test_routed_n8_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
-    """n = 8 (0x07, init 0): route, both DRC decks, LVS, Magic extraction with wire
-    capacitance, ngspice at tt with 25 ns ramps on 8 message bits: the register outputs,
-    read in hold of every cycle, follow the slice model and give the reference CRC."""
-    import time
-
-    from trapeza import macro_layout
-    from trapeza.cells import CELLS
-    pl = macro.plan(8, 0x07, 0x00)
-    build = None
-    for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):
-        build = views_cache(c).parents[2]
-    t0 = time.time()
-    d = tmp_path / "layout"
-    rep = macro_layout.build_layout(pl, build, d, pex=True, progress=lambda s: None)
-    assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
-    case = _case(8, 0x07, 0x00, 8)
-    st = macro.Stimulus([int(b) for b in case["bits"]])
-    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
-        res = macro.simulate_macro(pl, d / f"{pl.name}.pex.spice", st, corner,
-                                   tmp_path / f"sim_{corner}", probe_gates=False)
-        cmp = macro.compare(pl, st, res)
-        with capsys.disabled():
-            print(f"\n[macro routed proof] n=8 {corner}: die {rep['die_um']} um, CRC {cmp['crc']} "
-                  f"(want {int(case['crc'], 16)}), {time.time() - t0:.0f} s")
-        assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16), corner
-        assert cmp["mismatches"] == [], corner
+    """n = 8 (0x07, init 0), routed and extracted, at tt and ss."""
+    _routed_proof(views_cache, tmp_path, capsys, 8, 0x07, 0x00, ["tt_025C_1v80", "ss_100C_1v60"])

@@ -262,10 +262,11 @@ def sources(pl: Plan, st: Stimulus, T: float, vdd: float) -> list[str]:
 
 def simulate_macro(pl: Plan, netlist: Path, st: Stimulus, corner_name: str, workdir: Path,
                    T: float = 25e-9, subckt: str | None = None, probe_gates: bool = True,
-                   cload: float = 10e-15) -> dict:
+                   cload: float = 10e-15, nodes=None) -> dict:
     """Run the macro netlist in ngspice and read, mid-hold, every gate output of the plan
-    (per phase) and the CRC register after each cycle. Returns {'trace': {(cycle, inst):
-    (v_true, v_false)}, 'vdd': v}."""
+    (per phase) and the CRC register after each cycle. `nodes(inst, pin)` names the net of
+    an instance pin where the netlist's names differ from the plan's (an extraction).
+    Returns {'trace': {(cycle, inst): (v_true, v_false)}, 'vdd': v}."""
     c = corner(corner_name)
     top = subckt or pl.name
     ports = subckt_ports(netlist, top)
@@ -282,7 +283,8 @@ def simulate_macro(pl: Plan, netlist: Path, st: Stimulus, corner_name: str, work
                 continue
             t_mid = (4 * (cyc + LEAD) + i.phase + 1.5) * T
             y = _rail(i.conns["Y"])
-            for k, node in enumerate((y, y + "_N")):
+            pair = (y, y + "_N") if nodes is None else (nodes(i, "Y"), nodes(i, "Y_N"))
+            for k, node in enumerate(pair):
                 key = f"p{len(probes)}"
                 probes.append((key, cyc, i.name, k, node, t_mid))
     node_path = {}

@@ -244,8 +244,28 @@ def layout(pl: macro.Plan, R: Rules, T: Template, sizing: dict, progress=print,
             "nets_routed": len(paths),
             "wire_nodes": sum(len(p) for ps in paths.values() for p in ps),
             "die_um": [round((x_hi - x_lo) / 1000, 3), round(rows * H / 1000, 3)],
-            "origin_um": [x_lo / 1000, 0]}
+            "origin_um": [x_lo / 1000, 0],
+            # each plan instance's path in the extraction (extracted_nodes)
+            "inst_paths": {n: "tiles/" + q for n, q in tiler.tile_paths(placed).items()
+                           if n in insts}}
     return top, info
+
+
+def extracted_nodes(netlist: Path, top: str, inst_paths: dict[str, str]):
+    """A `nodes(inst, pin)` for macro.simulate_macro: the top-level net of an instance pin
+    in Magic's hierarchical extraction (inst_paths: layout.json's). Magic names a net after one of its labels, so an output rail can carry any name; the
+    cell of tiles exports every pin as a port, so its instance line in the top subckt maps
+    each pin, by position, to the top net."""
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    m = re.search(rf"^Xtiles (.*) {re.escape(top)}_tiles$", text, re.M)
+    p = re.search(rf"^\.subckt {re.escape(top)}_tiles (.*)$", text, re.M)
+    if not (m and p):
+        raise TrapezaError(f"{netlist}: no cell of tiles under {top}")
+    nets, ports = m.group(1).split(), p.group(1).split()
+    if len(nets) != len(ports):
+        raise TrapezaError(f"{netlist}: Xtiles has {len(nets)} nets for {len(ports)} ports")
+    net_of = {"tiles/" + q: n for q, n in zip(ports, nets)}
+    return lambda inst, pin: net_of[f"{inst_paths[inst.name]}/{pin}"]
 
 
 def pin_rect(pin):

@@ -93,6 +93,23 @@ def place(pl: Plan, R: Rules, T: Template, sizing: dict,
     return placed, full
 
 
+def _row_key(row: list) -> str:
+    """Rows with the same cells on the same phases share one tile."""
+    return hashlib.sha1(repr([(p.cell, p.phase) for p in row]).encode()).hexdigest()[:8]
+
+
+def tile_paths(placed: list) -> dict[str, str]:
+    """Each placed instance's path in the cell of tiles, 'row<r>/<name>': a shared tile
+    keeps the instance names of the first row that made it."""
+    first: dict[str, list] = {}
+    out = {}
+    for r in sorted({p.row for p in placed}):
+        row = [p for p in placed if p.row == r]
+        names = first.setdefault(_row_key(row), [p.name for p in row])
+        out.update({p.name: f"row{r}/{n}" for p, n in zip(row, names)})
+    return out
+
+
 def tiles_cell(pl: Plan, R: Rules, T: Template, sizing: dict, placed: list, full: int,
                lib: dict | None = None) -> tuple[Cell, dict]:
     """The cell of tiles: one tile per distinct row (placed cells, the row's phase tracks,
@@ -106,8 +123,7 @@ def tiles_cell(pl: Plan, R: Rules, T: Template, sizing: dict, placed: list, full
     top = Cell(pl.name + "_tiles", full, T.height * rows)
     for r in range(rows):
         row = [p for p in placed if p.row == r]
-        key = hashlib.sha1(repr([(p.cell, p.phase) for p in row]).encode()).hexdigest()[:8]
-        name = f"{pl.name}_tile_{key}"
+        name = f"{pl.name}_tile_{_row_key(row)}"
         if name not in tiles:
             t = Cell(name, full, T.height)
             harness.place_row(t, R, T, [(lib[p.cell], "N", p.phase) for p in row], 0,
