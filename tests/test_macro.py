@@ -138,7 +138,6 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
 
     from trapeza import macro_layout
     from trapeza.cells import CELLS
-    from trapeza.macro_pnr import _cell_dir  # noqa: F401
     from trapeza.verify import netgen
     pl = macro.plan(4, 0x7, 0x0)
     placed_cells = {i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}
@@ -171,16 +170,17 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     assert not netgen.lvs(d / f"{pl.name}.lvs.spice", bad, pl.name, tmp_path)["match"]
 
 
-def _routed_proof(views_cache, tmp_path, capsys, width, poly, init, corners):
-    """Route the macro, check both DRC decks, LVS and the LEF pins, extract it with wire
-    capacitance and run 8 message bits at each corner with 25 ns ramps: every gate output,
-    read mid-hold of its phase in every cycle, must follow the slice model and the register
-    must give the reference CRC."""
+def _routed_proof(views_cache, tmp_path, capsys, width, runs):
+    """Route the programmable macro, check both DRC decks, LVS and the LEF pins, extract it
+    with wire capacitance and run an 8-bit message from tests/cases for each (poly, init,
+    corner) in `runs` on that one layout (polynomial and init are pins), 25 ns ramps:
+    every gate output, read mid-hold of its phase in every cycle, must follow the slice
+    model and the register must give the reference CRC."""
     import time
 
     from trapeza import macro_layout
     from trapeza.cells import CELLS
-    pl = macro.plan(width, poly, init)
+    pl = macro.plan(width, *runs[0][:2])
     build = None
     for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):
         build = views_cache(c).parents[2]
@@ -191,18 +191,22 @@ def _routed_proof(views_cache, tmp_path, capsys, width, poly, init, corners):
     assert rep["lef_pins"] == sorted(pl.ports())
     net = d / f"{pl.name}.pex.spice"
     nodes = macro_layout.extracted_nodes(net, pl.name, rep["inst_paths"])
-    case = _case(width, poly, init, 8)
-    st = macro.Stimulus([int(b) for b in case["bits"]])
-    for corner in corners:
-        res = macro.simulate_macro(pl, net, st, corner, tmp_path / f"sim_{corner}", nodes=nodes)
-        cmp = macro.compare(pl, st, res)
+    for poly, init, corner in runs:
+        run = macro.plan(width, poly, init)
+        assert run.insts == pl.insts     # the same cells and nets: only the pin values differ
+        case = _case(width, poly, init, 8)
+        st = macro.Stimulus([int(b) for b in case["bits"]])
+        res = macro.simulate_macro(run, net, st, corner, tmp_path / f"sim_{run.name}_{corner}",
+                                   subckt=pl.name, nodes=nodes)
+        cmp = macro.compare(run, st, res)
         with capsys.disabled():
-            print(f"\n[macro routed proof] n={width} {corner}: die {rep['die_um']} um, route "
-                  f"{rep['seconds']['route']} s, {len(res['trace'])} gate reads, CRC "
-                  f"{cmp['crc']:#x} (want {case['crc']}), {time.time() - t0:.0f} s")
+            print(f"\n[macro routed proof] n={width} {poly:#x}/{init:#x} {corner}: die "
+                  f"{rep['die_um']} um, route {rep['seconds']['route']} s, "
+                  f"{len(res['trace'])} gate reads, CRC {cmp['crc']:#x} (want {case['crc']}), "
+                  f"{time.time() - t0:.0f} s")
         assert len(res["trace"]) == len(pl.insts) * st.cycles
         assert cmp["mismatches"] == [], (corner, cmp["mismatches"][:5])
-        assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16), corner
+        assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16), (poly, init, corner)
 
 
 @pytest.mark.magic
@@ -210,9 +214,11 @@ def _routed_proof(views_cache, tmp_path, capsys, width, poly, init, corners):
 @pytest.mark.netgen
 @pytest.mark.spice
 def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
-    """The default macro (n = 16, 0x1021, init 0x6363), routed and extracted (CRC 0x1156)."""
-    # tt only: at ss_100C_1v60 the n = 16 extraction still fails (docs/macro.md)
-    _routed_proof(views_cache, tmp_path, capsys, 16, 0x1021, 0x6363, ["tt_025C_1v80"])
+    """The default macro (n = 16, 0x1021, init 0x6363: CRC 0x1156), routed and
+    extracted, at tt and ss; then programmed for 0x8005, init 0xFFFF, at tt."""
+    _routed_proof(views_cache, tmp_path, capsys, 16, [
+        (0x1021, 0x6363, "tt_025C_1v80"), (0x1021, 0x6363, "ss_100C_1v60"),
+        (0x8005, 0xFFFF, "tt_025C_1v80")])
 
 
 @pytest.mark.magic
@@ -220,5 +226,6 @@ def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_ca
 @pytest.mark.netgen
 @pytest.mark.spice
 def test_routed_n8_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
-    """n = 8 (0x07, init 0), routed and extracted, at tt and ss."""
-    _routed_proof(views_cache, tmp_path, capsys, 8, 0x07, 0x00, ["tt_025C_1v80", "ss_100C_1v60"])
+    """n = 8, routed and extracted: 0x07 / init 0 at tt and ss, 0x31 / init 0xFF at tt."""
+    _routed_proof(views_cache, tmp_path, capsys, 8, [
+        (0x07, 0x00, "tt_025C_1v80"), (0x07, 0x00, "ss_100C_1v60"), (0x31, 0xFF, "tt_025C_1v80")])

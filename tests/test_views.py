@@ -291,7 +291,7 @@ def test_cut_pfet_fails_loudly_and_writes_no_liberty(nets, tmp_path):
     src = net[inv].read_text().splitlines()
     for k, ln in enumerate(src):
         toks = ln.split()
-        if "pfet_01v8_hvt" in ln and any(t.startswith("Y.") for t in toks[1:4]):
+        if "pfet_01v8" in ln and any(t.startswith("Y.") for t in toks[1:4]):
             src[k] = " ".join("Ycut" if t.startswith("Y.") and i in (1, 3) else t
                               for i, t in enumerate(toks))
             break

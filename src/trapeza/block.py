@@ -21,6 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import TrapezaError
+from .build import cell_dir
 from .cells import CELLS, LIB, TAP, CellSpec
 from .template import DEFAULT, Template
 from .tools import check_tools, pdk, run
@@ -83,10 +84,6 @@ def parse_lef(text: str) -> dict[str, Macro]:
         elif t[0] == "END" and in_obs:
             in_obs = False
     return out
-
-
-def cell_dir(build: Path, name: str) -> Path:
-    return build / LIB / "cells" / name
 
 
 def load_macros(build: Path, names: list[str]) -> dict[str, Macro]:
@@ -479,16 +476,8 @@ def run_openroad(d: Path, timeout: int = 1800) -> dict:
 
 
 # ----------------------------------------------------------------------------- merge, DRC, LVS
-def _magic(d: Path, tag: str, body: str) -> str:
-    script = d / f"{tag}.tcl"
-    script.write_text(body + "\nquit -noprompt\n")
-    rc = pdk() / "libs.tech" / "magic" / "sky130A.magicrc"
-    return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name], d,
-               d / f"{tag}.log", timeout=1800)
-
-
-def _addpaths(build: Path, names) -> str:
-    return "".join(f"addpath {cell_dir(build, n)}\n" for n in names)
+def _magic(d: Path, tag: str, body: str, build: Path, names) -> str:
+    return magic._magic(d, tag, body, [cell_dir(build, n) for n in names], timeout=1800)
 
 
 def merge_gds(d: Path, build: Path, names: list[str]) -> Path:
@@ -497,11 +486,11 @@ def merge_gds(d: Path, build: Path, names: list[str]) -> Path:
     tlef = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
     for old in (d / f"{TOP}.mag", d / f"{TOP}.gds"):   # `load` would reuse an old layout
         old.unlink(missing_ok=True)
-    out = _magic(d, "merge", _addpaths(build, names) + f"lef read {tlef}\n" +
+    out = _magic(d, "merge", f"lef read {tlef}\n" +
                  "".join(f"load {n}\n" for n in names) +
                  f"load {TOP} -silent\ndef read {TOP}.def\nselect top cell\n"
                  f'puts "TRAPEZA_CHILDREN [cellname list children]"\n'
-                 f"save {TOP}\ngds write {TOP}.gds\n")
+                 f"save {TOP}\ngds write {TOP}.gds\n", build, names)
     kids = set(re.search(r"^TRAPEZA_CHILDREN (.*)$", out, re.M).group(1).split())
     if abstract := [k for k in kids if k not in names]:
         raise TrapezaError(f"merge: cells without layout in the block: {abstract}")
@@ -513,35 +502,19 @@ def merge_gds(d: Path, build: Path, names: list[str]) -> Path:
 
 def magic_drc(d: Path, build: Path, names: list[str]) -> dict:
     """drc(full) on the merged block; errors with their locations (um)."""
-    out = _magic(d, "drc", _addpaths(build, names) + f"""load {TOP}
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "TRAPEZA_DRC_COUNT [drc list count total]"
-foreach {{why boxes}} [drc listall why] {{
-  foreach b $boxes {{ puts "TRAPEZA_DRC_AT [lmap v $b {{expr {{$v * 0.005}}}}] $why" }}
-}}
-""")
-    m = re.search(r"^TRAPEZA_DRC_COUNT (\d+)$", out, re.M)
-    if not m:
-        raise TrapezaError(f"magic drc on {TOP}: no count ({d})")
-    at = re.findall(r"^TRAPEZA_DRC_AT (\S+ \S+ \S+ \S+) (.*)$", out, re.M)
-    why: dict[str, int] = {}
-    for _, w in at:
-        why[w] = why.get(w, 0) + 1
-    return {"count": int(m.group(1)), "why": why, "at": at[:50]}
+    res = magic.parse_drc(_magic(d, "drc", magic.drc_tcl(TOP), build, names), str(d))
+    return {**res, "at": res["at"][:50]}
 
 
 def extract(d: Path, build: Path, names: list[str]) -> Path:
     (d / "ext").mkdir(exist_ok=True)
-    _magic(d, "extract", _addpaths(build, names) + f"""load {TOP}
+    _magic(d, "extract", f"""load {TOP}
 select top cell
 extract path ext
 extract all
 ext2spice lvs
 ext2spice -p ext -o {TOP}.lvs.spice
-""")
+""", build, names)
     return d / f"{TOP}.lvs.spice"
 
 

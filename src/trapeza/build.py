@@ -23,6 +23,11 @@ from .writers.cdl import write_cdl
 from .writers.mag import write_mag
 
 
+def cell_dir(build: Path, name: str) -> Path:
+    """Where `trapeza cells --out build` puts a cell's views."""
+    return build / LIB / "cells" / name
+
+
 def lef_class(spec: CellSpec) -> str:
     if spec.kind != "template":
         return "CORE"

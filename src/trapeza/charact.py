@@ -22,7 +22,7 @@ Definitions (all measured from the waveforms, nothing assumed):
                     <= (1-SWING)*VDD (asserted; failure names cell, corner, node);
   leakage           DC power from VPWR at t=0, every power-clock at 0 (the idle state);
                     in hold, coupling from the recovering inputs hides any PC leakage;
-  residual          the highest voltage on any output rail during idle. The pfet_01v8_hvt
+  residual          the highest voltage on any output rail during idle. The pfet_01v8
                     bulks sit on DC VPWR, so the rail that was high is left at about |Vtp|
                     after recovery: it is measured and reported, not claimed to be zero;
   setup / hold      at the latest (earliest) data skew that still passes the swing and

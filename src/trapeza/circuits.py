@@ -7,7 +7,10 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 NFET = "sky130_fd_pr__nfet_01v8"
-PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+# Standard-Vt pfets, not _hvt: an output that was high keeps about |Vtp| in idle, and that
+# residual holds the opposite latch nfet on against the next evaluation. With _hvt the
+# routed n = 16 macro lost that fight at ss_100C_1v60 (docs/macro.md); with _01v8 it wins.
+PFET = "sky130_fd_pr__pfet_01v8"
 ROW_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 
 
@@ -49,8 +52,8 @@ def pfal_gate(name: str, size: dict, inputs: list[str], y: list[list[str]],
     far = pull or ("PC" if supply == "PC" else "VGND")
     wn, ln, wp, lp = size["wn"], size["ln"], size["wp"], size["lp"]
     devs = [
-        Device("P1", PFET_HVT, "Y", "Y_N", supply, "VPB", wp, lp),  # latch, PC -> Y
-        Device("P2", PFET_HVT, "Y_N", "Y", supply, "VPB", wp, lp),
+        Device("P1", PFET, "Y", "Y_N", supply, "VPB", wp, lp),  # latch, PC -> Y
+        Device("P2", PFET, "Y_N", "Y", supply, "VPB", wp, lp),
         Device("N1", NFET, "Y", "Y_N", "VGND", "VNB", wn, ln),      # latch, Y -> ground
         Device("N2", NFET, "Y_N", "Y", "VGND", "VNB", wn, ln),
     ]
@@ -65,7 +68,7 @@ def pfal_gate(name: str, size: dict, inputs: list[str], y: list[list[str]],
         devs.append(Device(f"R{out}", NFET, out, rail, "VGND", "VNB", wn, ln))
     if static_inv:
         i, o = static_inv
-        devs.append(Device("PI", PFET_HVT, o, i, "VPWR", "VPB", wp, lp))
+        devs.append(Device("PI", PFET, o, i, "VPWR", "VPB", wp, lp))
         devs.append(Device("NI", NFET, o, i, "VGND", "VNB", wn, ln))
         rails = [i]
     else:

@@ -115,7 +115,7 @@ def datasheet_md(name: str, results: dict[str, dict[str, dict]], report: dict,
           f"area {report['area_um2']:.2f} um2.", "", "## Swing, residual, corners", "",
           f"Stated swing: in hold the rail at 1 >= {r['swing']:.1f} VDD and the rail at 0 <= "
           f"{1 - r['swing']:.1f} VDD, asserted at every table point. After recovery the rail "
-          "that was high keeps a residual near |Vtp| (pfet_01v8_hvt bulks on DC VPWR); it is "
+          "that was high keeps a residual near |Vtp| (pfet_01v8 bulks on DC VPWR); it is "
           "measured, not claimed to be zero. The Verilog model drives both rails 0 in "
           "recovery/idle (digital abstraction, docs/views.md).", ""]
     crow = []

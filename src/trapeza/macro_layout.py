@@ -21,13 +21,13 @@ from . import TrapezaError, macro, router, tiler
 from .cells import CELLS, LIB
 from .geom import Cell
 from .macro import PHASES, inst_pins
-from .macro_pnr import _cell_dir, _magic
+from .build import cell_dir
 from .router import Grid, Obstacles, RouteError
 from .sizing import DEFAULT_SIZING, load_sizing
 from .tech.rules import Rules, default_rules
 from .template import DEFAULT, Template
 from .tools import check_tools
-from .verify import klayout, netgen
+from .verify import klayout, magic, netgen
 from .writers.mag import write_mag
 
 LEFT_COLS = 8        # grid columns left of the cells: input pins, then the power straps
@@ -293,7 +293,7 @@ def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
         return {c.name} if not c.instances else set().union(*(leaves(i.cell) for i in c.instances))
     names = sorted(leaves(top))
     for n in names:
-        if not (_cell_dir(build.resolve(), n) / f"{n}.mag").exists():
+        if not (cell_dir(build.resolve(), n) / f"{n}.mag").exists():
             raise TrapezaError(f"cell {n} not built in {build / LIB}")
     top_name = pl.name
     ext = ""
@@ -302,40 +302,27 @@ def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
         # macro's VGND network comes out with kilohm paths and the proof fails; with C only
         # (and with no parasitics) it passes. See docs/macro.md.
         ext = f"ext2spice lvs\next2spice cthresh 0\next2spice -p ext -o {top_name}.pex.spice\n"
-    log = _magic(d, "check", f"""load {top_name}
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "TRAPEZA_DRC_COUNT [drc list count total]"
-foreach {{why boxes}} [drc listall why] {{ foreach b $boxes {{ puts "TRAPEZA_DRC_AT [lmap v $b {{expr {{$v * 0.005}}}}] $why" }} }}
-gds write {top_name}.gds
+    log = magic._magic(d, "check", magic.drc_tcl(top_name) + f"""gds write {top_name}.gds
 lef write {top_name}.lef -hide
 file mkdir ext
 extract path ext
 extract all
 ext2spice lvs
 ext2spice -p ext -o {top_name}.lvs.spice
-{ext}""", build.resolve(), names)
-    m = re.search(r"^TRAPEZA_DRC_COUNT (\d+)$", log, re.M)
-    if not m:
-        raise TrapezaError(f"magic drc on {top_name}: no count ({d / 'check.log'})")
-    at = re.findall(r"^TRAPEZA_DRC_AT (.*)$", log, re.M)
-    why = {}
-    for a in at:
-        w = a.split(None, 4)[4]
-        why[w] = why.get(w, 0) + 1
+{ext}""", [cell_dir(build.resolve(), n) for n in names], timeout=3000)
+    drc = magic.parse_drc(log, str(d / "check.log"))
     lap("magic drc, gds, extraction")
     kdrc = klayout.drc(d / f"{top_name}.gds", top_name)
     lap("klayout drc")
     sch = macro.write_schematic(pl, d / f"{top_name}.sch.spice",
-                                lambda c: _cell_dir(build.resolve(), c) / f"{c}.cdl")
+                                lambda c: cell_dir(build.resolve(), c) / f"{c}.cdl")
     lvs = netgen.lvs(d / f"{top_name}.lvs.spice", sch, top_name, d)
     lap("lvs")
     lef = d / f"{top_name}.lef"
     lef_pins = sorted(re.findall(r"^\s*PIN (\S+)", lef.read_text(), re.M)) if lef.exists() else []
-    rep = {"name": top_name, **info, "lef_pins": lef_pins, "magic_drc": int(m.group(1)), "magic_drc_why": why,
-           "magic_drc_at": at[:20], "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
+    rep = {"name": top_name, **info, "lef_pins": lef_pins, "magic_drc": drc["count"],
+           "magic_drc_why": drc["why"], "magic_drc_at": drc["at"][:20],
+           "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
            "lvs": "match" if lvs["match"] else lvs["final"], "seconds": times}
     (d / "layout.json").write_text(json.dumps(rep, indent=1) + "\n")
     return rep

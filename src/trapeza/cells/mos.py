@@ -8,7 +8,7 @@ from __future__ import annotations
 from ..geom import Cell
 from ..tech.rules import GRID, Rules
 
-DIFF = {"n": ("ndiff", "ndiffc", "nmos"), "p": ("pdiff", "pdiffc", "pmoshvt")}
+DIFF = {"n": ("ndiff", "ndiffc", "nmos"), "p": ("pdiff", "pdiffc", "pmos")}   # pmos: pfet_01v8 (circuits.PFET)
 
 
 def licon_ys(R: Rules, y0: int, w: int) -> list[int]:

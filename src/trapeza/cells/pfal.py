@@ -2,7 +2,7 @@
 """PFAL gate layout generator (seed 000 Fig. 4a; resettable buffers after seed 001 Fig. 5b).
 
 Every PFAL gate is one latch core plus two nfet evaluation networks:
-  core   cross-coupled pfet_01v8_hvt P1 (PC->Y, gate Y_N), P2 (PC->Y_N, gate Y) and
+  core   cross-coupled pfet_01v8 P1 (PC->Y, gate Y_N), P2 (PC->Y_N, gate Y) and
          nfet_01v8 N1 (Y->VGND, gate Y_N), N2 (Y_N->VGND, gate Y);
   left   the network PC->Y (conducts when Y is 1), drawn leftward from the core's Y column;
   right  the network PC->Y_N, drawn rightward from the core's Y_N column.

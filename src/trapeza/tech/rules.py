@@ -81,7 +81,7 @@ _TABLE = [
     ("m4.space",                300, "m4.2",      "min met4 spacing"),
     ("m4.enclose_via3",          65, "m4.3",      "met4 encloses via3"),
     ("m4.area",              240000, "m4.4a",     "min met4 area, nm^2"),
-    ("mos.min_w",               420, "(device)",  "smallest W that extracts as nfet_01v8/pfet_01v8_hvt, not special_*"),
+    ("mos.min_w",               420, "(device)",  "smallest W that extracts as nfet_01v8/pfet_01v8, not special_*"),
 ]
 
 

@@ -12,32 +12,48 @@ from ..tools import pdk, run
 LEF_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
-def _magic(workdir: Path, tag: str, body: str) -> str:
+def _magic(workdir: Path, tag: str, body: str, paths=(), timeout: int = 600) -> str:
+    """Run `body` in batch Magic (kit magicrc) from workdir, with `paths` added to the
+    cell search path; returns the output (also in <tag>.log)."""
     script = workdir / f"{tag}.tcl"
-    script.write_text(body + "\nquit -noprompt\n")
+    script.write_text("".join(f"addpath {p}\n" for p in paths) + body + "\nquit -noprompt\n")
     rc = pdk() / "libs.tech" / "magic" / "sky130A.magicrc"
     return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-               workdir, workdir / f"{tag}.log")
+               workdir, workdir / f"{tag}.log", timeout=timeout)
 
 
-def drc(workdir: Path, cell: str, gds: bool = True) -> dict:
-    """drc(full) on `cell` (its .mag in workdir). Returns {'count': n, 'why': {reason: n}}.
-    Also writes <cell>.gds when gds is set, so KLayout checks the same layout."""
-    out = _magic(workdir, f"drc_{cell}", f"""
-load {cell}
+def drc_tcl(cell: str) -> str:
+    """Load `cell` and run drc(full) on it, printing the total and every error box (um)."""
+    return f"""load {cell}
 select top cell
 drc style drc(full)
 drc check
 drc catchup
 puts "TRAPEZA_DRC_COUNT [drc list count total]"
-foreach {{why boxes}} [drc listall why] {{ puts "TRAPEZA_DRC_WHY [llength $boxes] $why" }}
-{"gds write " + cell + ".gds" if gds else ""}
-""")
+foreach {{why boxes}} [drc listall why] {{
+  foreach b $boxes {{ puts "TRAPEZA_DRC_AT [lmap v $b {{expr {{$v * 0.005}}}}] $why" }}
+}}
+"""
+
+
+def parse_drc(out: str, where: str) -> dict:
+    """{'count': n, 'why': {reason: n}, 'at': [(box, reason)]} from drc_tcl's output."""
     m = re.search(r"^TRAPEZA_DRC_COUNT (\d+)$", out, re.M)
     if not m:
-        raise TrapezaError(f"magic drc on {cell}: no count in output ({workdir})")
-    why = {w: int(n) for n, w in re.findall(r"^TRAPEZA_DRC_WHY (\d+) (.*)$", out, re.M)}
-    return {"count": int(m.group(1)), "why": why}
+        raise TrapezaError(f"magic drc: no count in the output ({where})")
+    at = re.findall(r"^TRAPEZA_DRC_AT (\S+ \S+ \S+ \S+) (.*)$", out, re.M)
+    why: dict[str, int] = {}
+    for _, w in at:
+        why[w] = why.get(w, 0) + 1
+    return {"count": int(m.group(1)), "why": why, "at": at}
+
+
+def drc(workdir: Path, cell: str, gds: bool = True) -> dict:
+    """drc(full) on `cell` (its .mag in workdir): parse_drc's dict. Also writes <cell>.gds
+    when gds is set, so KLayout checks the same layout."""
+    out = _magic(workdir, f"drc_{cell}",
+                 drc_tcl(cell) + (f"gds write {cell}.gds\n" if gds else ""))
+    return parse_drc(out, str(workdir))
 
 
 def views(workdir: Path, cell: str, lef_class: str, site: str, pex: bool = True) -> dict[str, Path]:

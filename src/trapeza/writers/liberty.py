@@ -63,7 +63,7 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
            "   setup/hold: at the latest / earliest data skew (grid T/4) passing the swing check.",
            "   Stated swing: in hold the rail at 1 >= 0.9 VDD, the rail at 0 <= 0.1 VDD.",
            "   Residual (max over the tables, V): after recovery the rail that was high stays",
-           "   near |Vtp| because the pfet_01v8_hvt bulks are on DC VPWR."]
+           "   near |Vtp| because the pfet_01v8 bulks are on DC VPWR."]
     for n, r in results.items():
         res = ", ".join(f"{k} {v:.3f}" for k, v in r["residual"].items())
         hdr.append(f"   {n}: hold high min {r['hold_high_min']:.3f} V, low max "

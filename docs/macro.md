@@ -71,8 +71,8 @@ transistors, 1,166 / 2,347 / 4,710 um2 of cells, 1,381 / 2,763 / 5,525 um2 tiled
 ## Routed layout (`src/trapeza/router.py`, `src/trapeza/macro_layout.py`)
 
 `trapeza macro --layout` (and `macro_layout.build_layout`) routes the tiler's placement
-itself and checks it. OpenROAD was tried first (`macro_pnr.py`, `flow/macro.tcl`, kept for
-comparison): its detailed router needs 20-40 minutes at n = 8 and still ended with 4-80
+itself and checks it. OpenROAD was tried first (`macro_pnr.py` and `flow/macro.tcl`, removed
+once this router worked; in the git history): its detailed router needs 20-40 minutes at n = 8 and still ended with 4-80
 violations, because inside a row met1 holds rails, PC risers and input stubs and met2 the
 four phase stripes. Above met2 a row holds nothing, so:
 
@@ -123,32 +123,45 @@ and both DRC decks and LVS in `build/macro/trapeza_crc16_1021_6363/layout/`.
 
 ### Proof after routing
 
-The register mux (the slice's phase-3 gate, which drives the routed register net, the next
-slice and the output pin) is `mux2_2`: the same layout width as `mux2_1`, evaluation trees
-0.84 um instead of 0.42 um. With `mux2_1` there the routed macros failed after extraction
-with wire capacitance (n = 16 at tt: CRC 0x90ff, 35 mismatches; n = 8 at ss: CRC 0xc0, 37
-mismatches), though LVS matched and the device-only extraction computed the right CRC.
-Measured on the n = 16 waveforms: after recovery a PFAL output's high rail is left at the
-idle residual (~|Vtp|, 0.86 V on CR15), since the pfet turns off before the rail reaches 0.
-In the load cycle (S = R3 = 1, B = b15 = 0) no evaluation tree of the mux conducts onto that
-rail, so the residual stays; when PC3 rises, that rail, starting at 0.86 V with its pfet on,
-beat the other rail, charged through a 2-high tree of 0.42 um nfets into the long routed
-register net (~25 fF per rail plus the bench's 10 fF). Doubling the tree width in the
-extracted netlist alone fixed it; halving the pfets did not.
+`tests/test_macro.py` routes the programmable macro at n = 8 and n = 16, extracts it with
+wire capacitance (substrate and coupling; `ext2spice cthresh 0`) and runs 8-bit messages
+from `tests/cases/crc_cases.json` in ngspice with 25 ns ramps: the default polynomial and
+init at tt and at ss_100C_1v60, and a second polynomial programmed into the same layout
+through the G/B pins at tt. Every gate output is read mid-hold of its phase in every cycle
+(`macro_layout.extracted_nodes` maps each plan instance to the net Magic named; the cell of
+tiles exports every pin, so its instance line in the top subckt gives the map) and must
+equal the slice model; the register must give the reference CRC.
 
-| netlist (ngspice, 25 ns ramps, 8-bit case) | n = 8 (0x07/0x00) | n = 16 (0x1021/0x6363) |
+| routed + C-extracted, 8-bit case | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| routed, Magic extraction with wire C (substrate and coupling), tt | CRC 0x34, 0 mismatches (CI) | CRC 0x1156, 0 mismatches (CI) |
-| the same, ss_100C_1v60 | CRC 0x34, 0 mismatches (CI) | **fails**: CRC 0x0f77, 19 mismatches, first CR6 in cycle 3 |
-| routed, with resistance (`extresist`) | fails (VGND kilohm paths, below) | not run |
+| n = 8, 0x07 / 0x00 | CRC 0x34, 0 of 376 gate reads wrong (CI) | 0x34, 0 wrong (CI) |
+| n = 8, 0x31 / 0xFF (same layout) | 0x85, 0 wrong (CI) | |
+| n = 16, 0x1021 / 0x6363 | CRC 0x1156, 0 of 855 wrong (CI) | 0x1156, 0 wrong (CI) |
+| n = 16, 0x8005 / 0xFFFF (same layout) | 0x7C59, 0 wrong (CI) | |
+| n = 16, 0x1021 / 0x6363, ff_n40C_1v95 / sf_100C_1v60 / fs_100C_1v60 | 0x1156, 0 wrong at each (once, not CI) | |
 
-The n = 16 ss failure is not in a load cycle (the first wrong bit is CR6 = 1 in cycle 3, a
-shift cycle), so another gate of the chain (xor2_1 or rbuf0_1 with routed loads) is the
-next candidate for the same residual-vs-tree race; not analysed yet.
+Two cell changes made these pass; both are about the PFAL idle residual. After recovery a
+PFAL output that was high is left near |Vtp|: its latch pfet turns off before the rail
+reaches 0. In the next evaluation that residual holds the opposite latch nfet on, against
+the evaluation tree, which can only charge its rail to V(input) - Vtn (a source follower).
+
+1. The register mux (the slice's phase-3 gate: it drives the routed register net, the next
+   slice and the output pin) is `mux2_2`, evaluation trees 0.84 um instead of 0.42 um.
+   With `mux2_1` the n = 16 macro failed at tt (CRC 0x90ff, 35 mismatches) and n = 8 at ss,
+   in the load cycle: the rail starting at the residual (0.86 V on CR15) beat the one
+   charged through a 2-high 0.42 um tree into ~25 fF of routed net.
+2. The latch pfets are `pfet_01v8`, no longer `pfet_01v8_hvt`. With _hvt, n = 16 at ss
+   still failed (CRC 0x0f77) in a shift cycle: the buffer reading CR5 into slice 6 was
+   left at Y = 0.64 V in idle; when its input fell, Y_N reached only 0.67 V against it
+   and both rails sat near 0.8 V until the input recovered, Y winning (waveform of
+   `tiles/row6/s1_buf`). Making the next buffer x2 moved the failure elsewhere (CR15 in the
+   load cycle). The lower-threshold pfet lowers the residual; with it every corner above
+   passes, in the same layout (only the HVTP layer goes).
 
 The bench ties Magic's substrate node VSUBS to ground (the taps hold it there). With
-Magic's resistance extraction (`extresist`) the n = 8 proof does not pass either: the VGND
+Magic's resistance extraction (`extresist`) the n = 8 proof does not pass (measured with
+the _hvt cells; not re-run): the VGND
 network comes out with kilohm paths (through the taps' substrate contacts and the li1 rail
 strips); whether that is real or an extraction artefact is open.
 
-The macro Liberty: `docs/macro-liberty.md`. Not done yet: the n = 16 proof at ss (above).
+The macro Liberty: `docs/macro-liberty.md`; `make` writes it for the default macro.

@@ -20,14 +20,14 @@ Numbers below are the defaults; a test checks the template against the rule tabl
   the riser crosses the cell's phase track. The pin in the LEF is the riser.
 - Signal pins on li1 at fixed tracks: inputs A/A_N on track 5 (y = 1.87), outputs Y/Y_N
   labelled on their li1 columns at track 6 (y = 2.21).
-- Inside a PFAL cell: nfet_01v8 row from y = 0.40 (W up to ~1.1 um), pfet_01v8_hvt row from
+- Inside a PFAL cell: nfet_01v8 row from y = 0.40 (W up to ~1.1 um), pfet_01v8 row from
   y = 3.62 (W up to 1.685 um); the cross-couple li1 straps on tracks 7 and 9.
 
 ```
  y (um)                                               x: whole 0.46 um sites
  5.68 ┌──────────────────── VPWR met1 rail 0.48 ───────────────────────┐
  5.44 ├ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ cell top edge ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─┤
-      │   pfet_01v8_hvt row (cross-coupled P1/P2), from 3.62           │ nwell (VPB)
+      │   pfet_01v8 row (cross-coupled P1/P2), from 3.62           │ nwell (VPB)
  3.23 │ track 9   li1 strap  Y gate  -> Y column                       │
  3.06 ├── nwell bottom ──────────────────────────────────────────────────┤
  2.89 │ track 8   ═══ PC3 met2 0.28 ═══════════════════════╪═══════════ │

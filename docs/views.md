@@ -52,7 +52,7 @@ Every logic cell states: **in hold, the rail at 1 is >= 0.9 VDD and the rail at 
 <= 0.1 VDD**. This is asserted at every table point (characterization fails otherwise, naming
 cell, corner, node, cycle and inputs) and per corner in the tests.
 
-Both rails do **not** return to 0 V in recovery/idle at transistor level: the pfet_01v8_hvt
+Both rails do **not** return to 0 V in recovery/idle at transistor level: the pfet_01v8
 bulks sit on DC VPWR (template choice), so the rail that was high follows PC down only until
 its latch pfet turns off, about |Vtp| with body effect. This residual is measured per cell and
 corner (Liberty header, datasheet) and the tests assert only the stated bound
