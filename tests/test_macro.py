@@ -25,6 +25,7 @@ def _case(width, poly, init, nbits):
     (["--width", "8", "--poly", "7", "--init", "0x100"], "init 0x100 does not fit in 8 bits"),
     (["--width", "8", "--poly", "0x1G"], "--poly '0x1G' is not an integer"),
     (["--width", "8", "--init", "0", "--poly", "0x06", "--fixed"], "has no x^0 term"),
+    (["--width", "8", "--liberty"], "--liberty needs --layout"),
 ])
 def test_bad_macro_input(args, needle, tmp_path, capsys):
     assert main(["macro", "--out", str(tmp_path)] + args) == 2

@@ -23,7 +23,7 @@ Damaged copies (issue 8, "a cross-coupled gate in the latch cut"), each must be 
                                 plan: inv_1 in place of the feedback buffer). The value is
                                 lost in hold: Q alternates every cycle (ngspice).
     cross_gate_cut    (netlist) in the mux's extracted netlist, the gate of the cross-coupled
-                                pfet that pulls Y up (gate Y_N) cut from Y_N and left floating.
+                                nfet that pulls Y down (gate Y_N) cut from Y_N and left floating.
                                 Q sticks at 1 (ngspice).
     feedback_open     (plan)    the mux's A rails on a net nothing drives (QCUT). Caught by
                                 the plan's connectivity check (`undriven`), NOT by ngspice:
@@ -40,8 +40,7 @@ from pathlib import Path
 from . import TrapezaError
 from .cells import LIB
 from .macro import PHASES, Inst, Plan, _rail, write_schematic
-from .sim import corner, deck_head, pc_pwl, subckt_ports
-from .tools import run
+from .sim import corner, deck_head, pc_pwl, run_probes, subckt_ports
 
 MUX, BUF = f"{LIB}__mux2_1", f"{LIB}__buf_1"
 NAME = "trapeza_pfal_enlatch"
@@ -84,8 +83,9 @@ def undriven(pl: Plan) -> list[str]:
 def write_netlist(pl: Plan, path: Path, pex_of, damage: str | None = None) -> Path:
     """The simulation netlist: the plan's schematic on the cells' extracted netlists
     (`pex_of(cell)` -> path). damage='cross_gate_cut' replaces the mux's netlist by a copy
-    in which the cross-coupled pfet driving Y (gate on Y_N) has its gate on a floating
-    node XCUT instead."""
+    in which the cross-coupled nfet pulling Y down (gate on Y_N) has its gate on a floating
+    node XCUT instead. (A cut pfet gate failed the latch with _hvt pfets; with pfet_01v8
+    the same copy gave the right Q in every cycle, so it no longer proved anything.)"""
     if damage not in (None, *NETLIST_DAMAGES):
         raise TrapezaError(f"unknown netlist damage {damage!r}")
     if damage is None:
@@ -97,13 +97,13 @@ def write_netlist(pl: Plan, path: Path, pex_of, damage: str | None = None) -> Pa
             f".ends {MUX}", f".ends {cut}").split("\n"):
         f = line.split()
         # extracted device: X<n> drain gate source bulk model ...; gate node Y_N.t<k>
-        if (not done and len(f) > 5 and f[0].startswith("X") and "pfet" in f[5]
+        if (not done and len(f) > 5 and f[0].startswith("X") and "nfet" in f[5]
                 and re.fullmatch(r"Y_N(\.t\d+)?", f[2])):
             f[2], done = "XCUT", 1
             line = " ".join(f)
         lines.append(line)
     if not done:
-        raise TrapezaError(f"{pex_of(MUX)}: no pfet with its gate on Y_N")
+        raise TrapezaError(f"{pex_of(MUX)}: no nfet with its gate on Y_N")
     path.parent.mkdir(parents=True, exist_ok=True)
     cell_path = path.with_name(f"{cut}.spice")
     cell_path.write_text("\n".join(lines))
@@ -177,23 +177,9 @@ def simulate(pl: Plan, netlist: Path, steps: list[Step], corner_name: str, workd
             y = _rail(i.conns["Y"])
             for k, node in enumerate((y, y + "_N")):
                 path = node if node in ports else f"xlatch.{node}"
-                probes.append((f"p{len(probes)}", cyc, i.name, k, path, t_mid))
-    lines += [".control", "set noaskquit", f"tran {T / 50:g} {4 * n_cyc * T:g}"]
-    lines += [f"meas tran {key} FIND v({node}) AT={t:.6g}" for key, _, _, _, node, t in probes]
-    keys = [p[0] for p in probes]
-    lines += ["print " + " ".join(keys[j:j + 40]) for j in range(0, len(keys), 40)]
-    lines += ["quit", ".endc", ".end"]
-    workdir.mkdir(parents=True, exist_ok=True)
+                probes.append((cyc, i.name, k, path, t_mid))
     deck = workdir / f"{pl.name}.{c.name}.spice"
-    deck.write_text("\n".join(lines) + "\n")
-    out = run(["ngspice", "-b", deck.name], workdir, deck.with_suffix(".log"), timeout=1800)
-    vals = dict(re.findall(r"^(p\d+)\s*=\s*(\S+)", out, re.M))
-    if len(vals) != len(probes):
-        raise TrapezaError(f"{pl.name} at {c.name}: ngspice gave {len(vals)} of "
-                           f"{len(probes)} probes, see {deck.with_suffix('.log')}")
-    trace: dict = {}
-    for key, cyc, iname, k, _, _ in probes:
-        trace.setdefault((cyc, iname), [None, None])[k] = float(vals[key])
+    trace = run_probes(lines, probes, 4 * n_cyc * T, T, deck, timeout=1800)
     return {"trace": {k: tuple(v) for k, v in trace.items()}, "vdd": c.vdd, "deck": deck}
 
 

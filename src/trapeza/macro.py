@@ -28,9 +28,8 @@ from string import Template as StrTemplate
 from . import TrapezaError
 from .cells import CELLS, LIB
 from .crc import check_params, lfsr
-from .sim import BENCHES, corner, deck_head, pc_pwl, subckt_ports
+from .sim import BENCHES, corner, deck_head, pc_pwl, run_probes, subckt_ports
 from .slice_model import EXTERNAL_PHASE, ZERO, build_datapath, simulate
-from .tools import run
 
 MAX_WIDTH = 32
 PHASES = 4
@@ -286,32 +285,11 @@ def simulate_macro(pl: Plan, netlist: Path, st: Stimulus, corner_name: str, work
             y = _rail(i.conns["Y"])
             pair = (y, y + "_N") if nodes is None else (nodes(i, "Y"), nodes(i, "Y_N"))
             for k, node in enumerate(pair):
-                key = f"p{len(probes)}"
-                probes.append((key, cyc, i.name, k, node, t_mid))
-    node_path = {}
-    for _, _, iname, _, node, _ in probes:
-        # an output rail that is a top port is visible as is; an internal one inside Xmacro
-        node_path[node] = node if node in ports else f"xmacro.{node}"
-    meas = [f"meas tran {k} FIND v({node_path[n]}) AT={t:.6g}" for k, _, _, _, n, t in probes]
-    lines += [".control", "set noaskquit",
-              f"tran {T / 50:g} {4 * (st.cycles + LEAD + 1) * T:g}"]
-    lines += meas
-    # print in chunks: ngspice's print line has a length limit
-    keys = [p[0] for p in probes]
-    for j in range(0, len(keys), 40):
-        lines.append("print " + " ".join(keys[j:j + 40]))
-    lines += ["quit", ".endc", ".end"]
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / f"{pl.name}.{c.name}.spice"
-    deck.write_text("\n".join(lines) + "\n")
-    out = run(["ngspice", "-b", deck.name], workdir, deck.with_suffix(".log"), timeout=3600)
-    vals = dict(re.findall(r"^(p\d+)\s*=\s*(\S+)", out, re.M))
-    if len(vals) != len(probes):
-        raise TrapezaError(f"{pl.name} at {c.name}: ngspice gave {len(vals)} of "
-                           f"{len(probes)} probes, see {deck.with_suffix('.log')}")
-    trace: dict = {}
-    for key, cyc, iname, k, _, _ in probes:
-        trace.setdefault((cyc, iname), [None, None])[k] = float(vals[key])
+                # a top port is visible as is, an internal net inside Xmacro
+                probes.append((cyc, i.name, k, node if node in ports else f"xmacro.{node}",
+                               t_mid))
+    trace = run_probes(lines, probes, 4 * (st.cycles + LEAD + 1) * T, T,
+                       workdir / f"{pl.name}.{c.name}.spice")
     return {"trace": trace, "vdd": c.vdd}
 
 
@@ -406,6 +384,9 @@ def run_cli(args) -> int:
     from .crc import _parse_int
     from .sizing import DEFAULT_SIZING, load_sizing  # noqa: F401 (validates the table)
     width = _parse_int("width", args.width)
+    lib = getattr(args, "liberty", False)
+    if lib and not getattr(args, "layout", False):
+        raise TrapezaError("--liberty needs --layout (it is measured on the routed extraction)")
     pl = plan(width, _parse_int("poly", args.poly), _parse_int("init", args.init), args.fixed)
     cells = args.out.resolve() / LIB / "cells"
     missing = sorted({i.cell for i in pl.insts if not (cells / i.cell / f"{i.cell}.cdl").exists()})
@@ -426,9 +407,6 @@ def run_cli(args) -> int:
     print(f"{pl.name}: tiles in {out / 'tiles'}, Magic DRC {d['count']}")
     print(f"{pl.name}: {rep['instances']} cells, {rep['transistors']} transistors, "
           f"{rep['cell_area_um2']} um2 of cells -> {out}")
-    lib = getattr(args, "liberty", False)
-    if lib and not args.layout:
-        raise TrapezaError("--liberty needs --layout (it is measured on the routed extraction)")
     if getattr(args, "layout", False):
         from .macro_layout import build_layout
         lay = build_layout(pl, args.out, out / "layout", pex=lib)

@@ -51,6 +51,31 @@ def deck_head(title: str, c: Corner, netlist: Path, ports: list[str],
                     f"VVPWR VPWR 0 {c.vdd}", "VVGND VGND 0 0"]
 
 
+def run_probes(lines: list[str], probes: list[tuple], tstop: float, T: float,
+               deck: Path, timeout: int = 3600) -> dict:
+    """Finish a deck whose circuit is `lines` with a transient to `tstop` that reads each
+    probe (cycle, inst, rail k, node path, time), run it, and return
+    {(cycle, inst): [v_rail0, v_rail1]}. A probe ngspice did not report is an error."""
+    keys = [f"p{j}" for j in range(len(probes))]
+    lines = lines + [".control", "set noaskquit", f"tran {T / 50:g} {tstop:g}"]
+    lines += [f"meas tran {k} FIND v({p[3]}) AT={p[4]:.6g}" for k, p in zip(keys, probes)]
+    # print in chunks: ngspice's print line has a length limit
+    lines += ["print " + " ".join(keys[j:j + 40]) for j in range(0, len(keys), 40)]
+    lines += ["quit", ".endc", ".end"]
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text("\n".join(lines) + "\n")
+    out = run(["ngspice", "-b", deck.name], deck.parent, deck.with_suffix(".log"),
+              timeout=timeout)
+    vals = dict(re.findall(r"^(p\d+)\s*=\s*(\S+)", out, re.M))
+    if len(vals) != len(probes):
+        raise TrapezaError(f"{deck.name}: ngspice gave {len(vals)} of {len(probes)} probes, "
+                           f"see {deck.with_suffix('.log')}")
+    trace: dict = {}
+    for k, (cyc, iname, rail, _, _) in zip(keys, probes):
+        trace.setdefault((cyc, iname), [None, None])[rail] = float(vals[k])
+    return trace
+
+
 def pc_pwl(phase: int, T: float, vdd: float, cycles: int, gate: list[int] | None = None) -> str:
     """PWL of power-clock `phase`: ramp up at (phase + 4m) T. With `gate`, cycle m is
     drawn only where gate[m] is 1 (an ideal dual-rail data rail on that phase)."""

@@ -71,7 +71,7 @@ At every sampled point, every gate of the loop was within 0.05 VDD of its rails 
 | copy | what is damaged | result |
 |---|---|---|
 | `feedback_crossed` (plan) | the feedback pair's rails crossed (Q_N to A, Q to A_N); in the plan, `inv_1` replaces the feedback buffer | Q = 0 1 0 1 ...: it alternates every cycle and loses the value in every hold. 7 of 12 cycles fail. **Caught** by ngspice. The same schematic against the routed layout fails LVS. |
-| `cross_gate_cut` (netlist) | in the mux's extracted netlist, the cross-coupled pfet that pulls Y up has its gate (Y_N) cut and left floating | Q is stuck at 1. 5 cycles fail (write 0 and 4 holds). **Caught** by ngspice. |
+| `cross_gate_cut` (netlist) | in the mux's extracted netlist, the cross-coupled nfet that pulls Y down has its gate (Y_N) cut and left floating (with the _hvt pfets the cut was on the pfet that pulls Y up; with pfet_01v8 that copy latches anyway, so the nfet is cut now) | Q is stuck at 1. 5 cycles fail (write 0 and 4 holds). **Caught** by ngspice. |
 | `feedback_open` (plan) | the mux's A/A_N on a net that nothing drives (QCUT) | **Not caught by ngspice**: Q = model and 0 failures. **Caught** by the plan's connectivity check `latch.undriven`. |
 
 Why the open feedback still holds in simulation:
