@@ -28,10 +28,10 @@ module trapeza_iecrl__buf_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (3.861, 4.158);
-    (PC => Y_N) = (3.859, 4.161);
-    $setuphold(posedge PC, A, -0.201, 7.798);
-    $setuphold(posedge PC, A_N, -0.201, 7.798);
+    (PC => Y) = (2.166, 0.795);
+    (PC => Y_N) = (2.164, 0.794);
+    $setuphold(posedge PC, A, -0.143, 6.577);
+    $setuphold(posedge PC, A_N, -0.143, 6.577);
   endspecify
 endmodule
 `endcelldefine
@@ -66,12 +66,12 @@ module trapeza_iecrl__xor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (4.009, 4.453);
-    (PC => Y_N) = (3.995, 4.443);
-    $setuphold(posedge PC, A, -0.286, 9.175);
-    $setuphold(posedge PC, A_N, -0.286, 9.175);
-    $setuphold(posedge PC, B, -0.286, 9.175);
-    $setuphold(posedge PC, B_N, -0.286, 9.175);
+    (PC => Y) = (2.316, 0.849);
+    (PC => Y_N) = (2.305, 0.847);
+    $setuphold(posedge PC, A, -0.195, 6.803);
+    $setuphold(posedge PC, A_N, -0.195, 6.803);
+    $setuphold(posedge PC, B, -0.195, 6.803);
+    $setuphold(posedge PC, B_N, -0.195, 6.803);
   endspecify
 endmodule
 `endcelldefine
@@ -106,12 +106,12 @@ module trapeza_pfal__and2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.994, 4.116);
-    (PC => Y_N) = (0.523, 4.242);
-    $setuphold(posedge PC, A, -0.174, 14.038);
-    $setuphold(posedge PC, A_N, -0.174, 14.038);
-    $setuphold(posedge PC, B, -0.174, 14.038);
-    $setuphold(posedge PC, B_N, -0.174, 14.038);
+    (PC => Y) = (0.798, 0.793);
+    (PC => Y_N) = (0.378, 0.822);
+    $setuphold(posedge PC, A, 6.122, 6.584);
+    $setuphold(posedge PC, A_N, 6.122, 6.584);
+    $setuphold(posedge PC, B, 6.122, 6.584);
+    $setuphold(posedge PC, B_N, 6.122, 6.584);
   endspecify
 endmodule
 `endcelldefine
@@ -146,10 +146,10 @@ module trapeza_pfal__buf_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.565, 4.106);
-    (PC => Y_N) = (0.502, 4.109);
-    $setuphold(posedge PC, A, -0.177, 13.942);
-    $setuphold(posedge PC, A_N, -0.177, 13.942);
+    (PC => Y) = (0.494, 0.792);
+    (PC => Y_N) = (0.493, 0.792);
+    $setuphold(posedge PC, A, 6.120, 6.591);
+    $setuphold(posedge PC, A_N, 6.120, 6.591);
   endspecify
 endmodule
 `endcelldefine
@@ -184,10 +184,10 @@ module trapeza_pfal__buf_2 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.236, 3.992);
-    (PC => Y_N) = (0.236, 3.996);
-    $setuphold(posedge PC, A, -0.180, 14.035);
-    $setuphold(posedge PC, A_N, -0.180, 14.035);
+    (PC => Y) = (0.194, 0.655);
+    (PC => Y_N) = (0.194, 0.655);
+    $setuphold(posedge PC, A, -0.130, 6.603);
+    $setuphold(posedge PC, A_N, -0.130, 6.603);
   endspecify
 endmodule
 `endcelldefine
@@ -222,10 +222,10 @@ module trapeza_pfal__inv_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.503, 4.106);
-    (PC => Y_N) = (0.565, 4.109);
-    $setuphold(posedge PC, A, -0.177, 13.942);
-    $setuphold(posedge PC, A_N, -0.177, 13.942);
+    (PC => Y) = (0.493, 0.792);
+    (PC => Y_N) = (0.494, 0.792);
+    $setuphold(posedge PC, A, 6.120, 6.592);
+    $setuphold(posedge PC, A_N, 6.120, 6.592);
   endspecify
 endmodule
 `endcelldefine
@@ -260,10 +260,10 @@ module trapeza_pfal__inv_2 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.236, 3.992);
-    (PC => Y_N) = (0.236, 3.996);
-    $setuphold(posedge PC, A, -0.180, 14.035);
-    $setuphold(posedge PC, A_N, -0.180, 14.035);
+    (PC => Y) = (0.194, 0.655);
+    (PC => Y_N) = (0.194, 0.655);
+    $setuphold(posedge PC, A, -0.130, 6.603);
+    $setuphold(posedge PC, A_N, -0.130, 6.603);
   endspecify
 endmodule
 `endcelldefine
@@ -298,14 +298,14 @@ module trapeza_pfal__mux2_1 (A, A_N, B, B_N, S, S_N, PC, Y, Y_N, VPWR, VGND, VPB
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (1.438, 4.356);
-    (PC => Y_N) = (1.438, 4.358);
-    $setuphold(posedge PC, A, 6.073, 14.816);
-    $setuphold(posedge PC, A_N, 6.073, 14.816);
-    $setuphold(posedge PC, B, 6.073, 14.816);
-    $setuphold(posedge PC, B_N, 6.073, 14.816);
-    $setuphold(posedge PC, S, 6.073, 14.816);
-    $setuphold(posedge PC, S_N, 6.073, 14.816);
+    (PC => Y) = (0.951, 0.843);
+    (PC => Y_N) = (0.951, 0.843);
+    $setuphold(posedge PC, A, 6.121, 6.753);
+    $setuphold(posedge PC, A_N, 6.121, 6.753);
+    $setuphold(posedge PC, B, 6.121, 6.753);
+    $setuphold(posedge PC, B_N, 6.121, 6.753);
+    $setuphold(posedge PC, S, 6.121, 6.753);
+    $setuphold(posedge PC, S_N, 6.121, 6.753);
   endspecify
 endmodule
 `endcelldefine
@@ -340,14 +340,14 @@ module trapeza_pfal__mux2_2 (A, A_N, B, B_N, S, S_N, PC, Y, Y_N, VPWR, VGND, VPB
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.524, 4.706);
-    (PC => Y_N) = (0.523, 4.710);
-    $setuphold(posedge PC, A, -0.182, 15.038);
-    $setuphold(posedge PC, A_N, -0.182, 15.038);
-    $setuphold(posedge PC, B, -0.182, 15.038);
-    $setuphold(posedge PC, B_N, -0.182, 15.038);
-    $setuphold(posedge PC, S, -0.182, 15.038);
-    $setuphold(posedge PC, S_N, -0.182, 15.038);
+    (PC => Y) = (0.396, 0.912);
+    (PC => Y_N) = (0.395, 0.912);
+    $setuphold(posedge PC, A, 6.121, 6.797);
+    $setuphold(posedge PC, A_N, 6.121, 6.797);
+    $setuphold(posedge PC, B, 6.121, 6.797);
+    $setuphold(posedge PC, B_N, 6.121, 6.797);
+    $setuphold(posedge PC, S, 6.121, 6.797);
+    $setuphold(posedge PC, S_N, 6.121, 6.797);
   endspecify
 endmodule
 `endcelldefine
@@ -382,12 +382,12 @@ module trapeza_pfal__nand2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.523, 4.239);
-    (PC => Y_N) = (0.993, 4.118);
-    $setuphold(posedge PC, A, -0.174, 14.038);
-    $setuphold(posedge PC, A_N, -0.174, 14.038);
-    $setuphold(posedge PC, B, -0.174, 14.038);
-    $setuphold(posedge PC, B_N, -0.174, 14.038);
+    (PC => Y) = (0.379, 0.823);
+    (PC => Y_N) = (0.798, 0.792);
+    $setuphold(posedge PC, A, 6.122, 6.584);
+    $setuphold(posedge PC, A_N, 6.122, 6.584);
+    $setuphold(posedge PC, B, 6.122, 6.584);
+    $setuphold(posedge PC, B_N, 6.122, 6.584);
   endspecify
 endmodule
 `endcelldefine
@@ -422,12 +422,12 @@ module trapeza_pfal__nor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.880, 4.101);
-    (PC => Y_N) = (0.722, 4.242);
-    $setuphold(posedge PC, A, -0.174, 14.036);
-    $setuphold(posedge PC, A_N, -0.174, 14.036);
-    $setuphold(posedge PC, B, -0.174, 14.036);
-    $setuphold(posedge PC, B_N, -0.174, 14.036);
+    (PC => Y) = (0.749, 0.793);
+    (PC => Y_N) = (0.556, 0.822);
+    $setuphold(posedge PC, A, 6.122, 6.584);
+    $setuphold(posedge PC, A_N, 6.122, 6.584);
+    $setuphold(posedge PC, B, 6.122, 6.584);
+    $setuphold(posedge PC, B_N, 6.122, 6.584);
   endspecify
 endmodule
 `endcelldefine
@@ -462,12 +462,12 @@ module trapeza_pfal__or2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.722, 4.239);
-    (PC => Y_N) = (0.879, 4.103);
-    $setuphold(posedge PC, A, -0.174, 14.036);
-    $setuphold(posedge PC, A_N, -0.174, 14.036);
-    $setuphold(posedge PC, B, -0.174, 14.036);
-    $setuphold(posedge PC, B_N, -0.174, 14.036);
+    (PC => Y) = (0.556, 0.823);
+    (PC => Y_N) = (0.749, 0.792);
+    $setuphold(posedge PC, A, 6.122, 6.584);
+    $setuphold(posedge PC, A_N, 6.122, 6.584);
+    $setuphold(posedge PC, B, 6.122, 6.584);
+    $setuphold(posedge PC, B_N, 6.122, 6.584);
   endspecify
 endmodule
 `endcelldefine
@@ -502,12 +502,12 @@ module trapeza_pfal__rbuf0_1 (A, A_N, R, R_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.932, 4.352);
-    (PC => Y_N) = (0.527, 4.276);
-    $setuphold(posedge PC, A, -0.173, 14.763);
-    $setuphold(posedge PC, A_N, -0.173, 14.763);
-    $setuphold(posedge PC, R, -0.173, 14.763);
-    $setuphold(posedge PC, R_N, -0.173, 14.763);
+    (PC => Y) = (0.819, 0.842);
+    (PC => Y_N) = (0.381, 0.830);
+    $setuphold(posedge PC, A, 6.122, 6.749);
+    $setuphold(posedge PC, A_N, 6.122, 6.749);
+    $setuphold(posedge PC, R, 6.122, 6.749);
+    $setuphold(posedge PC, R_N, 6.122, 6.749);
   endspecify
 endmodule
 `endcelldefine
@@ -542,12 +542,12 @@ module trapeza_pfal__rbuf1_1 (A, A_N, R, R_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.525, 4.259);
-    (PC => Y_N) = (0.930, 4.350);
-    $setuphold(posedge PC, A, -0.173, 14.679);
-    $setuphold(posedge PC, A_N, -0.173, 14.679);
-    $setuphold(posedge PC, R, -0.173, 14.679);
-    $setuphold(posedge PC, R_N, -0.173, 14.679);
+    (PC => Y) = (0.380, 0.828);
+    (PC => Y_N) = (0.819, 0.841);
+    $setuphold(posedge PC, A, 6.122, 6.727);
+    $setuphold(posedge PC, A_N, 6.122, 6.727);
+    $setuphold(posedge PC, R, 6.122, 6.727);
+    $setuphold(posedge PC, R_N, 6.122, 6.727);
   endspecify
 endmodule
 `endcelldefine
@@ -582,10 +582,10 @@ module trapeza_pfal__wdrv_4 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.213, 4.051);
-    (PC => Y_N) = (0.213, 4.055);
-    $setuphold(posedge PC, A, -0.181, 14.060);
-    $setuphold(posedge PC, A_N, -0.181, 14.060);
+    (PC => Y) = (0.179, 0.666);
+    (PC => Y_N) = (0.176, 0.666);
+    $setuphold(posedge PC, A, -0.131, 6.611);
+    $setuphold(posedge PC, A_N, -0.131, 6.611);
   endspecify
 endmodule
 `endcelldefine
@@ -620,12 +620,12 @@ module trapeza_pfal__xnor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (1.375, 4.358);
-    (PC => Y_N) = (1.351, 4.373);
-    $setuphold(posedge PC, A, -0.267, 15.120);
-    $setuphold(posedge PC, A_N, -0.267, 15.120);
-    $setuphold(posedge PC, B, -0.267, 15.120);
-    $setuphold(posedge PC, B_N, -0.267, 15.120);
+    (PC => Y) = (0.949, 0.845);
+    (PC => Y_N) = (0.941, 0.845);
+    $setuphold(posedge PC, A, 6.051, 6.789);
+    $setuphold(posedge PC, A_N, 6.051, 6.789);
+    $setuphold(posedge PC, B, 6.051, 6.789);
+    $setuphold(posedge PC, B_N, 6.051, 6.789);
   endspecify
 endmodule
 `endcelldefine
@@ -660,12 +660,12 @@ module trapeza_pfal__xor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (1.350, 4.372);
-    (PC => Y_N) = (1.376, 4.360);
-    $setuphold(posedge PC, A, -0.267, 15.121);
-    $setuphold(posedge PC, A_N, -0.267, 15.121);
-    $setuphold(posedge PC, B, -0.267, 15.121);
-    $setuphold(posedge PC, B_N, -0.267, 15.121);
+    (PC => Y) = (0.941, 0.846);
+    (PC => Y_N) = (0.949, 0.844);
+    $setuphold(posedge PC, A, 6.051, 6.789);
+    $setuphold(posedge PC, A_N, 6.051, 6.789);
+    $setuphold(posedge PC, B, 6.051, 6.789);
+    $setuphold(posedge PC, B_N, 6.051, 6.789);
   endspecify
 endmodule
 `endcelldefine
