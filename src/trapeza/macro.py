@@ -423,7 +423,8 @@ def run_cli(args) -> int:
         print(f"{pl.name}: measuring the macro Liberty at tt (ngspice on the extraction)",
               flush=True)
         t0 = time.time()
-        d = write_macro_liberty(pl, out / "layout", out / f"{pl.name}.lib")
+        d = write_macro_liberty(pl, out / "layout", out / f"{pl.name}.lib",
+                                progress=lambda s: print(s, flush=True))
         rep["liberty"] = {"file": f"{pl.name}.lib", "seconds": round(time.time() - t0),
                           "setup_ns": round(d["setup"] * 1e9, 3),
                           "hold_ns": round(d["hold"] * 1e9, 3)}

@@ -249,7 +249,7 @@ def sweep_summary(ok: dict[float, bool]) -> tuple[float, float, str]:
 # ------------------------------------------------------------------------------ measuring
 def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = "tt_025C_1v80",
             T: float = REF_T, cload: float = REF_LOAD,
-            jobs: int | None = None, refine: int = 1) -> dict:
+            jobs: int | None = None, refine: int = 1, progress=None) -> dict:
     """Run the measurement decks (module docstring) and return the data the Liberty is
     written from. `refine` bisections after the T/4 sweep: resolution T / 2^(2 + refine)."""
     layout_dir = Path(layout_dir)
@@ -268,6 +268,8 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = "tt_02
         w = _run_deck(text, wd / f"skew{skew:+.4f}", vec)
         cmp = macro.compare(pl, st, {"trace": _trace(pl, st, w, T), "vdd": vdd})
         ok = cmp["crc"] == cmp["expected"] and not cmp["mismatches"]
+        if progress:
+            progress(f"{pl.name}: inputs shifted {skew:+g} T: {'passes' if ok else 'fails'}")
         return {"ok": ok, "crc": cmp["crc"], "expected": cmp["expected"],
                 "mismatches": len(cmp["mismatches"]), "first": cmp["mismatches"][:3],
                 "wave": w if skew == 0 else None, "src": src}
@@ -574,7 +576,7 @@ def render(pl: Plan, d: dict, area: float) -> str:
 
 def write_macro_liberty(plan: Plan, layout_dir: Path, out_path: Path,
                         corner: str = "tt_025C_1v80", workdir: Path | None = None,
-                        jobs: int | None = None, refine: int = 1) -> dict:
+                        jobs: int | None = None, refine: int = 1, progress=None) -> dict:
     """Measure the routed macro in `layout_dir` and write its Liberty to `out_path` (and the
     measured data to `out_path` with suffix .json). The Liberty's pins are checked against
     the macro LEF before anything is written. Returns the measured data."""
@@ -589,7 +591,7 @@ def write_macro_liberty(plan: Plan, layout_dir: Path, out_path: Path,
     if abs(lw - w) > 0.005 or abs(lh - h) > 0.005:
         raise TrapezaError(f"{lef}: SIZE {lw} x {lh} differs from the die {w} x {h} um")
     d = measure(plan, layout_dir, workdir or out_path.parent / f"{out_path.stem}.work",
-                corner, jobs=jobs, refine=refine)
+                corner, jobs=jobs, refine=refine, progress=progress)
     d["area_um2"] = w * h
     text = render(plan, d, w * h)
     bad = check_pins(text, lef.read_text())

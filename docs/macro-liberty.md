@@ -86,24 +86,27 @@ at least once (this is checked). A bench load of 10 fF sits on every CRC rail.
 
 ## Measured (this machine, current plan: register mux `mux2_2`)
 
+n = 4 and n = 8 were measured with the pfet_01v8_hvt cells; the n = 16 column is from
+`make` with the pfet_01v8 cells (this session), the earlier _hvt n = 16 values in brackets.
+
 | | n = 4 (0x7 / 0x0) | n = 8 (0x07 / 0x00) | n = 16 (0x1021 / 0x6363) |
 |---|---|---|---|
 | area (die) | 49.64 × 21.76 = 1,080.2 um2 | 49.64 × 43.52 = 2,160.3 um2 | 49.64 × 87.04 = 4,320.7 um2 |
 | CRC of the run (20-bit message at n = 16) | 0x1 = model | 0x97 = model | 0xdb31 = model |
-| PC0 / PC1 / PC2 / PC3 cap, fF (max) | 171 / 233 / 155 / 268 | 271 / 402 / 273 / 964 | 555 / 843 / 511 / 1,053 |
-| PC cap min over cycles, fF | 119 / 151 / 112 / 141 | 239 / 317 / 226 / 277 | 472 / 654 / 463 / 589 |
+| PC0 / PC1 / PC2 / PC3 cap, fF (max) | 171 / 233 / 155 / 268 | 271 / 402 / 273 / 964 | 500 / 709 / 480 / 802 (555 / 843 / 511 / 1,053) |
+| PC cap min over cycles, fF | 119 / 151 / 112 / 141 | 239 / 317 / 226 / 277 | 476 / 667 / 430 / 589 (472 / 654 / 463 / 589) |
 | m, m_N cap, fF | 6.9, 7.5 | 6.9, 7.4 | 7.0, 7.5 |
-| R0, R1, R2, R3 cap, fF | 9.5, 20.8, 9.7, 26.0 | 18.2, 38.2, 9.6, 47.5 | 35.8, 76.1, 9.5, 94.7 |
-| R3_N cap, fF | 32.0 | 53.5 | 102.8 |
+| R0, R1, R2, R3 cap, fF | 9.5, 20.8, 9.7, 26.0 | 18.2, 38.2, 9.6, 47.5 | 35.8, 78.5, 9.5, 93.7 |
+| R3_N cap, fF | 32.0 | 53.5 | 102.4 |
 | g cap, fF | 2.6-3.9 | 2.6-3.9 | 2.6-3.8 |
 | b cap, fF | 4.2-9.1 | 4.0-8.1 | 4.1-8.3 |
-| skew runs passing | −0.5 … +0.75 | −0.5 … +0.625 | −0.375 … 0, and +0.5 (not monotonic) |
-| setup / hold (all switching pins) | 6.25 / 12.5 ns | 9.375 / 12.5 ns | 25 / 15.625 ns |
-| CRC cell_rise (max per rail), ns | 0.88-1.45 | 0.96-2.95 | 0.90-7.32 |
+| skew runs passing | −0.5 … +0.75 | −0.5 … +0.625 | −0.625 … +0.75 (−0.375 … 0, and +0.5: not monotonic) |
+| setup / hold (all switching pins) | 6.25 / 12.5 ns | 9.375 / 12.5 ns | 6.25 / 9.375 ns (25 / 15.625 ns) |
+| CRC cell_rise (max per rail), ns | 0.88-1.45 | 0.96-2.95 | 0.70-2.00 (0.90-7.32) |
 | CRC rise_transition, ns | 25.1-25.2 | 25.1-25.2 | 25.1-25.2 |
-| leakage | 0.28 nW | 0.58 nW | 1.16 nW |
-| energy per cycle | 243 fJ | 466 fJ | 905 fJ |
-| wall time (8 cores, shared) | 50-76 s | 234 s | 966 s |
+| leakage | 0.28 nW | 0.58 nW | 1.19 nW (1.16 nW) |
+| energy per cycle | 243 fJ | 466 fJ | 553 fJ (905 fJ) |
+| wall time (8 cores, shared) | 50-76 s | 234 s | 1,093 s (966 s) |
 
 How to read these numbers:
 
@@ -119,10 +122,11 @@ How to read these numbers:
   comparable. The cells' data come from a PFAL driver (its fall ends at the residual); the
   macro's come from ideal trapezoids, moved jointly on every switching input, at T/8
   resolution. The failing reads in the skew runs are register bits (CR*) in message cycles.
-- **n = 16 has no late margin.** A shift of +T/8 or +T/4 fails: CR15 in cycle 8 reads 1
-  where the model says 0. Yet +T/2 passes. This is not a monotonic timing limit: a rail of
-  the 16-slice layout is marginal. The Liberty states setup = T (data at nominal time,
-  zero margin), and its header says "NOT monotonic". This finding is open, not explained.
+- **n = 16 late margin (fixed by the pfet_01v8 cells).** With the _hvt cells a shift of
+  +T/8 or +T/4 failed (CR15 in cycle 8 read 1 where the model says 0) while +T/2 passed: a
+  marginal rail, the same idle-residual race as the ss failure in docs/macro.md. With the
+  pfet_01v8 cells the sweep is contiguous, −0.625 T … +0.75 T, and the energy per cycle
+  fell from 905 to 553 fJ (presumably less residual charge dumped each cycle; not separated).
 - **The n = 16 load cycle with `mux2_1`.** A run made before the plan switched the register
   mux to `mux2_2` (same measurement, n = 16 layout built with `mux2_1`) failed at skew 0.
   The load of CR15 = 0 in the first load cycle lost to the previous cycle's residual

@@ -62,18 +62,32 @@ via1 per cell onto its phase; the top `.mag` stacks the tiles. The unrouted n = 
 
 ## Benchmark
 
-`scripts/bench_macro.py [--sim]` (not a test) prints, per n, cells, transistors, cell area,
-tiled area (rows with taps, fill and gaps) and the plan+tiler wall time; `--sim` adds the
-proof's ngspice time. Measured: n = 8 / 16 / 32: 47 / 95 / 191 cells, 434 / 874 / 1,754
-transistors, 1,166 / 2,347 / 4,710 um2 of cells, 1,381 / 2,763 / 5,525 um2 tiled,
-0.02 / 0.06 / 0.10 s; ngspice proof about 35 s (n = 8) and 110 s (n = 16) at tt.
+`scripts/bench_macro.py [--sim] [--layout]` (not a test) prints, per n, cells, transistors,
+cell area, tiled area (rows with taps, fill and gaps) and the plan+tiler wall time;
+`--layout` adds the routed layout (die, route time, layout total with both DRC decks and
+LVS); `--sim` the ngspice proof of an 8-bit message at tt, every gate read in every cycle,
+on the routed layout extracted with wire C when `--layout` is given (else on the cells'
+netlists with ideal wires). Measured with `--sim --layout` (pfet_01v8 cells, 0x3 / 0x0,
+this machine while characterization and CI jobs ran on most of its 8 cores, so the times are
+upper bounds):
+
+| n | cells | transistors | cell area um2 | tiled area um2 | plan+tiles s | routed die um | route s | layout total s | DRC M/K, LVS | extracted sim s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 8 | 47 | 434 | 1,166 | 1,381 | 0.12 | 49.64 x 43.52 | 32 | 56 | 0/0, match | 81 (ok) |
+| 16 | 95 | 874 | 2,347 | 2,763 | 0.23 | 49.64 x 87.04 | 85 | 126 | 0/0, match | 281 (ok) |
+| 32 | 191 | 1,754 | 4,710 | 5,525 | 0.79 | 49.64 x 174.08 | 179 | 257 | 0/0, match | 700 (ok) |
+
+Cells, transistors and area grow linearly (6 cells and 55 transistors per slice, plus the
+LSB slice and the controls); the die keeps its width and adds one 5.44 um row per slice.
+Route and simulation time grow faster than n: x2.1-2.7 (route) and x2.5-3.5 (simulation)
+per doubling of n here.
 
 ## Routed layout (`src/trapeza/router.py`, `src/trapeza/macro_layout.py`)
 
 `trapeza macro --layout` (and `macro_layout.build_layout`) routes the tiler's placement
 itself and checks it. OpenROAD was tried first (`macro_pnr.py` and `flow/macro.tcl`, removed
-once this router worked; in the git history): its detailed router needs 20-40 minutes at n = 8 and still ended with 4-80
-violations, because inside a row met1 holds rails, PC risers and input stubs and met2 the
+once this router worked; in the git history): its detailed router needed 20-40 minutes at
+n = 8 and still ended with 4-80 violations, because inside a row met1 holds rails, PC risers and input stubs and met2 the
 four phase stripes. Above met2 a row holds nothing, so:
 
 1. Pin access. Every pin is lifted on a stack: mcon on the pin's li1 (any spot of its li1
@@ -158,10 +172,17 @@ the evaluation tree, which can only charge its rail to V(input) - Vtn (a source 
    load cycle). The lower-threshold pfet lowers the residual; with it every corner above
    passes, in the same layout (only the HVTP layer goes).
 
-The bench ties Magic's substrate node VSUBS to ground (the taps hold it there). With
-Magic's resistance extraction (`extresist`) the n = 8 proof does not pass (measured with
-the _hvt cells; not re-run): the VGND
-network comes out with kilohm paths (through the taps' substrate contacts and the li1 rail
-strips); whether that is real or an extraction artefact is open.
+The bench ties Magic's substrate node VSUBS to ground (the taps hold it there).
+
+Resistance is not in the proof. Hierarchical `extresist` gave the VGND network kilohm paths
+(last session, _hvt cells). A flat R+C extraction of the routed n = 4 (`flatten`, then
+`extresist all`, `ext2spice extresist on`; pfet_01v8 cells) shows why it fails: every nfet
+source and bulk lands on one node named after a tap's VNB label, and no resistor joins that
+node to the VGND port (only capacitors do; the VGND port pieces carry 2-5 kohm loops among
+themselves). The cells' ground floats, the low rails sit at 0.26 V at tt and 0.36 V at ss,
+and the proof fails (24 / 36 wrong reads) where the C-only extraction of the same layout
+passes. This is a connectivity fault of the R extraction (Magic merges VGND with the
+substrate through the taps, then splits it under two names), not a property of the metal;
+not solved.
 
 The macro Liberty: `docs/macro-liberty.md`; `make` writes it for the default macro.
