@@ -26,6 +26,7 @@ def _case(width, poly, init, nbits):
     (["--width", "8", "--poly", "0x1G"], "--poly '0x1G' is not an integer"),
     (["--width", "8", "--init", "0", "--poly", "0x06", "--fixed"], "has no x^0 term"),
     (["--width", "8", "--liberty"], "--liberty needs --layout"),
+    (["--width", "8", "--rc"], "--rc needs --layout"),
 ])
 def test_bad_macro_input(args, needle, tmp_path, capsys):
     assert main(["macro", "--out", str(tmp_path)] + args) == 2
@@ -130,11 +131,13 @@ def test_tiles_are_clean_and_abut(R, T, sizing, tmp_path):
 @pytest.mark.magic
 @pytest.mark.klayout
 @pytest.mark.netgen
+@pytest.mark.spice
 @pytest.mark.damage("two nets swapped in the routed macro's schematic (LVS)")
 def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp_path):
     """The tiler's own routing of a 4-slice programmable macro: both DRC decks 0 on the
     merged layout, LVS of its extraction against the schematic written from the plan, and
-    a schematic with two nets swapped must not match."""
+    a schematic with two nets swapped must not match. Its flat R+C extraction (wire
+    resistance too) gives the reference CRC in ngspice at tt."""
     import time
 
     from trapeza import macro_layout
@@ -146,7 +149,8 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     for c in sorted(placed_cells):
         build = views_cache(c).parents[2]
     t0 = time.time()
-    rep = macro_layout.build_layout(pl, build, tmp_path / "layout", progress=lambda s: None)
+    rep = macro_layout.build_layout(pl, build, tmp_path / "layout", rc=True,
+                                    progress=lambda s: None)
     with capsys.disabled():
         print(f"\n[macro layout] n=4: {rep['pin_stacks']} pin stacks, {rep['nets_routed']} nets, "
               f"die {rep['die_um']} um, Magic {rep['magic_drc']}, KLayout {rep['klayout_drc']}, "
@@ -169,6 +173,14 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     bad = tmp_path / "bad.sch.spice"
     bad.write_text("\n".join(sch) + "\n")
     assert not netgen.lvs(d / f"{pl.name}.lvs.spice", bad, pl.name, tmp_path)["match"]
+    # R+C: the register, read in hold of every cycle, against the model (the internal nets
+    # of a flat R extraction are split into many nodes, so only the outputs are read)
+    st = macro.Stimulus([1, 0, 1, 1, 0, 0, 1, 0])
+    res = macro.simulate_macro(pl, d / f"{pl.name}.rc.spice", st, "tt_025C_1v80",
+                               tmp_path / "sim_rc", subckt=rep["rc_subckt"], probe_gates=False)
+    cmp = macro.compare(pl, st, res)
+    assert len(res["trace"]) == pl.width * st.cycles
+    assert cmp["mismatches"] == [] and cmp["crc"] == cmp["expected"], cmp["mismatches"][:5]
 
 
 def _routed_proof(views_cache, tmp_path, capsys, width, runs):

@@ -375,6 +375,8 @@ def add_arguments(p) -> None:
     p.add_argument("--layout", action="store_true",
                    help="also route the macro (trapeza.router) and check it: Magic and "
                         "KLayout DRC, netgen LVS against the plan (build/macro/<name>/layout)")
+    p.add_argument("--rc", action="store_true",
+                   help="with --layout: also a flat R+C extraction, layout/<name>.rc.spice")
     p.add_argument("--liberty", action="store_true",
                    help="with --layout: extract with wire capacitance and measure the macro "
                         "Liberty at tt (ngspice, about 15 min at n = 16): <name>.lib")
@@ -387,6 +389,8 @@ def run_cli(args) -> int:
     lib = getattr(args, "liberty", False)
     if lib and not getattr(args, "layout", False):
         raise TrapezaError("--liberty needs --layout (it is measured on the routed extraction)")
+    if getattr(args, "rc", False) and not getattr(args, "layout", False):
+        raise TrapezaError("--rc needs --layout (it extracts the routed layout)")
     pl = plan(width, _parse_int("poly", args.poly), _parse_int("init", args.init), args.fixed)
     cells = args.out.resolve() / LIB / "cells"
     missing = sorted({i.cell for i in pl.insts if not (cells / i.cell / f"{i.cell}.cdl").exists()})
@@ -409,7 +413,7 @@ def run_cli(args) -> int:
           f"{rep['cell_area_um2']} um2 of cells -> {out}")
     if getattr(args, "layout", False):
         from .macro_layout import build_layout
-        lay = build_layout(pl, args.out, out / "layout", pex=lib)
+        lay = build_layout(pl, args.out, out / "layout", pex=lib, rc=getattr(args, "rc", False))
         bad = [k for k in ("magic_drc", "klayout_drc") if lay[k]] + \
             (["lvs"] if lay["lvs"] != "match" else [])
         print(f"{pl.name}: routed layout {lay['die_um'][0]} x {lay['die_um'][1]} um, Magic DRC "

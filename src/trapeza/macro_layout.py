@@ -268,14 +268,60 @@ def extracted_nodes(netlist: Path, top: str, inst_paths: dict[str, str]):
     return lambda inst, pin: net_of[f"{inst_paths[inst.name]}/{pin}"]
 
 
+def rc_extract(d: Path, top: str, paths: list[Path]) -> str:
+    """Flat R+C extraction of the routed top into <top>.rc.spice; returns its subckt name.
+    Flat, because extresist resolves only the cell it runs in. Before extracting, the cells'
+    bulk labels (VNB on the p-well, VPB on the n-well) are dropped from the flat copy: with
+    them, Magic names the merged ground-and-substrate net after a VNB label and extresist
+    leaves every nfet source on that node with no resistor to the VGND port (a floating
+    ground; docs/macro.md). The bulks stay connected through the taps and the wells."""
+    flat = f"{top}_rc"
+    (d / f"{flat}.mag").unlink(missing_ok=True)
+    magic._magic(d, "flatten", f"load {top}\nflatten {flat}\nload {flat}\nsave {flat}\n",
+                 paths, timeout=3000)
+    mag = d / f"{flat}.mag"
+    if not mag.exists():
+        raise TrapezaError(f"magic wrote no {mag.name}")
+    out, drop = [], False
+    for ln in mag.read_text().splitlines():
+        if ln.startswith("rlabel") and re.search(r"[./](VNB|VPB)$", ln):
+            drop = True
+            continue
+        if not (drop and ln.startswith("port")):
+            out.append(ln)
+        drop = False
+    mag.write_text("\n".join(out) + "\n")
+    magic._magic(d, "rc", f"""load {flat}
+select top cell
+file mkdir ext_rc
+extract path ext_rc
+extract all
+ext2sim labels on
+ext2sim -p ext_rc
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -p ext_rc -o {top}.rc.spice
+""", timeout=3000)
+    net = d / f"{top}.rc.spice"
+    if not net.exists() or f".subckt {flat} " not in net.read_text():
+        raise TrapezaError(f"magic wrote no R+C netlist {net.name}")
+    return flat
+
+
 def pin_rect(pin):
     from .geom import Rect
     return Rect(pin.layer, pin.x0, pin.y0, pin.x1, pin.y1)
 
 
 def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
-                 pex: bool = False, progress=print) -> dict:
-    """Routed top .mag, GDS, Magic + KLayout DRC, LVS; returns the report (layout.json)."""
+                 pex: bool = False, rc: bool = False, progress=print) -> dict:
+    """Routed top .mag, GDS, Magic + KLayout DRC, LVS; returns the report (layout.json).
+    pex: also <top>.pex.spice, hierarchical, wire C. rc: also <top>.rc.spice, flat R+C
+    (rc_extract), its subckt named in the report's "rc_subckt"."""
     check_tools()
     R = default_rules()
     sizing = load_sizing(DEFAULT_SIZING, R)
@@ -298,9 +344,7 @@ def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
     top_name = pl.name
     ext = ""
     if pex:
-        # wire capacitance (to substrate and coupling), no resistance: with extresist the
-        # macro's VGND network comes out with kilohm paths and the proof fails; with C only
-        # (and with no parasitics) it passes. See docs/macro.md.
+        # wire capacitance (to substrate and coupling); resistance: rc_extract
         ext = f"ext2spice lvs\next2spice cthresh 0\next2spice -p ext -o {top_name}.pex.spice\n"
     log = magic._magic(d, "check", magic.drc_tcl(top_name) + f"""gds write {top_name}.gds
 lef write {top_name}.lef -hide
@@ -312,6 +356,10 @@ ext2spice -p ext -o {top_name}.lvs.spice
 {ext}""", [cell_dir(build.resolve(), n) for n in names], timeout=3000)
     drc = magic.parse_drc(log, str(d / "check.log"))
     lap("magic drc, gds, extraction")
+    rc_subckt = None
+    if rc:
+        rc_subckt = rc_extract(d, top_name, [cell_dir(build.resolve(), n) for n in names])
+        lap("flat R+C extraction")
     kdrc = klayout.drc(d / f"{top_name}.gds", top_name)
     lap("klayout drc")
     sch = macro.write_schematic(pl, d / f"{top_name}.sch.spice",
@@ -323,6 +371,7 @@ ext2spice -p ext -o {top_name}.lvs.spice
     rep = {"name": top_name, **info, "lef_pins": lef_pins, "magic_drc": drc["count"],
            "magic_drc_why": drc["why"], "magic_drc_at": drc["at"][:20],
            "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
-           "lvs": "match" if lvs["match"] else lvs["final"], "seconds": times}
+           "lvs": "match" if lvs["match"] else lvs["final"], "rc_subckt": rc_subckt,
+           "seconds": times}
     (d / "layout.json").write_text(json.dumps(rep, indent=1) + "\n")
     return rep

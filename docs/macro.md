@@ -174,15 +174,23 @@ the evaluation tree, which can only charge its rail to V(input) - Vtn (a source 
 
 The bench ties Magic's substrate node VSUBS to ground (the taps hold it there).
 
-Resistance is not in the proof. Hierarchical `extresist` gave the VGND network kilohm paths
-(last session, _hvt cells). A flat R+C extraction of the routed n = 4 (`flatten`, then
-`extresist all`, `ext2spice extresist on`; pfet_01v8 cells) shows why it fails: every nfet
-source and bulk lands on one node named after a tap's VNB label, and no resistor joins that
-node to the VGND port (only capacitors do; the VGND port pieces carry 2-5 kohm loops among
-themselves). The cells' ground floats, the low rails sit at 0.26 V at tt and 0.36 V at ss,
-and the proof fails (24 / 36 wrong reads) where the C-only extraction of the same layout
-passes. This is a connectivity fault of the R extraction (Magic merges VGND with the
-substrate through the taps, then splits it under two names), not a property of the metal;
-not solved.
+Resistance. `build_layout(rc=True)` (`trapeza macro --layout --rc`; `make` does it) also
+writes `<name>.rc.spice`, a flat R+C extraction (`flatten`, `extresist all`, `ext2spice
+extresist on`; flat, because extresist resolves only the cell it runs in). The earlier
+attempts failed with "kilohm VGND paths". The cause, found on the n = 4 flat extraction:
+Magic merges VGND with the substrate through the taps and names the net after a cell's VNB
+(p-well) label. extresist then put every nfet source on that node, and no resistor joined
+it to the VGND port; only capacitors did. The cells' ground floated, the low rails sat at
+0.26 V at tt, and 24 reads were wrong. `rc_extract` drops the bulk labels (VNB, VPB) from
+the flat copy before extracting, so the net is named VGND. The bulks stay connected through
+the taps and wells.
+
+Then the register outputs, read in hold of every cycle, match the model (internal nets
+are split into many R nodes, so only the outputs are read):
+
+| routed, flat R+C, 8-bit case | tt | ss_100C_1v60 | ngspice wall (shared machine) |
+|---|---|---|---|
+| n = 4, 0x7 / 0x0 | 0 wrong (CI) | 0 wrong (once) | ~110 s |
+| n = 8, 0x07 / 0x00 | CRC 0x34, 0 wrong (once) | 0x34, 0 wrong (once) | 600-700 s |
 
 The macro Liberty: `docs/macro-liberty.md`; `make` writes it for the default macro.
