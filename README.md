@@ -16,16 +16,17 @@ pytest-xdist; the package itself has no dependencies). Magic, netgen, ngspice an
 must be on PATH and `$PDK_ROOT/sky130A` must exist; otherwise a one-line error names what is
 missing. `make help` lists the targets. `.ci/run` runs `make test`.
 
-The default macro (n=16, poly 0x1021, init 0x6363, `trapeza macro --layout --liberty`) is
+The default macro (n=16, poly 0x1021, init 0x6363, `trapeza macro --layout --rc --liberty`) is
 built as its plan (structural Verilog, the LVS schematic, tiles, `report.md` in
 `build/macro/<name>/`), as a routed layout by the project's own router (`layout/`: top .mag,
-GDS, LEF; Magic and KLayout DRC 0, netgen LVS match against the plan; about 1 minute) and as
-a Liberty measured in ngspice on that layout extracted with wire capacitance (`<name>.lib`,
+GDS, LEF; Magic and KLayout DRC 0, netgen LVS match against the plan; about 1 minute; and a
+flat R+C extraction, `<name>.rc.spice`) and as a Liberty measured in ngspice on that layout extracted with wire capacitance (`<name>.lib`,
 tt, about 15 minutes; `docs/macro-liberty.md`). `make macro-layout` routes the 8-slice macro
 (0x07). Proofs (CI tests): the plan on the cells' extracted netlists (n=8, n=16); the routed
 n=8 and n=16, extracted with wire capacitance, at tt and ss_100C_1v60, plus a second
 polynomial programmed into the same layout at tt: every gate read in every cycle follows the
-slice model and the CRC is the reference (`docs/macro.md`). The enable latch (`trapeza latch`,
+slice model and the CRC is the reference; the routed n=4 with wire resistance too (flat R+C)
+at tt (`docs/macro.md`). The enable latch (`trapeza latch`,
 `docs/latch.md`) is a four-phase loop of existing cells, proven in ngspice and routed clean.
 Not built yet: the latch-array message buffer and the static CMOS comparison.
 
