@@ -192,5 +192,6 @@ are split into many R nodes, so only the outputs are read):
 |---|---|---|---|
 | n = 4, 0x7 / 0x0 | 0 wrong (CI) | 0 wrong (once) | ~110 s |
 | n = 8, 0x07 / 0x00 | CRC 0x34, 0 wrong (once) | 0x34, 0 wrong (once) | 600-700 s |
+| n = 16, 0x1021 / 0x6363 | CRC 0x1156, 0 wrong (once) | not finished this session | 1,963 s |
 
 The macro Liberty: `docs/macro-liberty.md`; `make` writes it for the default macro.
