@@ -183,12 +183,14 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     assert cmp["mismatches"] == [] and cmp["crc"] == cmp["expected"], cmp["mismatches"][:5]
 
 
-def _routed_proof(views_cache, tmp_path, capsys, width, runs):
+def _routed_proof(views_cache, tmp_path, capsys, width, runs, rc_corners):
     """Route the programmable macro, check both DRC decks, LVS and the LEF pins, extract it
     with wire capacitance and run an 8-bit message from tests/cases for each (poly, init,
     corner) in `runs` on that one layout (polynomial and init are pins), 25 ns ramps:
     every gate output, read mid-hold of its phase in every cycle, must follow the slice
-    model and the register must give the reference CRC."""
+    model and the register must give the reference CRC. Then the flat R+C extraction (wire
+    resistance too) with the first message at each of `rc_corners`: the register outputs
+    (its internal nets are split into R nodes) in every cycle."""
     import time
 
     from trapeza import macro_layout
@@ -199,7 +201,7 @@ def _routed_proof(views_cache, tmp_path, capsys, width, runs):
         build = views_cache(c).parents[2]
     t0 = time.time()
     d = tmp_path / "layout"
-    rep = macro_layout.build_layout(pl, build, d, pex=True, progress=lambda s: None)
+    rep = macro_layout.build_layout(pl, build, d, pex=True, rc=True, progress=lambda s: None)
     assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
     assert rep["lef_pins"] == sorted(pl.ports())
     net = d / f"{pl.name}.pex.spice"
@@ -220,6 +222,19 @@ def _routed_proof(views_cache, tmp_path, capsys, width, runs):
         assert len(res["trace"]) == len(pl.insts) * st.cycles
         assert cmp["mismatches"] == [], (corner, cmp["mismatches"][:5])
         assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16), (poly, init, corner)
+    case = _case(width, *runs[0][:2], 8)
+    st = macro.Stimulus([int(b) for b in case["bits"]])
+    for corner in rc_corners:
+        res = macro.simulate_macro(pl, d / f"{pl.name}.rc.spice", st, corner,
+                                   tmp_path / f"sim_rc_{corner}", subckt=rep["rc_subckt"],
+                                   probe_gates=False)
+        cmp = macro.compare(pl, st, res)
+        with capsys.disabled():
+            print(f"\n[macro routed proof] n={width} flat R+C {corner}: CRC {cmp['crc']:#x} "
+                  f"(want {case['crc']}), {time.time() - t0:.0f} s")
+        assert len(res["trace"]) == width * st.cycles
+        assert cmp["mismatches"] == [], (corner, cmp["mismatches"][:5])
+        assert cmp["crc"] == cmp["expected"] == int(case["crc"], 16), ("R+C", corner)
 
 
 @pytest.mark.magic
@@ -228,10 +243,11 @@ def _routed_proof(views_cache, tmp_path, capsys, width, runs):
 @pytest.mark.spice
 def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
     """The default macro (n = 16, 0x1021, init 0x6363: CRC 0x1156), routed and
-    extracted, at tt and ss; then programmed for 0x8005, init 0xFFFF, at tt."""
+    extracted, at tt and ss; then programmed for 0x8005, init 0xFFFF, at tt; flat R+C at tt
+    and ss."""
     _routed_proof(views_cache, tmp_path, capsys, 16, [
         (0x1021, 0x6363, "tt_025C_1v80"), (0x1021, 0x6363, "ss_100C_1v60"),
-        (0x8005, 0xFFFF, "tt_025C_1v80")])
+        (0x8005, 0xFFFF, "tt_025C_1v80")], ["tt_025C_1v80", "ss_100C_1v60"])
 
 
 @pytest.mark.magic
@@ -239,6 +255,8 @@ def test_routed_n16_default_macro_reproduces_the_model_after_extraction(views_ca
 @pytest.mark.netgen
 @pytest.mark.spice
 def test_routed_n8_macro_reproduces_the_model_after_extraction(views_cache, capsys, tmp_path):
-    """n = 8, routed and extracted: 0x07 / init 0 at tt and ss, 0x31 / init 0xFF at tt."""
+    """n = 8, routed and extracted: 0x07 / init 0 at tt and ss, 0x31 / init 0xFF at tt;
+    flat R+C at tt and ss."""
     _routed_proof(views_cache, tmp_path, capsys, 8, [
-        (0x07, 0x00, "tt_025C_1v80"), (0x07, 0x00, "ss_100C_1v60"), (0x31, 0xFF, "tt_025C_1v80")])
+        (0x07, 0x00, "tt_025C_1v80"), (0x07, 0x00, "ss_100C_1v60"), (0x31, 0xFF, "tt_025C_1v80")],
+        ["tt_025C_1v80", "ss_100C_1v60"])

@@ -151,7 +151,7 @@ def simulate(pl: Plan, netlist: Path, steps: list[Step], corner_name: str, workd
     n_cyc = len(steps) + LEAD + 1
     # rshunt: a gate-only node left undriven (the damaged copy's cut feedback) still has a
     # DC path; 1 Tohm changes nothing else measurably
-    lines = deck_head(pl.name, c, netlist, ports, options="method=gear rshunt=1e12")
+    lines = deck_head(pl.name, c, netlist, ports, options="method=gear klu rshunt=1e12")
     lines += [f"VPC{k} PC{k} 0 {pc_pwl(k, T, c.vdd, n_cyc)}" for k in range(PHASES)]
     for net, bit in (("D", lambda s: s.d), ("EN", lambda s: s.en)):
         # read by the mux in power-clock cycle c + LEAD; phase k_in drives it in the same
