@@ -25,8 +25,8 @@ tt, about 15 minutes; `docs/macro-liberty.md`). `make macro-layout` routes the 8
 (0x07). Proofs (CI tests): the plan on the cells' extracted netlists (n=8, n=16); the routed
 n=8 and n=16, extracted with wire capacitance, at tt and ss_100C_1v60, plus a second
 polynomial programmed into the same layout at tt: every gate read in every cycle follows the
-slice model and the CRC is the reference; the routed n=4 with wire resistance too (flat R+C)
-at tt (`docs/macro.md`). The enable latch (`trapeza latch`,
+slice model and the CRC is the reference; the same n=8 and n=16 layouts extracted flat with
+wire resistance and capacitance (R+C) give the reference CRC at tt and ss (`docs/macro.md`). The enable latch (`trapeza latch`,
 `docs/latch.md`) is a four-phase loop of existing cells, proven in ngspice and routed clean.
 Not built yet: the latch-array message buffer and the static CMOS comparison.
 

@@ -69,7 +69,7 @@ LVS); `--sim` the ngspice proof of an 8-bit message at tt, every gate read in ev
 on the routed layout extracted with wire C when `--layout` is given (else on the cells'
 netlists with ideal wires). Measured with `--sim --layout` (pfet_01v8 cells, 0x3 / 0x0,
 this machine while characterization and CI jobs ran on most of its 8 cores, so the times are
-upper bounds):
+upper bounds; measured before the benches used KLU, which halves the extracted simulation):
 
 | n | cells | transistors | cell area um2 | tiled area um2 | plan+tiles s | routed die um | route s | layout total s | DRC M/K, LVS | extracted sim s |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -190,8 +190,12 @@ are split into many R nodes, so only the outputs are read):
 
 | routed, flat R+C, 8-bit case | tt | ss_100C_1v60 | ngspice wall (shared machine) |
 |---|---|---|---|
-| n = 4, 0x7 / 0x0 | 0 wrong (CI) | 0 wrong (once) | ~110 s |
-| n = 8, 0x07 / 0x00 | CRC 0x34, 0 wrong (once) | 0x34, 0 wrong (once) | 600-700 s |
-| n = 16, 0x1021 / 0x6363 | CRC 0x1156, 0 wrong (once) | not finished this session | 1,963 s |
+| n = 4, 0x7 / 0x0 | 0 wrong (CI) | 0 wrong (once) | ~110 s without KLU |
+| n = 8, 0x07 / 0x00 | CRC 0x34, 0 wrong (CI) | 0x34, 0 wrong (CI) | 605-680 s without KLU, 52 s with |
+| n = 16, 0x1021 / 0x6363 | CRC 0x1156, 0 wrong (CI) | 0x1156, 0 wrong (CI) | 1,157-1,963 s without KLU, 154 s with |
+
+The macro benches run ngspice with `.option klu` (its sparse solver; `sim.deck_head`): the
+same probe values within 2 mV, 13x faster on the flat R+C netlists and 2x on the C-only
+ones, which is what lets the R+C proofs of n = 8 and n = 16 run in CI.
 
 The macro Liberty: `docs/macro-liberty.md`; `make` writes it for the default macro.
