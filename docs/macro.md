@@ -68,19 +68,18 @@ cell area, tiled area (rows with taps, fill and gaps) and the plan+tiler wall ti
 LVS); `--sim` the ngspice proof of an 8-bit message at tt, every gate read in every cycle,
 on the routed layout extracted with wire C when `--layout` is given (else on the cells'
 netlists with ideal wires). Measured with `--sim --layout` (pfet_01v8 cells, 0x3 / 0x0,
-this machine while characterization and CI jobs ran on most of its 8 cores, so the times are
-upper bounds; measured before the benches used KLU, which halves the extracted simulation):
+KLU, this machine otherwise idle):
 
 | n | cells | transistors | cell area um2 | tiled area um2 | plan+tiles s | routed die um | route s | layout total s | DRC M/K, LVS | extracted sim s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 47 | 434 | 1,166 | 1,381 | 0.12 | 49.64 x 43.52 | 32 | 56 | 0/0, match | 81 (ok) |
-| 16 | 95 | 874 | 2,347 | 2,763 | 0.23 | 49.64 x 87.04 | 85 | 126 | 0/0, match | 281 (ok) |
-| 32 | 191 | 1,754 | 4,710 | 5,525 | 0.79 | 49.64 x 174.08 | 179 | 257 | 0/0, match | 700 (ok) |
+| 8 | 47 | 434 | 1,166 | 1,381 | 0.05 | 49.64 x 43.52 | 11 | 20 | 0/0, match | 17 (ok) |
+| 16 | 95 | 874 | 2,347 | 2,763 | 0.07 | 49.64 x 87.04 | 26 | 39 | 0/0, match | 66 (ok) |
+| 32 | 191 | 1,754 | 4,710 | 5,525 | 0.18 | 49.64 x 174.08 | 66 | 98 | 0/0, match | 214 (ok) |
 
 Cells, transistors and area grow linearly (6 cells and 55 transistors per slice, plus the
 LSB slice and the controls); the die keeps its width and adds one 5.44 um row per slice.
-Route and simulation time grow faster than n: x2.1-2.7 (route) and x2.5-3.5 (simulation)
-per doubling of n here.
+Route and simulation time grow faster than n: x2.4-2.5 (route) and x3.2-3.9 (simulation)
+per doubling of n.
 
 ## Routed layout (`src/trapeza/router.py`, `src/trapeza/macro_layout.py`)
 
