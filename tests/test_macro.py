@@ -132,7 +132,8 @@ def test_tiles_are_clean_and_abut(R, T, sizing, tmp_path):
 @pytest.mark.klayout
 @pytest.mark.netgen
 @pytest.mark.spice
-@pytest.mark.damage("two nets swapped in the routed macro's schematic (LVS)")
+@pytest.mark.damage("two nets swapped in the routed macro's schematic (LVS); bulk labels kept "
+                    "in the flat R+C extraction: floating ground (ngspice)")
 def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp_path):
     """The tiler's own routing of a 4-slice programmable macro: both DRC decks 0 on the
     merged layout, LVS of its extraction against the schematic written from the plan, and
@@ -181,6 +182,17 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     cmp = macro.compare(pl, st, res)
     assert len(res["trace"]) == pl.width * st.cycles
     assert cmp["mismatches"] == [] and cmp["crc"] == cmp["expected"], cmp["mismatches"][:5]
+    # damaged copy: the same R+C extraction keeping the cells' VNB/VPB labels leaves the
+    # nfet sources on a node with no resistor to VGND; the low rails do not reach 0.1 VDD
+    import shutil
+    bad_d = tmp_path / "bulk_labels"
+    shutil.copytree(d, bad_d, ignore=shutil.ignore_patterns("ext*", "sim*", "*.spice"))
+    from trapeza.build import cell_dir
+    sub = macro_layout.rc_extract(bad_d, pl.name, [cell_dir(build, c) for c in placed_cells],
+                                  drop_bulk_labels=False)
+    res = macro.simulate_macro(pl, bad_d / f"{pl.name}.rc.spice", st, "tt_025C_1v80",
+                               tmp_path / "sim_rc_bad", subckt=sub, probe_gates=False)
+    assert macro.compare(pl, st, res)["mismatches"]
 
 
 def _routed_proof(views_cache, tmp_path, capsys, width, runs, rc_corners):

@@ -253,9 +253,10 @@ def layout(pl: macro.Plan, R: Rules, T: Template, sizing: dict, progress=print,
 
 def extracted_nodes(netlist: Path, top: str, inst_paths: dict[str, str]):
     """A `nodes(inst, pin)` for macro.simulate_macro: the top-level net of an instance pin
-    in Magic's hierarchical extraction (inst_paths: layout.json's). Magic names a net after one of its labels, so an output rail can carry any name; the
-    cell of tiles exports every pin as a port, so its instance line in the top subckt maps
-    each pin, by position, to the top net."""
+    in Magic's hierarchical extraction (inst_paths: layout.json's). Magic names a net after
+    one of its labels, so an output rail can carry any name; the cell of tiles exports every
+    pin as a port, so its instance line in the top subckt maps each pin, by position, to
+    the top net."""
     text = re.sub(r"\n\+", " ", netlist.read_text())
     m = re.search(rf"^Xtiles (.*) {re.escape(top)}_tiles$", text, re.M)
     p = re.search(rf"^\.subckt {re.escape(top)}_tiles (.*)$", text, re.M)
@@ -268,13 +269,14 @@ def extracted_nodes(netlist: Path, top: str, inst_paths: dict[str, str]):
     return lambda inst, pin: net_of[f"{inst_paths[inst.name]}/{pin}"]
 
 
-def rc_extract(d: Path, top: str, paths: list[Path]) -> str:
+def rc_extract(d: Path, top: str, paths: list[Path], drop_bulk_labels: bool = True) -> str:
     """Flat R+C extraction of the routed top into <top>.rc.spice; returns its subckt name.
     Flat, because extresist resolves only the cell it runs in. Before extracting, the cells'
     bulk labels (VNB on the p-well, VPB on the n-well) are dropped from the flat copy: with
     them, Magic names the merged ground-and-substrate net after a VNB label and extresist
     leaves every nfet source on that node with no resistor to the VGND port (a floating
-    ground; docs/macro.md). The bulks stay connected through the taps and the wells."""
+    ground; docs/macro.md). The bulks stay connected through the taps and the wells.
+    drop_bulk_labels=False keeps them (the damaged copy of the test)."""
     flat = f"{top}_rc"
     (d / f"{flat}.mag").unlink(missing_ok=True)
     magic._magic(d, "flatten", f"load {top}\nflatten {flat}\nload {flat}\nsave {flat}\n",
@@ -284,7 +286,8 @@ def rc_extract(d: Path, top: str, paths: list[Path]) -> str:
         raise TrapezaError(f"magic wrote no {mag.name}")
     out, drop = [], False
     for ln in mag.read_text().splitlines():
-        if ln.startswith("rlabel") and re.search(r"[./](VNB|VPB)$", ln):
+        if (drop_bulk_labels and ln.startswith("rlabel")
+                and re.search(r"[./](VNB|VPB)$", ln)):
             drop = True
             continue
         if not (drop and ln.startswith("port")):
@@ -346,6 +349,7 @@ def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
     if pex:
         # wire capacitance (to substrate and coupling); resistance: rc_extract
         ext = f"ext2spice lvs\next2spice cthresh 0\next2spice -p ext -o {top_name}.pex.spice\n"
+    paths = [cell_dir(build.resolve(), n) for n in names]
     log = magic._magic(d, "check", magic.drc_tcl(top_name) + f"""gds write {top_name}.gds
 lef write {top_name}.lef -hide
 file mkdir ext
@@ -353,12 +357,12 @@ extract path ext
 extract all
 ext2spice lvs
 ext2spice -p ext -o {top_name}.lvs.spice
-{ext}""", [cell_dir(build.resolve(), n) for n in names], timeout=3000)
+{ext}""", paths, timeout=3000)
     drc = magic.parse_drc(log, str(d / "check.log"))
     lap("magic drc, gds, extraction")
     rc_subckt = None
     if rc:
-        rc_subckt = rc_extract(d, top_name, [cell_dir(build.resolve(), n) for n in names])
+        rc_subckt = rc_extract(d, top_name, paths)
         lap("flat R+C extraction")
     kdrc = klayout.drc(d / f"{top_name}.gds", top_name)
     lap("klayout drc")
