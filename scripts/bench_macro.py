@@ -55,8 +55,8 @@ def main() -> None:
             t_sim = "-"
             if a.sim:
                 if a.layout:    # the routed layout, extracted with wire capacitance
-                    net = Path(tmp) / "layout" / f"{pl.name}.pex.spice"
-                    nodes = extracted_nodes(net, pl.name, r["inst_paths"])
+                    net = Path(tmp) / "layout" / "flat" / f"{pl.name}.c.spice"
+                    nodes = extracted_nodes(Path(tmp) / "layout", pl.name, r["inst_paths"])
                 else:           # the cells' R+C netlists, ideal wires
                     cells = a.build.resolve() / LIB / "cells"
                     net = macro.write_schematic(pl, Path(tmp) / "m.spice",

@@ -25,6 +25,37 @@ def sizing(R):
     return load_sizing(DEFAULT_SIZING, R)
 
 
+def scaled(s, net: str, k: float):
+    """A copy of an extracted subckt with every capacitor on `net` (any of its R nodes)
+    scaled by k: that net's total C becomes k times its own."""
+    import dataclasses
+
+    from trapeza import parasitics
+    of = parasitics.net_of(s)
+    return dataclasses.replace(s, caps=[(a, b, c * (k if net in (of[a], of[b]) else 1.0))
+                                        for a, b, c in s.caps])
+
+
+def assert_capacitance_counted_once(d: Path, stem: str, rc: str = "rc"):
+    """The R+C netlist <stem>.<rc>.spice in d gives every net the total capacitance of the
+    C-only extraction <stem>.c.spice within parasitics.TOLERANCE, and the damaged copies
+    fail: Magic's own R+C netlist (<stem>.raw.spice, coupling counted twice) and the
+    largest and the smallest net scaled by 1.03 and 0.97, just past the 2 % on each side
+    (1.01 stays inside)."""
+    from trapeza import parasitics
+    net, ref = (parasitics.top(d / f"{stem}.{k}.spice") for k in (rc, "c"))
+    assert parasitics.compare(net, ref) == []
+    assert parasitics.compare(parasitics.top(d / f"{stem}.raw.spice"), ref)
+    tot = parasitics.net_totals(ref)
+    big = max(tot, key=tot.get)
+    small = min((n for n in tot if tot[n] > 0.05), key=tot.get)
+    for n in (big, small):
+        assert parasitics.compare(scaled(net, n, 1.01), ref) == []
+        for k in (1.03, 0.97):
+            bad = parasitics.compare(scaled(net, n, k), ref)
+            assert bad and bad[0].startswith(f"{n}:"), (n, k, bad[:2])
+
+
 @pytest.fixture(scope="session")
 def views_cache(tmp_path_factory, R, T, sizing):
     """Build a cell's views (no checks) once per test session worker."""

@@ -158,7 +158,7 @@ def test_routed_latch_is_clean_matches_and_holds(views_cache, tmp_path):
     rep = macro_layout.build_layout(pl, build, d, pex=True, progress=lambda s: None)
     assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
     assert rep["lef_pins"] == sorted(pl.ports())
-    res = latch.simulate(pl, d / f"{pl.name}.pex.spice", STEPS, TT, tmp_path / "sim",
+    res = latch.simulate(pl, d / "flat" / f"{pl.name}.c.spice", STEPS, TT, tmp_path / "sim",
                          probe_gates=False)
     r = latch.check(pl, STEPS, res)
     assert r["q"] == WANT and r["failures"] == []

@@ -7,7 +7,7 @@ import json
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, assert_capacitance_counted_once
 from trapeza import macro
 from trapeza.cli import main
 
@@ -132,13 +132,16 @@ def test_tiles_are_clean_and_abut(R, T, sizing, tmp_path):
 @pytest.mark.klayout
 @pytest.mark.netgen
 @pytest.mark.spice
-@pytest.mark.damage("two nets swapped in the routed macro's schematic (LVS); bulk labels kept "
-                    "in the flat R+C extraction: floating ground (ngspice)")
+@pytest.mark.damage("two nets swapped in the routed macro's schematic (LVS); the VGND port cut "
+                    "from its resistor network in the flat R+C netlist: floating ground (ngspice); "
+                    "the doubled R+C netlist and one net's C x1.03 / x0.97 (per-net check)")
 def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp_path):
     """The tiler's own routing of a 4-slice programmable macro: both DRC decks 0 on the
     merged layout, LVS of its extraction against the schematic written from the plan, and
     a schematic with two nets swapped must not match. Its flat R+C extraction (wire
-    resistance too) gives the reference CRC in ngspice at tt."""
+    resistance too) counts each capacitance once and gives the reference CRC in ngspice at
+    tt; with the VGND port cut from its resistors (the floating ground that Magic's naming
+    once caused, docs/extraction.md) it must not."""
     import time
 
     from trapeza import macro_layout
@@ -150,7 +153,7 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     for c in sorted(placed_cells):
         build = views_cache(c).parents[2]
     t0 = time.time()
-    rep = macro_layout.build_layout(pl, build, tmp_path / "layout", rc=True,
+    rep = macro_layout.build_layout(pl, build, tmp_path / "layout", pex=True,
                                     progress=lambda s: None)
     with capsys.disabled():
         print(f"\n[macro layout] n=4: {rep['pin_stacks']} pin stacks, {rep['nets_routed']} nets, "
@@ -174,30 +177,35 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     bad = tmp_path / "bad.sch.spice"
     bad.write_text("\n".join(sch) + "\n")
     assert not netgen.lvs(d / f"{pl.name}.lvs.spice", bad, pl.name, tmp_path)["match"]
+    fd = d / "flat"
+    assert_capacitance_counted_once(fd, pl.name)
     # R+C: the register, read in hold of every cycle, against the model (the internal nets
     # of a flat R extraction are split into many nodes, so only the outputs are read)
     st = macro.Stimulus([1, 0, 1, 1, 0, 0, 1, 0])
-    res = macro.simulate_macro(pl, d / f"{pl.name}.rc.spice", st, "tt_025C_1v80",
-                               tmp_path / "sim_rc", subckt=rep["rc_subckt"], probe_gates=False)
+    res = macro.simulate_macro(pl, fd / f"{pl.name}.rc.spice", st, "tt_025C_1v80",
+                               tmp_path / "sim_rc", probe_gates=False)
     cmp = macro.compare(pl, st, res)
     assert len(res["trace"]) == pl.width * st.cycles
     assert cmp["mismatches"] == [] and cmp["crc"] == cmp["expected"], cmp["mismatches"][:5]
-    # damaged copy: the same R+C extraction keeping the cells' VNB/VPB labels leaves the
-    # nfet sources on a node with no resistor to VGND; the low rails do not reach 0.1 VDD
-    import shutil
-    bad_d = tmp_path / "bulk_labels"
-    shutil.copytree(d, bad_d, ignore=shutil.ignore_patterns("ext*", "sim*", "*.spice"))
-    from trapeza.build import cell_dir
-    sub = macro_layout.rc_extract(bad_d, pl.name, [cell_dir(build, c) for c in placed_cells],
-                                  drop_bulk_labels=False)
-    res = macro.simulate_macro(pl, bad_d / f"{pl.name}.rc.spice", st, "tt_025C_1v80",
-                               tmp_path / "sim_rc_bad", subckt=sub, probe_gates=False)
+    # damaged copy: every resistor into the VGND port node removed, so the nfet sources and
+    # the substrate (the VGND.t* nodes) float: the low rails do not reach 0.1 VDD
+    lines = (fd / f"{pl.name}.rc.spice").read_text().splitlines()
+    cut = [ln for ln in lines if not (ln.startswith("R") and "VGND" in ln.split()[1:3])]
+    assert len(lines) - len(cut) >= 10
+    bad = tmp_path / "floating_ground.spice"
+    bad.write_text("\n".join(cut) + "\n")
+    from trapeza import TrapezaError, parasitics
+    with pytest.raises(TrapezaError, match="net VGND is split"):
+        parasitics.net_of(parasitics.top(bad))
+    res = macro.simulate_macro(pl, bad, st, "tt_025C_1v80", tmp_path / "sim_rc_bad",
+                               probe_gates=False)
     assert macro.compare(pl, st, res)["mismatches"]
 
 
 def _routed_proof(views_cache, tmp_path, capsys, width, runs, rc_corners):
     """Route the programmable macro, check both DRC decks, LVS and the LEF pins, extract it
-    with wire capacitance and run an 8-bit message from tests/cases for each (poly, init,
+    flat (per-net capacitance of the R+C netlist against the C-only one, with its damaged
+    copies), and on the C-only netlist run an 8-bit message from tests/cases for each (poly, init,
     corner) in `runs` on that one layout (polynomial and init are pins), 25 ns ramps:
     every gate output, read mid-hold of its phase in every cycle, must follow the slice
     model and the register must give the reference CRC. Then the flat R+C extraction (wire
@@ -213,11 +221,12 @@ def _routed_proof(views_cache, tmp_path, capsys, width, runs, rc_corners):
         build = views_cache(c).parents[2]
     t0 = time.time()
     d = tmp_path / "layout"
-    rep = macro_layout.build_layout(pl, build, d, pex=True, rc=True, progress=lambda s: None)
+    rep = macro_layout.build_layout(pl, build, d, pex=True, progress=lambda s: None)
     assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
     assert rep["lef_pins"] == sorted(pl.ports())
-    net = d / f"{pl.name}.pex.spice"
-    nodes = macro_layout.extracted_nodes(net, pl.name, rep["inst_paths"])
+    assert_capacitance_counted_once(d / "flat", pl.name)
+    net = d / "flat" / f"{pl.name}.c.spice"
+    nodes = macro_layout.extracted_nodes(d, pl.name, rep["inst_paths"])
     for poly, init, corner in runs:
         run = macro.plan(width, poly, init)
         assert run.insts == pl.insts     # the same cells and nets: only the pin values differ
@@ -237,9 +246,8 @@ def _routed_proof(views_cache, tmp_path, capsys, width, runs, rc_corners):
     case = _case(width, *runs[0][:2], 8)
     st = macro.Stimulus([int(b) for b in case["bits"]])
     for corner in rc_corners:
-        res = macro.simulate_macro(pl, d / f"{pl.name}.rc.spice", st, corner,
-                                   tmp_path / f"sim_rc_{corner}", subckt=rep["rc_subckt"],
-                                   probe_gates=False)
+        res = macro.simulate_macro(pl, d / "flat" / f"{pl.name}.rc.spice", st, corner,
+                                   tmp_path / f"sim_rc_{corner}", probe_gates=False)
         cmp = macro.compare(pl, st, res)
         with capsys.disabled():
             print(f"\n[macro routed proof] n={width} flat R+C {corner}: CRC {cmp['crc']:#x} "

@@ -376,7 +376,8 @@ def add_arguments(p) -> None:
                    help="also route the macro (trapeza.router) and check it: Magic and "
                         "KLayout DRC, netgen LVS against the plan (build/macro/<name>/layout)")
     p.add_argument("--rc", action="store_true",
-                   help="with --layout: also a flat R+C extraction, layout/<name>.rc.spice")
+                   help="with --layout: also the flat extraction, layout/<name>.c.spice (wire "
+                        "C) and <name>.rc.spice (wire R and C, each capacitance once)")
     p.add_argument("--liberty", action="store_true",
                    help="with --layout: extract with wire capacitance and measure the macro "
                         "Liberty at tt (ngspice, about 15 min at n = 16): <name>.lib")
@@ -413,7 +414,7 @@ def run_cli(args) -> int:
           f"{rep['cell_area_um2']} um2 of cells -> {out}")
     if getattr(args, "layout", False):
         from .macro_layout import build_layout
-        lay = build_layout(pl, args.out, out / "layout", pex=lib, rc=getattr(args, "rc", False))
+        lay = build_layout(pl, args.out, out / "layout", pex=lib or getattr(args, "rc", False))
         bad = [k for k in ("magic_drc", "klayout_drc") if lay[k]] + \
             (["lvs"] if lay["lvs"] != "match" else [])
         print(f"{pl.name}: routed layout {lay['die_um'][0]} x {lay['die_um'][1]} um, Magic DRC "

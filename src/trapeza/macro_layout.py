@@ -14,6 +14,7 @@ from __future__ import annotations
 import json
 import random
 import re
+import shutil
 import time
 from pathlib import Path
 
@@ -251,33 +252,41 @@ def layout(pl: macro.Plan, R: Rules, T: Template, sizing: dict, progress=print,
     return top, info
 
 
-def extracted_nodes(netlist: Path, top: str, inst_paths: dict[str, str]):
-    """A `nodes(inst, pin)` for macro.simulate_macro: the top-level net of an instance pin
-    in Magic's hierarchical extraction (inst_paths: layout.json's). Magic names a net after
-    one of its labels, so an output rail can carry any name; the cell of tiles exports every
-    pin as a port, so its instance line in the top subckt maps each pin, by position, to
-    the top net."""
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    m = re.search(rf"^Xtiles (.*) {re.escape(top)}_tiles$", text, re.M)
-    p = re.search(rf"^\.subckt {re.escape(top)}_tiles (.*)$", text, re.M)
-    if not (m and p):
-        raise TrapezaError(f"{netlist}: no cell of tiles under {top}")
-    nets, ports = m.group(1).split(), p.group(1).split()
-    if len(nets) != len(ports):
-        raise TrapezaError(f"{netlist}: Xtiles has {len(nets)} nets for {len(ports)} ports")
-    net_of = {"tiles/" + q: n for q, n in zip(ports, nets)}
-    return lambda inst, pin: net_of[f"{inst_paths[inst.name]}/{pin}"]
+def extracted_nodes(d: Path, top: str, inst_paths: dict[str, str]):
+    """A `nodes(inst, pin)` for macro.simulate_macro: the net of an instance pin in the flat
+    extraction (flat_extract; inst_paths: layout.json's). Flattening keeps each cell's pin
+    labels as <path>.<pin>; Magic names a net after one of its labels and lists the others
+    as `equiv` lines of the .ext, so an output rail can carry any of them."""
+    ext = d / "flat" / "ext" / f"{top}.ext"
+    if not ext.exists():
+        raise TrapezaError(f"{ext} missing: extract the layout with flat_extract")
+    text = ext.read_text()
+    name = {n: n for n in re.findall(r'^(?:node|substrate) "([^"]+)"', text, re.M)}
+    for a, b in re.findall(r'^equiv "([^"]+)" "([^"]+)"', text, re.M):
+        if a in name or b in name:
+            name[a] = name[b] = name.get(a) or name[b]
+        else:
+            raise TrapezaError(f"{ext}: equiv {a} {b} names no node")
+
+    def nodes(inst, pin):
+        label = f"{inst_paths[inst.name]}.{pin}"
+        if label not in name:
+            raise TrapezaError(f"{ext}: no net carries the label {label}")
+        return name[label]
+    return nodes
 
 
-def rc_extract(d: Path, top: str, paths: list[Path], drop_bulk_labels: bool = True) -> str:
-    """Flat R+C extraction of the routed top into <top>.rc.spice; returns its subckt name.
-    Flat, because extresist resolves only the cell it runs in. Before extracting, the cells'
-    bulk labels (VNB on the p-well, VPB on the n-well) are dropped from the flat copy: with
-    them, Magic names the merged ground-and-substrate net after a VNB label and extresist
-    leaves every nfet source on that node with no resistor to the VGND port (a floating
-    ground; docs/macro.md). The bulks stay connected through the taps and the wells.
-    drop_bulk_labels=False keeps them (the damaged copy of the test)."""
-    flat = f"{top}_rc"
+def flat_extract(d: Path, top: str, paths: list[Path], drop_bulk_labels: bool = True) -> Path:
+    """Flat extraction of the routed top in d/flat/: <top>.c.spice (wire C) and
+    <top>.rc.spice (wire R and C, each capacitance once: verify.magic.rc_netlist), each a
+    subckt named <top>; returns d/flat. Flat, because extresist resolves only the cell it
+    runs in and Magic's hierarchical netlist loses coupling between parent and child
+    (docs/extraction.md). The cells' bulk labels (VNB on the p-well, VPB on the n-well) are
+    dropped from the flat copy: with them, Magic may name the merged ground-and-substrate
+    net after a VNB label and extresist then leaves the nfet sources on that node with no
+    resistor to the VGND port (a floating ground; docs/macro.md). The bulks stay connected
+    through the taps and the wells. drop_bulk_labels=False keeps them."""
+    flat = f"{top}_flat"
     (d / f"{flat}.mag").unlink(missing_ok=True)
     magic._magic(d, "flatten", f"load {top}\nflatten {flat}\nload {flat}\nsave {flat}\n",
                  paths, timeout=3000)
@@ -293,26 +302,16 @@ def rc_extract(d: Path, top: str, paths: list[Path], drop_bulk_labels: bool = Tr
         if not (drop and ln.startswith("port")):
             out.append(ln)
         drop = False
-    mag.write_text("\n".join(out) + "\n")
-    magic._magic(d, "rc", f"""load {flat}
-select top cell
-file mkdir ext_rc
-extract path ext_rc
-extract all
-ext2sim labels on
-ext2sim -p ext_rc
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
-ext2spice -p ext_rc -o {top}.rc.spice
-""", timeout=3000)
-    net = d / f"{top}.rc.spice"
-    if not net.exists() or f".subckt {flat} " not in net.read_text():
-        raise TrapezaError(f"magic wrote no R+C netlist {net.name}")
-    return flat
+    fd = d / "flat"
+    shutil.rmtree(fd, ignore_errors=True)
+    fd.mkdir()
+    # the flat copy under the top's own name, alone in its folder: its netlists' subckt is
+    # <top>, like the plan's
+    (fd / f"{top}.mag").write_text("\n".join(out) + "\n")
+    mag.unlink()
+    magic._magic(fd, "extract", f"load {top}\n" + magic.rc_tcl(top, "ext"), timeout=3000)
+    magic.rc_netlist(fd, top, fd / f"{top}.rc.spice")
+    return fd
 
 
 def pin_rect(pin):
@@ -321,10 +320,10 @@ def pin_rect(pin):
 
 
 def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
-                 pex: bool = False, rc: bool = False, progress=print) -> dict:
+                 pex: bool = False, progress=print) -> dict:
     """Routed top .mag, GDS, Magic + KLayout DRC, LVS; returns the report (layout.json).
-    pex: also <top>.pex.spice, hierarchical, wire C. rc: also <top>.rc.spice, flat R+C
-    (rc_extract), its subckt named in the report's "rc_subckt"."""
+    pex: also the flat extraction (flat_extract): flat/<top>.c.spice (wire C) and
+    flat/<top>.rc.spice (wire R and C)."""
     check_tools()
     R = default_rules()
     sizing = load_sizing(DEFAULT_SIZING, R)
@@ -345,10 +344,6 @@ def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
         if not (cell_dir(build.resolve(), n) / f"{n}.mag").exists():
             raise TrapezaError(f"cell {n} not built in {build / LIB}")
     top_name = pl.name
-    ext = ""
-    if pex:
-        # wire capacitance (to substrate and coupling); resistance: rc_extract
-        ext = f"ext2spice lvs\next2spice cthresh 0\next2spice -p ext -o {top_name}.pex.spice\n"
     paths = [cell_dir(build.resolve(), n) for n in names]
     log = magic._magic(d, "check", magic.drc_tcl(top_name) + f"""gds write {top_name}.gds
 lef write {top_name}.lef -hide
@@ -357,13 +352,12 @@ extract path ext
 extract all
 ext2spice lvs
 ext2spice -p ext -o {top_name}.lvs.spice
-{ext}""", paths, timeout=3000)
+""", paths, timeout=3000)
     drc = magic.parse_drc(log, str(d / "check.log"))
     lap("magic drc, gds, extraction")
-    rc_subckt = None
-    if rc:
-        rc_subckt = rc_extract(d, top_name, paths)
-        lap("flat R+C extraction")
+    if pex:
+        flat_extract(d, top_name, paths)
+        lap("flat C and R+C extraction")
     kdrc = klayout.drc(d / f"{top_name}.gds", top_name)
     lap("klayout drc")
     sch = macro.write_schematic(pl, d / f"{top_name}.sch.spice",
@@ -375,7 +369,7 @@ ext2spice -p ext -o {top_name}.lvs.spice
     rep = {"name": top_name, **info, "lef_pins": lef_pins, "magic_drc": drc["count"],
            "magic_drc_why": drc["why"], "magic_drc_at": drc["at"][:20],
            "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
-           "lvs": "match" if lvs["match"] else lvs["final"], "rc_subckt": rc_subckt,
+           "lvs": "match" if lvs["match"] else lvs["final"], "flat": "flat" if pex else None,
            "seconds": times}
     (d / "layout.json").write_text(json.dumps(rep, indent=1) + "\n")
     return rep

@@ -2,12 +2,12 @@
 """Liberty for a routed CRC macro (issue 6, item 2), measured on its extraction.
 
 One library per corner, one cell = the macro, written from a routed build directory
-(`macro_layout.build_layout(..., pex=True)`: `<name>.pex.spice`, `<name>.lef`,
-`layout.json`). Conventions are those of the cell Liberty (`writers/liberty.py`,
+(`macro_layout.build_layout(..., pex=True)`: `flat/<name>.c.spice`, the flat extraction
+with wire capacitance, `<name>.lef`, `layout.json`). Conventions are those of the cell Liberty (`writers/liberty.py`,
 docs/views.md): ns, pF, V, uA, nW; 50 % delay thresholds, 10/90 % slews with
 `slew_derate_from_library : 0.8`; PC0..PC3 are clocks; every data pin is dual rail.
 
-Everything numeric comes from ngspice on the Magic-extracted netlist (devices + wire C), at
+Everything numeric comes from ngspice on the flat Magic extraction (devices + wire C), at
 the reference ramp T = 25 ns and C_L = 10 fF on every CRC output rail, with the stimulus of
 the transistor-level proof (`macro.sources`: power-clocks, control/message trapezoids on
 their driving phase, G/B as DC levels, one leading idle cycle), here with two reset (load)
@@ -253,9 +253,9 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = "tt_02
     """Run the measurement decks (module docstring) and return the data the Liberty is
     written from. `refine` bisections after the T/4 sweep: resolution T / 2^(2 + refine)."""
     layout_dir = Path(layout_dir)
-    netlist = layout_dir / f"{pl.name}.pex.spice"
+    netlist = layout_dir / "flat" / f"{pl.name}.c.spice"
     if not netlist.exists():
-        raise TrapezaError(f"{netlist} missing: build the layout with pex=True")
+        raise TrapezaError(f"{netlist} missing: build the layout with pex=True (flat extraction)")
     c = get_corner(corner_name)
     vdd = c.vdd
     wd = Path(workdir)     # never inside layout_dir: the layout is an input

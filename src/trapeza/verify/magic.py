@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 from .. import TrapezaError
+from .. import parasitics
 from ..tools import pdk, run
 
 LEF_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
@@ -56,18 +57,43 @@ def drc(workdir: Path, cell: str, gds: bool = True) -> dict:
     return parse_drc(out, str(workdir))
 
 
-def views(workdir: Path, cell: str, lef_class: str, site: str, pex: bool = True) -> dict[str, Path]:
-    """Extract (LVS netlist and, with pex, R+C netlist), write LEF and GDS for `cell`.
-    Cells without devices get no R+C netlist: Magic 8.3.629's extresist crashes on them."""
-    (workdir / "ext").mkdir(exist_ok=True)
-    pex_tcl = f"""extresist tolerance 10
-extresist all
+def rc_tcl(stem: str, ext: str) -> str:
+    """Tcl, the top cell loaded: one `extract all` into `ext`, then the two netlists that
+    parasitics.merge joins: <stem>.c.spice (C only: substrate and coupling, each once) and
+    <stem>.raw.spice (extresist's R+C, its capacitance counted twice: Magic issue 550)."""
+    return f"""select top cell
+file mkdir {ext}
+extract path {ext}
+extract all
 ext2spice lvs
 ext2spice cthresh 0
+ext2spice -p {ext} -o {stem}.c.spice
+extresist tolerance 10
+extresist all
 ext2spice rthresh 0
 ext2spice extresist on
-ext2spice -p ext -o {cell}.pex.spice
-""" if pex else ""
+ext2spice -p {ext} -o {stem}.raw.spice
+ext2spice extresist off
+"""
+
+
+def rc_netlist(workdir: Path, stem: str, out: Path) -> Path:
+    """Join rc_tcl's two netlists into `out` (parasitics.merge) and check every net's total C
+    against the C-only one (parasitics.compare); raises naming the worst nets."""
+    raw, conly = (parasitics.top(workdir / f"{stem}.{k}.spice") for k in ("raw", "c"))
+    merged = parasitics.merge(raw, conly)
+    bad = parasitics.compare(merged, conly)
+    if bad:
+        raise TrapezaError(f"{out.name}: per-net capacitance off the C-only extraction: "
+                           + "; ".join(bad[:3]))
+    return parasitics.write(merged, out, f"R+C of {raw.name}: extresist's R, the C-only "
+                                  f"extraction's C (trapeza.parasitics)")
+
+
+def views(workdir: Path, cell: str, lef_class: str, site: str, pex: bool = True) -> dict[str, Path]:
+    """Extract (LVS netlist and, with pex, C-only and R+C netlists), write LEF and GDS for
+    `cell`. Cells without devices get no R+C netlist: Magic 8.3.629's extresist crashes
+    on them."""
     _magic(workdir, f"views_{cell}", f"""
 load {cell}
 select top cell
@@ -75,16 +101,18 @@ extract path ext
 extract all
 ext2spice lvs
 ext2spice -p ext -o {cell}.lvs.spice
-{pex_tcl}
+{rc_tcl(cell, "ext") if pex else ""}
 property LEFclass {{{lef_class}}}
 property LEFsite {site}
 property LEFsymmetry {{X Y}}
 lef write {cell}.lef
 gds write {cell}.gds
 """)
-    kinds = ("lvs.spice", "pex.spice", "lef", "gds") if pex else ("lvs.spice", "lef", "gds")
+    kinds = ("lvs.spice", "c.spice", "raw.spice", "lef", "gds") if pex else ("lvs.spice", "lef", "gds")
     res = {k: workdir / f"{cell}.{k}" for k in kinds}
     for k, p in res.items():
         if not p.exists() or p.stat().st_size == 0:
             raise TrapezaError(f"magic did not write {p.name} for {cell}")
+    if pex:
+        res["pex.spice"] = rc_netlist(workdir, cell, workdir / f"{cell}.pex.spice")
     return res
