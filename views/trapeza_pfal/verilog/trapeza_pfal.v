@@ -28,10 +28,10 @@ module trapeza_iecrl__buf_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (2.166, 0.795);
-    (PC => Y_N) = (2.164, 0.794);
-    $setuphold(posedge PC, A, -0.143, 6.577);
-    $setuphold(posedge PC, A_N, -0.143, 6.577);
+    (PC => Y) = (2.088, 0.750);
+    (PC => Y_N) = (2.088, 0.750);
+    $setuphold(posedge PC, A, -0.116, 6.518);
+    $setuphold(posedge PC, A_N, -0.116, 6.518);
   endspecify
 endmodule
 `endcelldefine
@@ -66,12 +66,12 @@ module trapeza_iecrl__xor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (2.316, 0.849);
-    (PC => Y_N) = (2.305, 0.847);
-    $setuphold(posedge PC, A, -0.195, 6.803);
-    $setuphold(posedge PC, A_N, -0.195, 6.803);
-    $setuphold(posedge PC, B, -0.195, 6.803);
-    $setuphold(posedge PC, B_N, -0.195, 6.803);
+    (PC => Y) = (2.217, 0.787);
+    (PC => Y_N) = (2.207, 0.786);
+    $setuphold(posedge PC, A, -0.132, 6.649);
+    $setuphold(posedge PC, A_N, -0.132, 6.649);
+    $setuphold(posedge PC, B, -0.132, 6.649);
+    $setuphold(posedge PC, B_N, -0.132, 6.649);
   endspecify
 endmodule
 `endcelldefine
@@ -106,12 +106,12 @@ module trapeza_pfal__and2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.798, 0.793);
-    (PC => Y_N) = (0.378, 0.822);
-    $setuphold(posedge PC, A, 6.122, 6.584);
-    $setuphold(posedge PC, A_N, 6.122, 6.584);
-    $setuphold(posedge PC, B, 6.122, 6.584);
-    $setuphold(posedge PC, B_N, 6.122, 6.584);
+    (PC => Y) = (0.727, 0.747);
+    (PC => Y_N) = (0.354, 0.770);
+    $setuphold(posedge PC, A, 6.147, 6.520);
+    $setuphold(posedge PC, A_N, 6.147, 6.520);
+    $setuphold(posedge PC, B, 6.147, 6.520);
+    $setuphold(posedge PC, B_N, 6.147, 6.520);
   endspecify
 endmodule
 `endcelldefine
@@ -146,10 +146,10 @@ module trapeza_pfal__buf_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.494, 0.792);
-    (PC => Y_N) = (0.493, 0.792);
-    $setuphold(posedge PC, A, 6.120, 6.591);
-    $setuphold(posedge PC, A_N, 6.120, 6.591);
+    (PC => Y) = (0.453, 0.746);
+    (PC => Y_N) = (0.453, 0.747);
+    $setuphold(posedge PC, A, 6.145, 6.520);
+    $setuphold(posedge PC, A_N, 6.145, 6.520);
   endspecify
 endmodule
 `endcelldefine
@@ -184,10 +184,10 @@ module trapeza_pfal__buf_2 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.194, 0.655);
-    (PC => Y_N) = (0.194, 0.655);
-    $setuphold(posedge PC, A, -0.130, 6.603);
-    $setuphold(posedge PC, A_N, -0.130, 6.603);
+    (PC => Y) = (0.183, 0.618);
+    (PC => Y_N) = (0.181, 0.619);
+    $setuphold(posedge PC, A, 6.145, 6.546);
+    $setuphold(posedge PC, A_N, 6.145, 6.546);
   endspecify
 endmodule
 `endcelldefine
@@ -222,10 +222,10 @@ module trapeza_pfal__inv_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.493, 0.792);
-    (PC => Y_N) = (0.494, 0.792);
-    $setuphold(posedge PC, A, 6.120, 6.592);
-    $setuphold(posedge PC, A_N, 6.120, 6.592);
+    (PC => Y) = (0.452, 0.746);
+    (PC => Y_N) = (0.453, 0.747);
+    $setuphold(posedge PC, A, 6.145, 6.520);
+    $setuphold(posedge PC, A_N, 6.145, 6.520);
   endspecify
 endmodule
 `endcelldefine
@@ -260,10 +260,10 @@ module trapeza_pfal__inv_2 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.194, 0.655);
-    (PC => Y_N) = (0.194, 0.655);
-    $setuphold(posedge PC, A, -0.130, 6.603);
-    $setuphold(posedge PC, A_N, -0.130, 6.603);
+    (PC => Y) = (0.181, 0.618);
+    (PC => Y_N) = (0.183, 0.619);
+    $setuphold(posedge PC, A, 6.145, 6.546);
+    $setuphold(posedge PC, A_N, 6.145, 6.546);
   endspecify
 endmodule
 `endcelldefine
@@ -298,14 +298,14 @@ module trapeza_pfal__mux2_1 (A, A_N, B, B_N, S, S_N, PC, Y, Y_N, VPWR, VGND, VPB
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.951, 0.843);
-    (PC => Y_N) = (0.951, 0.843);
-    $setuphold(posedge PC, A, 6.121, 6.753);
-    $setuphold(posedge PC, A_N, 6.121, 6.753);
-    $setuphold(posedge PC, B, 6.121, 6.753);
-    $setuphold(posedge PC, B_N, 6.121, 6.753);
-    $setuphold(posedge PC, S, 6.121, 6.753);
-    $setuphold(posedge PC, S_N, 6.121, 6.753);
+    (PC => Y) = (0.862, 0.781);
+    (PC => Y_N) = (0.863, 0.782);
+    $setuphold(posedge PC, A, 6.148, 6.634);
+    $setuphold(posedge PC, A_N, 6.148, 6.634);
+    $setuphold(posedge PC, B, 6.148, 6.634);
+    $setuphold(posedge PC, B_N, 6.148, 6.634);
+    $setuphold(posedge PC, S, 6.148, 6.634);
+    $setuphold(posedge PC, S_N, 6.148, 6.634);
   endspecify
 endmodule
 `endcelldefine
@@ -340,14 +340,14 @@ module trapeza_pfal__mux2_2 (A, A_N, B, B_N, S, S_N, PC, Y, Y_N, VPWR, VGND, VPB
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.396, 0.912);
-    (PC => Y_N) = (0.395, 0.912);
-    $setuphold(posedge PC, A, 6.121, 6.797);
-    $setuphold(posedge PC, A_N, 6.121, 6.797);
-    $setuphold(posedge PC, B, 6.121, 6.797);
-    $setuphold(posedge PC, B_N, 6.121, 6.797);
-    $setuphold(posedge PC, S, 6.121, 6.797);
-    $setuphold(posedge PC, S_N, 6.121, 6.797);
+    (PC => Y) = (0.361, 0.849);
+    (PC => Y_N) = (0.360, 0.849);
+    $setuphold(posedge PC, A, 6.148, 6.685);
+    $setuphold(posedge PC, A_N, 6.148, 6.685);
+    $setuphold(posedge PC, B, 6.148, 6.685);
+    $setuphold(posedge PC, B_N, 6.148, 6.685);
+    $setuphold(posedge PC, S, 6.148, 6.685);
+    $setuphold(posedge PC, S_N, 6.148, 6.685);
   endspecify
 endmodule
 `endcelldefine
@@ -382,12 +382,12 @@ module trapeza_pfal__nand2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.379, 0.823);
-    (PC => Y_N) = (0.798, 0.792);
-    $setuphold(posedge PC, A, 6.122, 6.584);
-    $setuphold(posedge PC, A_N, 6.122, 6.584);
-    $setuphold(posedge PC, B, 6.122, 6.584);
-    $setuphold(posedge PC, B_N, 6.122, 6.584);
+    (PC => Y) = (0.354, 0.769);
+    (PC => Y_N) = (0.727, 0.747);
+    $setuphold(posedge PC, A, 6.147, 6.520);
+    $setuphold(posedge PC, A_N, 6.147, 6.520);
+    $setuphold(posedge PC, B, 6.147, 6.520);
+    $setuphold(posedge PC, B_N, 6.147, 6.520);
   endspecify
 endmodule
 `endcelldefine
@@ -422,12 +422,12 @@ module trapeza_pfal__nor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.749, 0.793);
-    (PC => Y_N) = (0.556, 0.822);
-    $setuphold(posedge PC, A, 6.122, 6.584);
-    $setuphold(posedge PC, A_N, 6.122, 6.584);
-    $setuphold(posedge PC, B, 6.122, 6.584);
-    $setuphold(posedge PC, B_N, 6.122, 6.584);
+    (PC => Y) = (0.683, 0.747);
+    (PC => Y_N) = (0.509, 0.771);
+    $setuphold(posedge PC, A, 6.146, 6.521);
+    $setuphold(posedge PC, A_N, 6.146, 6.521);
+    $setuphold(posedge PC, B, 6.146, 6.521);
+    $setuphold(posedge PC, B_N, 6.146, 6.521);
   endspecify
 endmodule
 `endcelldefine
@@ -462,12 +462,12 @@ module trapeza_pfal__or2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.556, 0.823);
-    (PC => Y_N) = (0.749, 0.792);
-    $setuphold(posedge PC, A, 6.122, 6.584);
-    $setuphold(posedge PC, A_N, 6.122, 6.584);
-    $setuphold(posedge PC, B, 6.122, 6.584);
-    $setuphold(posedge PC, B_N, 6.122, 6.584);
+    (PC => Y) = (0.509, 0.770);
+    (PC => Y_N) = (0.684, 0.748);
+    $setuphold(posedge PC, A, 6.146, 6.521);
+    $setuphold(posedge PC, A_N, 6.146, 6.521);
+    $setuphold(posedge PC, B, 6.146, 6.521);
+    $setuphold(posedge PC, B_N, 6.146, 6.521);
   endspecify
 endmodule
 `endcelldefine
@@ -502,12 +502,12 @@ module trapeza_pfal__rbuf0_1 (A, A_N, R, R_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.819, 0.842);
-    (PC => Y_N) = (0.381, 0.830);
-    $setuphold(posedge PC, A, 6.122, 6.749);
-    $setuphold(posedge PC, A_N, 6.122, 6.749);
-    $setuphold(posedge PC, R, 6.122, 6.749);
-    $setuphold(posedge PC, R_N, 6.122, 6.749);
+    (PC => Y) = (0.741, 0.781);
+    (PC => Y_N) = (0.355, 0.774);
+    $setuphold(posedge PC, A, 6.149, 6.644);
+    $setuphold(posedge PC, A_N, 6.149, 6.644);
+    $setuphold(posedge PC, R, 6.149, 6.644);
+    $setuphold(posedge PC, R_N, 6.149, 6.644);
   endspecify
 endmodule
 `endcelldefine
@@ -542,12 +542,12 @@ module trapeza_pfal__rbuf1_1 (A, A_N, R, R_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.380, 0.828);
-    (PC => Y_N) = (0.819, 0.841);
-    $setuphold(posedge PC, A, 6.122, 6.727);
-    $setuphold(posedge PC, A_N, 6.122, 6.727);
-    $setuphold(posedge PC, R, 6.122, 6.727);
-    $setuphold(posedge PC, R_N, 6.122, 6.727);
+    (PC => Y) = (0.354, 0.772);
+    (PC => Y_N) = (0.745, 0.781);
+    $setuphold(posedge PC, A, 6.149, 6.632);
+    $setuphold(posedge PC, A_N, 6.149, 6.632);
+    $setuphold(posedge PC, R, 6.149, 6.632);
+    $setuphold(posedge PC, R_N, 6.149, 6.632);
   endspecify
 endmodule
 `endcelldefine
@@ -582,10 +582,10 @@ module trapeza_pfal__wdrv_4 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.179, 0.666);
-    (PC => Y_N) = (0.176, 0.666);
-    $setuphold(posedge PC, A, -0.131, 6.611);
-    $setuphold(posedge PC, A_N, -0.131, 6.611);
+    (PC => Y) = (0.169, 0.628);
+    (PC => Y_N) = (0.166, 0.629);
+    $setuphold(posedge PC, A, 6.144, 6.554);
+    $setuphold(posedge PC, A_N, 6.144, 6.554);
   endspecify
 endmodule
 `endcelldefine
@@ -620,12 +620,12 @@ module trapeza_pfal__xnor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.949, 0.845);
-    (PC => Y_N) = (0.941, 0.845);
-    $setuphold(posedge PC, A, 6.051, 6.789);
-    $setuphold(posedge PC, A_N, 6.051, 6.789);
-    $setuphold(posedge PC, B, 6.051, 6.789);
-    $setuphold(posedge PC, B_N, 6.051, 6.789);
+    (PC => Y) = (0.859, 0.780);
+    (PC => Y_N) = (0.851, 0.783);
+    $setuphold(posedge PC, A, 6.123, 6.638);
+    $setuphold(posedge PC, A_N, 6.123, 6.638);
+    $setuphold(posedge PC, B, 6.123, 6.638);
+    $setuphold(posedge PC, B_N, 6.123, 6.638);
   endspecify
 endmodule
 `endcelldefine
@@ -660,12 +660,12 @@ module trapeza_pfal__xor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.941, 0.846);
-    (PC => Y_N) = (0.949, 0.844);
-    $setuphold(posedge PC, A, 6.051, 6.789);
-    $setuphold(posedge PC, A_N, 6.051, 6.789);
-    $setuphold(posedge PC, B, 6.051, 6.789);
-    $setuphold(posedge PC, B_N, 6.051, 6.789);
+    (PC => Y) = (0.851, 0.782);
+    (PC => Y_N) = (0.859, 0.781);
+    $setuphold(posedge PC, A, 6.123, 6.639);
+    $setuphold(posedge PC, A_N, 6.123, 6.639);
+    $setuphold(posedge PC, B, 6.123, 6.639);
+    $setuphold(posedge PC, B_N, 6.123, 6.639);
   endspecify
 endmodule
 `endcelldefine
