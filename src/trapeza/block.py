@@ -507,12 +507,8 @@ def magic_drc(d: Path, build: Path, names: list[str]) -> dict:
 
 
 def extract(d: Path, build: Path, names: list[str]) -> Path:
-    (d / "ext").mkdir(exist_ok=True)
     _magic(d, "extract", f"""load {TOP}
-select top cell
-extract path ext
-extract all
-ext2spice lvs
+{magic.extract_tcl("ext")}ext2spice lvs
 ext2spice -p ext -o {TOP}.lvs.spice
 """, build, names)
     return d / f"{TOP}.lvs.spice"

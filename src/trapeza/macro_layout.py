@@ -276,7 +276,7 @@ def extracted_nodes(d: Path, top: str, inst_paths: dict[str, str]):
     return nodes
 
 
-def flat_extract(d: Path, top: str, paths: list[Path], drop_bulk_labels: bool = True) -> Path:
+def flat_extract(d: Path, top: str, paths: list[Path]) -> Path:
     """Flat extraction of the routed top in d/flat/: <top>.c.spice (wire C) and
     <top>.rc.spice (wire R and C, each capacitance once: verify.magic.rc_netlist), each a
     subckt named <top>; returns d/flat. Flat, because extresist resolves only the cell it
@@ -284,8 +284,8 @@ def flat_extract(d: Path, top: str, paths: list[Path], drop_bulk_labels: bool = 
     (docs/extraction.md). The cells' bulk labels (VNB on the p-well, VPB on the n-well) are
     dropped from the flat copy: with them, Magic may name the merged ground-and-substrate
     net after a VNB label and extresist then leaves the nfet sources on that node with no
-    resistor to the VGND port (a floating ground; docs/macro.md). The bulks stay connected
-    through the taps and the wells. drop_bulk_labels=False keeps them."""
+    resistor to the VGND port (a floating ground; docs/extraction.md). The bulks stay
+    connected through the taps and the wells."""
     flat = f"{top}_flat"
     (d / f"{flat}.mag").unlink(missing_ok=True)
     magic._magic(d, "flatten", f"load {top}\nflatten {flat}\nload {flat}\nsave {flat}\n",
@@ -295,8 +295,7 @@ def flat_extract(d: Path, top: str, paths: list[Path], drop_bulk_labels: bool = 
         raise TrapezaError(f"magic wrote no {mag.name}")
     out, drop = [], False
     for ln in mag.read_text().splitlines():
-        if (drop_bulk_labels and ln.startswith("rlabel")
-                and re.search(r"[./](VNB|VPB)$", ln)):
+        if ln.startswith("rlabel") and re.search(r"[./](VNB|VPB)$", ln):
             drop = True
             continue
         if not (drop and ln.startswith("port")):
@@ -309,7 +308,8 @@ def flat_extract(d: Path, top: str, paths: list[Path], drop_bulk_labels: bool = 
     # <top>, like the plan's
     (fd / f"{top}.mag").write_text("\n".join(out) + "\n")
     mag.unlink()
-    magic._magic(fd, "extract", f"load {top}\n" + magic.rc_tcl(top, "ext"), timeout=3000)
+    magic._magic(fd, "extract", f"load {top}\n{magic.extract_tcl('ext')}{magic.rc_tcl(top, 'ext')}",
+                 timeout=3000)
     magic.rc_netlist(fd, top, fd / f"{top}.rc.spice")
     return fd
 
@@ -347,10 +347,7 @@ def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
     paths = [cell_dir(build.resolve(), n) for n in names]
     log = magic._magic(d, "check", magic.drc_tcl(top_name) + f"""gds write {top_name}.gds
 lef write {top_name}.lef -hide
-file mkdir ext
-extract path ext
-extract all
-ext2spice lvs
+{magic.extract_tcl("ext")}ext2spice lvs
 ext2spice -p ext -o {top_name}.lvs.spice
 """, paths, timeout=3000)
     drc = magic.parse_drc(log, str(d / "check.log"))

@@ -57,15 +57,20 @@ def drc(workdir: Path, cell: str, gds: bool = True) -> dict:
     return parse_drc(out, str(workdir))
 
 
-def rc_tcl(stem: str, ext: str) -> str:
-    """Tcl, the top cell loaded: one `extract all` into `ext`, then the two netlists that
-    parasitics.merge joins: <stem>.c.spice (C only: substrate and coupling, each once) and
-    <stem>.raw.spice (extresist's R+C, its capacitance counted twice: Magic issue 550)."""
+def extract_tcl(ext: str) -> str:
+    """Tcl, the top cell loaded: `extract all` into the folder `ext`."""
     return f"""select top cell
 file mkdir {ext}
 extract path {ext}
 extract all
-ext2spice lvs
+"""
+
+
+def rc_tcl(stem: str, ext: str) -> str:
+    """Tcl, after extract_tcl(ext): the two netlists that parasitics.merge joins, from the
+    one extraction: <stem>.c.spice (C only: substrate and coupling, each once) and
+    <stem>.raw.spice (extresist's R+C, its capacitance counted twice: Magic issue 550)."""
+    return f"""ext2spice lvs
 ext2spice cthresh 0
 ext2spice -p {ext} -o {stem}.c.spice
 extresist tolerance 10
@@ -96,10 +101,7 @@ def views(workdir: Path, cell: str, lef_class: str, site: str, pex: bool = True)
     on them."""
     _magic(workdir, f"views_{cell}", f"""
 load {cell}
-select top cell
-extract path ext
-extract all
-ext2spice lvs
+{extract_tcl("ext")}ext2spice lvs
 ext2spice -p ext -o {cell}.lvs.spice
 {rc_tcl(cell, "ext") if pex else ""}
 property LEFclass {{{lef_class}}}

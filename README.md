@@ -20,7 +20,9 @@ The default macro (n=16, poly 0x1021, init 0x6363, `trapeza macro --layout --rc 
 built as its plan (structural Verilog, the LVS schematic, tiles, `report.md` in
 `build/macro/<name>/`), as a routed layout by the project's own router (`layout/`: top .mag,
 GDS, LEF; Magic and KLayout DRC 0, netgen LVS match against the plan; about 1 minute; and a
-flat R+C extraction, `<name>.rc.spice`) and as a Liberty measured in ngspice on that layout extracted with wire capacitance (`<name>.lib`,
+flat extraction in `layout/flat/`: `<name>.c.spice` with wire capacitance, `<name>.rc.spice`
+with wire resistance too, each capacitance counted once, docs/extraction.md) and as a
+Liberty measured in ngspice on that layout extracted with wire capacitance (`<name>.lib`,
 tt, about 15 minutes; `docs/macro-liberty.md`). `make macro-layout` routes the 8-slice macro
 (0x07). Proofs (CI tests): the plan on the cells' extracted netlists (n=8, n=16); the routed
 n=8 and n=16, extracted with wire capacitance, at tt and ss_100C_1v60, plus a second
@@ -42,7 +44,10 @@ the `test` and `docs` extras.
 
 `build/trapeza_pfal/cells/<cell>/`: `<cell>.mag` (generated), `<cell>.cdl` (from the circuit
 description, not the layout), `<cell>.gds`, `<cell>.lef`, `<cell>.lvs.spice` and
-`<cell>.pex.spice` (Magic extraction, R+C), and the DRC wrappers `taps/` (cell between tap
+`<cell>.pex.spice` (Magic extraction, R+C: extresist's resistors with the C-only
+extraction `<cell>.c.spice`'s capacitors, each counted once and checked net by net;
+`<cell>.raw.spice` is Magic's own R+C, which counts coupling twice: docs/extraction.md),
+and the DRC wrappers `taps/` (cell between tap
 cells) and `array/` (cell beside its mirror, a flipped row above). `build/trapeza_pfal/report.md`
 lists per cell: width in sites, area, transistor count, Magic and KLayout DRC counts, LVS.
 
@@ -54,6 +59,8 @@ lists per cell: width in sites, area, transistor count, Magic and KLayout DRC co
 - `src/trapeza/cells/` — generators (plain functions of rules, template, sizing) and the registry.
 - `src/trapeza/circuits.py` — circuit descriptions; `writers/cdl.py` writes CDL from them.
 - `src/trapeza/writers/mag.py` — the .mag writer; `verify/` drives Magic, KLayout, netgen.
+- `src/trapeza/parasitics.py` — R+C netlists that count each capacitance once, and the
+  per-net check against the C-only extraction (docs/extraction.md).
 - `src/trapeza/sim.py`, `benches/` — ngspice benches on the extracted netlists.
 - `src/trapeza/crc.py`, `slice_model.py` — the CRC reference models (`trapeza crc ...`),
   `docs/crc-model.md` for the timing, `tests/cases/` for the vectors.

@@ -101,17 +101,76 @@ lines (`macro_layout.extracted_nodes`): flattening keeps each cell's pin labels 
 ## The floating ground, and the damaged copy that checks for it
 
 With the bulk labels (VNB, VPB) kept in the flat copy, Magic names the merged
-ground-and-substrate net after one of the VNB labels, and extresist then leaves nfet
-sources with no resistor to the VGND port. The cells' ground floats. `flat_extract` drops
-those labels. The old damaged copy of the n = 4 R+C proof re-extracted with the labels
+ground-and-substrate net after one of the VNB labels, and extresist may leave the nfet
+sources with no resistor to the VGND port. The cells' ground then floats. `flat_extract`
+drops those labels. The old damaged copy of the n = 4 R+C proof re-extracted with the labels
 kept and expected ngspice to read wrong values. It did not always fail: in one clean-clone
-CI run it was not caught, and of three copies run at once, two missed it. Run alone here,
-four extractions of one layout all named the substrate `tiles/row3/tap_r1_3.VNB`. Which
-label Magic picks, and whether extresist then leaves the ground unconnected, is not under
-Trapeza's control. So that copy was replaced by one that always fails: the good R+C netlist
-with every resistor into the VGND port node removed. This is the same floating ground.
-ngspice must read wrong values from it (n = 4, tt: 32 wrong reads), and
-`parasitics.net_of` refuses it ("net VGND is split into unconnected groups").
+CI run it was not caught, and of three copies run at once, two missed it.
+
+What decides it (measured on the n = 4 layout at 0a7d112, about 130 extractions):
+
+* The layout is deterministic: two routings gave identical `.mag` files.
+* The substrate's name is set by the layout. It is the last VNB label in the flattened
+  `.mag` (`tiles/row3/tap_r1_3.VNB` there). Moving another VNB label to the end renamed the
+  substrate after it, 3 of 3.
+* Whether the ground floats is chance. extresist does not read the `.ext`'s `equiv` lines,
+  so it treats the VGND port and the substrate as two nets and puts the nfet sources on the
+  substrate's nodes (`...tap_r1_3.VNB.t<k>`), with no resistor to VGND: 24 wrong reads in
+  ngspice. In some runs it names the substrate's one node `tiles/row2/tap_r1_0.VGND`
+  instead. The VGND rail network has a node of that very name, so ext2spice joins the two
+  and the ground looks connected (0 wrong reads). This happened in 5 of 34 runs of the
+  whole extraction, 3 of 47 of the Magic step alone, and 3 of 24 with two runs at once.
+  From run to run the `.ext` files differed only in the order of their `cap` lines, which
+  Magic keeps in tables keyed by memory address (ASLR). With the `.ext` held fixed, whether
+  `ext2sim` ran first in the same Magic process flipped the result (38 of 38 floated with
+  it, 20 of 20 were joined without it). Under `setarch -R` (no address randomization),
+  0 of 53 runs missed. Concurrency, HOME and the environment only move the addresses.
+* The normal path is not affected. With the bulk labels dropped, the substrate is named
+  VGND, and 12 of 12 runs had all 50 ground-side nodes on VGND. The per-net check would
+  refuse a netlist in which extresist had split a net into two names (the R+C netlist would
+  then have a net that the C-only extraction lacks).
+
+So that damaged copy was replaced by one that always fails: the good R+C netlist with every
+resistor into the VGND port node removed. This is the same floating ground. ngspice must
+read wrong values from it (n = 4, tt: 32 wrong reads), and `parasitics.net_of` refuses it
+("net VGND is split into unconnected groups").
+
+## Before and after
+
+Cells: `make views` rerun at all five corners on the joined netlists
+(`scripts/char_diff.py 0a7d112` prints this table). Reference point: tt_025C_1v80, ramp
+25 ns, 10 fF on each output rail. The energy is per power-clock cycle; the delay is
+rising Y at VDD/2 after PC at VDD/2.
+
+| cell (tt_025C_1v80) | E/cycle fJ before | after | after/before | Y delay ns before | after | PC cap fF before | after |
+|---|---|---|---|---|---|---|---|
+| trapeza_iecrl__buf_1 | 12.22 | 11.35 | 0.929 | 2.166 | 2.088 | 7.56 | 6.25 |
+| trapeza_iecrl__xor2_1 | 9.77 | 9.07 | 0.929 | 2.316 | 2.217 | 9.04 | 7.02 |
+| trapeza_pfal__and2_1 | 6.90 | 6.47 | 0.938 | 0.798 | 0.727 | 10.89 | 8.84 |
+| trapeza_pfal__buf_1 | 6.27 | 5.89 | 0.939 | 0.494 | 0.453 | 9.02 | 7.29 |
+| trapeza_pfal__buf_2 | 8.22 | 8.17 | 0.993 | 0.194 | 0.183 | 14.41 | 12.75 |
+| trapeza_pfal__inv_1 | 6.27 | 5.89 | 0.939 | 0.493 | 0.452 | 9.02 | 7.31 |
+| trapeza_pfal__inv_2 | 8.22 | 8.17 | 0.993 | 0.194 | 0.181 | 14.42 | 12.77 |
+| trapeza_pfal__mux2_1 | 9.27 | 8.76 | 0.945 | 0.951 | 0.862 | 14.03 | 12.16 |
+| trapeza_pfal__mux2_2 | 13.04 | 12.61 | 0.967 | 0.396 | 0.361 | 20.99 | 19.02 |
+| trapeza_pfal__nand2_1 | 6.90 | 6.46 | 0.937 | 0.379 | 0.354 | 10.89 | 8.82 |
+| trapeza_pfal__nor2_1 | 6.84 | 6.43 | 0.940 | 0.749 | 0.683 | 10.87 | 8.87 |
+| trapeza_pfal__or2_1 | 6.84 | 6.42 | 0.939 | 0.556 | 0.509 | 10.86 | 8.84 |
+| trapeza_pfal__rbuf0_1 | 6.76 | 6.34 | 0.937 | 0.819 | 0.741 | 11.20 | 8.74 |
+| trapeza_pfal__rbuf1_1 | 6.89 | 6.47 | 0.939 | 0.380 | 0.354 | 11.15 | 8.81 |
+| trapeza_pfal__wdrv_4 | 8.87 | 8.89 | 1.001 | 0.179 | 0.169 | 15.43 | 13.83 |
+| trapeza_pfal__xnor2_1 | 9.31 | 8.83 | 0.949 | 0.949 | 0.859 | 13.91 | 11.57 |
+| trapeza_pfal__xor2_1 | 9.32 | 8.84 | 0.949 | 0.941 | 0.851 | 13.91 | 11.63 |
+
+The 10 fF bench load on each rail is most of what a cell charges, so the energy per cycle
+falls only 0-7 % (ss_100C_1v60: 4-7 %). The cell's own capacitance, seen on its PC pin,
+falls 10-22 %, and the delays fall 5-10 %.
+
+Macro (the Liberty, `trapeza macro --liberty`, tt). The macro Liberty never read Magic's
+doubled R+C netlist. It read the hierarchical C-only netlist, which missed parent-child
+coupling (above), so its loads were too small, not too large:
+
+MACRO_ROWS
 
 ## Dropping the workaround once Magic is fixed
 

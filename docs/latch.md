@@ -99,7 +99,8 @@ router and tiler were not modified). Results:
 - the LEF pins are exactly the plan's ports;
 - about 13 s.
 
-Extracted with wire capacitance (491 capacitors), it holds and writes as the model says at
+Extracted with wire capacitance (491 capacitors at the time; since issue 14 the test reads
+the flat extraction, `flat/<name>.c.spice`, docs/extraction.md), it holds and writes as the model says at
 tt_025C_1v80, ss_100C_1v60, sf_025C_1v80 and fs_025C_1v80: 0 failures and a smallest
 \|Q - Q_N\| of 1.80 / 1.60 / 1.80 / 1.80 V. The tt run is in CI, in
 `test_routed_latch_is_clean_matches_and_holds`, about 15 s.
@@ -108,4 +109,4 @@ Not done:
 - a latch with reset;
 - the latch array (message buffer);
 - energy per cycle;
-- resistance extraction of the routed latch (see docs/macro.md for the VGND issue there).
+- a proof on the routed latch's R+C netlist (`flat/<name>.rc.spice` is written, not simulated).

@@ -3,8 +3,9 @@
 `trapeza.macro_liberty.write_macro_liberty(plan, layout_dir, out_path, corner="tt_025C_1v80")`
 writes a Liberty for a **routed** macro: a library named `<macro>__<corner>` (the cell
 libraries' naming) holding one cell, the macro. It reads the routed build directory
-(`macro_layout.build_layout(plan, build, layout_dir, pex=True)`): `<name>.pex.spice`
-(Magic extraction, devices and wire C), `<name>.lef`, `<name>.sch.spice` and `layout.json`.
+(`macro_layout.build_layout(plan, build, layout_dir, pex=True)`): `flat/<name>.c.spice`
+(Magic's flat extraction, devices and wire C, each capacitance once: docs/extraction.md),
+`<name>.lef`, `<name>.sch.spice` and `layout.json`.
 It writes nothing into `layout_dir`. The measured data go next to the Liberty as `<out>.json`,
 and the ngspice decks go to `<out stem>.work/`.
 

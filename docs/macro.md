@@ -136,14 +136,17 @@ and both DRC decks and LVS in `build/macro/trapeza_crc16_1021_6363/layout/`.
 
 ### Proof after routing
 
-`tests/test_macro.py` routes the programmable macro at n = 8 and n = 16, extracts it with
-wire capacitance (substrate and coupling; `ext2spice cthresh 0`) and runs 8-bit messages
-from `tests/cases/crc_cases.json` in ngspice with 25 ns ramps: the default polynomial and
-init at tt and at ss_100C_1v60, and a second polynomial programmed into the same layout
-through the G/B pins at tt. Every gate output is read mid-hold of its phase in every cycle
-(`macro_layout.extracted_nodes` maps each plan instance to the net Magic named; the cell of
-tiles exports every pin, so its instance line in the top subckt gives the map) and must
-equal the slice model; the register must give the reference CRC.
+`tests/test_macro.py` routes the programmable macro at n = 8 and n = 16, extracts it flat
+with wire capacitance (substrate and coupling, each once; `flat/<name>.c.spice`,
+docs/extraction.md) and runs 8-bit messages from `tests/cases/crc_cases.json` in ngspice
+with 25 ns ramps: the default polynomial and init at tt and at ss_100C_1v60, and a second
+polynomial programmed into the same layout through the G/B pins at tt. Every gate output is
+read mid-hold of its phase in every cycle (`macro_layout.extracted_nodes` maps each plan
+instance pin to the net Magic named, through the flat `.ext`'s `equiv` lines: flattening
+keeps every cell pin label as `<path>.<pin>`) and must equal the slice model; the register
+must give the reference CRC. (Until issue 14 this ran on Magic's hierarchical netlist, which
+loses parent-child coupling: on n = 8 it was off the flat extraction by more than 2 % on 16
+of 64 port nets, PC0 by -14 %.)
 
 | routed + C-extracted, 8-bit case | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -171,18 +174,22 @@ the evaluation tree, which can only charge its rail to V(input) - Vtn (a source 
    load cycle). The lower-threshold pfet lowers the residual; with it every corner above
    passes, in the same layout (only the HVTP layer goes).
 
-The bench ties Magic's substrate node VSUBS to ground (the taps hold it there).
+In the flat extraction the substrate is the VGND net (the taps join them); the benches tie
+VSUBS to ground where a netlist has it.
 
-Resistance. `build_layout(rc=True)` (`trapeza macro --layout --rc`; `make` does it) also
-writes `<name>.rc.spice`, a flat R+C extraction (`flatten`, `extresist all`, `ext2spice
-extresist on`; flat, because extresist resolves only the cell it runs in). The earlier
-attempts failed with "kilohm VGND paths". The cause, found on the n = 4 flat extraction:
-Magic merges VGND with the substrate through the taps and names the net after a cell's VNB
-(p-well) label. extresist then put every nfet source on that node, and no resistor joined
-it to the VGND port; only capacitors did. The cells' ground floated, the low rails sat at
-0.26 V at tt, and 24 reads were wrong. `rc_extract` drops the bulk labels (VNB, VPB) from
-the flat copy before extracting, so the net is named VGND. The bulks stay connected through
-the taps and wells.
+Resistance. `build_layout(pex=True)` (`trapeza macro --layout --rc` or `--liberty`; `make`
+does it) also writes `flat/<name>.rc.spice`, the flat R+C extraction (`flatten`, `extresist
+all`, `ext2spice extresist on`; flat, because extresist resolves only the cell it runs in),
+its capacitors replaced by the C-only extraction's so that each is counted once
+(docs/extraction.md). The earlier attempts failed with "kilohm VGND paths". The cause,
+found on the n = 4 flat extraction: Magic merges VGND with the substrate through the taps
+and names the net after a cell's VNB (p-well) label. extresist then put every nfet source
+on that node, and no resistor joined it to the VGND port; only capacitors did. The cells'
+ground floated, the low rails sat at 0.26 V at tt, and 24 reads were wrong.
+`flat_extract` drops the bulk labels (VNB, VPB) from the flat copy before extracting, so
+the net is named VGND. The bulks stay connected through the taps and wells. The per-net
+check refuses a netlist whose ground is cut from its port (`parasitics.net_of`), and the
+n = 4 test's damaged copy (every resistor into VGND removed) must read wrong in ngspice.
 
 Then the register outputs, read in hold of every cycle, match the model (internal nets
 are split into many R nodes, so only the outputs are read):

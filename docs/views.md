@@ -3,7 +3,8 @@
 `make views` (= `trapeza views --out build -j $(JOBS)`) rebuilds every cell, characterizes
 every registry cell with `kind == "logic"` at the corners in `charact.CORNERS`
 (tt_025C_1v80, ss_100C_1v60, sf_025C_1v80, fs_025C_1v80, ff_n40C_1v95) on its Magic-extracted R+C
-netlist, and writes, only if every (cell, corner) passes:
+netlist (each capacitance counted once, checked net by net against the C-only extraction:
+docs/extraction.md), and writes, only if every (cell, corner) passes:
 
 | file | content |
 |---|---|
