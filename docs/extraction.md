@@ -170,7 +170,19 @@ Macro (the Liberty, `trapeza macro --liberty`, tt). The macro Liberty never read
 doubled R+C netlist. It read the hierarchical C-only netlist, which missed parent-child
 coupling (above), so its loads were too small, not too large:
 
-MACRO_ROWS
+| macro Liberty, tt, T = 25 ns, 10 fF per CRC rail | n = 4 (0x7 / 0x0) | n = 8 (0x07 / 0x00) | n = 16 (0x1021 / 0x6363) |
+|---|---|---|---|
+| energy per cycle, hierarchical C (0a7d112) | 152.4 fJ | 274.3 fJ | 553 fJ (the last session's `make`) |
+| energy per cycle, flat C (now) | 151.7 fJ | 272.8 fJ | 548.5 fJ |
+| PC0 / PC3 capacitance (max), before / after | 143 / 180, 150 / 181 fF | 268 / 332, 279 / 334 fF | 500 / 802, 517 / 792 fF |
+| R3 / R3_N capacitance, before / after | 25.8 / 31.8, 25.6 / 30.6 fF | 47.2 / 53.2, 46.8 / 50.7 fF | 93.7 / 102.4, 92.8 / 97.3 fF |
+| CRC cell_rise from PC3 (max over rails), before / after | 1.01, 1.00 ns | 1.32, 1.32 ns | 2.00, 1.99 ns |
+| setup / hold (all switching pins), before and after | 3.125 / 9.375 ns | 6.25 / 9.375 ns | 6.25 / 9.375 ns |
+
+The n = 4 and n = 8 "before" columns were measured for this table with the code of 0a7d112
+on the same cells. The macro's energy moves by less than 1 %, down, although the
+parent-child coupling that the flat extraction adds raises PC0's capacitance by 3-5 %; the
+two were not separated further.
 
 ## Dropping the workaround once Magic is fixed
 

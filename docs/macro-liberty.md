@@ -87,27 +87,30 @@ at least once (this is checked). A bench load of 10 fF sits on every CRC rail.
 
 ## Measured (this machine, current plan: register mux `mux2_2`)
 
-n = 4 and n = 8 were measured with the pfet_01v8_hvt cells; the n = 16 column is from
-`make` with the pfet_01v8 cells (this session), the earlier _hvt n = 16 values in brackets.
+Measured on the flat extraction (issue 14, docs/extraction.md: each capacitance once, with
+the parent-child coupling that the earlier hierarchical netlist lost), pfet_01v8 cells. In
+brackets, where they differ: the earlier measurement on the hierarchical netlist (n = 16
+from the last session's `make`, PC and pin capacitances of n = 16 from the _hvt cells,
+which is all that doc kept). The _hvt cells' n = 16 energy was 905 fJ.
 
 | | n = 4 (0x7 / 0x0) | n = 8 (0x07 / 0x00) | n = 16 (0x1021 / 0x6363) |
 |---|---|---|---|
 | area (die) | 49.64 × 21.76 = 1,080.2 um2 | 49.64 × 43.52 = 2,160.3 um2 | 49.64 × 87.04 = 4,320.7 um2 |
 | CRC of the run (20-bit message at n = 16) | 0x1 = model | 0x97 = model | 0xdb31 = model |
-| PC0 / PC1 / PC2 / PC3 cap, fF (max) | 171 / 233 / 155 / 268 | 271 / 402 / 273 / 964 | 500 / 709 / 480 / 802 (555 / 843 / 511 / 1,053) |
-| PC cap min over cycles, fF | 119 / 151 / 112 / 141 | 239 / 317 / 226 / 277 | 476 / 667 / 430 / 589 (472 / 654 / 463 / 589) |
-| m, m_N cap, fF | 6.9, 7.5 | 6.9, 7.4 | 7.0, 7.5 |
-| R0, R1, R2, R3 cap, fF | 9.5, 20.8, 9.7, 26.0 | 18.2, 38.2, 9.6, 47.5 | 35.8, 78.5, 9.5, 93.7 |
-| R3_N cap, fF | 32.0 | 53.5 | 102.4 |
-| g cap, fF | 2.6-3.9 | 2.6-3.9 | 2.6-3.8 |
-| b cap, fF | 4.2-9.1 | 4.0-8.1 | 4.1-8.3 |
-| skew runs passing | −0.5 … +0.75 | −0.5 … +0.625 | −0.625 … +0.75 (−0.375 … 0, and +0.5: not monotonic) |
-| setup / hold (all switching pins) | 6.25 / 12.5 ns | 9.375 / 12.5 ns | 6.25 / 9.375 ns (25 / 15.625 ns) |
-| CRC cell_rise (max per rail), ns | 0.88-1.45 | 0.96-2.95 | 0.70-2.00 (0.90-7.32) |
-| CRC rise_transition, ns | 25.1-25.2 | 25.1-25.2 | 25.1-25.2 |
-| leakage | 0.28 nW | 0.58 nW | 1.19 nW (1.16 nW) |
-| energy per cycle | 243 fJ | 466 fJ | 553 fJ (905 fJ) |
-| wall time (8 cores, shared) | 50-76 s | 234 s | 1,093 s (966 s) |
+| PC0 / PC1 / PC2 / PC3 cap, fF (max) | 150 / 187 / 121 / 181 (143 / 184 / 119 / 180) | 279 / 355 / 240 / 334 (268 / 350 / 237 / 332) | 517 / 718 / 485 / 792 |
+| PC cap min over cycles, fF | 126 / 158 / 107 / 143 | 249 / 329 / 214 / 279 | 493 / 674 / 435 / 591 |
+| m, m_N cap, fF | 6.8, 7.3 | 6.8, 7.2 | 6.9, 7.3 |
+| R0, R1, R2, R3 cap, fF | 9.4, 20.7, 10.0, 25.6 | 18.2, 36.5, 9.8, 46.8 | 35.7, 76.4, 9.8, 92.8 |
+| R3_N cap, fF | 30.6 (31.8) | 50.7 (53.2) | 97.3 |
+| g cap, fF | 2.7-3.8 | 2.6-3.8 | 2.6-3.8 |
+| b cap, fF | 4.2-9.2 | 4.1-8.2 | 4.1-8.4 |
+| skew runs passing | −0.625 … +0.875 | −0.625 … +0.75 | −0.625 … +0.75 |
+| setup / hold (all switching pins) | 3.125 / 9.375 ns | 6.25 / 9.375 ns | 6.25 / 9.375 ns |
+| CRC cell_rise (max per rail), ns | 0.74-1.00 | 0.73-1.32 | 0.70-1.99 (0.70-2.00) |
+| CRC rise_transition, ns | 25.1 | 25.1 | 25.1-25.2 |
+| leakage | 0.29 nW | 0.59 nW | 1.18 nW (1.19 nW) |
+| energy per cycle | 152 fJ (152) | 273 fJ (274) | 549 fJ (553) |
+| wall time | 152 s (2 ngspice jobs, shared) | 136 s (8 jobs, shared) | 387 s (`make`, 8 jobs, shared) |
 
 How to read these numbers:
 
@@ -117,9 +120,10 @@ How to read these numbers:
 - **Output transitions are ≈ T.** The outputs follow the PC3 ramp, as in the cells
   (buf_1: 28.2 ns at 25 ns).
 - **Setup/hold compared with the cells.** At 25 ns in the tt Liberty, `mux2_2` is
-  −0.18 ns setup / 15.0 ns hold, `mux2_1` 6.07 / 14.8 and `rbuf0_1` −0.17 / 14.8. The macro
-  needs more setup than its register mux: 6.25 ns at n = 4, 9.4 ns at n = 8, and 25 ns at
-  n = 16. Its hold, 12.5-15.6 ns, is of the cells' order. The two are not directly
+  6.15 ns setup / 6.68 ns hold, `mux2_1` 6.15 / 6.63 and `rbuf0_1` 6.15 / 6.64 (the
+  pfet_01v8 cells on the joined R+C netlists; before issue 14: 6.12 / 6.80, 6.12 / 6.75,
+  6.12 / 6.75). The macro needs about the same setup as its register mux (3.1 ns at n = 4,
+  6.25 ns at n = 8 and n = 16) and more hold (9.375 ns). The two are not directly
   comparable. The cells' data come from a PFAL driver (its fall ends at the residual); the
   macro's come from ideal trapezoids, moved jointly on every switching input, at T/8
   resolution. The failing reads in the skew runs are register bits (CR*) in message cycles.

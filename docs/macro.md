@@ -148,6 +148,9 @@ must give the reference CRC. (Until issue 14 this ran on Magic's hierarchical ne
 loses parent-child coupling: on n = 8 it was off the flat extraction by more than 2 % on 16
 of 64 port nets, PC0 by -14 %.)
 
+Rerun on the flat extraction after issue 14 (every row marked CI passes there, with 0 wrong
+reads and the reference CRC asserted; the ff/sf/fs row is from before):
+
 | routed + C-extracted, 8-bit case | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | n = 8, 0x07 / 0x00 | CRC 0x34, 0 of 376 gate reads wrong (CI) | 0x34, 0 wrong (CI) |
@@ -192,7 +195,9 @@ check refuses a netlist whose ground is cut from its port (`parasitics.net_of`),
 n = 4 test's damaged copy (every resistor into VGND removed) must read wrong in ngspice.
 
 Then the register outputs, read in hold of every cycle, match the model (internal nets
-are split into many R nodes, so only the outputs are read):
+are split into many R nodes, so only the outputs are read). The CI rows were rerun on the
+R+C netlists that count each capacitance once (issue 14) and pass; the wall times are from
+before (Magic's doubled capacitance):
 
 | routed, flat R+C, 8-bit case | tt | ss_100C_1v60 | ngspice wall (shared machine) |
 |---|---|---|---|
