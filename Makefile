@@ -22,7 +22,7 @@ build/trapeza_pfal/report.md: $(BIN)/trapeza $(SRC)
 
 cells: build/trapeza_pfal/report.md ## cells: .mag, GDS, LEF, CDL, LVS and R+C netlists, report
 
-macro: build/trapeza_pfal/report.md ## default CRC macro (n=16, 0x1021, 0x6363): plan, Verilog, LVS schematic, tiles, routed layout with DRC/LVS, LEF, flat R+C netlist, Liberty (tt, ~15 min), report.md (build/macro/)
+macro: build/trapeza_pfal/report.md ## default CRC macro (n=16, 0x1021, 0x6363): plan, Verilog, LVS schematic, tiles, routed layout with DRC/LVS, LEF, flat C and R+C netlists (layout/flat), Liberty (tt, ~15 min), report.md (build/macro/)
 	$(BIN)/trapeza macro --out build --width 16 --poly 0x1021 --init 0x6363 --layout --rc --liberty
 
 macro-layout: build/trapeza_pfal/report.md ## routed 8-slice macro (0x07): layout, Magic/KLayout DRC, LVS (build/macro/trapeza_crc8_07_00/layout)

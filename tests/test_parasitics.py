@@ -80,3 +80,6 @@ def test_nets_must_agree_between_the_two_extractions():
         parasitics.merge(parasitics.top(RAW), parasitics.top(other))
     with pytest.raises(TrapezaError, match="capacitance '0.1q' is not a number"):
         parasitics.top(RAW.replace("0.1f", "0.1q"))
+    with pytest.raises(TrapezaError, match="resistance '1.0.0' is not a number"):
+        parasitics.top(RAW.replace("Y.n0 10", "Y.n0 1.0.0"))
+    assert parasitics.top(RAW.replace("Y.n0 10", "Y.n0 0.01k")).res[0][2] == pytest.approx(10)

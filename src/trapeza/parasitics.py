@@ -24,7 +24,8 @@ from . import TrapezaError
 
 TOLERANCE = 0.02        # per-net total C, relative (issue 14)
 ABS_FF = 5e-4           # below this (fF) a difference is print rounding, not capacitance
-_UNIT = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6}
+FF = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6}     # capacitance suffix -> fF
+OHM = {"": 1.0, "k": 1e3, "meg": 1e6}
 _SUB_NODE = re.compile(r"^(.+)\.[tn]\d+$")   # extresist's node names: <net>.t<k>, <net>.n<k>
 
 
@@ -39,11 +40,12 @@ class Subckt:
     caps: list[tuple[str, str, float]] = field(default_factory=list)
 
 
-def _farad(tok: str, where: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([afpn]?)", tok)
-    if not m:
-        raise TrapezaError(f"{where}: capacitance '{tok}' is not a number")
-    return float(m.group(1)) * _UNIT[m.group(2)]
+def _value(tok: str, what: str, where: str, units: dict[str, float]) -> float:
+    """A SPICE number with one of `units`' suffixes, scaled; a one-line error otherwise."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-z]*)", tok.lower())
+    if not m or m.group(2) not in units:
+        raise TrapezaError(f"{where}: {what} '{tok}' is not a number")
+    return float(m.group(1)) * units[m.group(2)]
 
 
 def read(source: Path | str) -> dict[str, Subckt]:
@@ -64,9 +66,9 @@ def read(source: Path | str) -> dict[str, Subckt]:
         elif cur is None:
             continue
         elif key[0] == "c":
-            cur.caps.append((f[1], f[2], _farad(f[3], where)))
+            cur.caps.append((f[1], f[2], _value(f[3], "capacitance", where, FF)))
         elif key[0] == "r":
-            cur.res.append((f[1], f[2], float(f[3])))
+            cur.res.append((f[1], f[2], _value(f[3], "resistance", where, OHM)))
         else:
             cur.lines.append(ln)
     if not out:
