@@ -187,7 +187,7 @@ def merge(raw: Subckt, conly: Subckt) -> Subckt:
             g = where[_pair(net[a], net[b])]
             g[k] = math.fsum((g.get(k, 0.0), c))
     caps = []
-    for (a, b), c in sorted(pair_caps(conly, {n: net_name(n) for n in _nodes(conly)}).items()):
+    for (a, b), c in sorted(pair_caps(conly, net_of(conly)).items()):
         spots = where.get((a, b)) or {_pair(spot[a], spot[b]): 1.0}
         w = math.fsum(spots.values())
         caps += [(p, q, c * (x / w if w else 1.0 / len(spots)))
