@@ -29,6 +29,11 @@ class Template:
     pdiff_y0: int = 3620        # bottom of every pfet diffusion
     nwell_y0: int = 3060        # nwell bottom edge; nwell runs past the top edge
     nwell_overhang: int = 190   # nwell past the top edge (merges with the flipped row above)
+                                # and past both sides (a one-site cell alone is nwell.1 wide)
+    # Implants, drawn to the cell edges so that any abutment merges them (docs/template.md):
+    # nsdm below implant_y, psdm above it, each reaching half a min implant width past its
+    # rail; the tap inverts them with a min implant space on each side of implant_y.
+    implant_y: int = 3460
 
     @property
     def height(self) -> int:

@@ -30,7 +30,7 @@ from __future__ import annotations
 from ..geom import Cell
 from ..tech.rules import GRID, Rules
 from ..template import Template
-from .mos import diff_row, li_pad_extension, mcon, poly_pad
+from .mos import diff_row, li_pad_extension, mcon, npc_band, poly_pad, rails_and_wells
 
 OUT = {"left": "Y", "right": "Y_N"}
 
@@ -185,7 +185,8 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
     ext = li_pad_extension(R)
     li_top = max(ys[-1] for ys in ncols.values()) + s // 2 + R["li.enclose_licon_1dir"]
     y_strap = _grid(li_top + li_sp + s // 2)
-    _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2)
+    _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2,
+                max(ys[-1] for ys in ncols.values()) + s // 2)
 
     # --- evaluation gates: poly up to the input track, a pad reaching outward ----------------
     pads = {}  # input rail -> [(licon x0, x1)]
@@ -193,6 +194,7 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
         c.add("poly", x, ntop, x + ln, y_in)
         lic = poly_pad(c, R, x, ln, y_in, "l" if side == "left" else "r")
         pads.setdefault(net, []).append(lic)
+    npc_band(c, R, y_in)   # every input pad sits on the input track
     # --- core gates run n -> p, pads on the cross-couple tracks, straps close the latch ------
     for g in ("g1", "g2"):
         c.add("poly", core[g], ntop, core[g] + ln, py0)
@@ -254,7 +256,7 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
         if pc_x:
             raise ValueError(f"{name}: PC contacts in a VPWR-supplied cell")
         c.add("locali", core["cb"] - s // 2, pcols[core["cb"]][0], core["cb"] + s // 2, T.height)
-        _rails_and_wells(c, R, T)
+        rails_and_wells(c, R, T)
         _signal_pins(c, R, T, core, pads, pin_order, y_in)
         return c
     if supply != "PC":
@@ -271,7 +273,7 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
     riser = (core["cb"] - rw // 2, yb - s // 2 - m1e, core["cb"] + rw // 2, ytop + s // 2 + m1e1)
     c.add("metal1", *riser)
 
-    _rails_and_wells(c, R, T)
+    rails_and_wells(c, R, T)
 
     _signal_pins(c, R, T, core, pads, pin_order, y_in)
     c.pin("PC", "metal1", *riser, "input", "clock")
@@ -292,11 +294,18 @@ def _signal_pins(c: Cell, R: Rules, T: Template, core: dict, pads: dict, pin_ord
 
 
 
-def _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2):
+def _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2, licon_top):
     """The template's fixed tracks must leave rule room for this sizing."""
     s = R["licon.size"]
     ext = li_pad_extension(R)
+    enc = R["sdm.enclose_diff"]
     need = [
+        ("nfet diffusion inside nsdm, below implant_y (psdm.5a)", T.implant_y - ntop, enc),
+        ("pfet diffusion inside psdm, above implant_y (psdm.5a)", T.pdiff_y0 - T.implant_y, enc),
+        ("cross-couple poly licon below psdm (licon.9)", T.implant_y - (y_x2 + s // 2),
+         R["polylicon.to_psdm"]),
+        ("input-track npc band above the nfet contacts (licon.4)",
+         y_in - s // 2 - R["npc.enclose_polylicon"] - licon_top, R["npc.to_difflicon"]),
         ("input pad above nfet diffusion (licon.14)", y_in - s // 2 - ntop, R["polylicon.to_diff"]),
         ("output strap below input pads (li.3)", (y_in - s // 2 - ext) - (y_strap + s // 2),
          R["li.space"]),
@@ -319,27 +328,3 @@ def _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2):
     for what, have, want in need:
         if have < want:
             raise ValueError(f"sizing does not fit the template: {what}: {have} nm < {want} nm")
-
-
-def _rails_and_wells(c: Cell, R: Rules, T: Template, contacts: bool = True) -> None:
-    """met1 rails, nwell, bulk labels; with `contacts`, an li1 strip along each rail and
-    an mcon at every site centre. Rows that share a rail are offset by whole sites, so
-    their rail contacts land on the same spots and merge (the cell's li stubs end on the
-    strip, never with a contact of their own off the site grid)."""
-    H, W, hw = T.height, c.width, T.rail_w // 2
-    c.add("metal1", 0, -hw, W, hw)
-    c.add("metal1", 0, H - hw, W, H + hw)
-    if contacts:
-        m = R["mcon.size"]
-        for y in (0, H):
-            c.add("locali", 0, y - m // 2, W, y + m // 2)
-            for x in range(T.site_w // 2, W, T.site_w):
-                mcon(c, R, x, y)
-    c.add("nwell", 0, T.nwell_y0, W, H + T.nwell_overhang)
-    c.pin("VGND", "metal1", 0, -hw, W, hw, "inout", "ground")
-    c.pin("VPWR", "metal1", 0, H - hw, W, H + hw, "inout", "power")
-    # Bulk labels, as the kit's cells carry them: VPB on the nwell, VNB on the p-substrate.
-    k = R["licon.size"]
-    c.pin("VPB", "nwell", 0, H - k, k, H, "inout", "power")
-    c.add("pwell", 0, 0, k, k)
-    c.pin("VNB", "pwell", 0, 0, k, k, "inout", "ground")

@@ -5,8 +5,7 @@ from __future__ import annotations
 from ..geom import Cell
 from ..tech.rules import GRID, Rules
 from ..template import Template
-from .mos import diff_row, li_pad_extension, mcon, poly_pad
-from .pfal import _rails_and_wells
+from .mos import diff_row, mcon, npc_band, poly_pad, rails_and_wells, tap_implants
 
 
 def _tap_stack(c: Cell, R: Rules, xc: int, half: int, y_lo: int, y_hi: int, kind: str,
@@ -23,32 +22,39 @@ def _tap_stack(c: Cell, R: Rules, xc: int, half: int, y_lo: int, y_hi: int, kind
 
 
 def tap(name: str, R: Rules, T: Template, size: dict | None = None) -> Cell:
-    """Well tap, one site: an n+ tap in the nwell to VPWR, a p+ tap to VGND."""
+    """Well tap, one site: an n+ tap in the nwell to VPWR, a p+ tap to VGND, each inside
+    its own implant (tap_implants), as tall as licon.7 asks and as low/high as the implant
+    spans let it sit."""
     c = Cell(name, T.site_w, T.height)
     xc = T.site_w // 2
     s = R["licon.size"]
     h = s + 2 * R["tap.licon_enclose_1dir"]
-    top = T.height - R["diff.space"] // 2      # tap diffusions clear the mirrored row's
-    bot = R["diff.space"] // 2
     # as wide as lets a neighbouring tap or cell diffusion (half difftap.3 in from its
     # edge) keep difftap.3; licon.7 asks for enclosure only along the column
     half = xc - R["diff.space"] // 2
     if 2 * half < s:
         raise ValueError(f"{name}: site {T.site_w} nm too narrow for a contacted tap")
-    _tap_stack(c, R, xc, half, bot, bot + h, "p", 0)
-    _tap_stack(c, R, xc, half, top - h, top, "n", T.height)
-    _rails_and_wells(c, R, T)
-    # the nwell reaches past both sides so it encloses the n+ tap (difftap.10) even at a
-    # row end; neighbours carry nwell over the same span, so it only merges with theirs
-    o = R["nwell.enclose_ntap"]
-    c.add("nwell", -o, T.nwell_y0, c.width + o, T.height + T.nwell_overhang)
+    rails_and_wells(c, R, T, implants=False)
+    span = tap_implants(c, R, T)
+    p0, n1 = span.p[0], span.n[1]
+    for what, have, want in (
+            ("p+ tap in its psdm", span.p[1] - p0, h),
+            ("n+ tap in its nsdm", n1 - span.n[0], h),
+            ("p+ tap below the nwell (difftap.11)", T.nwell_y0 - (p0 + h), R["nwell.to_ptap"]),
+            ("n+ tap inside the nwell (difftap.10)", n1 - h - T.nwell_y0, R["nwell.enclose_ntap"]),
+            ("n+ tap inside the nwell sideways (difftap.10)",
+             T.nwell_overhang + xc - half, R["nwell.enclose_ntap"])):
+        if have < want:
+            raise ValueError(f"{name}: {what}: {have} nm < {want} nm")
+    _tap_stack(c, R, xc, half, p0, p0 + h, "p", 0)
+    _tap_stack(c, R, xc, half, n1 - h, n1, "n", T.height)
     return c
 
 
 def fill(name: str, R: Rules, T: Template, size: dict | None = None, sites: int = 1) -> Cell:
     """Fill: rails and nwell only, `sites` wide."""
     c = Cell(name, sites * T.site_w, T.height)
-    _rails_and_wells(c, R, T, contacts=False)
+    rails_and_wells(c, R, T, contacts=False)
     return c
 
 
@@ -69,6 +75,7 @@ def decap(name: str, R: Rules, T: Template, size: dict, sites: int = 4) -> Cell:
     y_in = T.track_y(T.in_track)
     c.add("poly", xl, y0 + wn, xl + ln, y_in)
     lx0, lx1 = poly_pad(c, R, xl, ln, y_in, "r")
+    npc_band(c, R, y_in)
     c.add("locali", lx0, y_in, lx1, T.height)
-    _rails_and_wells(c, R, T)
+    rails_and_wells(c, R, T)
     return c

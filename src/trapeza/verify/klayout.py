@@ -2,6 +2,7 @@
 """The kit's KLayout DRC deck (sky130A_mr.drc) with FEOL and BEOL on, parsed from its report."""
 from __future__ import annotations
 
+import re
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
@@ -9,9 +10,12 @@ from pathlib import Path
 from .. import TrapezaError
 from ..tools import pdk, run
 
+_POINT = re.compile(r"\(\s*(-?[\d.]+)\s*,\s*(-?[\d.]+)")
+
 
 def drc(gds: Path, top: str) -> dict:
-    """Returns {'count': items, 'why': {rule: n}}."""
+    """Returns {'count': items, 'why': {rule: n}, 'at': [(x_um, y_um, rule)]}, the point
+    being the first vertex of each item's marker."""
     gds = gds.resolve()
     report = gds.with_suffix(".lyrdb")
     report.unlink(missing_ok=True)
@@ -22,5 +26,10 @@ def drc(gds: Path, top: str) -> dict:
     if not report.exists():
         raise TrapezaError(f"klayout wrote no report for {top}")
     items = ET.parse(report).getroot().find("items")
-    rules = Counter(i.find("category").text.strip("'") for i in items.findall("item"))
-    return {"count": sum(rules.values()), "why": dict(rules)}
+    at = []
+    for i in items.findall("item"):
+        rule = i.find("category").text.strip("'")
+        m = _POINT.search(i.findtext("values/value", ""))
+        at.append((float(m.group(1)), float(m.group(2)), rule) if m else (None, None, rule))
+    rules = Counter(r for _, _, r in at)
+    return {"count": len(at), "why": dict(rules), "at": at}

@@ -19,12 +19,18 @@ def _u(v: int) -> int:
     return v // UNIT
 
 
+# Layers Magic has no paint type for: it derives them on GDS output (implants from the
+# diffusions, npc from poly contacts) and ORs in the cell's MASKHINTS_<layer> property,
+# so that is where a drawn implant or npc goes.
+MASK_HINTS = {"nsdm": "NSDM", "psdm": "PSDM", "npc": "NPC"}
+
+
 def mag_text(c: Cell) -> str:
     out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     by_layer: dict[str, list] = {}
     for r in c.rects:
         by_layer.setdefault(r.layer, []).append(r)
-    for layer in sorted(by_layer):
+    for layer in sorted(set(by_layer) - set(MASK_HINTS)):
         out.append(f"<< {layer} >>")
         for r in by_layer[layer]:
             out.append(f"rect {_u(r.x0)} {_u(r.y0)} {_u(r.x1)} {_u(r.y1)}")
@@ -44,6 +50,10 @@ def mag_text(c: Cell) -> str:
             out.append(f"port {n} nsew {_USE[p.use]} {_DIR[p.direction]}")
     out.append("<< properties >>")
     out.append(f"string FIXED_BBOX 0 0 {_u(c.width)} {_u(c.height)}")
+    for layer, cif in sorted(MASK_HINTS.items()):
+        if layer in by_layer:
+            boxes = " ".join(f"{_u(r.x0)} {_u(r.y0)} {_u(r.x1)} {_u(r.y1)}" for r in by_layer[layer])
+            out.append(f"string MASKHINTS_{cif} {boxes}")
     for k, v in c.props.get("mag", {}).items():
         out.append(f"string {k} {v}")
     out.append("<< end >>")
