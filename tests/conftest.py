@@ -56,6 +56,22 @@ def assert_capacitance_counted_once(d: Path, stem: str, rc: str = "rc"):
             assert bad and bad[0].startswith(f"{n}:"), (n, k, bad[:2])
 
 
+def nsdm_pulled_in_gds(name, R, T, sizing, d: Path) -> Path:
+    """The GDS (Magic-written) of cell `name` with its nsdm pulled 0.01 um in from its left
+    edge: a damaged copy that any abutment on that edge must show (nsdm.1)."""
+    import dataclasses
+
+    from trapeza.cells import CELLS
+    from trapeza.verify import magic
+    from trapeza.writers.mag import write_mag
+    cell = CELLS[name].build(R, T, sizing)
+    nsdm = next(r for r in cell.rects if r.layer == "nsdm")
+    cell.rects[cell.rects.index(nsdm)] = dataclasses.replace(nsdm, x0=nsdm.x0 + 10)
+    write_mag(cell, d)
+    magic.drc(d, name)    # writes <name>.gds
+    return d / f"{name}.gds"
+
+
 @pytest.fixture(scope="session")
 def views_cache(tmp_path_factory, R, T, sizing):
     """Build a cell's views (no checks) once per test session worker."""

@@ -7,9 +7,13 @@ import json
 
 import pytest
 
-from conftest import CASES, assert_capacitance_counted_once
+from conftest import CASES, assert_capacitance_counted_once, nsdm_pulled_in_gds
 from trapeza import macro
+from trapeza.cells import LIB
 from trapeza.cli import main
+from trapeza.verify import abutment, klayout
+
+BUF = "trapeza_pfal__buf_1"
 
 
 def _case(width, poly, init, nbits):
@@ -132,10 +136,12 @@ def test_tiles_are_clean_and_abut(R, T, sizing, tmp_path):
 @pytest.mark.klayout
 @pytest.mark.netgen
 @pytest.mark.spice
-@pytest.mark.damage("two nets swapped in the routed macro's schematic (LVS); the VGND port cut "
+@pytest.mark.damage("two nets swapped in the routed macro's schematic (LVS); one cell's nsdm "
+                    "pulled 0.01 um in, in the KLayout rewrite (nsdm.1); the VGND port cut "
                     "from its resistor network in the flat R+C netlist: floating ground (ngspice); "
                     "the doubled R+C netlist and one net's C x1.03 / x0.97 (per-net check)")
-def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp_path):
+def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp_path, R, T,
+                                                        sizing):
     """The tiler's own routing of a 4-slice programmable macro: both DRC decks 0 on the
     merged layout, LVS of its extraction against the schematic written from the plan, and
     a schematic with two nets swapped must not match. Its flat R+C extraction (wire
@@ -164,10 +170,19 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     assert rep["magic_drc"] == 0, rep["magic_drc_at"][:5]
     assert rep["klayout_drc"] == 0, rep["klayout_drc_why"]
     assert rep["lvs"] == "match"
+    # the GDS rewritten by KLayout from the cells' own GDS: clean in both decks, and Magic
+    # wrote no patch into a parent (nothing to drop); with one cell's nsdm pulled 0.01 um in
+    # from its edge, the rewrite shows the gap (nsdm.1)
+    rw = rep["rewrite"]
+    assert (rw["magic_drc"], rw["klayout_drc"], rw["dropped"]) == (0, 0, {}), rw
+    d = tmp_path / "layout"
+    leaves = {c: build / LIB / "cells" / c / f"{c}.gds" for c in placed_cells}
+    leaves[BUF] = nsdm_pulled_in_gds(BUF, R, T, sizing, tmp_path / "bad_cell")
+    abutment.rewrite_gds(d / f"{pl.name}.gds", leaves, tmp_path / "bad.gds")
+    assert klayout.drc(tmp_path / "bad.gds", pl.name)["why"].get("nsdm.1", 0) > 0
     # the macro LEF (Magic, everything but the pins hidden) has exactly the plan's ports
     assert rep["lef_pins"] == sorted(pl.ports())
     # damaged copy: the schematic with a mux's select and data nets swapped
-    d = tmp_path / "layout"
     sch = (d / f"{pl.name}.sch.spice").read_text().splitlines()
     k = next(i for i, ln in enumerate(sch) if ln.startswith("Xs1_mux "))
     f = sch[k].split()
@@ -223,6 +238,8 @@ def _routed_proof(views_cache, tmp_path, capsys, width, runs, rc_corners):
     d = tmp_path / "layout"
     rep = macro_layout.build_layout(pl, build, d, pex=True, progress=lambda s: None)
     assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
+    rw = rep["rewrite"]     # rewritten by KLayout from the cells' GDS (issue 15)
+    assert (rw["magic_drc"], rw["klayout_drc"], rw["dropped"]) == (0, 0, {}), rw
     assert rep["lef_pins"] == sorted(pl.ports())
     assert_capacitance_counted_once(d / "flat", pl.name)
     net = d / "flat" / f"{pl.name}.c.spice"

@@ -28,7 +28,7 @@ from .sizing import DEFAULT_SIZING, load_sizing
 from .tech.rules import Rules, default_rules
 from .template import DEFAULT, Template
 from .tools import check_tools
-from .verify import klayout, magic, netgen
+from .verify import abutment, klayout, magic, netgen
 from .writers.mag import write_mag
 
 LEFT_COLS = 8        # grid columns left of the cells: input pins, then the power straps
@@ -314,6 +314,20 @@ def flat_extract(d: Path, top: str, paths: list[Path]) -> Path:
     return fd
 
 
+def rewritten_drc(d: Path, top: str, leaves: dict[str, Path]) -> dict:
+    """The routed GDS rewritten by KLayout from the cells' own GDS, with no patch of Magic's
+    in a parent (abutment.rewrite_gds), in d/rewrite/: both decks on it."""
+    rd = d / "rewrite"
+    shutil.rmtree(rd, ignore_errors=True)
+    rd.mkdir()
+    gds = rd / f"{top}.gds"
+    res = abutment.rewrite_gds(d / f"{top}.gds", leaves, gds)
+    k = klayout.drc(gds, top)
+    m = magic.drc_gds(gds, top, rd / "magic")
+    return {"klayout_drc": k["count"], "klayout_drc_why": k["why"], "magic_drc": m["count"],
+            "magic_drc_why": m["why"], "dropped": res["dropped"]}
+
+
 def pin_rect(pin):
     from .geom import Rect
     return Rect(pin.layer, pin.x0, pin.y0, pin.x1, pin.y1)
@@ -357,6 +371,9 @@ ext2spice -p ext -o {top_name}.lvs.spice
         lap("flat C and R+C extraction")
     kdrc = klayout.drc(d / f"{top_name}.gds", top_name)
     lap("klayout drc")
+    rewrite = rewritten_drc(d, top_name, {n: cell_dir(build.resolve(), n) / f"{n}.gds"
+                                          for n in names})
+    lap("klayout rewrite, both decks")
     sch = macro.write_schematic(pl, d / f"{top_name}.sch.spice",
                                 lambda c: cell_dir(build.resolve(), c) / f"{c}.cdl")
     lvs = netgen.lvs(d / f"{top_name}.lvs.spice", sch, top_name, d)
@@ -367,6 +384,7 @@ ext2spice -p ext -o {top_name}.lvs.spice
            "magic_drc_why": drc["why"], "magic_drc_at": drc["at"][:20],
            "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
            "lvs": "match" if lvs["match"] else lvs["final"], "flat": "flat" if pex else None,
+           "rewrite": rewrite,
            "seconds": times}
     (d / "layout.json").write_text(json.dumps(rep, indent=1) + "\n")
     return rep

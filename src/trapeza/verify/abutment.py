@@ -1,5 +1,5 @@
 # SPDX-License-Identifier: Apache-2.0
-"""Cells abutted by another writer than Magic (issue 15).
+"""Cells abutted, and routed layouts rewritten, by another writer than Magic (issue 15).
 
 `pairs_gds` places, with klayout.db, every ordered pair of cells side by side in all four
 left/right orientations (N|N, N|MY, MY|N, MY|MY) and every ordered pair stacked across
@@ -128,12 +128,52 @@ def locate(slots: list[Slot], x_um: float, y_um: float) -> Slot | None:
 def check(gds: Path, top: str, slots: list[Slot]) -> dict:
     """Both decks on `gds`: {'klayout': n, 'magic': n, 'pairs': {pair: [rules]}}."""
     k = klayout.drc(gds, top)
-    out = magic._magic(gds.parent, f"drc_{top}", f"gds read {gds.name}\n" + magic.drc_tcl(top),
-                       timeout=3600)
-    m = magic.parse_drc(out, str(gds))
+    m = magic.drc_gds(gds, top, gds.parent / "magic")
     pairs: dict[str, list[str]] = {}
     for (x, y, rule) in k["at"] + [(*map(float, b.split()[:2]), why) for b, why in m["at"]]:
         s = locate(slots, x, y)
         pairs.setdefault(str(s) if s else f"outside every pair at ({x}, {y})", []).append(rule)
     return {"klayout": k["count"], "magic": m["count"], "klayout_why": k["why"],
             "magic_why": m["why"], "pairs": pairs}
+
+
+# A parent cell of ours (tiles, routed top) draws routing only: li1 up to met5 with their
+# cuts, pins and labels (GDS layers 67-72), and its abutment box. Anything else Magic
+# writes into a parent is a patch it derived from the children (implants, npc).
+PARENT_LAYERS = frozenset(range(67, 73)) | {BOUNDARY[0]}
+
+
+def rewrite_gds(src: Path, leaves: dict[str, Path], out: Path) -> dict:
+    """Rewrite Magic's GDS of a routed layout with KLayout, as a GDS merge by another tool
+    would see it: every leaf cell replaced by its own GDS ({cell: path}; cells not placed
+    are ignored, a placed leaf without one is an error), every parent stripped of what
+    Magic added beyond its routing. Returns {'dropped': {layer: shapes}}."""
+    layout = kdb.Layout()
+    layout.read(str(src))
+    dropped: dict[str, int] = {}
+    for c in layout.each_cell():
+        if c.name in leaves:
+            continue
+        for li in layout.layer_indexes():
+            info, shapes = layout.get_info(li), c.shapes(li)
+            if info.layer not in PARENT_LAYERS and shapes.size():
+                key = f"{info.layer}/{info.datatype}"
+                dropped[key] = dropped.get(key, 0) + shapes.size()
+                shapes.clear()
+    kept = [c.name for c in layout.each_cell() if c.child_cells() == 0 and c.name not in leaves]
+    if kept:
+        raise TrapezaError(f"{src.name}: no GDS given for the leaf cells {', '.join(kept)}")
+    for name, path in leaves.items():
+        if not layout.has_cell(name):
+            continue     # not placed in this layout
+        lib = kdb.Layout()
+        lib.read(str(path))
+        if not lib.has_cell(name):
+            raise TrapezaError(f"{path}: no cell {name}")
+        cell = layout.cell(name)
+        cell.clear()
+        cell.copy_tree(lib.cell(name))
+    tmp = out.with_name(out.stem + ".partial.gds")
+    layout.write(str(tmp))
+    tmp.replace(out)
+    return {"dropped": dropped}

@@ -57,6 +57,15 @@ def drc(workdir: Path, cell: str, gds: bool = True) -> dict:
     return parse_drc(out, str(workdir))
 
 
+def drc_gds(gds: Path, top: str, workdir: Path) -> dict:
+    """drc(full) on a GDS written by another tool, read into Magic in `workdir` (a folder of
+    its own, so that no .mag of the same cells stands in for what the GDS holds)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    out = _magic(workdir, f"drc_{top}", f"gds read {gds.resolve()}\n" + drc_tcl(top),
+                 timeout=3600)
+    return parse_drc(out, str(gds))
+
+
 def extract_tcl(ext: str) -> str:
     """Tcl, the top cell loaded: `extract all` into the folder `ext`."""
     return f"""select top cell

@@ -129,7 +129,17 @@ Measured (this machine, one core each):
 | 16 | 0x1021 / 0x6363 | 572 | 41 s (14 passes) | 49.6 x 87.0 | 0 / 0 | match | 60 s |
 | 32 | 0x3 / 0x0 (bench) | | 224 s (machine loaded) | 49.6 x 174.1 | 0 / 0 | match | 316 s |
 
-(before this session's changes: n = 8 about 3 min; n = 16 did not route.) `make` builds the
+(before this session's changes: n = 8 about 3 min; n = 16 did not route.)
+
+**Another writer's GDS** (issue 15): `build_layout` also rewrites the routed GDS with KLayout
+from the cells' own GDS (`verify/abutment.rewrite_gds`: every leaf cell replaced by its
+per-cell GDS, every parent stripped of anything but its routing, li1..met5, so no patch of
+Magic's survives) and runs both decks on it, in `layout/rewrite/`; `layout.json` key
+`rewrite`, and the CLI fails on a non-zero count. n = 16: Magic 0, KLayout 0, nothing to drop
+(Magic writes no implant patch into a parent since the cells draw their implants to their
+edges), 9.5 s. Before issue 15 (cells of ef7558c), the same rewrite of n = 16 dropped 58
+implant patches (30 nsdm, 28 psdm) and showed 46 KLayout errors (nsdm.1 18, psdm.1 28);
+n = 4: 10 patches, 10 errors. Magic's DRC, which derives the implants itself, was 0 both times. `make` builds the
 default 16-slice macro this way (`trapeza macro --layout`): tiles, routed top .mag, GDS, LEF
 and both DRC decks and LVS in `build/macro/trapeza_crc16_1021_6363/layout/`.
 `scripts/bench_macro.py --layout` prints the same against n.

@@ -7,9 +7,13 @@ Numbers below are the defaults; a test checks the template against the rule tabl
   kit's `unithd`/`unithddbl`), CLASS CORE, SYMMETRY Y. Cell widths are whole sites.
 - Rails: met1, **0.48 um**, centred on the edges: **VGND** at y = 0, **VPWR** (DC, for the
   wells) at y = 5.44. Rows alternate: odd rows are flipped (MX) and share a rail.
-- Wells: nwell from y = 3.06 to 5.63 (past the top edge, so it merges with the flipped row
-  above), full cell width. Cells are tapless: nwell labelled **VPB**, substrate **VNB**;
+- Wells: nwell from y = 3.06 to 5.63, and 0.19 um past both sides (past the top edge, so
+  it merges with the flipped row above; past the sides, so that a one-site cell alone is
+  0.84 um wide, nwell.1). Cells are tapless: nwell labelled **VPB**, substrate **VNB**;
   `trapeza_pfal__tap_1` ties them to VPWR/VGND. Place taps at least every 15 um (LU.2/LU.3).
+- Edges (issue 15): every layer that must merge across a cell boundary is drawn to the
+  boundary, the same in every cell, so any abutment (R0/MY side by side, MX across a rail)
+  is clean in any writer's GDS, with no patch in the parent. See "Cell edges" below.
 - Power-clocks: four met2 tracks **PC0..PC3**, 0.28 um wide, across the row at tracks
   2, 4, 6, 8 (y = 0.85, 1.53, 2.21, 2.89 um). The phases never use the met1 rails.
 - Rail contacts: an li1 strip on each rail (0.17 tall, centred on it) with an mcon at every
@@ -44,3 +48,40 @@ Numbers below are the defaults; a test checks the template against the rule tabl
 
 PFAL buf_1/inv_1 are 6 sites (2.76 um x 5.44 um = 15.0 um2). The x plan of a PFAL cell is in
 the docstring of `src/trapeza/cells/pfal.py`.
+
+## Cell edges: what every cell draws at its boundary
+
+Magic derives nsdm/psdm from the diffusions (grown 0.125 um) and npc from poly contacts, and
+when it writes a parent it adds patches where children's implants come close. Another writer
+(KLayout's merge in OpenROAD-flow-scripts, gdstk, a user's flow) adds none. So each cell
+draws them itself, as Magic mask hints (`MASKHINTS_NSDM`, `_PSDM`, `_NPC` properties of the
+.mag, which Magic ORs into its GDS output; `writers/mag.py`), edge to edge:
+
+| cell | y (um) | layer |
+|---|---|---|
+| every row cell (logic, driver, restorer, decap, fill) | -0.19 .. 3.46 | nsdm |
+| | 3.46 .. 5.63 | psdm |
+| | 1.685 .. 2.055 (cells with input pads) | npc band over track 5 |
+| tap | -0.19 .. 0.19 | nsdm (the row's strip along VGND) |
+| | 0.19 .. 3.08 | psdm (p+ tap at 0.315 .. 0.725) |
+| | 3.84 .. 5.25 | nsdm (n+ tap at 4.715 .. 5.125) |
+| | 5.25 .. 5.63 | psdm (the row's strip along VPWR) |
+
+- `implant_y` = 3.46 um (template) splits the row cells' implants: at least 0.125 um
+  (psdm.5a) above every nfet diffusion and below every pfet diffusion, and 0.11 um (licon.9)
+  above the cross-couple poly contact on track 9; a template that breaks one is refused.
+- The implants reach 0.19 um (half of nsdm.2/psdm.2) past each rail. Across VGND every row
+  is nsdm, across VPWR every row is psdm, so flipped rows meet like with like.
+- The tap inverts them: its psdm stops 0.38 um (psdm.1) below `implant_y` and its nsdm
+  starts 0.38 um (nsdm.1) above it, so neither comes near a neighbour's implant of its own
+  kind; n and p implants of a tap and its neighbour only abut, never overlap.
+- The npc band is 0.37 um tall (licon + 0.1 um each side), 0.09 um (licon.4) or more above
+  every diffusion contact; neighbours' bands on the same track merge.
+
+Checked by `tests/test_abutment.py`: every ordered pair of the 24 cells (taps and fills
+included) side by side in N|N, N|MY, MY|N and MY|MY, and stacked MX across VGND and across
+VPWR (3,456 pairs, each after a tap), placed by klayout.db (`verify/abutment.py`), with the
+kit's KLayout deck and Magic drc(full) on the same GDS read into Magic: 0 and 0. The damaged
+copy (buf_1's nsdm pulled 0.01 um in from its left edge) fails with nsdm.1. The routed macro
+is also rewritten by KLayout from the cells' GDS with nothing of Magic's in its parents
+(`macro_layout.rewritten_drc`) and checked in both decks.
