@@ -11,7 +11,7 @@ from conftest import nsdm_pulled_in_gds
 
 from trapeza.cells import CELLS, TAP
 from trapeza.cells.mos import implant_strip
-from trapeza.verify import abutment
+from trapeza.verify import abutment, klayout, magic
 
 BUF = "trapeza_pfal__buf_1"
 EDGE_LAYERS = ("nsdm", "psdm", "nwell", "npc")
@@ -98,3 +98,16 @@ def test_nsdm_pulled_in_from_the_edge_fails(views_cache, R, T, sizing, tmp_path)
     # another cell whose right edge is whole, and never between two whole edges
     for pair in r["pairs"]:
         assert BUF in pair, pair
+
+
+@pytest.mark.magic
+@pytest.mark.klayout
+@pytest.mark.parametrize("seed", [1, 2])
+def test_shuffled_rows_are_clean_in_both_decks(seed, every_gds, tmp_path):
+    """Four rows sharing rails, every cell but the tap in each, in a random order and
+    orientation (fixed seed), taps as the 15 um rule asks: what a placer could make."""
+    rows = abutment.shuffled_rows_gds(every_gds, TAP, tmp_path / "rows.gds", 4, seed)
+    assert all(sum(not c.startswith(TAP) for c in r) == len(CELLS) - 1 for r in rows)
+    k = klayout.drc(tmp_path / "rows.gds", "trapeza_rows")
+    m = magic.drc_gds(tmp_path / "rows.gds", "trapeza_rows", tmp_path / "magic")
+    assert (k["count"], m["count"]) == (0, 0), (k["why"], m["why"])

@@ -53,7 +53,7 @@ def abutment_box(cell: kdb.Cell, layout: kdb.Layout) -> kdb.Box:
 def _trans(orient: str, x: int, y: int, w: int, h: int) -> kdb.Trans:
     """The placement of a w x h cell whose abutment box lands at (x, y) in `orient`."""
     return {"N": kdb.Trans(0, False, x, y), "MY": kdb.Trans(2, True, x + w, y),
-            "MX": kdb.Trans(0, True, x, y + h)}[orient]
+            "MX": kdb.Trans(0, True, x, y + h), "R180": kdb.Trans(2, False, x + w, y + h)}[orient]
 
 
 def _slots(names: list[str], sizes: dict, tap: str) -> list[tuple]:
@@ -79,18 +79,8 @@ def _slots(names: list[str], sizes: dict, tap: str) -> list[tuple]:
 def pairs_gds(gds: dict[str, Path], tap: str, out: Path, top: str = "trapeza_pairs") -> list[Slot]:
     """Write `out` (GDS, top cell `top`) with every pair of the cells in `gds`
     ({cell: its GDS}, `tap` among them); returns the slots in placement order."""
-    layout = kdb.Layout()
-    opts = kdb.LoadLayoutOptions()
-    opts.cell_conflict_resolution = kdb.LoadLayoutOptions.CellConflictResolution.RenameCell
-    for name, path in gds.items():
-        layout.read(str(path), opts)
-        if not layout.has_cell(name):
-            raise TrapezaError(f"{path}: no cell {name}")
-    if layout.dbu != 0.001:
-        raise TrapezaError(f"GDS database unit {layout.dbu} um, expected 0.001")
+    layout, sizes = _read_cells(gds)
     names = list(gds)
-    sizes = {n: (abutment_box(layout.cell(n), layout).width(),
-                 abutment_box(layout.cell(n), layout).height()) for n in names}
     t = layout.create_cell(top)
     if tap not in sizes:
         raise TrapezaError(f"no GDS given for the tap {tap}")
@@ -108,11 +98,67 @@ def pairs_gds(gds: dict[str, Path], tap: str, out: Path, top: str = "trapeza_pai
                                        _trans(orient, x0 + dx, y0 + dy, w, h)))
             box += kdb.Box(x0 + dx, y0 + dy, x0 + dx + w, y0 + dy + h)
         slots.append(Slot(kind, a, b, (box.left, box.bottom, box.right, box.top)))
+    _write(layout, out)
+    return slots
+
+
+def _read_cells(gds: dict[str, Path]) -> tuple[kdb.Layout, dict]:
+    """One layout holding every cell of `gds` ({cell: its GDS}) and {cell: (w, h)} nm."""
+    layout = kdb.Layout()
+    opts = kdb.LoadLayoutOptions()
+    opts.cell_conflict_resolution = kdb.LoadLayoutOptions.CellConflictResolution.RenameCell
+    for name, path in gds.items():
+        layout.read(str(path), opts)
+        if not layout.has_cell(name):
+            raise TrapezaError(f"{path}: no cell {name}")
+    if layout.dbu != 0.001:
+        raise TrapezaError(f"GDS database unit {layout.dbu} um, expected 0.001")
+    boxes = {n: abutment_box(layout.cell(n), layout) for n in gds}
+    return layout, {n: (b.width(), b.height()) for n, b in boxes.items()}
+
+
+def _write(layout: kdb.Layout, out: Path) -> None:
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.stem + ".partial.gds")   # the suffix tells KLayout the format
     layout.write(str(tmp))
     tmp.replace(out)
-    return slots
+
+
+def shuffled_rows_gds(gds: dict[str, Path], tap: str, out: Path, rows: int, seed: int,
+                      tap_every: int = 12000, top: str = "trapeza_rows") -> list[list[str]]:
+    """Write `out` with `rows` rows (odd rows MX, sharing rails) of every cell but the tap,
+    each row in its own random order and orientation (N or MY, fixed seed), a tap first and
+    again before a cell would end more than `tap_every` nm past the last one (LU.2/LU.3).
+    Returns each row's cells as placed, e.g. 'trapeza_pfal__buf_1 MY'."""
+    import random
+    layout, sizes = _read_cells(gds)
+    t = layout.create_cell(top)
+    rnd = random.Random(seed)
+    cells = [n for n in gds if n != tap]
+    placed = []
+    for r in range(rows):
+        order = rnd.sample(cells, len(cells))
+        x, last, row = 0, 0, []
+        for name in [tap] + order:
+            w, h = sizes[name]
+            if name != tap and x + w - last > tap_every:
+                x, last = _put(t, layout, tap, "N", x, r, sizes), x
+                row.append(f"{tap} N")
+            orient = "N" if name == tap else rnd.choice(("N", "MY"))
+            x = _put(t, layout, name, orient, x, r, sizes)
+            row.append(f"{name} {orient}")
+        placed.append(row)
+    _write(layout, out)
+    return placed
+
+
+def _put(t: kdb.Cell, layout: kdb.Layout, name: str, orient: str, x: int, row: int,
+         sizes: dict) -> int:
+    """Place `name` at x in row `row` (odd rows flipped MX); returns the next x."""
+    w, h = sizes[name]
+    o = {"N": "MX", "MY": "R180"}[orient] if row % 2 else orient
+    t.insert(kdb.CellInstArray(layout.cell(name).cell_index(), _trans(o, x, row * h, w, h)))
+    return x + w
 
 
 def locate(slots: list[Slot], x_um: float, y_um: float) -> Slot | None:

@@ -82,6 +82,16 @@ Checked by `tests/test_abutment.py`: every ordered pair of the 24 cells (taps an
 included) side by side in N|N, N|MY, MY|N and MY|MY, and stacked MX across VGND and across
 VPWR (3,456 pairs, each after a tap), placed by klayout.db (`verify/abutment.py`), with the
 kit's KLayout deck and Magic drc(full) on the same GDS read into Magic: 0 and 0. The damaged
-copy (buf_1's nsdm pulled 0.01 um in from its left edge) fails with nsdm.1. The routed macro
-is also rewritten by KLayout from the cells' GDS with nothing of Magic's in its parents
-(`macro_layout.rewritten_drc`) and checked in both decks.
+copy (buf_1's nsdm pulled 0.01 um in from its left edge) fails with nsdm.1. Two shuffled
+4-row blocks (every cell but the tap in each row, random order and orientation, seeds 1
+and 2, taps every 12 um) are checked the same way. The routed macro is also rewritten by
+KLayout from the cells' GDS with nothing of Magic's in its parents
+(`macro_layout.rewritten_drc`) and checked in both decks (docs/macro.md).
+
+Before and after (the same checks on the cells of ef7558c, before issue 15):
+
+| check | before: KLayout / Magic | now |
+|---|---|---|
+| 3,456 pairs (69 s) | 3,332 / 96 errors in 2,838 pairs (nsdm.1 2,453, psdm.1 879; Magic: diff/tap.8 at the tap's n+ tap) | 0 / 0 |
+| shuffled 4-row blocks, seeds 1, 2 | 55 / 0 and 49 / 0 (nsdm.1, psdm.1) | 0 / 0 |
+| routed n = 16 macro rewritten by KLayout | 46 / 0 (58 Magic patches dropped) | 0 / 0 (none to drop) |
