@@ -28,7 +28,7 @@ macro: build/trapeza_pfal/report.md ## default CRC macro (n=16, 0x1021, 0x6363):
 macro-layout: build/trapeza_pfal/report.md ## routed 8-slice macro (0x07): layout, Magic/KLayout DRC, LVS (build/macro/trapeza_crc8_07_00/layout)
 	$(BIN)/trapeza macro --out build --width 8 --poly 0x07 --init 0x00 --layout
 
-block: build/trapeza_pfal/report.md ## OpenROAD block using every row cell: route, merged-GDS DRC and LVS (build/block/)
+block: build/trapeza_pfal/report.md ## OpenROAD block using every row cell: route, GDS merged by Magic and as ORFS does (KLayout), DRC and LVS of each (build/block/)
 	$(BIN)/trapeza block --build build --out build/block
 
 views: $(BIN)/trapeza ## characterize every logic cell (ngspice, tt/ss/sf/fs/ff): views/trapeza_pfal/ + build/trapeza_pfal/datasheets/

@@ -1,7 +1,9 @@
 # SPDX-License-Identifier: Apache-2.0
 """Issue 7: the row cells in a real block. Generated netlist and SDC (no tools); cell LEF
-against GDS pins (KLayout); the OpenROAD block with its merged-GDS DRC in both decks and
-netgen LVS, and a damaged copy (a PC via1 moved to the wrong phase stripe) that must fail."""
+against GDS pins (KLayout); the OpenROAD block merged twice, by Magic and as
+OpenROAD-flow-scripts merges it (KLayout, issue 15), each with DRC in both decks and
+netgen LVS, and a damaged copy (a PC via1 moved to the wrong phase stripe) that must fail
+LVS in both merges."""
 import re
 import shutil
 import time
@@ -9,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from trapeza import block
-from trapeza.build import write_site_lef
+from trapeza import TrapezaError, block, orfs
+from trapeza.build import cell_dir, write_site_lef
 from trapeza.cells import CELLS, LIB
 from trapeza.verify import lefpins
 
@@ -91,6 +93,20 @@ def test_verilog_to_spice_keeps_port_order_and_marks_open_pins():
                                 "_open2_", "_open3_", "trapeza_pfal__buf_1"]
 
 
+def test_klayout_merge_errors_name_cells_and_vias():
+    """def2stream's errors and the DEF reader's LEF warnings (taken as errors), as they print."""
+    log = ("Warning: Macro not found in LEF file: trapeza_pfal__inv_1 - creating dummy macro "
+           "(line=30, cell=, file=trapeza_block.def)\n"
+           "Warning: Invalid via name: M1M2_PR_R (line=341, cell=, file=trapeza_block.def)\n"
+           "Warning: Invalid via name: M1M2_PR_R (line=342, cell=, file=trapeza_block.def)\n"
+           "[ERROR] LEF Cell 'trapeza_pfal__buf_1' has no matching GDS/OAS cell. Cell will be "
+           "empty.\n[ERROR] Found orphan cell 'stray'\n[INFO] All LEF cells have matching\n")
+    assert orfs.merge_errors(log) == [
+        "cells without GDS: ['trapeza_pfal__buf_1']", "orphan cells: ['stray']",
+        "macros not in the LEFs: ['trapeza_pfal__inv_1']", "vias not in the LEFs: ['M1M2_PR_R']"]
+    assert orfs.merge_errors("[INFO] No orphan cells in the final layout\n") == []
+
+
 # ------------------------------------------------------------------ LEF views (Magic, KLayout)
 @pytest.mark.magic
 @pytest.mark.klayout
@@ -168,22 +184,36 @@ def _move_one_pc_via(out: Path, rep: dict, T) -> str:
 @pytest.mark.magic
 @pytest.mark.klayout
 @pytest.mark.netgen
-@pytest.mark.damage("a PC via1 moved to the wrong phase stripe of the routed block (LVS)")
+@pytest.mark.damage("a PC via1 moved to the wrong phase stripe of the routed block (LVS of "
+                    "the Magic and the KLayout merge); a cell's GDS left out of the KLayout merge")
 def test_block_routes_clean_and_matches(routed, capsys, T, tmp_path):
     """One test, so that pytest-xdist runs the OpenROAD flow once."""
     build, out, rep = routed
+    names = list(CELLS)
     # damaged copy first (it needs only the routed DEF): a PC via1 on the wrong stripe
     for f in (f"{block.TOP}.def", f"{block.TOP}.final.v", "config.tcl"):
         shutil.copy(out / f, tmp_path / f)
+    shutil.copytree(out / block.FLOW_LEFS, tmp_path / block.FLOW_LEFS)
     _move_one_pc_via(tmp_path, rep, T)
-    block.merge_gds(tmp_path, build, list(CELLS))
-    bad = block.block_lvs(tmp_path, build, list(CELLS))
+    block.merge_gds(tmp_path, build, names)
+    bad = block.block_lvs(tmp_path, build, names)
     assert not bad["match"], bad
+    kgds = block.klayout_merge(tmp_path / block.KLAYOUT_MERGE, tmp_path, build, names)
+    bad = block.gds_lvs(kgds, build, names, tmp_path / f"{block.TOP}.final.v")
+    assert not bad["match"], bad
+    # the KLayout merge names a cell that has no GDS (def2stream alone only logs it)
+    lyt = tmp_path / block.KLAYOUT_MERGE / "klayout.lyt"
+    gone = "trapeza_pfal__inv_2"
+    with pytest.raises(TrapezaError, match=f"cells without GDS: \\['{gone}'\\]"):
+        orfs.def2stream(tmp_path / block.KLAYOUT_MERGE, block.TOP, tmp_path / f"{block.TOP}.def",
+                        [cell_dir(build, n) / f"{n}.gds" for n in names if n != gone], lyt)
+    km = rep["klayout_merge"]
     with capsys.disabled():
         print(f"\n[block] {len(rep['logic_cells'])} logic cells, {sum(rep['instances'].values())}"
-              f" instances, core {rep['core_um']} um, route DRC {rep['route_drc']}, Magic DRC "
-              f"{rep['magic_drc']}, KLayout DRC {rep['klayout_drc']}, LVS {rep['lvs']}, "
-              f"wall {rep['_test_wall_s']} s {rep['seconds']}")
+              f" instances, core {rep['core_um']} um, route DRC {rep['route_drc']}, Magic merge: "
+              f"Magic DRC {rep['magic_drc']}, KLayout DRC {rep['klayout_drc']}, LVS {rep['lvs']}; "
+              f"KLayout merge: Magic DRC {km['magic_drc']}, KLayout DRC {km['klayout_drc']}, "
+              f"LVS {km['lvs']}; wall {rep['_test_wall_s']} s {rep['seconds']}")
     assert set(rep["instances"]) == set(CELLS)
     assert rep["route_drc"] == 0
     assert rep["lvs"] == "match"
@@ -198,6 +228,10 @@ def test_block_routes_clean_and_matches(routed, capsys, T, tmp_path):
     # merged GDS: every cell's rail contacts sit on site centres, so rows sharing a rail merge
     assert rep["magic_drc"] == 0, (rep["magic_drc_why"], rep["magic_drc_at"][:5])
     assert rep["klayout_drc"] == 0, rep["klayout_drc_why"]
+    # the same block merged as ORFS merges it (issue 15): the cells abut cleanly there too
+    assert km["magic_drc"] == 0, (km["magic_drc_why"], km["magic_drc_at"][:5])
+    assert km["klayout_drc"] == 0, (km["klayout_drc_why"], km["klayout_drc_at"][:5])
+    assert km["lvs"] == "match"
     # OpenSTA on every committed Liberty corner, four clocks a ramp apart: met
     libs = sorted(p.stem for p in block.find_libs(block.REPO))
     assert libs and sorted(rep["sta"]) == libs, rep["sta"]

@@ -20,7 +20,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import TrapezaError
+from . import TrapezaError, orfs
 from .build import cell_dir
 from .cells import CELLS, LIB, TAP, CellSpec
 from .template import DEFAULT, Template
@@ -32,6 +32,8 @@ PHASES = 4
 ROW_PINS = ("VPWR", "VGND", "VPB", "VNB")
 SPECIAL = ("VPWR", "VGND") + tuple(f"PC{k}" for k in range(PHASES))
 FLOW = Path(__file__).resolve().parent / "flow"
+FLOW_LEFS = "lef"        # the cell LEFs OpenROAD reads (flow_lefs), in the block's folder
+KLAYOUT_MERGE = "klayout"   # the ORFS-style merge and its checks, a folder of their own
 REPO = Path(__file__).resolve().parents[2]
 
 
@@ -147,6 +149,15 @@ def flow_lefs(build: Path, names: list[str], d: Path) -> dict[str, Path]:
         p.write_text(text)
         res[n] = p
     return res
+
+
+def tech_lef() -> Path:
+    """The sky130 tech LEF the flow and both merges read."""
+    return pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+
+
+def site_lef(build: Path) -> Path:
+    return build / LIB / f"{LIB}.site.lef"
 
 
 def pc_riser(m: Macro) -> tuple[float, float, float, float]:
@@ -430,8 +441,8 @@ def write_config(d: Path, build: Path, netlist: Netlist, macros, fpl: dict, T: T
         "pwr_strap_w": 1.0,
     }
     cfg = {
-        "tech_lef": pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
-        "site_lef": build / LIB / f"{LIB}.site.lef",
+        "tech_lef": tech_lef(),
+        "site_lef": site_lef(build),
         "cell_lefs": _tcl_list(lefs[n] for n in names),
         "libs": _tcl_list(libs),
         "verilog": d / f"{TOP}.v", "top": TOP, "site": T.site_name,
@@ -483,7 +494,7 @@ def _magic(d: Path, tag: str, body: str, build: Path, names) -> str:
 def merge_gds(d: Path, build: Path, names: list[str]) -> Path:
     """Magic reads the routed DEF over the full cell layouts (.mag from build/, not the
     LEF abstracts) and writes <top>.mag and <top>.gds."""
-    tlef = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    tlef = tech_lef()
     for old in (d / f"{TOP}.mag", d / f"{TOP}.gds"):   # `load` would reuse an old layout
         old.unlink(missing_ok=True)
     out = _magic(d, "merge", f"lef read {tlef}\n" +
@@ -541,6 +552,44 @@ def block_lvs(d: Path, build: Path, names: list[str]) -> dict:
     return netgen.lvs(ext, ref, TOP, d)
 
 
+def klayout_merge(d: Path, routed: Path, build: Path, names: list[str]) -> Path:
+    """The routed block merged as OpenROAD-flow-scripts merges it (orfs): KLayout reads
+    <routed>/<top>.def through the LEFs OpenROAD read (tech, site, <routed>/lef/) and puts
+    each cell's GDS (build/, Magic's) under the instances; into the folder d."""
+    d.mkdir(parents=True, exist_ok=True)
+    lefs = [tech_lef(), site_lef(build)] + [routed / FLOW_LEFS / f"{n}.lef" for n in names]
+    lyt = orfs.klayout_tech(d, lefs, routed)
+    return orfs.def2stream(d, TOP, routed / f"{TOP}.def",
+                           [cell_dir(build, n) / f"{n}.gds" for n in names], lyt)
+
+
+def gds_lvs(gds: Path, build: Path, names: list[str], final_v: Path) -> dict:
+    """netgen: Magic's extraction of a merged GDS read into Magic (in the GDS's folder)
+    against the reference block_lvs uses."""
+    ext = magic.gds_extract(gds, TOP)
+    return netgen.lvs(ext, reference_spice(gds.parent, build, final_v, names), TOP, gds.parent)
+
+
+def check_klayout_merge(out: Path, build: Path, names: list[str], lap) -> dict:
+    """The KLayout merge of the routed block in out/ with the checks the Magic merge gets:
+    Magic drc(full) and the kit deck on its GDS, LVS of it read into Magic; each step
+    timed by `lap`. In a folder of its own (out/klayout), so Magic reads the GDS away
+    from the Magic merge's .mag and ext/."""
+    gds = klayout_merge(out / KLAYOUT_MERGE, out, build, names)
+    lap("klayout_merge")
+    mdrc = magic.gds_drc(gds, TOP)
+    lap("klayout_merge_magic_drc")
+    kdrc = klayout.drc(gds, TOP)
+    lap("klayout_merge_klayout_drc")
+    lvs = gds_lvs(gds, build, names, out / f"{TOP}.final.v")
+    lap("klayout_merge_lvs")
+    return {"gds": str(gds), "magic_drc": mdrc["count"], "magic_drc_why": mdrc["why"],
+            "magic_drc_at": mdrc["at"][:50], "klayout_drc": kdrc["count"],
+            "klayout_drc_why": kdrc["why"], "klayout_drc_at": kdrc["at"][:50],
+            "lvs": "match" if lvs["match"] else lvs["final"],
+            "pin_only": orfs.pin_only(gds, TOP)}
+
+
 # ----------------------------------------------------------------------------- STA
 def find_libs(root: Path) -> list[Path]:
     return sorted((root / "views" / LIB / "lib").glob(f"{LIB}__*.lib"))
@@ -575,6 +624,7 @@ def build_block(build: Path, out: Path, T: Template = DEFAULT, fp: Floorplan = F
     """The whole block flow into out/. Returns the report; raises on a failed step.
     `damage(out_dir)` (tests only) may edit the routed DEF before the merge."""
     check_tools()
+    orfs.flow_home()   # before the long OpenROAD run, not after it
     for t in ("openroad", "sta"):
         if shutil.which(t) is None:
             raise TrapezaError(f"not on PATH: {t}")
@@ -597,7 +647,7 @@ def build_block(build: Path, out: Path, T: Template = DEFAULT, fp: Floorplan = F
     (out / f"{TOP}.sdc").write_text(gen_sdc())
     fpl = floorplan(macros, net.instances, T, fp)
     libs = find_libs(root)
-    lefs = flow_lefs(build, names, out / "lef")
+    lefs = flow_lefs(build, names, out / FLOW_LEFS)
     write_config(out, build, net, macros, fpl, T, fp, [], lefs)
     lap("netlist")
     pnr = run_openroad(out)
@@ -612,6 +662,7 @@ def build_block(build: Path, out: Path, T: Template = DEFAULT, fp: Floorplan = F
     lap("klayout_drc")
     lvs = block_lvs(out, build, names)
     lap("lvs")
+    kmerge = check_klayout_merge(out, build, names, lap)
     if libs:
         sta = run_sta(out, libs, out / f"{TOP}.final.v")
     else:
@@ -628,7 +679,7 @@ def build_block(build: Path, out: Path, T: Template = DEFAULT, fp: Floorplan = F
         "phase_of": {i: ph for i, _, ph in net.instances if ph is not None},
         "magic_drc": mdrc["count"], "magic_drc_why": mdrc["why"], "magic_drc_at": mdrc["at"],
         "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],
-        "lvs": "match" if lvs["match"] else lvs["final"], "sta": sta,
+        "lvs": "match" if lvs["match"] else lvs["final"], "klayout_merge": kmerge, "sta": sta,
         "seconds": times, "wall_s": round(time.time() - t0, 1),
         "via_list": vias,
     }
@@ -636,16 +687,25 @@ def build_block(build: Path, out: Path, T: Template = DEFAULT, fp: Floorplan = F
     return rep
 
 
+def merge_failures(r: dict, merge: str) -> list[str]:
+    """DRC (both decks) and LVS of one merge: the report's top level (Magic's merge) or
+    its "klayout_merge"."""
+    bad = []
+    if r["magic_drc"]:
+        bad.append(f"{merge}: Magic DRC {r['magic_drc']} {r['magic_drc_why']}")
+    if r["klayout_drc"]:
+        bad.append(f"{merge}: KLayout DRC {r['klayout_drc']} {r['klayout_drc_why']}")
+    if r["lvs"] != "match":
+        bad.append(f"{merge}: LVS: {r['lvs']}")
+    return bad
+
+
 def failures(rep: dict) -> list[str]:
     bad = []
     if rep["route_drc"]:
         bad.append(f"route DRC {rep['route_drc']}")
-    if rep["magic_drc"]:
-        bad.append(f"Magic DRC {rep['magic_drc']} {rep['magic_drc_why']}")
-    if rep["klayout_drc"]:
-        bad.append(f"KLayout DRC {rep['klayout_drc']} {rep['klayout_drc_why']}")
-    if rep["lvs"] != "match":
-        bad.append(f"LVS: {rep['lvs']}")
+    bad += merge_failures(rep, "Magic merge")
+    bad += merge_failures(rep["klayout_merge"], "KLayout merge")
     used = set(rep["instances"])
     if missing := [c for c in rep["logic_cells"] + rep["template_cells"] if c not in used]:
         bad.append(f"cells not in the block: {missing}")
@@ -660,7 +720,13 @@ def add_arguments(p) -> None:
 def run_cli(args) -> int:
     rep = build_block(args.build, args.out, progress=lambda s: print(s, flush=True))
     short = {k: v for k, v in rep.items() if k not in ("via_list", "magic_drc_at")}
+    short["klayout_merge"] = {k: v for k, v in rep["klayout_merge"].items()
+                              if not k.endswith("_at")}
+    short["klayout_merge"]["pin_only"] = f"{len(rep['klayout_merge']['pin_only'])} (report.json)"
     print(json.dumps(short, indent=1))
+    for name, r in (("Magic merge", rep), ("KLayout merge (ORFS)", rep["klayout_merge"])):
+        print(f"block: {name}: Magic DRC {r['magic_drc']}, KLayout DRC {r['klayout_drc']}, "
+              f"LVS {r['lvs']}")
     if bad := failures(rep):
         print("trapeza: error: block: " + "; ".join(bad), file=sys.stderr)
         return 1

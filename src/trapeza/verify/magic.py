@@ -57,6 +57,28 @@ def drc(workdir: Path, cell: str, gds: bool = True) -> dict:
     return parse_drc(out, str(workdir))
 
 
+def gds_drc(gds: Path, top: str, timeout: int = 1800) -> dict:
+    """drc(full) on `top` of a GDS read into Magic: parse_drc's dict. Magic runs in the
+    GDS's folder with no cell path added, so every cell comes from the GDS; give the GDS
+    a folder of its own when another layout of the same cells (.mag, ext/) is about."""
+    out = _magic(gds.parent, f"drc_{gds.stem}", f"gds read {gds.name}\n" + drc_tcl(top),
+                 timeout=timeout)
+    return parse_drc(out, str(gds))
+
+
+def gds_extract(gds: Path, top: str, timeout: int = 1800) -> Path:
+    """`top` of a GDS read into Magic (as in gds_drc), extracted for LVS (ext2spice lvs)
+    into <gds stem>.lvs.spice beside the GDS."""
+    spice = gds.with_name(f"{gds.stem}.lvs.spice")
+    spice.unlink(missing_ok=True)
+    _magic(gds.parent, f"extract_{gds.stem}", f"gds read {gds.name}\nload {top}\n"
+           f"{extract_tcl('ext')}ext2spice lvs\next2spice -p ext -o {spice.name}\n",
+           timeout=timeout)
+    if not spice.exists():
+        raise TrapezaError(f"magic wrote no {spice.name} for {gds}")
+    return spice
+
+
 def extract_tcl(ext: str) -> str:
     """Tcl, the top cell loaded: `extract all` into the folder `ext`."""
     return f"""select top cell

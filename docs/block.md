@@ -36,13 +36,63 @@
    the circuit description, not the layout). netgen must report `Circuits match uniquely`
    with no property errors. Cells without devices (tap, fill) are left out of the
    reference: Magic's extraction drops them, and their ties show as the merged VPWR/VGND.
-6. **STA**: OpenSTA reads each Liberty file found under `views/trapeza_pfal/*.lib`
+6. **The KLayout merge** (issue 15): the same routed DEF merged a second time, the way
+   OpenROAD-flow-scripts merges it (KLayout, from the DEF and the cells' GDS), into
+   `build/block/klayout/`, with the same checks: Magic `drc(full)` and the kit deck on its
+   GDS, and LVS against the same reference. See [below](#the-klayout-merge-as-orfs-merges).
+7. **STA**: OpenSTA reads each Liberty file found under `views/trapeza_pfal/*.lib`
    (issue 4), the routed Verilog and the SDC, and reports timing per corner. With no
    Liberty there yet, the step is skipped with a message in the report.
 
 `build/block/report.json` holds the numbers: instances per cell, rows, die and core, cell
 area, phase vias, worst tap distance, route DRC, Magic and KLayout DRC counts by rule,
-LVS result, STA, and the time of each step.
+LVS result, the same for the KLayout merge under `"klayout_merge"` (`magic_drc`,
+`klayout_drc`, their rules and first 50 locations, `lvs`, `pin_only`), STA, and the time
+of each step. `trapeza block` ends with one line per merge (Magic DRC, KLayout DRC, LVS)
+and exits non-zero if either merge has a DRC error or no LVS match.
+
+## The KLayout merge, as ORFS merges
+
+Magic's `def read` is not the only way a block gets its GDS: OpenROAD-flow-scripts (ORFS)
+has KLayout read the DEF and put each cell's GDS under the instances. Cells that abut
+cleanly only when Magic writes the assembled GDS would fail there (before the cell
+changes of issue 15, nsdm.1/psdm.1 between abutting cells); so the block is merged that
+way too (`block.klayout_merge`, `src/trapeza/orfs.py`), by ORFS's own scripts, run where they lie under `$FLOW_HOME`
+(nothing of ORFS is copied into the repository):
+
+1. `$FLOW_HOME/util/generate_klayout_tech.py` (ORFS's Makefile target `do-klayout`) fills
+   `$FLOW_HOME/platforms/sky130hd/sky130hd.lyt` with the LEFs OpenROAD read: the kit's
+   `sky130_fd_sc_hd__nom.tlef`, `trapeza_pfal.site.lef` and the flow's cell LEFs
+   (`build/block/lef/`, Magic's LEF plus the cells' cuts as OBS), into
+   `build/block/klayout/klayout.lyt`. `--reference-dir` is the DEF's folder
+   (`build/block/`): KLayout resolves the .lyt's LEF paths from the DEF it reads.
+2. `klayout -zz ... -r $FLOW_HOME/util/def2stream.py` (target `do-gds-merged`) with
+   `in_def=build/block/trapeza_block.def`, `in_files` = every cell's
+   `build/trapeza_pfal/cells/<cell>/<cell>.gds`, no seal ring and no layer map (sky130hd
+   sets neither) writes `build/block/klayout/trapeza_block.klayout.gds`. A DEF cell with
+   no GDS or an orphan cell (def2stream's `[ERROR]` lines), and a macro or via that the
+   DEF reader did not find in the LEFs (only a warning in KLayout: the macro becomes an
+   empty dummy cell and the via is dropped, and def2stream still exits 0), stop the flow
+   with one line naming them.
+
+On that GDS: the kit deck (`sky130A_mr.drc`, feol, beol, offgrid) and Magic `drc(full)`
+with the GDS read into Magic (`gds read`, then the same DRC script as everywhere), both
+must be 0; Magic extracts the GDS read the same way (`ext2spice lvs`) and netgen compares
+it with the same reference as the Magic merge (routed Verilog + cells' CDL): `Circuits
+match uniquely`, no property errors. Magic reads the GDS in `build/block/klayout/`, its
+own folder, with no cell path added, so every cell comes from the KLayout GDS and not from
+the Magic merge's `.mag` or `ext/`.
+
+Today both merges give Magic DRC 0, KLayout DRC 0 and LVS match, and an XOR of the two
+GDS, layer by layer (checked by hand, not a test), differs in one place only
+(`pin_only` in the report): KLayout's DEF reader
+writes a DEF PIN on the pin purpose only (`sky130hd.lyt`: datatype 16), where Magic's
+`def read` draws it as metal. The router's wire to each of the 17 met2 I/O pins on the
+top edge stops 0.34 um short of the die edge (y = 54.06 of 54.40 um), so in the KLayout
+merge that last 0.34 um is pin (69/16) without metal (69/20). The kit deck reads only
+datatype 20 and Magic reads 16 and 20 as metal; no rule needs the pins copied to 20 (the
+wire overlaps each pin), so they are not. On the mask these pins end where the wire ends,
+0.34 um inside the die, while the block's abstract would show them reaching its edge.
 
 ## The phase and rail grid (`src/trapeza/flow/phase_grid.tcl`)
 
@@ -88,9 +138,11 @@ its shape is caught.
 `tests/test_block.py` (markers `openroad`, `magic`, `klayout`, `netgen`): the netlist
 uses every registry cell on its phase, the SDC's four clocks, the Verilog-to-SPICE
 conversion, the LEF/GDS agreement per cell and its damaged copy, and the block: route
-DRC 0, Magic and KLayout DRC 0, LVS match, one via per PC pin on the right stripe. A
-damaged copy of the routed DEF, with one PC via1 moved to the next phase's stripe, must
-fail LVS. The test prints the block's wall time and the time of each step.
+DRC 0, Magic and KLayout DRC 0 and LVS match for both merges (Magic's and the KLayout
+merge), one via per PC pin on the right stripe. A damaged copy of the routed DEF, with
+one PC via1 moved to the next phase's stripe, must fail LVS in both merges, and a KLayout
+merge with one cell's GDS left out must stop naming that cell. The test prints the
+block's wall time and the time of each step.
 
 ## Rail contacts (fixed)
 
