@@ -109,5 +109,5 @@ def test_shuffled_rows_are_clean_in_both_decks(seed, every_gds, tmp_path):
     rows = abutment.shuffled_rows_gds(every_gds, TAP, tmp_path / "rows.gds", 4, seed)
     assert all(sum(not c.startswith(TAP) for c in r) == len(CELLS) - 1 for r in rows)
     k = klayout.drc(tmp_path / "rows.gds", "trapeza_rows")
-    m = magic.drc_gds(tmp_path / "rows.gds", "trapeza_rows", tmp_path / "magic")
+    m = magic.gds_drc(tmp_path / "rows.gds", "trapeza_rows")
     assert (k["count"], m["count"]) == (0, 0), (k["why"], m["why"])

@@ -323,7 +323,7 @@ def rewritten_drc(d: Path, top: str, leaves: dict[str, Path]) -> dict:
     gds = rd / f"{top}.gds"
     res = abutment.rewrite_gds(d / f"{top}.gds", leaves, gds)
     k = klayout.drc(gds, top)
-    m = magic.drc_gds(gds, top, rd / "magic")
+    m = magic.gds_drc(gds, top)
     return {"klayout_drc": k["count"], "klayout_drc_why": k["why"], "magic_drc": m["count"],
             "magic_drc_why": m["why"], "dropped": res["dropped"]}
 

@@ -174,7 +174,7 @@ def locate(slots: list[Slot], x_um: float, y_um: float) -> Slot | None:
 def check(gds: Path, top: str, slots: list[Slot]) -> dict:
     """Both decks on `gds`: {'klayout': n, 'magic': n, 'pairs': {pair: [rules]}}."""
     k = klayout.drc(gds, top)
-    m = magic.drc_gds(gds, top, gds.parent / "magic")
+    m = magic.gds_drc(gds, top)
     pairs: dict[str, list[str]] = {}
     for (x, y, rule) in k["at"] + [(*map(float, b.split()[:2]), why) for b, why in m["at"]]:
         s = locate(slots, x, y)
