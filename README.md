@@ -50,6 +50,10 @@ extraction `<cell>.c.spice`'s capacitors, each counted once and checked net by n
 and the DRC wrappers `taps/` (cell between tap
 cells) and `array/` (cell beside its mirror, a flipped row above). `build/trapeza_pfal/report.md`
 lists per cell: width in sites, area, transistor count, Magic and KLayout DRC counts, LVS.
+The cells draw nsdm, psdm, npc and nwell to their edges (docs/template.md, "Cell edges"), so
+they abut cleanly in any writer's GDS: `tests/test_abutment.py` places every ordered pair with
+klayout.db (no Magic) and checks both decks; the routed macro and the block are also merged
+by KLayout (docs/macro.md, docs/block.md).
 
 ## Layout of the code
 
@@ -58,7 +62,8 @@ lists per cell: width in sites, area, transistor count, Magic and KLayout DRC co
 - `sizing/trapeza_pfal.toml` — the sizing table (input file, W/L per cell and drive).
 - `src/trapeza/cells/` — generators (plain functions of rules, template, sizing) and the registry.
 - `src/trapeza/circuits.py` — circuit descriptions; `writers/cdl.py` writes CDL from them.
-- `src/trapeza/writers/mag.py` — the .mag writer; `verify/` drives Magic, KLayout, netgen.
+- `src/trapeza/writers/mag.py` — the .mag writer (implants and npc as Magic mask hints);
+  `verify/` drives Magic, KLayout, netgen; `verify/abutment.py` assembles cells with klayout.db.
 - `src/trapeza/parasitics.py` — R+C netlists that count each capacitance once, and the
   per-net check against the C-only extraction (docs/extraction.md).
 - `src/trapeza/sim.py`, `benches/` — ngspice benches on the extracted netlists.
