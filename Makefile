@@ -34,8 +34,10 @@ block: build/trapeza_pfal/report.md ## OpenROAD block using every row cell: rout
 views: $(BIN)/trapeza ## characterize every logic cell (ngspice, tt/ss/sf/fs/ff): views/trapeza_pfal/ + build/trapeza_pfal/datasheets/
 	$(BIN)/trapeza views --out build -j $(JOBS)
 
+# worksteal: an idle worker takes queued tests from a busy one; with the default `load`
+# the two longest macro proofs once queued behind each other on one worker (CI 2,549 s)
 test: $(BIN)/trapeza ## all tests, slow tool checks included, in parallel
-	$(BIN)/pytest -n $(JOBS) -q
+	$(BIN)/pytest -n $(JOBS) --dist worksteal -q
 
 test-fast: $(BIN)/trapeza ## tests that run no EDA tool
 	$(BIN)/pytest -q -m "not magic and not klayout and not netgen and not spice and not openroad"
