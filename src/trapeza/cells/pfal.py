@@ -183,10 +183,10 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
                       T.height)
     y_in, y_x1, y_x2 = T.track_y(T.in_track), T.track_y(T.x1_track), T.track_y(T.x2_track)
     ext = li_pad_extension(R)
-    li_top = max(ys[-1] for ys in ncols.values()) + s // 2 + R["li.enclose_licon_1dir"]
+    licon_top = max(ys[-1] for ys in ncols.values()) + s // 2
+    li_top = licon_top + R["li.enclose_licon_1dir"]
     y_strap = _grid(li_top + li_sp + s // 2)
-    _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2,
-                max(ys[-1] for ys in ncols.values()) + s // 2)
+    _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2, licon_top)
 
     # --- evaluation gates: poly up to the input track, a pad reaching outward ----------------
     pads = {}  # input rail -> [(licon x0, x1)]
