@@ -84,13 +84,17 @@ def _swapped_schematic(name, sizing, a, b, tmp_path):
 
 @pytest.mark.netgen
 @pytest.mark.spice
-@pytest.mark.parametrize("name, a, b", [("trapeza_pfal__rbuf0_1", "A", "R"),
-                                        ("trapeza_pfal__rbuf1_1", "A", "R"),
-                                        ("trapeza_pfal__mux2_1", "S", "A")])
+@pytest.mark.parametrize("name, a, b, sim_sees", [("trapeza_pfal__rbuf0_1", "A", "R", True),
+                                                  ("trapeza_pfal__rbuf1_1", "A", "R", False),
+                                                  ("trapeza_pfal__mux2_1", "S", "A", True)])
 @pytest.mark.damage("asymmetric/resettable cell pins swapped (LVS, sim)")
-def test_swapped_pins_fail_lvs_and_simulation(name, a, b, views_cache, sizing, tmp_path):
+def test_swapped_pins_fail_lvs_and_simulation(name, a, b, sim_sees, views_cache, sizing,
+                                              tmp_path):
     """Reset and data of a resettable buffer (and S and A of the MUX) swapped: netgen
-    must not match, and the cell driven with the two inputs crossed must fail its truth table."""
+    must not match, and where the function is not symmetric in the two, the cell driven
+    with the two inputs crossed must fail its truth table. rbuf1 (Y = A | R) is symmetric
+    in A and R: no simulation can see the swap, and LVS (asserted for every cell) is what
+    catches it; the test asserts that symmetry rather than skipping."""
     from trapeza.logicsim import truth_check
     d = views_cache(name)
     r = netgen.lvs(d / f"{name}.lvs.spice", _swapped_schematic(name, sizing, a, b, tmp_path),
@@ -98,8 +102,10 @@ def test_swapped_pins_fail_lvs_and_simulation(name, a, b, views_cache, sizing, t
     assert not r["match"], r["final"]
     spec = CELLS[name]
     combos = [dict(zip(spec.inputs, v)) for v in itertools.product((0, 1), repeat=len(spec.inputs))]
-    if all(spec.evaluate(v) == spec.evaluate({**v, a: v[b], b: v[a]}) for v in combos):
-        pytest.skip(f"{spec.function['Y']} is symmetric in {a} and {b}: only LVS can see it")
+    symmetric = all(spec.evaluate(v) == spec.evaluate({**v, a: v[b], b: v[a]}) for v in combos)
+    assert symmetric != sim_sees, f"{spec.function['Y']}: symmetric in {a}, {b} is {symmetric}"
+    if not sim_sees:
+        return
     hook = {a: b.lower(), f"{a}_N": f"{b.lower()}_n", b: a.lower(), f"{b}_N": f"{a.lower()}_n"}
     bad = truth_check(spec, d / f"{name}.pex.spice", "tt_025C_1v80", tmp_path, hookup=hook)
     assert bad, "crossed inputs passed the truth table"

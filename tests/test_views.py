@@ -322,7 +322,7 @@ def test_unsimulatable_netlist_fails_loudly(nets, tmp_path):
 # -------------------------------------------------------------------------------- datasheet
 
 def test_datasheet_for_every_logic_cell(views_cache, sizing, tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401  (pinned in the test extra: the datasheet figures need it)
     from trapeza.datasheet import write_datasheets
     results = {c: d["cells"] for c, d in DATA.items()}
     name = f"{LIB}__buf_1"
