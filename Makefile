@@ -7,7 +7,7 @@ BIN     := $(VENV)/bin
 JOBS    ?= 2
 SRC     := $(shell find src -name '*.py') $(wildcard sizing/*.toml benches/*)
 
-.PHONY: all cells macro macro-layout block views test test-fast help clean
+.PHONY: all cells macro macro-layout block views test shortfalls release help clean
 .DEFAULT_GOAL := all
 
 all: cells macro ## cells with their views (DRC/LVS checked) and the default macro (n=16, 0x1021, 0x6363)
@@ -39,8 +39,11 @@ views: $(BIN)/trapeza ## characterize every logic cell (ngspice, tt/ss/sf/fs/ff)
 test: $(BIN)/trapeza ## all tests, slow tool checks included, in parallel
 	$(BIN)/pytest -n $(JOBS) --dist worksteal -q
 
-test-fast: $(BIN)/trapeza ## tests that run no EDA tool
-	$(BIN)/pytest -q -m "not magic and not klayout and not netgen and not spice and not openroad"
+shortfalls: $(BIN)/trapeza ## print the figures not met yet (docs/shortfalls.toml), each measured again now
+	$(BIN)/trapeza shortfalls
+
+release: $(BIN)/trapeza ## bump the version and tag it; refused while docs/shortfalls.toml holds a row
+	$(BIN)/trapeza release
 
 clean: ## remove build/
 	rm -rf build

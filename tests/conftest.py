@@ -7,6 +7,10 @@ from trapeza.sizing import DEFAULT_SIZING, load_sizing
 from trapeza.tech.rules import default_rules
 from trapeza.template import DEFAULT
 
+from no_skips import (pytest_collectreport, pytest_deselected,  # noqa: F401 (the gate's hooks)
+                      pytest_sessionfinish)
+from no_skips import pytest_runtest_logreport as _no_skips_logreport
+
 CASES = Path(__file__).parent / "cases"
 
 
@@ -111,8 +115,9 @@ def pytest_collection_modifyitems(items):
 
 
 def pytest_runtest_logreport(report):
+    _no_skips_logreport(report)
     stage = report.nodeid.split("::")[0].removeprefix("tests/").removesuffix(".py")
-    s = _STAGES.setdefault(stage, {"passed": 0, "failed": 0, "skipped": 0, "xfailed": 0,
+    s = _STAGES.setdefault(stage, {"passed": 0, "failed": 0, "skipped": 0,
                                    "sum_s": 0.0, "t0": None, "t1": None})
     s["sum_s"] += report.duration
     now = time.time()
@@ -120,10 +125,7 @@ def pytest_runtest_logreport(report):
     s["t1"] = max(s["t1"] or now, now)
     dmg = dict(report.user_properties).get("damage")
     if report.when == "call" or (report.when == "setup" and report.outcome != "passed"):
-        if hasattr(report, "wasxfail"):
-            s["xfailed"] += 1
-        else:
-            s[report.outcome] += 1
+        s[report.outcome] += 1   # a skipped one also fails the run (no_skips.py)
         if dmg:
             _DAMAGE[report.nodeid] = (dmg, "caught" if report.outcome == "passed"
                                       else "NOT caught" if report.outcome == "failed"
@@ -135,10 +137,10 @@ def pytest_terminal_summary(terminalreporter):
         return
     w = terminalreporter
     w.section("CI stages")
-    w.line(f"{'stage':<22}{'passed':>7}{'failed':>7}{'skip':>6}{'xfail':>6}"
+    w.line(f"{'stage':<22}{'passed':>7}{'failed':>7}{'skip':>6}"
            f"{'test s':>9}{'wall s':>9}")
     for name, s in sorted(_STAGES.items(), key=lambda kv: kv[1]["t0"]):
-        w.line(f"{name:<22}{s['passed']:>7}{s['failed']:>7}{s['skipped']:>6}{s['xfailed']:>6}"
+        w.line(f"{name:<22}{s['passed']:>7}{s['failed']:>7}{s['skipped']:>6}"
                f"{s['sum_s']:>9.1f}{s['t1'] - s['t0']:>9.1f}")
     if _DAMAGE:
         w.section("damaged copies")

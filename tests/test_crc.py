@@ -151,10 +151,10 @@ def test_cli_bad_input(capsys, argv, named):
 def test_cli_subprocess():
     ok = subprocess.run([str(TRAPEZA), "crc", "--width", "16", "--poly", "0x1021",
                          "--init", "0xC6C6", "--refin", "--refout", "--message-hex",
-                         CHECK.hex()], capture_output=True, text=True, timeout=60)
+                         CHECK.hex()], capture_output=True, text=True, )
     assert ok.returncode == 0, ok.stderr
     assert ok.stdout.splitlines()[-1] == "0xBF05"
     bad = subprocess.run([str(TRAPEZA), "crc", "--width", "16", "--message-bits", "10x1"],
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True, )
     assert bad.returncode == 2
     assert "10x1" in bad.stderr and bad.stdout == ""

@@ -31,7 +31,7 @@ def test_cell_clean(name, R, T, sizing, tmp_path):
 @pytest.mark.spice
 @pytest.mark.parametrize("name", [n for n, s in CELLS.items() if s.kind == "logic"])
 def test_pex_netlist_has_r_and_c_and_loads(name, views_cache, tmp_path):
-    from trapeza.tools import pdk, run
+    from trapeza.tools import ngspice, pdk
     pex = views_cache(name) / f"{name}.pex.spice"
     text = pex.read_text()
     nr = len(re.findall(r"^R\S*\s", text, re.M))
@@ -45,5 +45,5 @@ def test_pex_netlist_has_r_and_c_and_loads(name, views_cache, tmp_path):
         *[f".include {m}/{f}.spice" for f in ("parameters_fet_tt", "parameters_res_nom",
                                               "parameters_cap_nom", "models_global", "models_fet")],
         f".include {pex}", ".control", "listing", "quit", ".endc", ".end"]))
-    out = run(["ngspice", "-b", deck.name], tmp_path, tmp_path / "load.log")
+    out = ngspice(deck)
     assert "error" not in out.lower()

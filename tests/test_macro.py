@@ -99,7 +99,6 @@ def test_wrong_phase_tap_is_caught(views_cache, tmp_path):
     assert cmp["crc"] != want
 
 
-@pytest.mark.slow
 @pytest.mark.spice
 def test_n16_fixed_macro_at_ss(views_cache, tmp_path):
     cmp, want = _proof(None, views_cache, 16, 0x1021, 0x6363, 8, "ss_100C_1v60", tmp_path,

@@ -35,7 +35,7 @@ def _sta(tmp_path, tcl: list[str]) -> str:
         pytest.fail("sta (OpenSTA) not on PATH")
     (tmp_path / "sta.tcl").write_text("\n".join(tcl) + "\n")
     p = subprocess.run(["sta", "-no_splash", "-exit", "sta.tcl"], cwd=tmp_path, text=True,
-                       capture_output=True, timeout=120)
+                       capture_output=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "Error" not in out and "Warning" not in out, out[-2000:]
     return out

@@ -49,7 +49,7 @@ def restorer_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e
     from string import Template as ST
 
     from trapeza.sim import BENCHES, corner, pc_pwl, subckt_ports
-    from trapeza.tools import pdk, run
+    from trapeza.tools import ngspice, pdk
     c = corner(corner_name)
     n = len(data)
     node = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "A": "a", "A_N": "a_n",
@@ -70,7 +70,7 @@ def restorer_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e
         loads="Cy y 0 10f\nCy_n y_n 0 10f", tstep=f"{T / 100:g}", tstop=f"{4 * n * T:g}",
         measures="\n".join(meas))
     (workdir / "r.spice").write_text(deck)
-    out = run(["ngspice", "-b", "r.spice"], workdir, workdir / "r.log")
+    out = ngspice(workdir / "r.spice")
     import re
     v = {k: float(x) for k, x in re.findall(r"^((?:late|mid)\d+)\s*=\s*(\S+)", out, re.M)}
     assert len(v) == 2 * n, out[-2000:]
@@ -103,7 +103,7 @@ def s2a_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e-9):
     from string import Template as ST
 
     from trapeza.sim import BENCHES, corner, pc_pwl, subckt_ports
-    from trapeza.tools import pdk, run
+    from trapeza.tools import ngspice, pdk
     c = corner(corner_name)
     n = len(data)
     pts = []
@@ -124,7 +124,7 @@ def s2a_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e-9):
         loads="Cy y 0 10f\nCy_n y_n 0 10f", tstep=f"{T / 100:g}", tstop=f"{4 * (n + 1) * T:g}",
         measures="\n".join(meas))
     (workdir / "s.spice").write_text(deck)
-    out = run(["ngspice", "-b", "s.spice"], workdir, workdir / "s.log")
+    out = ngspice(workdir / "s.spice")
     v = {k: float(x) for k, x in re.findall(r"^(y(?:_n)?\d+)\s*=\s*(\S+)", out, re.M)}
     assert len(v) == 2 * n, out[-2000:]
     return [(d, v[f"y{m}"], v[f"y_n{m}"]) for m, d in enumerate(data)], c.vdd

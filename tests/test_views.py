@@ -101,7 +101,7 @@ def test_opensta_reads_liberty_and_reports_every_arc(corner, tmp_path):
         tcl.append(f"report_checks -to [get_ports o{i}_Y] -format full -digits 4")
     (tmp_path / "sta.tcl").write_text("\n".join(tcl) + "\n")
     p = subprocess.run(["sta", "-no_splash", "-exit", "sta.tcl"], cwd=tmp_path, text=True,
-                       capture_output=True, timeout=120)
+                       capture_output=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "Error" not in out, out[-2000:]
     tables = read_tables(lib.read_text())

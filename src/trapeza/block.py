@@ -461,16 +461,13 @@ def write_config(d: Path, build: Path, netlist: Netlist, macros, fpl: dict, T: T
     return p
 
 
-def run_openroad(d: Path, timeout: int = 1800) -> dict:
+def run_openroad(d: Path) -> dict:
     """Run the flow; parse TRAPEZA_* lines. A failed run raises with the reason."""
     log = d / "openroad.log"
     with open(log, "w") as f:   # streamed, so a long run can be watched
-        try:
-            rc = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "block.tcl")],
-                                cwd=d, stdout=f, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, timeout=timeout).returncode
-        except subprocess.TimeoutExpired:
-            raise TrapezaError(f"openroad: no result after {timeout} s, see {log}") from None
+        rc = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "block.tcl")],
+                            cwd=d, stdout=f, stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL).returncode
     out = log.read_text()
     if rc != 0:
         why = re.findall(r"^TRAPEZA_FAIL (.*)$", out, re.M) or \
@@ -488,7 +485,7 @@ def run_openroad(d: Path, timeout: int = 1800) -> dict:
 
 # ----------------------------------------------------------------------------- merge, DRC, LVS
 def _magic(d: Path, tag: str, body: str, build: Path, names) -> str:
-    return magic._magic(d, tag, body, [cell_dir(build, n) for n in names], timeout=1800)
+    return magic._magic(d, tag, body, [cell_dir(build, n) for n in names])
 
 
 def merge_gds(d: Path, build: Path, names: list[str]) -> Path:

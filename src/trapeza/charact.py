@@ -39,7 +39,6 @@ import itertools
 import json
 import os
 import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -49,7 +48,7 @@ from string import Template as StrTemplate
 from . import TrapezaError
 from .cells import CELLS, CellSpec
 from .sim import BENCHES, corner, subckt_ports
-from .tools import pdk
+from .tools import ngspice, pdk
 
 # Characterized corners (Liberty, Verilog checks). fs_025C_1v80 and ff_n40C_1v95 are not
 # characterized yet (the run takes about an hour on 8 cores); every PFAL cell's truth table
@@ -472,18 +471,6 @@ def _summarise(spec: CellSpec, corner_name: str, per: dict[float, dict], vdd: fl
     return out
 
 
-def _ngspice(deck: Path, timeout: int = 3600) -> str:
-    """ngspice in batch, one thread (sessions run side by side instead)."""
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env, text=True,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL, timeout=timeout)
-    deck.with_suffix(".log").write_text(p.stdout)
-    if p.returncode != 0:
-        raise TrapezaError(f"ngspice failed (exit {p.returncode}), see {deck.with_suffix('.log')}")
-    return p.stdout
-
-
 def _session(spec, corner_name, netlists, workdir: Path, tag: str, ramps, loads, skews,
              vdd: float) -> dict[float, dict]:
     deck, b = make_bench(spec, corner_name, netlists, ramps, loads, skews)
@@ -494,8 +481,8 @@ def _session(spec, corner_name, netlists, workdir: Path, tag: str, ramps, loads,
     path = d / f"{spec.name}.{corner_name}.{tag}.spice"
     path.write_text(deck)
     try:
-        _ngspice(path)
-    except (TrapezaError, subprocess.TimeoutExpired) as e:
+        ngspice(path)
+    except TrapezaError as e:
         raise CharError(f"{spec.name} at {corner_name}: the extracted netlist did not "
                         f"simulate: {e}") from None
     per = {}

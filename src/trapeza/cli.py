@@ -66,7 +66,23 @@ def _add_celltable(sub):
     p.set_defaults(func=celltable.run_cli)
 
 
-def main(argv: list[str] | None = None) -> int:
+def _add_shortfalls(sub):
+    from . import shortfalls
+    p = sub.add_parser("shortfalls", help="the figures not met yet (docs/shortfalls.toml), "
+                       "each measured again now")
+    shortfalls.add_arguments(p)
+    p.set_defaults(func=shortfalls.run_cli)
+
+
+def _add_release(sub):
+    from . import release
+    p = sub.add_parser("release", help="bump the version and tag it; refused while "
+                       "docs/shortfalls.toml holds a row")
+    release.add_arguments(p)
+    p.set_defaults(func=release.run_cli)
+
+
+def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="trapeza", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     _add_crc(sub)
@@ -77,7 +93,13 @@ def main(argv: list[str] | None = None) -> int:
     _add_macro(sub)
     _add_latch(sub)
     _add_celltable(sub)
-    args = ap.parse_args(argv)
+    _add_shortfalls(sub)
+    _add_release(sub)
+    return ap
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = parser().parse_args(argv)
     try:
         return args.func(args) or 0
     except TrapezaError as e:

@@ -179,7 +179,7 @@ def simulate(pl: Plan, netlist: Path, steps: list[Step], corner_name: str, workd
                 path = node if node in ports else f"xlatch.{node}"
                 probes.append((cyc, i.name, k, path, t_mid))
     deck = workdir / f"{pl.name}.{c.name}.spice"
-    trace = run_probes(lines, probes, 4 * n_cyc * T, T, deck, timeout=1800)
+    trace = run_probes(lines, probes, 4 * n_cyc * T, T, deck)
     return {"trace": {k: tuple(v) for k, v in trace.items()}, "vdd": c.vdd, "deck": deck}
 
 

@@ -13,7 +13,7 @@ from string import Template as StrTemplate
 from . import TrapezaError
 from .cells import CellSpec
 from .sim import BENCHES, corner, pc_pwl, subckt_ports
-from .tools import pdk, run
+from .tools import ngspice, pdk
 
 SWING = 0.9   # stated swing of every PFAL cell in hold: hi >= 0.9 VDD, lo <= 0.1 VDD
 
@@ -51,7 +51,7 @@ def truth_check(spec: CellSpec, netlist: Path, corner_name: str, workdir: Path,
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{spec.name}.{c.name}.truth.spice"
     path.write_text(deck)
-    out = run(["ngspice", "-b", path.name], workdir, path.with_suffix(".log"))
+    out = ngspice(path)
     v = {k: float(x) for k, x in re.findall(r"^(y(?:_n)?\d+)\s*=\s*(\S+)", out, re.M)}
     if len(v) != 2 * n:
         raise TrapezaError(f"{spec.name} at {c.name}: ngspice gave {len(v)} of {2 * n} "

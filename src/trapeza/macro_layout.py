@@ -289,7 +289,7 @@ def flat_extract(d: Path, top: str, paths: list[Path]) -> Path:
     flat = f"{top}_flat"
     (d / f"{flat}.mag").unlink(missing_ok=True)
     magic._magic(d, "flatten", f"load {top}\nflatten {flat}\nload {flat}\nsave {flat}\n",
-                 paths, timeout=3000)
+                 paths)
     mag = d / f"{flat}.mag"
     if not mag.exists():
         raise TrapezaError(f"magic wrote no {mag.name}")
@@ -308,8 +308,7 @@ def flat_extract(d: Path, top: str, paths: list[Path]) -> Path:
     # <top>, like the plan's
     (fd / f"{top}.mag").write_text("\n".join(out) + "\n")
     mag.unlink()
-    magic._magic(fd, "extract", f"load {top}\n{magic.extract_tcl('ext')}{magic.rc_tcl(top, 'ext')}",
-                 timeout=3000)
+    magic._magic(fd, "extract", f"load {top}\n{magic.extract_tcl('ext')}{magic.rc_tcl(top, 'ext')}")
     magic.rc_netlist(fd, top, fd / f"{top}.rc.spice")
     return fd
 
@@ -363,7 +362,7 @@ def build_layout(pl: macro.Plan, build: Path, out: Path, T: Template = DEFAULT,
 lef write {top_name}.lef -hide
 {magic.extract_tcl("ext")}ext2spice lvs
 ext2spice -p ext -o {top_name}.lvs.spice
-""", paths, timeout=3000)
+""", paths)
     drc = magic.parse_drc(log, str(d / "check.log"))
     lap("magic drc, gds, extraction")
     if pex:

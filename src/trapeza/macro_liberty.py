@@ -53,10 +53,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import TrapezaError, macro
-from .charact import Wave, _ngspice
+from .charact import Wave
 from .macro import LEAD, PHASES, Plan, Stimulus
 from .sim import corner as get_corner, deck_head, subckt_ports
 from .slice_model import EXTERNAL_PHASE
+from .tools import ngspice
 
 REF_T = 25e-9           # the reference ramp of the cell Liberty
 REF_LOAD = 10e-15       # on every CRC output rail (the cells' reference load)
@@ -149,12 +150,10 @@ def _finish(lines: list[str], ports: list[str], pl: Plan, tstop: float, T: float
 
 def _run_deck(text: str, workdir: Path, vectors: list[str]) -> Wave:
     workdir.mkdir(parents=True, exist_ok=True)
-    # one thread per ngspice: the runs go side by side (ngspice reads ./.spiceinit)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
     (workdir / "wave.txt").unlink(missing_ok=True)
     deck = workdir / "deck.spice"
     deck.write_text(text)
-    _ngspice(deck)
+    ngspice(deck)
     if not (workdir / "wave.txt").exists():
         raise TrapezaError(f"ngspice wrote no waveform, see {deck.with_suffix('.log')}")
     return Wave(workdir / "wave.txt", vectors)

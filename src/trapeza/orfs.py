@@ -76,7 +76,7 @@ def def2stream(d: Path, top: str, def_path: Path, gds: list[Path], lyt: Path) ->
            "-rd", f"out_file={out}", "-rd", f"tech_file={lyt}", "-rd", "layer_map=",
            "-r", str(flow_home() / "util" / "def2stream.py")]
     p = subprocess.run(cmd, cwd=d, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL, text=True, timeout=600)
+                       stdin=subprocess.DEVNULL, text=True)
     log.write_text(p.stdout)
     if bad := merge_errors(p.stdout):
         raise TrapezaError(f"klayout merge: {'; '.join(bad)} (see {log})")

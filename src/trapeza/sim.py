@@ -11,7 +11,7 @@ from pathlib import Path
 from string import Template as StrTemplate
 
 from . import TrapezaError
-from .tools import pdk, run
+from .tools import ngspice, pdk
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 
@@ -54,7 +54,7 @@ def deck_head(title: str, c: Corner, netlist: Path, ports: list[str],
 
 
 def run_probes(lines: list[str], probes: list[tuple], tstop: float, T: float,
-               deck: Path, timeout: int = 3600) -> dict:
+               deck: Path) -> dict:
     """Finish a deck whose circuit is `lines` with a transient to `tstop` that reads each
     probe (cycle, inst, rail k, node path, time), run it, and return
     {(cycle, inst): [v_rail0, v_rail1]}. A probe ngspice did not report is an error."""
@@ -66,8 +66,7 @@ def run_probes(lines: list[str], probes: list[tuple], tstop: float, T: float,
     lines += ["quit", ".endc", ".end"]
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text("\n".join(lines) + "\n")
-    out = run(["ngspice", "-b", deck.name], deck.parent, deck.with_suffix(".log"),
-              timeout=timeout)
+    out = ngspice(deck)
     vals = dict(re.findall(r"^(p\d+)\s*=\s*(\S+)", out, re.M))
     if len(vals) != len(probes):
         raise TrapezaError(f"{deck.name}: ngspice gave {len(vals)} of {len(probes)} probes, "
@@ -134,7 +133,7 @@ def hold_check(netlist: Path, cell: str, function, corner_name: str, workdir: Pa
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{cell}.{c.name}.hold.spice"
     path.write_text(deck)
-    out = run(["ngspice", "-b", path.name], workdir, path.with_suffix(".log"))
+    out = ngspice(path)
     vals = dict(re.findall(r"^(y(?:_n)?_[hi]\d+)\s*=\s*(\S+)", out, re.M))
     if len(vals) != 4 * n:
         raise TrapezaError(f"{cell} at {c.name}: ngspice gave {len(vals)} of {4 * n} samples, "

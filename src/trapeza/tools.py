@@ -26,11 +26,28 @@ def check_tools() -> None:
     pdk()
 
 
-def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 600) -> str:
+# Runs are bounded by what they are asked to do (a deck's cycles, a layout's cells), not by
+# seconds: a wall-clock limit would pass or fail a run by the machine's load.
+def run(cmd: list[str], cwd: Path, log: Path, env: dict | None = None) -> str:
     """Run a tool, keep its output in `log`, return it. A tool that crashes is an error."""
     p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL, text=True, timeout=timeout)
+                       stdin=subprocess.DEVNULL, text=True, env=env)
     log.write_text(p.stdout)
     if p.returncode != 0:
         raise TrapezaError(f"{cmd[0]} failed (exit {p.returncode}), see {log}")
     return p.stdout
+
+
+# One thread per ngspice run, set here and nowhere else: runs go side by side instead (one
+# per core), and a result does not depend on how OpenMP splits the device evaluation.
+# ngspice built with OpenMP takes 2 threads unless `num_threads` is set before the circuit
+# loads, which is what a .spiceinit beside the deck does (ngspice reads it from its cwd).
+NGSPICE_INIT = "set num_threads=1\n"
+
+
+def ngspice(deck: Path) -> str:
+    """ngspice in batch on `deck`, in its folder, one thread; the output goes to
+    <deck>.log and is returned. A non-zero exit is an error naming the log."""
+    (deck.parent / ".spiceinit").write_text(NGSPICE_INIT)
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    return run(["ngspice", "-b", deck.name], deck.parent, deck.with_suffix(".log"), env)

@@ -13,14 +13,14 @@ from ..tools import pdk, run
 LEF_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
-def _magic(workdir: Path, tag: str, body: str, paths=(), timeout: int = 600) -> str:
+def _magic(workdir: Path, tag: str, body: str, paths=()) -> str:
     """Run `body` in batch Magic (kit magicrc) from workdir, with `paths` added to the
     cell search path; returns the output (also in <tag>.log)."""
     script = workdir / f"{tag}.tcl"
     script.write_text("".join(f"addpath {p}\n" for p in paths) + body + "\nquit -noprompt\n")
     rc = pdk() / "libs.tech" / "magic" / "sky130A.magicrc"
     return run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-               workdir, workdir / f"{tag}.log", timeout=timeout)
+               workdir, workdir / f"{tag}.log")
 
 
 def drc_tcl(cell: str) -> str:
@@ -57,23 +57,21 @@ def drc(workdir: Path, cell: str, gds: bool = True) -> dict:
     return parse_drc(out, str(workdir))
 
 
-def gds_drc(gds: Path, top: str, timeout: int = 1800) -> dict:
+def gds_drc(gds: Path, top: str) -> dict:
     """drc(full) on `top` of a GDS read into Magic: parse_drc's dict. Magic runs in the
     GDS's folder with no cell path added, so every cell comes from the GDS; give the GDS
     a folder of its own when another layout of the same cells (.mag, ext/) is about."""
-    out = _magic(gds.parent, f"drc_{gds.stem}", f"gds read {gds.name}\n" + drc_tcl(top),
-                 timeout=timeout)
+    out = _magic(gds.parent, f"drc_{gds.stem}", f"gds read {gds.name}\n" + drc_tcl(top))
     return parse_drc(out, str(gds))
 
 
-def gds_extract(gds: Path, top: str, timeout: int = 1800) -> Path:
+def gds_extract(gds: Path, top: str) -> Path:
     """`top` of a GDS read into Magic (as in gds_drc), extracted for LVS (ext2spice lvs)
     into <gds stem>.lvs.spice beside the GDS."""
     spice = gds.with_name(f"{gds.stem}.lvs.spice")
     spice.unlink(missing_ok=True)
     _magic(gds.parent, f"extract_{gds.stem}", f"gds read {gds.name}\nload {top}\n"
-           f"{extract_tcl('ext')}ext2spice lvs\next2spice -p ext -o {spice.name}\n",
-           timeout=timeout)
+           f"{extract_tcl('ext')}ext2spice lvs\next2spice -p ext -o {spice.name}\n")
     if not spice.exists():
         raise TrapezaError(f"magic wrote no {spice.name} for {gds}")
     return spice
