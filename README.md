@@ -9,12 +9,29 @@ leaf cells (`trapeza_pfal`), verified through Magic, KLayout, netgen and ngspice
 make          # every cell with its views (DRC/LVS checked) and the default macro (n=16), routed and checked
 make test     # all tests, tool checks included, 2 jobs
 make block    # OpenROAD block with every row cell: route, merged-GDS DRC and LVS (docs/block.md)
+make shortfalls  # the figures not met yet, each measured again now (docs/shortfalls.md)
 ```
 
-Both create `.venv` and install the Python packages pinned in `pyproject.toml` (pytest,
-pytest-xdist; the package itself has no dependencies). Magic, netgen, ngspice and KLayout
-must be on PATH and `$PDK_ROOT/sky130A` must exist; otherwise a one-line error names what is
-missing. `make help` lists the targets. `.ci/run` runs `make test`.
+Both create `.venv` and install the Python packages pinned in `pyproject.toml` (klayout;
+for the tests pytest, pytest-xdist and matplotlib). Magic, netgen, ngspice, KLayout,
+OpenROAD, OpenSTA and Icarus must be on PATH and `$PDK_ROOT/sky130A` must exist; otherwise a
+one-line error names what is missing. `make help` lists the targets.
+
+**What is not met yet** is in one list, `docs/shortfalls.toml` (rendered as
+`docs/shortfalls.md`): each figure with its target, the brief line or issue it comes from,
+the value measured now and the command that measures it. Every row has a probe
+(`trapeza shortfalls --measure ID`) and a test fails when a committed value no longer
+matches it. CI prints the list, with its count, at the end of every run. `make release`
+(version bump and tag) refuses with one line naming the rows while the list holds one.
+Nothing in the suite is skipped: a run in which a test is skipped, expected to fail or
+deselected fails (`tests/no_skips.py`).
+
+**CI** (`.ci/run`, on a clean clone): sets HOME to a new empty folder, installs its Debian
+packages (one `apt-get update`, then `apt-get install -y make git`), checks the machine's
+tools on PATH, runs `make test JOBS=2`, then prints the list. Every ngspice run goes
+through `tools.ngspice` (one thread: a `.spiceinit` with `num_threads=1` beside the deck),
+each test worker has its own run folders (pytest's tmp_path), random draws have fixed
+seeds, and no run is limited in seconds (tests/test_ci_rules.py checks each of these).
 
 The default macro (n=16, poly 0x1021, init 0x6363, `trapeza macro --layout --rc --liberty`) is
 built as its plan (structural Verilog, the LVS schematic, tiles, `report.md` in
@@ -30,7 +47,8 @@ polynomial programmed into the same layout at tt: every gate read in every cycle
 slice model and the CRC is the reference; the same n=8 and n=16 layouts extracted flat with
 wire resistance and capacitance (R+C) give the reference CRC at tt and ss (`docs/macro.md`). The enable latch (`trapeza latch`,
 `docs/latch.md`) is a four-phase loop of existing cells, proven in ngspice and routed clean.
-Not built yet: the latch-array message buffer and the static CMOS comparison.
+Not built yet: the latch-array message buffer, the static CMOS comparison and the energy
+sweep (docs/shortfalls.md).
 
 `make views` characterizes every logic cell with ngspice on its extracted R+C netlist at five
 corners and rewrites the committed `views/trapeza_pfal/` (Liberty per corner, Verilog models
@@ -69,6 +87,8 @@ by KLayout (docs/macro.md, docs/block.md).
 - `src/trapeza/sim.py`, `benches/` — ngspice benches on the extracted netlists.
 - `src/trapeza/crc.py`, `slice_model.py` — the CRC reference models (`trapeza crc ...`),
   `docs/crc-model.md` for the timing, `tests/cases/` for the vectors.
+- `src/trapeza/shortfalls.py`, `release.py` — the list of figures not met and its probes;
+  `make release`.
 
 ## CRC reference
 
