@@ -110,13 +110,24 @@ def test_no_limit_in_seconds_and_every_draw_seeded():
                       r"sample|getrandbits|seed)\(", r"np\.random\.(?!default_rng\(\d)"]) == []
 
 
-def test_every_fixture_a_test_reads_is_committed():
+def _hidden(root: Path) -> list[str]:
+    """Files under tests/cases and tests/fixtures that an ignore pattern hides from git."""
+    return subprocess.run(["git", "ls-files", "--others", "--ignored", "--exclude-standard",
+                           "tests/cases", "tests/fixtures"], cwd=root, capture_output=True,
+                          text=True, check=True).stdout.split()
+
+
+def test_every_fixture_a_test_reads_is_committed(tmp_path):
+    assert _hidden(REPO) == []
+    # the check sees a fixture that the project's .gitignore would hide (*.def, *.log ...)
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
+    (tmp_path / ".gitignore").write_text((REPO / ".gitignore").read_text())
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    for f in ("routed.def", "run.log", "crc.json"):
+        (tmp_path / "tests" / "cases" / f).write_text("x\n")
+    assert _hidden(tmp_path) == ["tests/cases/routed.def", "tests/cases/run.log"]
     tracked = set(subprocess.run(["git", "ls-files", "tests"], cwd=REPO, capture_output=True,
                                  text=True, check=True).stdout.split())
-    ignored = subprocess.run(["git", "ls-files", "--others", "--ignored", "--exclude-standard",
-                              "tests/cases", "tests/fixtures"], cwd=REPO, capture_output=True,
-                             text=True, check=True).stdout.split()
-    assert ignored == []
     for d in ("cases", "fixtures"):
         files = [p for p in (TESTS / d).rglob("*") if p.is_file()]
         assert files
