@@ -9,6 +9,9 @@ rail is the energy of one whole power-clock cycle (fJ, both rails loaded with th
 booked on the rail that rises: exactly one rail of each dual-rail output rises per cycle.
 Output falls happen on the PC falling edge (recovery) and are not timing arcs here: the rail
 that was high keeps a residual (reported in the header) because the pfet bulks sit on DC VPWR.
+default_fanout_load 1: each input counts once against an SDC max_fanout (OpenSTA counts an
+input with no fanout_load as 0, so no fanout limit could be broken), as the kit's own
+sky130_fd_sc_hd Liberty does.
 """
 from __future__ import annotations
 
@@ -85,6 +88,7 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
          "  slew_lower_threshold_pct_fall : 10 ;", "  slew_upper_threshold_pct_fall : 90 ;",
          "  slew_derate_from_library : 0.8 ;",
          "  default_max_transition : %.4f ;" % (ramps[-1] * NS),
+         "  default_fanout_load : 1.0 ;",
          "  nom_process : 1 ;", f"  nom_temperature : {temp:g} ;", f"  nom_voltage : {vdd:g} ;",
          f"  operating_conditions ({corner}) {{",
          f"    process : 1 ; temperature : {temp:g} ; voltage : {vdd:g} ;", "  }",
