@@ -4,6 +4,7 @@ against GDS pins (KLayout); the OpenROAD block merged twice, by Magic and as
 OpenROAD-flow-scripts merges it (KLayout, issue 15), each with DRC in both decks and
 netgen LVS, and a damaged copy (a PC via1 moved to the wrong phase stripe) that must fail
 LVS in both merges."""
+import dataclasses
 import re
 import shutil
 import time
@@ -14,7 +15,8 @@ import pytest
 from trapeza import TrapezaError, block, orfs
 from trapeza.build import cell_dir, write_site_lef
 from trapeza.cells import CELLS, LIB
-from trapeza.verify import lefpins
+from trapeza.tech import timing
+from trapeza.verify import lefpins, sdc
 
 LOGIC = [n for n, s in CELLS.items() if s.kind == "logic"]
 WITH_LOGIC = [n for n, s in CELLS.items() if s.kind != "template"]
@@ -75,10 +77,10 @@ def test_netlist_uses_every_row_cell_on_its_phase():
 
 
 def test_sdc_has_four_clocks_a_quarter_period_apart():
-    sdc = block.gen_sdc(40)
-    rise = [float(m) for m in re.findall(r"-waveform \{(\S+) ", sdc)]
+    text = block.gen_sdc(dataclasses.replace(timing.load(), period_ns=40))
+    rise = [float(m) for m in re.findall(r"-waveform \{(\S+) ", text)]
     assert rise == [0, 10, 20, 30]
-    assert all(f"[get_ports PC{k}]" in sdc for k in range(4))
+    assert all(f"[get_ports PC{k}]" in text for k in range(4))
 
 
 def test_verilog_to_spice_keeps_port_order_and_marks_open_pins():
@@ -214,6 +216,9 @@ def test_block_routes_clean_and_matches(routed, capsys, T, tmp_path):
               f"Magic DRC {rep['magic_drc']}, KLayout DRC {rep['klayout_drc']}, LVS {rep['lvs']}; "
               f"KLayout merge: Magic DRC {km['magic_drc']}, KLayout DRC {km['klayout_drc']}, "
               f"LVS {km['lvs']}; wall {rep['_test_wall_s']} s {rep['seconds']}")
+        for c, r in rep["sta"].items():
+            print(f"[block] STA {c} (RC {r['rc']}): WNS {r['wns_ns']} ns, hold {r['whs_ns']} ns,"
+                  f" violations {r['violations']}, worst {r['worst']}")
     assert set(rep["instances"]) == set(CELLS)
     assert rep["route_drc"] == 0
     assert rep["lvs"] == "match"
@@ -232,7 +237,19 @@ def test_block_routes_clean_and_matches(routed, capsys, T, tmp_path):
     assert km["magic_drc"] == 0, (km["magic_drc_why"], km["magic_drc_at"][:5])
     assert km["klayout_drc"] == 0, (km["klayout_drc_why"], km["klayout_drc_at"][:5])
     assert km["lvs"] == "match"
-    # OpenSTA on every committed Liberty corner, four clocks a ramp apart: met
-    libs = sorted(p.stem for p in block.find_libs(block.REPO))
-    assert libs and sorted(rep["sta"]) == libs, rep["sta"]
-    assert all(r["wns_ns"] >= 0 for r in rep["sta"].values()), rep["sta"]
+    # OpenSTA on every committed Liberty corner with the SPEF of the RC corner the timing
+    # spec pairs it with (OpenRCX on the routed block), the spec's SDC: met, within limits
+    spec = timing.load()
+    corners = {block.lib_corner(p) for p in block.find_libs(block.REPO)}
+    assert corners and set(rep["sta"]) == corners == set(spec.corners), rep["sta"]
+    for c, r in rep["sta"].items():
+        rc = spec.corners[c]
+        assert (r["rc"], r["spef"]) == (rc, f"{block.TOP}.{rc}.spef"), (c, r)
+        assert f"read_spef {r['spef']}\n" in (out / f"sta_{c}.tcl").read_text()
+        assert (out / r["spef"]).read_text().count("*D_NET") > 0, r["spef"]
+        assert set(r["unannotated"]) <= set(block.SPECIAL), (c, r["unannotated"])
+        assert r["violations"] == {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0}, (c, r)
+        assert r["wns_ns"] >= 0 and r["whs_ns"] >= 0, (c, r)
+    # the independent checker: the SDC STA read and its pairing equal the spec
+    assert sdc.flow_diffs(out, spec) == [] == rep["timing_spec_diffs"]
+    assert block.failures(rep) == []

@@ -64,5 +64,8 @@ puts "TRAPEZA_ROUTE_DRC $drc"
 write_def $cfg(top).def
 write_db $cfg(top).odb
 write_verilog -include_pwr_gnd $cfg(top).final.v
+# STA's netlist: no power pins and no tap/fill/decap, else VPWR and VGND count as nets with
+# hundreds of loads (max_fanout) and the physical cells as black boxes
+write_verilog -remove_cells $cfg(physical) $cfg(top).sta.v
 trapeza_report
 if {$drc > 0} { fail "detailed route left $drc DRC violations (route_drc.rpt)" }
