@@ -16,7 +16,9 @@
    Pins follow the dual-rail convention: inputs X and X_N, outputs Y and Y_N, PC, VPWR,
    VGND, VPB (tied to VPWR), VNB (tied to VGND). A cell whose LEF breaks it is reported
    with its name and the pins in question, and the flow stops.
-2. **SDC** (`gen_sdc`): PC0..PC3 are four clocks of one period a quarter period apart.
+2. **SDC** (`gen_sdc`): PC0..PC3 are four clocks of one period a quarter period apart;
+   every value comes from the timing spec `src/trapeza/tech/timing.toml`
+   ([below](#timing-sign-off-the-spec-parasitics-sta)).
 3. **OpenROAD** (`src/trapeza/flow/block.tcl`): the sky130 tech LEF, our
    `trapeza_pfal.site.lef` (SITE `trapeza_site` 0.46 x 5.44) and the cell LEFs that Magic
    wrote; `initialize_floorplan` on `trapeza_site` (odd rows MX); the phase and rail grid
@@ -40,16 +42,21 @@
    OpenROAD-flow-scripts merges it (KLayout, from the DEF and the cells' GDS), into
    `build/block/klayout/`, with the same checks: Magic `drc(full)` and the kit deck on its
    GDS, and LVS against the same reference. See [below](#the-klayout-merge-as-orfs-merges).
-7. **STA**: OpenSTA reads each Liberty file found under `views/trapeza_pfal/*.lib`
-   (issue 4), the routed Verilog and the SDC, and reports timing per corner. With no
-   Liberty there yet, the step is skipped with a message in the report.
+7. **Parasitics and STA**: OpenRCX extracts the routed block once per RC corner the
+   committed Liberty corners use, and OpenSTA times each Liberty corner
+   (`views/trapeza_pfal/lib/*.lib`, issue 4) with the SPEF of the RC corner the spec pairs it
+   with, the SDC, derates and limits ([below](#timing-sign-off-the-spec-parasitics-sta)).
 
 `build/block/report.json` holds the numbers: instances per cell, rows, die and core, cell
 area, phase vias, worst tap distance, route DRC, Magic and KLayout DRC counts by rule,
 LVS result, the same for the KLayout merge under `"klayout_merge"` (`magic_drc`,
-`klayout_drc`, their rules and first 50 locations, `lvs`, `pin_only`), STA, and the time
-of each step. `trapeza block` ends with one line per merge (Magic DRC, KLayout DRC, LVS)
-and exits non-zero if either merge has a DRC error or no LVS match.
+`klayout_drc`, their rules and first 50 locations, `lvs`, `pin_only`), STA per corner
+(`"sta"`: the Liberty, RC corner and SPEF it read, WNS, worst hold slack, violations of each
+limit, the worst use of each limit, drivers without parasitics), the spec check's
+differences (`"timing_spec_diffs"`), and the time of each step. `trapeza block` ends with
+one line per merge (Magic DRC, KLayout DRC, LVS) and one per STA corner, and exits non-zero
+if either merge has a DRC error or no LVS match, or any corner has a negative slack, a
+limit violation, a signal net without parasitics, or the spec check a difference.
 
 ## The KLayout merge, as ORFS merges
 
@@ -153,7 +160,87 @@ strip. Sites mirror onto sites, so the contacts of two rows coincide and merge. 
 have no contacts (only rails). Before this, contacts off the site grid gave 58 Magic and 62
 KLayout errors on the merged block; now both are 0 and the test asserts it.
 
-OpenSTA reads every committed Liberty corner (views/trapeza_pfal/lib) with the SDC at the
-Liberty's reference ramp (period 4 x 25 ns, clock transition 25 ns); the test asserts a
-non-negative worst slack at each corner. s2a_1 and restore_1 have no Liberty yet (they are
-drivers, not characterized), so STA treats them as black boxes.
+## Timing sign-off: the spec, parasitics, STA
+
+**The spec** (issue 16): `src/trapeza/tech/timing.toml`, read by `trapeza.tech.timing.load()`
+(package data; a missing, unknown or ill-typed value is one error naming its key), holds
+every value the block's timing is signed off with, each with where it comes from. It names
+no cell, port or flow, so a second flow (the static CMOS reference of issue 21) reads the
+same file.
+
+| value | spec | from |
+|---|---|---|
+| clock period | 100 ns | 4 x `charact.REF_RAMP` (evaluate, hold, recover, idle) |
+| clock transition | 25 ns | the PC ramp `REF_RAMP`, the Liberty's reference point |
+| input delay | 6 ns | >= the largest cell_rise at the reference ramp in any committed Liberty (5.71 ns, ss) |
+| output delay | 6.5 ns | >= the largest setup at the reference ramp in any committed Liberty (6.21 ns, ff) |
+| derate early / late | 0.95 / 1.05 | on-chip variation on every cell and net delay (chosen, not measured) |
+| max transition | 250 ns | the largest ramp index (`TABLE_RAMPS`): STA never extrapolates |
+| max capacitance | 0.02 pF | the largest load index (`TABLE_LOADS`), each output's max_capacitance |
+| max fanout | 5 | floor(0.02 pF / the largest data-pin capacitance, 3.96 fF: mux2_1 S_N at ff) |
+| RC corners | min, nom, max | the kit's `libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.calibre` |
+| pairs | tt, sf, fs -> nom; ss -> max; ff -> min | slow devices with the most wire R and C, fast with the least; the skewed corners vary the FETs, not the wires |
+
+The calibre-fitted OpenRCX rules are the ones the kit's own OpenLane config picks when they
+exist; the `.spef_extractor` ones give about half the capacitance. The Liberty files carry
+`default_fanout_load : 1.0` (as the kit's sky130_fd_sc_hd does): OpenSTA counts an input
+with no fanout_load as 0, so without it no max_fanout could be broken.
+
+**The flow.** `gen_sdc` writes the SDC from the spec: `set_units -time ns -capacitance pF`
+(OpenSTA warns if a Liberty has other units), the four clocks, `set_clock_transition`,
+`set_input_delay` on the primary inputs (from PC3, the phase before stage 0) and
+`set_output_delay` on the outputs (to PC0), `set_timing_derate -early` and `-late`, and
+`set_max_transition`, `set_max_capacitance`, `set_max_fanout` on the design. After the
+merges, `sta_plan` writes one OpenRCX script per RC corner in use (`rcx_<rc>.tcl`: `read_db`,
+`define_process_corner -ext_model_index 0 <rc>`, `extract_parasitics -ext_model_file
+<rules>`, `write_spef trapeza_block.<rc>.spef`, as ORFS's final report extracts) and one
+OpenSTA script per Liberty corner (`sta_<corner>.tcl`). STA reads `trapeza_block.sta.v`,
+which block.tcl writes without power pins and without the tap, fill and decap cells (as
+ORFS writes its final netlist): with them VPWR and VGND would be nets of hundreds of loads.
+Each corner reports WNS (setup), worst hold slack, `sta::max_{slew,capacitance,fanout}
+_violation_count` and the drivers left without parasitics
+(`report_parasitic_annotation`): only the special nets PC0..PC3 (ideal clocks) and VPWR,
+VGND may be.
+
+**The check** (`trapeza.verify.sdc`) is independent of the generator: it reads the SDC every
+STA script read (as written, or as OpenSTA's `write_sdc` writes it back) and compares every
+value with the spec: each clock's period and waveform (clock i of n rises at i/n of the
+period), the clock transition of every clock, each IO delay and that its clock exists, one
+early and one late derate on all delays, each limit once on the whole design, the units; a
+command the spec does not cover (a false path, say) is a difference too. From the scripts in
+the flow's folder it follows each Liberty corner to the SPEF its STA read and to the rule
+file the OpenRCX script that wrote that SPEF used, and compares with the spec's pair. It
+returns one line per difference; the flow records them and fails on any.
+
+**Today** (every corner met, no violation, every signal net annotated; `report.json`):
+
+| Liberty corner | RC | WNS (ns) | worst hold slack (ns) | violations slew / cap / fanout | worst slew, cap, fanout |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | nom | 12.851 | 68.432 | 0 / 0 / 0 | 28.19 ns, 11.3 fF, 2 |
+| ss_100C_1v60 | max | 13.026 | 62.722 | 0 / 0 / 0 | 28.22 ns, 11.6 fF, 2 |
+| ff_n40C_1v95 | min | 12.804 | 68.404 | 0 / 0 / 0 | 28.18 ns, 10.9 fF, 2 |
+| sf_025C_1v80 | nom | 15.692 | 66.893 | 0 / 0 / 0 | 28.20 ns, 11.4 fF, 2 |
+| fs_025C_1v80 | nom | 12.867 | 68.753 | 0 / 0 / 0 | 28.19 ns, 11.1 fF, 2 |
+
+WNS is set by the input paths at four corners: 25 ns from PC3 to PC0, less the 6 ns input
+delay and the capturing gate's setup (6.21 ns at ff); at sf, whose setup is negative, by a
+stage-to-stage path. Stage to stage (PC_s to PC_s+1) the worst slack without parasitics or
+derates, and with both, is 17.42 -> 17.00 ns (tt), 16.33 -> 14.66 (ss), 17.86 -> 17.34 (ff),
+16.49 -> 15.69 (sf), 16.67 -> 15.43 (fs). The worst capacitance is on the primary input
+in3_n (pins and wire); the worst slew is an output's own transition at the 25 ns ramp.
+OpenRCX takes about 0.5 s for the three corners and STA 0.4 s for the five.
+s2a_1 and restore_1 have no Liberty yet (they are drivers, not characterized), so STA
+treats them as black boxes.
+
+**Tests**: `tests/test_timing_spec.py` (no tool): the spec's period is 4 x `REF_RAMP`, its
+corners are `charact.CORNERS`, its limits fit the committed Liberty's largest indices and its
+IO delays cover the Liberty's delays and setups; the generated SDC and the scripts `sta_plan`
+writes match the spec, and so does the SDC as `write_sdc` writes it
+(`tests/cases/timing/write_sdc_form.sdc`); damaged copies each fail naming what differs
+(period +1 % and -1 %, one clock's period, a phase moved, derates swapped, each limit just
+past its value, the clock transition and each IO delay 1 % off, an undefined clock, an extra
+constraint, other units; a corner read with another RC corner's SPEF, a SPEF extracted with
+the wrong rules, a corner or a SPEF missing, the spec pairing changed); bad spec input is one
+line naming its key. `tests/test_block.py` asserts on the routed block that each corner read
+its paired SPEF, has no violation, non-negative WNS and hold slack, and that the check
+returns no difference.
