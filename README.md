@@ -76,6 +76,9 @@ by KLayout (docs/macro.md, docs/block.md).
 ## Layout of the code
 
 - `src/trapeza/tech/rules.py` — the one rule table (nm, each value beside its rule ID).
+- `src/trapeza/tech/timing.toml` — the one timing spec of every flow (period, IO delays,
+  derates, limits, Liberty-corner to RC-corner pairs); `verify/sdc.py` compares a flow's SDC
+  and STA scripts with it (docs/block.md, "Timing sign-off").
 - `src/trapeza/template.py` — site, tracks, rails, power-clock tracks; see `docs/template.md`.
 - `sizing/trapeza_pfal.toml` — the sizing table (input file, W/L per cell and drive).
 - `src/trapeza/cells/` — generators (plain functions of rules, template, sizing) and the registry.
