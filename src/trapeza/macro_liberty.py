@@ -529,6 +529,7 @@ def render(pl: Plan, d: dict, area: float) -> str:
          "  slew_lower_threshold_pct_fall : 10 ;", "  slew_upper_threshold_pct_fall : 90 ;",
          "  slew_derate_from_library : 0.8 ;",
          f"  default_max_transition : {T * NS:.4f} ;",
+         "  default_fanout_load : 1.0 ;",   # as the cells' (writers/liberty.py)
          "  nom_process : 1 ;", f"  nom_temperature : {temp:g} ;", f"  nom_voltage : {vdd:g} ;",
          f"  operating_conditions ({corner}) {{",
          f"    process : 1 ; temperature : {temp:g} ; voltage : {vdd:g} ;", "  }",
