@@ -158,16 +158,21 @@ def _transitions(cmds, clocks: list[str], spec: TimingSpec) -> list[str]:
     return bad
 
 
+def _each(cmds, cmd: str, bad: list[str]):
+    """(command, options, positionals, value) of every `cmd`; none at all is a difference."""
+    found = [c for c in cmds if c[0] == cmd]
+    if not found:
+        bad.append(f"no {cmd}")
+    for c in found:
+        opts, pos = split_args(c)
+        yield c, opts, pos, _val(pos)
+
+
 def _io(cmds, clocks: list[str], spec: TimingSpec) -> list[str]:
     bad = []
     for cmd, want in (("set_input_delay", spec.input_delay_ns),
                       ("set_output_delay", spec.output_delay_ns)):
-        found = [c for c in cmds if c[0] == cmd]
-        if not found:
-            bad.append(f"no {cmd}")
-        for c in found:
-            opts, pos = split_args(c)
-            v = _val(pos)
+        for _, opts, pos, v in _each(cmds, cmd, bad):
             clk = names(opts["-clock"])[0] if isinstance(opts.get("-clock"), str) else None
             if v is None or not _same(v, want):
                 bad.append(f"{cmd} {_g(v)} ns on {pos[-1] if pos else '?'}, spec {_g(want)} ns")
@@ -203,12 +208,7 @@ def _limits(cmds, spec: TimingSpec) -> list[str]:
     bad = []
     for cmd, key, unit in LIMITS:
         want = getattr(spec, key)
-        found = [c for c in cmds if c[0] == cmd]
-        if not found:
-            bad.append(f"no {cmd}")
-        for c in found:
-            opts, pos = split_args(c)
-            v = _val(pos)
+        for c, opts, pos, v in _each(cmds, cmd, bad):
             if v is None or not _same(v, want):
                 bad.append(f"{cmd} {_g(v)}{unit}, spec {_g(want)}{unit}")
             if opts or [w for w in pos if not _is_num(w)] != ["[current_design]"]:
