@@ -50,9 +50,8 @@ from .cells import CELLS, CellSpec
 from .sim import BENCHES, corner, subckt_ports
 from .tools import ngspice, pdk
 
-# Characterized corners (Liberty, Verilog checks). fs_025C_1v80 and ff_n40C_1v95 are not
-# characterized yet (the run takes about an hour on 8 cores); every PFAL cell's truth table
-# at fs is proven in tests/test_sim.py. `trapeza views --corners ...` runs any of these.
+# Characterized corners (Liberty, Verilog checks), each paired with an RC corner in
+# tech/timing.toml. `trapeza views --corners ...` runs any of these.
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "sf_025C_1v80", "fs_025C_1v80", "ff_n40C_1v95")
 ALL_CORNERS = CORNERS
 DRIVER = "trapeza_pfal__buf_1"
