@@ -262,18 +262,23 @@ probe("liberty-bench")(_file_absent(
 
 
 # ----------------------------------------------------------------------------- reports
-def stale(rows: list[Row], root: Path = REPO) -> list[str]:
-    """Rows whose committed value differs from what their probe reads now."""
-    bad = []
+def measure_all(rows: list[Row], root: Path = REPO) -> dict[str, str | TrapezaError]:
+    """Each row's probe run once: its value now, or the error it raised."""
+    now: dict[str, str | TrapezaError] = {}
     for r in rows:
         try:
-            now = measure(r.id, root)
+            now[r.id] = measure(r.id, root)
         except TrapezaError as e:
-            bad.append(f"{r.id}: {e}")
-            continue
-        if now != r.measured:
-            bad.append(f"{r.id}: committed '{r.measured}', measured now '{now}'")
-    return bad
+            now[r.id] = e
+    return now
+
+
+def stale(rows: list[Row], root: Path = REPO, now: dict | None = None) -> list[str]:
+    """Rows whose committed value differs from what their probe reads now."""
+    now = now or measure_all(rows, root)
+    return [f"{r.id}: {now[r.id]}" if isinstance(now[r.id], TrapezaError) else
+            f"{r.id}: committed '{r.measured}', measured now '{now[r.id]}'"
+            for r in rows if now[r.id] != r.measured]
 
 
 def render_md(rows: list[Row]) -> str:
@@ -291,17 +296,16 @@ def render_md(rows: list[Row]) -> str:
     return "\n".join(out) + "\n"
 
 
-def render_text(rows: list[Row], root: Path = REPO) -> str:
+def render_text(rows: list[Row], root: Path = REPO, now: dict | None = None) -> str:
     """The list as CI prints it: each row measured again now, a stale row flagged."""
+    now = now or measure_all(rows, root)
     out = [f"Figures not met yet ({LIST}, `trapeza shortfalls`): {len(rows)}"]
     for k, r in enumerate(rows, 1):
-        try:
-            now = measure(r.id, root)
-        except TrapezaError as e:
-            now = f"PROBE FAILED: {e}"
-        flag = "" if now == r.measured else f"   [STALE: committed '{r.measured}']"
+        v = now[r.id]
+        shown = f"PROBE FAILED: {v}" if isinstance(v, TrapezaError) else v
+        flag = "" if v == r.measured else f"   [STALE: committed '{r.measured}']"
         out += [f"{k:3d}. {r.id}: {r.what}", f"       target: {r.target}",
-                f"       now:    {now}{flag}"]
+                f"       now:    {shown}{flag}"]
     return "\n".join(out) + "\n"
 
 
@@ -321,9 +325,10 @@ def run_cli(args) -> int:
     if args.md:
         (args.root / MD).write_text(render_md(rows))
         return 0
-    print(render_text(rows, args.root), end="")
+    now = measure_all(rows, args.root)
+    print(render_text(rows, args.root, now), end="")
     if args.check:
-        bad = stale(rows, args.root)
+        bad = stale(rows, args.root, now)
         if (args.root / MD).read_text() != render_md(rows):
             bad.append(f"{MD} differs from `trapeza shortfalls --md`")
         if bad:
