@@ -1,9 +1,11 @@
 # SPDX-License-Identifier: Apache-2.0
 """The routed macro's Liberty (issue 6, item 2): measured on the n = 4 extraction, read by
 OpenSTA, pins equal to the macro LEF's."""
+import json
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -141,3 +143,145 @@ def test_macro_liberty_pins_equal_the_lef(routed4):
     flip = re.sub(r"(pin \(m\) \{\n      direction : )input", r"\1output", text)
     assert flip != text
     assert ml.check_pins(flip, lef) == ["m: LEF DIRECTION INPUT, Liberty output"]
+
+
+# ------------------------------------------------------------------------------------ power
+def _report_power(tmp_path, pl, lib, d) -> dict:
+    """OpenSTA's report_power (W) on a design of the one macro, every port connected: the
+    four PCs as clocks of period 4 T, waveform {(k + 0.5) T, (k + 2.5) T} (VDD/2 crossings),
+    clock transition T, the reference load on every CRC rail, and the output rails' activity
+    from the measurement run. The activity is given with -global: OpenSTA 3.1 copies a
+    -pins activity into its propagated map only on pins its activity search reaches, and
+    it does not search through clock -> output (rising_edge) arcs, so on these outputs a
+    -pins value would be ignored (switching 0). A global density applies to every non-clock
+    pin; only the outputs book anything from it (switching), and their total is the same
+    as per rail: the mean of the rails' densities times their count."""
+    ports = [p for p in pl.ports() if p not in ("VPWR", "VGND")]
+    outs = [r for n in pl.outputs for r in pl.rails(n)]
+    ins = [p for p in ports if p not in outs]
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "top.v").write_text(
+        f"module top ({', '.join(ports)});\n  input {', '.join(ins)};\n"
+        f"  output {', '.join(outs)};\n"
+        f"  {pl.name} u ({', '.join(f'.{p}({p})' for p in ports)});\nendmodule\n")
+    clk = [f"create_clock -name pc{k} -period {4 * T_NS:g} -waveform "
+           f"{{{(k + 0.5) * T_NS:g} {(k + 2.5) * T_NS:g}}} [get_ports PC{k}]" for k in range(4)]
+    density = sum(d["activity"].values()) / len(d["activity"]) * 1e-9    # per ns
+    out = _sta(tmp_path, [f"read_liberty {lib}", "read_verilog top.v", "link_design top", *clk,
+                          f"set_clock_transition {T_NS:g} [all_clocks]",
+                          f"set_load {d['cload'] * 1e12:g} [get_ports {{{' '.join(outs)}}}]",
+                          f"set_power_activity -global -density {density:.8g}",
+                          "report_power -format json -digits 8"])
+    return json.loads(out[out.index("{"):out.rindex("}") + 1])["Total"]
+
+
+def _power_differences(p: dict, pl, d) -> list[str]:
+    """OpenSTA's power over one cycle (4 T) against the measurement: the total against the
+    measured energy per cycle, and the internal part against what the convention leaves
+    for it (the energy less C V^2 per output pair and the leakage over the cycle), each
+    within 10 %. Empty when both agree."""
+    cyc = 4 * ml.REF_T
+    E = d["energy_per_cycle"]
+    sw = len(pl.outputs) * d["cload"] * d["vdd"] ** 2
+    internal = E - sw - d["leakage"] * cyc
+    bad = []
+    if abs(p["total"] * cyc - E) > 0.1 * E:
+        bad.append(f"total {p['total'] * cyc * 1e15:.2f} fJ per cycle, measured "
+                   f"{E * 1e15:.2f} fJ")
+    if abs(p["internal"] * cyc - internal) > 0.1 * abs(internal):
+        bad.append(f"internal {p['internal'] * cyc * 1e15:.2f} fJ per cycle, measured "
+                   f"{internal * 1e15:.2f} fJ")
+    return bad
+
+
+def _scaled_internal(text: str, k: float) -> str:
+    """The Liberty with every internal_power value multiplied by k."""
+    return re.sub(r'(_power \(scalar\) \{ values \(")([-\d.]+)',
+                  lambda m: f"{m.group(1)}{float(m.group(2)) * k:.7f}", text)
+
+
+@pytest.mark.magic
+@pytest.mark.klayout
+@pytest.mark.netgen
+@pytest.mark.spice
+@pytest.mark.damage("internal_power x1000 / x0.5 on the PC pins (OpenSTA power vs measured)")
+def test_macro_liberty_power_reported_by_opensta_is_the_measured_energy(routed4, tmp_path,
+                                                                        capsys):
+    """OpenSTA's report_power on the one-macro design, times the cycle 4 T, is the energy
+    per cycle measured in ngspice (within 10 %), split as the convention says: switching
+    C V^2 per output pair per cycle, the Liberty's leakage, the rest internal. Copies with
+    the internal power x1000 and x0.5 fail."""
+    pl, _, lib, d, _ = routed4
+    text = lib.read_text()
+    assert len(re.findall(r"internal_power \(\) \{", text)) == 4
+    for k in range(4):
+        pin = re.search(rf"\n    pin \(PC{k}\) \{{(.*?)\n    \}}", text, re.S).group(1)
+        vals = re.findall(r'_power \(scalar\) \{ values \("([-\d.]+)"\)', pin)
+        want = d["internal"][f"PC{k}"]["internal"] / 2 * 1e12     # pJ, rise and fall
+        assert [float(v) for v in vals] == pytest.approx([want, want], abs=1e-7), (k, vals)
+    assert re.search(r"internal_power on PC0..PC3 in pJ", text)
+    cyc = 4 * ml.REF_T
+    p = _report_power(tmp_path / "ok", pl, lib, d)
+    assert _power_differences(p, pl, d) == [], (p, d["energy_per_cycle"])
+    # the switching OpenSTA books is what the Liberty's internal power left out for it,
+    # and its leakage is the Liberty's
+    sw = len(pl.outputs) * d["cload"] * d["vdd"] ** 2
+    assert p["switching"] * cyc == pytest.approx(sw, rel=1e-3)
+    assert p["leakage"] == pytest.approx(d["leakage"], rel=1e-4)
+    # damaged copies
+    found = {}
+    for k in (1000, 0.5):
+        bad = tmp_path / f"x{k:g}" / lib.name
+        bad.parent.mkdir()
+        bad.write_text(_scaled_internal(text, k))
+        assert bad.read_text() != text
+        found[k] = _report_power(bad.parent, pl, bad, d)
+        assert _power_differences(found[k], pl, d), (k, found[k])
+    with capsys.disabled():
+        E = d["energy_per_cycle"] * 1e15
+        print(f"\n[macro liberty] n=4 power: OpenSTA total x 4T {p['total'] * cyc * 1e15:.2f} fJ "
+              f"(internal {p['internal'] * cyc * 1e15:.2f}, switching "
+              f"{p['switching'] * cyc * 1e15:.2f}, leakage {p['leakage'] * cyc * 1e15:.3f}), "
+              f"measured {E:.2f} fJ; internal x1000: {found[1000]['total'] * cyc * 1e15:.1f} fJ, "
+              f"x0.5: {found[0.5]['total'] * cyc * 1e15:.2f} fJ "
+              f"({found[0.5]['total'] * cyc * 1e15 / E - 1:+.1%})")
+
+
+@pytest.mark.magic
+@pytest.mark.klayout
+@pytest.mark.netgen
+@pytest.mark.spice
+def test_macro_liberty_leakage_is_the_stopped_clock_state_from_the_cells(routed4, capsys):
+    """cell_leakage_power is the most leaking of the four states a power-clock stopped at a
+    phase boundary leaves (two adjacent PCs at VDD), composed again here from the cells'
+    DC leakage states; not the earlier VPWR power at t = 0 of the transient, which at
+    ngspice's default gmin is mostly gmin current."""
+    pl, _, lib, d, _ = routed4
+    cells = json.loads(Path(d["leakage_source"]).read_text())["cells"]
+    states = {}
+    for k in range(4):
+        high = {k, (k + 1) % 4}
+        tot = 0.0
+        for i in pl.insts:
+            st = cells[i.cell]["leakage_states"]
+            tot += max(v for s, v in st.items() if s.startswith("hold")) if i.pc in high \
+                else st["idle"]
+        states[frozenset(high)] = tot
+    want = max(states.values())
+    got = float(re.search(r"cell_leakage_power : ([\d.]+) ;", lib.read_text()).group(1))
+    assert got == pytest.approx(want * 1e9, abs=2e-6)        # nW, printed to 1e-6
+    assert d["leakage"] == pytest.approx(want, rel=1e-9)
+    assert sorted(d["leakage_states"].values()) == pytest.approx(sorted(states.values()))
+    # every cell's value was read at a gmin below ngspice's default, where it has settled
+    for c in {i.cell for i in pl.insts}:
+        assert cells[c]["leakage_gmin"] < 1e-12, (c, cells[c]["leakage_gmin"])
+    # the t = 0 state of the transient (all PCs at 0) composed from the same data is far
+    # below what the transient read there: that value was gmin current, not leakage
+    idle = sum(cells[i.cell]["leakage_states"]["idle"] for i in pl.insts)
+    assert d["leakage_all_idle"] == pytest.approx(idle, rel=1e-9)
+    assert d["leakage_t0"] > 100 * idle, (d["leakage_t0"], idle)
+    assert not 0.5 < d["leakage"] / d["leakage_t0"] < 2, (d["leakage"], d["leakage_t0"])
+    with capsys.disabled():
+        print(f"\n[macro liberty] n=4 leakage {d['leakage'] * 1e9:.3f} nW ({d['leakage_state']}); "
+              f"all PCs at 0: {idle * 1e9:.6f} nW composed, {d['leakage_t0'] * 1e9:.3f} nW at "
+              "t = 0 of the transient (the earlier value)")

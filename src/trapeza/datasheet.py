@@ -62,10 +62,13 @@ def plot_energy(results: dict[str, dict[str, dict]], name: str, png: Path) -> No
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=110)
     for corner, res in results.items():
-        e = res[name]["energy_vs_ramp"]
-        ts = sorted(e, key=lambda k: float(k[:-1]))
-        ax.plot([float(t[:-1]) for t in ts], [e[t] * 1e15 for t in ts], "o-",
-                lw=2.5 if corner.startswith("tt") else 1, label=corner)
+        for key, style, tag in (("energy_vs_ramp", "o-", ""),
+                                ("energy_ideal_vs_ramp", "x:", " ideal inputs")):
+            e = res[name].get(key, {})
+            ts = sorted(e, key=lambda k: float(k[:-1]))
+            if ts and (not tag or corner.startswith("tt")):
+                ax.plot([float(t[:-1]) for t in ts], [e[t] * 1e15 for t in ts], style,
+                        lw=2.5 if corner.startswith("tt") else 1, label=corner + tag)
     ax.set_xscale("log")
     ax.set_xlabel("PC ramp time T (ns)")
     ax.set_ylabel("energy per cycle (fJ), 10 fF")
@@ -90,8 +93,12 @@ def datasheet_md(name: str, results: dict[str, dict[str, dict]], report: dict,
     L = [f"# {name}", "", "PFAL (dual-rail, power-clocked) cell. " + ", ".join(
         f"`{o} = {e}`, `{o}_N = ~({e})`" for o, e in spec.function.items()), "",
         "![layout](layout.png)", "", "## Truth table (tt_025C_1v80, T = 25 ns, 10 fF, mid-hold)", ""]
-    rows = []
-    for row in r["ref"]["truth"][1:]:
+    rows, seen = [], set()
+    for row in r["ref"]["truth"][1:]:      # every combination once (the sequence repeats them)
+        key = tuple(row["in"][x] for x in ins)
+        if key in seen:
+            continue
+        seen.add(key)
         rows.append([row["in"][x] for x in ins] + [row["want"][o] for o in outs]
                     + [f"{row[o]:.3f} / {row[o + '_N']:.3f}" for o in outs])
     L.append(_tab(ins + outs + [f"{o} / {o}_N (V)" for o in outs], rows))
@@ -126,22 +133,38 @@ def datasheet_md(name: str, results: dict[str, dict[str, dict]], report: dict,
         crow.append([corner, "pass", f"{c['hold_high_min']:.3f}", f"{c['hold_low_max']:.4f}",
                      f"{max(c['residual_ref'].values()):.3f}", f"{max(c['residual'].values()):.3f}",
                      f"{max(c['ref']['delay'].values()) * 1e9:.3f}",
-                     f"{c['ref']['energy'] * 1e15:.2f}", short])
+                     f"{c['ref']['energy'] * 1e15:.2f}",
+                     f"{c['ref']['energy_min'] * 1e15:.2f}..{c['ref']['energy_max'] * 1e15:.2f}",
+                     f"{c['leakage'] * 1e12:.1f} ({c['leakage_state']})", short])
     L.append(_tab(["corner", "tables (25-250 ns)", "hold high min (V)", "hold low max (V)",
                    "residual @25ns/10fF (V)", "residual max (V)", "delay @ref (ns)",
-                   "E/cycle @ref (fJ)", "short ramps (2.5/5/10 ns)"], crow))
+                   "E/cycle @ref (fJ)", "E over histories (fJ)", "leakage (pW, state)",
+                   "short ramps (2.5/5/10 ns)"], crow))
     loads = [f"{c * 1e15:g} fF" for c in r["loads"]]
     L += ["## Delay PC -> rising rail (ns), tt_025C_1v80, worst rail", ""]
     L.append(_tab(["T \\ C_L"] + loads, [[f"{T * 1e9:g} ns"] + [
         f"{max(r['cell_rise'][q][i][j] for q in r['rails']) * 1e9:.3f}"
         for j in range(len(r['loads']))] for i, T in enumerate(r["ramps"])]))
-    L += ["## Energy per power-clock cycle (fJ), tt_025C_1v80", ""]
+    L += ["## Energy per power-clock cycle (fJ), tt_025C_1v80", "",
+          "The mean over every input history (each vector after every other), with inputs "
+          "driven by library cells (a trapeza_pfal__buf_1 per input, as in a block). "
+          "The Liberty's internal_power holds this energy less what a power report adds on "
+          "its own (C V^2 per output pair per cycle as switching power, and the leakage): "
+          "see docs/views.md.", ""]
     L.append(_tab(["T \\ C_L"] + loads, [[f"{T * 1e9:g} ns"] + [
         f"{r['energy'][i][j] * 1e15:.2f}" for j in range(len(r['loads']))]
         for i, T in enumerate(r["ramps"])]))
+    ideal = r.get("energy_ideal_vs_ramp", {})
+    if ideal:
+        L += ["With ideal input sources whose rails return fully to 0 V (no driver stage), "
+              "at 10 fF: " + ", ".join(
+                  f"{t}s {ideal[t] * 1e15:.2f} fJ (x{ideal[t] / r['energy_vs_ramp'][t]:.2f})"
+                  for t in sorted(ideal, key=lambda k: float(k[:-1]))) + ".", ""]
     L += ["![energy vs ramp time](energy.png)", "",
           f"Setup/hold to PC at 25 ns (tt): {r['setup'][r['ramps'].index(25e-9)] * 1e9:.2f} / "
-          f"{r['hold'][r['ramps'].index(25e-9)] * 1e9:.2f} ns; leakage {r['leakage'] * 1e12:.2f} pW.",
+          f"{r['hold'][r['ramps'].index(25e-9)] * 1e9:.2f} ns; leakage {r['leakage'] * 1e12:.2f} pW "
+          f"({r['leakage_state']}, gmin {r['leakage_gmin']:g}; idle "
+          f"{r['leakage_states']['idle'] * 1e15:.2f} fW).",
           ""]
     return "\n".join(L)
 

@@ -437,7 +437,9 @@ def run_cli(args) -> int:
                                 progress=lambda s: print(s, flush=True))
         rep["liberty"] = {"file": f"{pl.name}.lib", "seconds": round(time.time() - t0),
                           "setup_ns": round(d["setup"] * 1e9, 3),
-                          "hold_ns": round(d["hold"] * 1e9, 3)}
+                          "hold_ns": round(d["hold"] * 1e9, 3),
+                          "energy_fJ": round(d["energy_per_cycle"] * 1e15, 1),
+                          "leakage_nW": round(d["leakage"] * 1e9, 3)}
         print(f"{pl.name}: Liberty {out / f'{pl.name}.lib'} ({rep['liberty']['seconds']} s)")
     (out / "report.md").write_text(report_md(pl, rep))
     return 0
@@ -467,5 +469,7 @@ def report_md(pl: Plan, rep: dict) -> str:
     if "liberty" in rep:
         lb = rep["liberty"]
         lines += ["", f"Liberty (tt): {lb['file']}, setup {lb['setup_ns']} ns, hold "
-                  f"{lb['hold_ns']} ns to the reading power-clock; measured in {lb['seconds']} s."]
+                  f"{lb['hold_ns']} ns to the reading power-clock; energy "
+                  f"{lb.get('energy_fJ', '-')} fJ per cycle, leakage {lb.get('leakage_nW', '-')} "
+                  f"nW; measured in {lb['seconds']} s."]
     return "\n".join(lines) + "\n"

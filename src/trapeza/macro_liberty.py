@@ -21,8 +21,9 @@ cycles before the message (`stimulus`):
                   charge from the rail's source in each of its rising ramps over VDD (max);
                   CRC output arcs `rising_edge` from the PC of the gate that drives them
                   (PC3): cell_rise = output rail at VDD/2 minus PC at VDD/2, rise_transition
-                  = (10-90 %) / 0.8, max over the cycles in which the rail rises;
-                  leakage = VPWR power at t = 0 (all power-clocks at 0); energy per cycle.
+                  = (10-90 %) / 0.8, max over the cycles in which the rail rises; the
+                  energy per cycle of each source (PC0..PC3, VPWR; mean over the model
+                  cycles) and each output rail's activity (`power`, below).
   idle run        all power-clocks at 0, VPWR on: every input rail in turn ramps 0 -> VDD
                   in T with all others at 0; C = Q / VDD. The only measurement for the
                   static pins (g, b); for the switching rails the Liberty takes the larger of
@@ -43,12 +44,29 @@ cycles before the message (`stimulus`):
 
 The static pins (g, b) get a capacitance but no timing: they are DC levels for the whole
 computation. PC-to-PC skew is not modelled (the power-clocks are ideal in every run).
+
+Power, in the cell Liberty's convention (writers/liberty.py): a power report (OpenSTA)
+books the internal_power of each clock pin at the clock's two transitions per period, adds
+1/2 C V^2 per transition of each output net and the leakage for the whole time. So each
+PC<k> pin's internal_power holds, in pJ (pF x V^2), E_k / 2 on rise and on fall, where E_k
+= the energy from the PC<k> source per cycle + PC<k>'s share of the VPWR energy - C V^2 per
+dual-rail output pair PC<k> drives (at the reference load; a PFAL pair makes two
+transitions per cycle together, which the operating run checks) - PC<k>'s share of the
+leakage over the cycle (4 T); the shares are the plan's instances on PC<k> over all
+(`pc_internal_energy`). Then internal + switching + leakage = the energy per cycle.
+Leakage (`leakage_composed`): the most leaking of the four DC states a power-clock stopped
+at a phase boundary leaves (two adjacent PCs at VDD, two at 0), composed from the cells'
+DC leakage states (charact.leakage, at a settled gmin, in the cells' characterization
+data): an instance on a PC at VDD at its cell's most leaking hold state, one on a PC at 0
+at its idle state. The VPWR power at t = 0 of the operating run (the earlier value) is
+kept in the data as `leakage_t0`: at ngspice's default gmin it is mostly gmin current.
 """
 from __future__ import annotations
 
 import json
 import os
 import re
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -65,7 +83,7 @@ SKEWS_LATE = (0.25, 0.5, 0.75, 1.0, 1.25)
 SKEWS_EARLY = (-0.25, -0.5, -0.75, -1.0)   # earlier, a rail's trapezoids of model cycles 0
                                            # and 1 would overlap (one cycle is 4 T)
 SKEW_FROM = 1           # first model cycle whose input trapezoids the skew runs move
-NS, PF, NW, FJ = 1e9, 1e12, 1e9, 1e15
+NS, PF, NW, FJ, PJ = 1e9, 1e12, 1e9, 1e15, 1e12
 
 
 def stimulus(pl: Plan) -> Stimulus:
@@ -245,12 +263,83 @@ def sweep_summary(ok: dict[float, bool]) -> tuple[float, float, str]:
     return res[0], res[1], "; ".join(notes)
 
 
+# ---------------------------------------------------------------------------------- power
+def default_cell_data(corner_name: str) -> Path:
+    """The committed characterization data of the cells at this corner (docs/views.md)."""
+    from .views import VIEWS
+    return VIEWS / "char" / f"{corner_name}.json"
+
+
+def stopped_states() -> list[tuple[str, frozenset[int]]]:
+    """The DC states a four-phase power-clock stopped at a phase boundary leaves: at the end
+    of PC<k>'s evaluate ramp PC<k> and PC<k-1> (ending its hold) are at VDD, the other two
+    (ending recover and idle) at 0. (name, the phases at VDD)"""
+    out = []
+    for k in range(PHASES):
+        hi = sorted({(k - 1) % PHASES, k})
+        out.append((" ".join(f"PC{j}" for j in hi) + " at VDD", frozenset(hi)))
+    return out
+
+
+def leakage_composed(pl: Plan, cell_data: Path) -> dict:
+    """The macro's leakage, composed from its cells' DC leakage states (charact.leakage:
+    PC + VPWR power at a settled gmin, `leakage_states` in the cells' data): in each
+    `stopped_states` state every instance on a phase at VDD leaks its cell's most leaking
+    hold state, every instance on a phase at 0 its idle state; the macro's leakage is the
+    most leaking of these states. The routed layout's other cells (fill) have no devices.
+    Raises when a cell of the plan has no leakage states in `cell_data`."""
+    path = Path(cell_data)
+    if not path.exists():
+        raise TrapezaError(f"{path} missing: the cells' characterization data (make views)")
+    cells = json.loads(path.read_text())["cells"]
+    per_cell = {}
+    for c in sorted({i.cell for i in pl.insts}):
+        st = cells.get(c, {}).get("leakage_states")
+        if not st or "idle" not in st:
+            raise TrapezaError(f"{path}: no leakage_states for {c}: regenerate the cells' "
+                               "views (make views)")
+        holds = {k: v for k, v in st.items() if k.startswith("hold")}
+        worst = max(holds, key=holds.get)
+        per_cell[c] = {"idle": st["idle"], "hold": holds[worst], "hold_state": worst,
+                       "gmin": cells[c].get("leakage_gmin")}
+    states = {name: sum(per_cell[i.cell]["hold" if i.pc in hi else "idle"] for i in pl.insts)
+              for name, hi in stopped_states()}
+    worst = max(states, key=states.get)
+    return {"leakage": states[worst], "leakage_state": worst, "leakage_states": states,
+            "leakage_all_idle": sum(per_cell[i.cell]["idle"] for i in pl.insts),
+            "leakage_cells": per_cell, "leakage_source": str(path)}
+
+
+def pc_internal_energy(pl: Plan, e_src: dict[str, float], leak: float, cload: float,
+                       vdd: float, T: float) -> dict[str, dict]:
+    """Per power-clock pin, the energy (J per cycle) its internal_power states, and its
+    parts: the energy drawn from PC<k> per cycle, plus PC<k>'s share of the VPWR energy,
+    less the switching energy a power report books on the outputs PC<k> drives (C V^2 per
+    dual-rail pair per cycle at the reference load: the two rails make two transitions per
+    cycle together), less PC<k>'s share of the leakage over the cycle (4 T). The shares of
+    VPWR and leakage are the plan's instances on PC<k> over all instances."""
+    count = {k: sum(i.pc == k for i in pl.insts) for k in range(PHASES)}
+    drv = {i.conns["Y"]: i.pc for i in pl.insts if i.conns["Y"] in pl.outputs}
+    out = {}
+    for k in range(PHASES):
+        share = count[k] / len(pl.insts)
+        part = {"source": e_src[f"PC{k}"], "vpwr": share * e_src["VPWR"],
+                "switching": sum(cload * vdd ** 2 for pc in drv.values() if pc == k),
+                "leakage": share * leak * 4 * T, "instances": count[k], "share": share}
+        part["internal"] = part["source"] + part["vpwr"] - part["switching"] - part["leakage"]
+        out[f"PC{k}"] = part
+    return out
+
+
 # ------------------------------------------------------------------------------ measuring
 def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = "tt_025C_1v80",
             T: float = REF_T, cload: float = REF_LOAD,
-            jobs: int | None = None, refine: int = 1, progress=None) -> dict:
+            jobs: int | None = None, refine: int = 1, progress=None,
+            cell_data: Path | None = None) -> dict:
     """Run the measurement decks (module docstring) and return the data the Liberty is
-    written from. `refine` bisections after the T/4 sweep: resolution T / 2^(2 + refine)."""
+    written from. `refine` bisections after the T/4 sweep: resolution T / 2^(2 + refine).
+    `cell_data`: the cells' characterization data at this corner (for the leakage;
+    default the committed views, `default_cell_data`)."""
     layout_dir = Path(layout_dir)
     netlist = layout_dir / "flat" / f"{pl.name}.c.spice"
     if not netlist.exists():
@@ -261,6 +350,7 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = "tt_02
     st = stimulus(pl)
     static = static_inputs(pl)
     reads = read_phases(pl)
+    leak = leakage_composed(pl, cell_data or default_cell_data(corner_name))  # before the runs
 
     def op(skew):
         text, vec, src = operating_deck(pl, netlist, c, st, T, skew, cload, full=(skew == 0))
@@ -380,17 +470,27 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = "tt_02
     # --- setup / hold from the skew sweep ----------------------------------------------
     s_late, s_early, edge_note = sweep_summary({s: r["ok"] for s, r in runs.items()})
     # --- power ---------------------------------------------------------------------------
+    # energy of each source per power-clock cycle (mean over the model cycles), the output
+    # rails' activity in the same cycles, and the leakage composed from the cells' DC states
     ivp = w.v("i(VVPWR)")
-    leak = -vdd * ivp[0]
-    e = []
+    leak_t0 = -vdd * ivp[0]       # the earlier value: VPWR at t = 0 at ngspice's default gmin
+    e_src: dict[str, list[float]] = {}
     for m in cycles:
         t0 = 4 * m * T
-        p = 0.0
         for k in range(PHASES):
             vk, ik = w.v(f"v(PC{k})"), w.v(f"i(VPC{k})")
-            p += w.integral(lambda i: -vk[i] * ik[i], t0, t0 + 4 * T)
-        p += w.integral(lambda i: -vdd * ivp[i], t0, t0 + 4 * T)
-        e.append(p)
+            e_src.setdefault(f"PC{k}", []).append(
+                w.integral(lambda i: -vk[i] * ik[i], t0, t0 + 4 * T))
+        e_src.setdefault("VPWR", []).append(w.integral(lambda i: -vdd * ivp[i], t0, t0 + 4 * T))
+    e = [sum(v[j] for v in e_src.values()) for j in range(len(cycles))]
+    for net in pl.outputs:      # the convention's two transitions per pair per cycle
+        n_up = sum(arcs[r]["rises"] for r in pl.rails(net))
+        if n_up != len(cycles):
+            raise TrapezaError(f"{pl.name}: output {net} has {n_up} rail rises in "
+                               f"{len(cycles)} cycles, not one per cycle")
+    activity = {r: 2 * a["rises"] / (len(cycles) * 4 * T) for r, a in arcs.items()}
+    internal = pc_internal_energy(pl, {k: sum(v) / len(v) for k, v in e_src.items()},
+                                  leak["leakage"], cload, vdd, T)
     return {
         "name": pl.name, "corner": corner_name, "vdd": vdd, "temp": c.temp, "T": T,
         "cload": cload, "bits": st.bits, "reset_cycles": st.reset_cycles, "crc": ref["crc"],
@@ -403,7 +503,11 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = "tt_02
         "s_late": s_late, "s_early": s_early, "setup": T * (1 - s_late),
         "hold": T * (1 + s_early), "sweep_note": edge_note,
         "resolution": T / 2 ** (2 + refine),
-        "leakage": leak, "energy_per_cycle": sum(e) / len(e),
+        "energy_per_cycle": sum(e) / len(e), "energy_per_cycle_min": min(e),
+        "energy_per_cycle_max": max(e),
+        "energy_source": {k: sum(v) / len(v) for k, v in e_src.items()},
+        "energy_source_cycles": e_src, "cycles": len(cycles), "activity": activity,
+        "internal": internal, **leak, "leakage_t0": leak_t0,
     }
 
 
@@ -478,6 +582,61 @@ def _scalar(name: str, v: float) -> str:
     return f"{name} (scalar) {{ values (\"{v:.4f}\") ; }}"
 
 
+def _shown(path: str) -> str:
+    """A data file as the header names it: relative to the repository when inside it."""
+    from .views import ROOT
+    p = Path(path).resolve()
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else p.name
+
+
+def power_note(pl: Plan, d: dict) -> list[str]:
+    """The header's power lines: the energy per cycle by source, the convention of the
+    internal_power tables with each PC's parts, and the leakage's method and states."""
+    e, T = d["energy_source"], d["T"]
+    out = [f"   Energy per power-clock cycle (4 T, mean over the {d['cycles']} model cycles; "
+           f"min {d['energy_per_cycle_min'] * FJ:.1f}, max {d['energy_per_cycle_max'] * FJ:.1f}):",
+           f"     {d['energy_per_cycle'] * FJ:.2f} fJ = "
+           + " + ".join(f"{k} {v * FJ:.2f}" for k, v in e.items()) + " fJ.",
+           "   internal_power on PC0..PC3 in pJ (pF x V^2, the unit a Liberty reader derives",
+           "   from the capacitance and voltage units); rise_power = fall_power = E_k / 2, and a",
+           "   reader books their mean at the clock's 2 transitions per period: E_k per cycle.",
+           "   E_k = energy from PC<k> per cycle + s_k x VPWR energy - C V^2 per dual-rail",
+           "   output pair that PC<k> drives - s_k x leakage x 4 T, where s_k = the plan's",
+           "   instances on PC<k> over all, C the reference load. A power report adds 1/2 C V^2",
+           "   per transition of each output net (a PFAL pair: 2 transitions per cycle",
+           "   together, whatever the data) and the leakage: internal + switching + leakage =",
+           "   the energy per cycle above. A negative E_k: the load energy PC<k>'s outputs",
+           "   return exceeds PC<k>'s own loss, or PC<k> receives energy from the other",
+           "   sources (input drivers, other PCs) through devices and coupling. The input",
+           "   sources' energy is not in E (their drivers book it). Parts, fJ (source + VPWR",
+           "   share - switching - leakage):"]
+    for k, v in d["internal"].items():
+        out.append(f"     {k}: {v['source'] * FJ:.2f} + {v['vpwr'] * FJ:.2f} - "
+                   f"{v['switching'] * FJ:.2f} - {v['leakage'] * FJ:.3f} = "
+                   f"{v['internal'] * FJ:.2f} fJ (s = {v['instances']}/{len(pl.insts)})")
+    act = sorted({round(a * T * 4, 3) for a in d["activity"].values()})
+    out += [f"   Output activity in the measured run: {', '.join(f'{a:g}' for a in act)} "
+            "transitions per cycle per rail.",
+            "   Leakage (cell_leakage_power, nW): the most leaking of the four DC states a",
+            "   power-clock stopped at a phase boundary leaves (two adjacent PCs at VDD, two at",
+            "   0), composed from the cells' DC leakage states (PC + VPWR power at a settled",
+            f"   gmin; {_shown(d['leakage_source'])}): an instance on a PC at VDD at its",
+            "   cell's most leaking hold state, one on a PC at 0 at its idle state. The layout's",
+            "   fill cells have no devices. States, nW:"]
+    out += textwrap.wrap(", ".join(f"{k} {v * NW:.4f}" for k, v in d["leakage_states"].items())
+                         + ".", 84, initial_indent="     ", subsequent_indent="     ")
+    out += ["   Cells (pW, idle / most leaking hold):"]
+    out += textwrap.wrap(", ".join(f"{c.split('__')[-1]} {v['idle'] * 1e12:.4f} / "
+                                   f"{v['hold'] * 1e12:.1f}"
+                                   for c, v in d["leakage_cells"].items()) + ".", 84,
+                         initial_indent="     ", subsequent_indent="     ")
+    out += [f"   All PCs at 0 (the operating run's state at t = 0), composed: "
+            f"{d['leakage_all_idle'] * NW:.6f} nW;",
+            f"   the run's VPWR power there: {d['leakage_t0'] * NW:.4f} nW, mostly ngspice's "
+            "default gmin."]
+    return out
+
+
 def render(pl: Plan, d: dict, area: float) -> str:
     corner, vdd, temp, T = d["corner"], d["vdd"], d["temp"], d["T"]
     lib = f"{pl.name}__{corner}"
@@ -516,8 +675,7 @@ def render(pl: Plan, d: dict, area: float) -> str:
            "   CRC outputs: rising_edge arcs from the PC of their driving gate; max over the",
            "   cycles in which the rail rises. Output falls follow the PC falling edge",
            "   (recovery) and are not arcs; the rail that was high keeps a residual.",
-           f"   Energy per power-clock cycle (4 PC sources + VPWR): "
-           f"{d['energy_per_cycle'] * FJ:.1f} fJ.",
+           *power_note(pl, d),
            "*/"]
     L = ["\n".join(hdr), f"library ({lib}) {{", "  delay_model : table_lookup ;",
          '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;', '  current_unit : "1uA" ;',
@@ -546,8 +704,12 @@ def render(pl: Plan, d: dict, area: float) -> str:
         if p in ("VPWR", "VGND"):
             continue
         if p in d["pc_cap"]:
+            half = d["internal"][p]["internal"] / 2     # rise and fall, averaged by a reader
             L += [f"    pin ({p}) {{", "      direction : input ;", "      clock : true ;",
-                  f"      capacitance : {d['pc_cap'][p]['max'] * PF:.6f} ;", *common, "    }"]
+                  f"      capacitance : {d['pc_cap'][p]['max'] * PF:.6f} ;", *common,
+                  "      internal_power () {",
+                  *(f"        {k} (scalar) {{ values (\"{half * PJ:.7f}\") ; }}"
+                    for k in ("rise_power", "fall_power")), "      }", "    }"]
         elif p in d["cap"]:
             net = p[:-2] if p.endswith("_N") else p
             L += [f"    pin ({p}) {{", "      direction : input ;",
@@ -576,10 +738,13 @@ def render(pl: Plan, d: dict, area: float) -> str:
 
 def write_macro_liberty(plan: Plan, layout_dir: Path, out_path: Path,
                         corner: str = "tt_025C_1v80", workdir: Path | None = None,
-                        jobs: int | None = None, refine: int = 1, progress=None) -> dict:
+                        jobs: int | None = None, refine: int = 1, progress=None,
+                        cell_data: Path | None = None) -> dict:
     """Measure the routed macro in `layout_dir` and write its Liberty to `out_path` (and the
     measured data to `out_path` with suffix .json). The Liberty's pins are checked against
-    the macro LEF before anything is written. Returns the measured data."""
+    the macro LEF before anything is written. `cell_data`: the cells' characterization data
+    at `corner` (their leakage states; default the committed views). Returns the measured
+    data."""
     layout_dir, out_path = Path(layout_dir), Path(out_path)
     lef = layout_dir / f"{plan.name}.lef"
     rep = json.loads((layout_dir / "layout.json").read_text())
@@ -591,7 +756,7 @@ def write_macro_liberty(plan: Plan, layout_dir: Path, out_path: Path,
     if abs(lw - w) > 0.005 or abs(lh - h) > 0.005:
         raise TrapezaError(f"{lef}: SIZE {lw} x {lh} differs from the die {w} x {h} um")
     d = measure(plan, layout_dir, workdir or out_path.parent / f"{out_path.stem}.work",
-                corner, jobs=jobs, refine=refine, progress=progress)
+                corner, jobs=jobs, refine=refine, progress=progress, cell_data=cell_data)
     d["area_um2"] = w * h
     text = render(plan, d, w * h)
     bad = check_pins(text, lef.read_text())

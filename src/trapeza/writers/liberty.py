@@ -4,9 +4,21 @@
 Each cell's PC pin is its clock (clock : true). Output arcs are rising_edge from PC; the
 table index_1 is the PC ramp time: with slew thresholds 10/90 % and
 slew_derate_from_library 0.8 a linear 0..VDD ramp of T has the library transition T, and
-output transitions are stored the same way (10-90 % time / 0.8). internal_power on each output
-rail is the energy of one whole power-clock cycle (fJ, both rails loaded with the table load),
-booked on the rail that rises: exactly one rail of each dual-rail output rises per cycle.
+output transitions are stored the same way (10-90 % time / 0.8).
+
+Energy. A Liberty reader takes internal_power in capacitive_load_unit x voltage_unit^2 =
+pF V^2 = pJ, so the tables are in pJ. A power report adds switching power 1/2 C V^2 per
+transition of each output net (OpenSTA) and the leakage for the whole time. A PFAL rail
+pulses (rises and falls) in every cycle in which it is 1, so the two rails of a dual-rail
+output make two transitions per cycle together whatever the data, and the report books
+C V^2 per output pair per cycle: energy a PFAL net mostly returns to its power-clock. The
+tables hold the rest (`internal_energy`), so that internal + switching + leakage of one cell
+at that activity is the simulated energy per cycle; they are negative where the load's
+recovered energy exceeds the cell's own loss. Each input pin carries the energy its pair
+takes from its driver per cycle (`input_tables`, negative: a PFAL input gives energy back to
+its driver's power-clock), so an instance's report is the energy into it through all its
+pins. The inputs are assumed driven by library cells (as in the bench); ideal inputs that
+return fully to 0 V draw more (header). docs/views.md, "Energy in a power report".
 Output falls happen on the PC falling edge (recovery) and are not timing arcs here: the rail
 that was high keeps a residual (reported in the header) because the pfet bulks sit on DC VPWR.
 default_fanout_load 1: each input counts once against an SDC max_fanout (OpenSTA counts an
@@ -20,7 +32,21 @@ from pathlib import Path
 
 from ..cells import CELLS, LIB
 
-NS, PF, FJ, NW = 1e9, 1e12, 1e15, 1e9
+NS, PF, FJ, PJ, PW = 1e9, 1e12, 1e15, 1e12, 1e12
+
+
+def internal_energy(E: float, C: float, vdd: float, T: float, leak: float, nout: int) -> float:
+    """Energy (J) on each rail's rise_power and fall_power: the energy per cycle E at ramp T
+    and load C per rail, less what a power report adds on its own for one output pair at
+    two transitions per cycle (C V^2 switching) and the leakage over the cycle (4 T)."""
+    return (E / nout - C * vdd ** 2 - leak * 4 * T / nout) / 2
+
+
+def power_tables(r: dict) -> list[list[float]]:
+    """The internal_power table (J) of every output rail of a cell summary `r`."""
+    nout = len(r["rails"]) // 2
+    return [[internal_energy(e, c, r["vdd"], t, r["leakage"], nout)
+             for e, c in zip(row, r["loads"])] for row, t in zip(r["energy"], r["ramps"])]
 
 
 def lib_name(corner: str) -> str:
@@ -32,12 +58,36 @@ def liberty_function(expr: str) -> str:
     return re.sub(r"\s+", " ", expr.replace("~", "!").replace("&", "*").replace("|", "+"))
 
 
-def _row(vals, scale) -> str:
-    return ", ".join(f"{v * scale:.4f}" for v in vals)
+def input_tables(r: dict) -> dict[str, list[float]]:
+    """{input: energy (J) on each of its rails' rise_power and fall_power over the ramps}:
+    the energy into the dual-rail pair from its driver per cycle at the reference load
+    (negative: the cell returns it to its driver), shared by the pair's two transitions."""
+    j = r["loads"].index(r["ref_load"])
+    return {x: [row[j] / 2 for row in rows] for x, rows in r["input_energy"].items()}
 
 
-def _table(name: str, tmpl: str, rows, scale, ind: str) -> str:
-    body = f', \\\n{ind}    '.join(f'"{_row(r, scale)}"' for r in rows)
+def energy_note(r: dict) -> str:
+    """One line: energy at the reference point with its spread over the input histories,
+    with ideal inputs, and the leakage's state and gmin."""
+    ref = r["ref"]
+    ideal = r.get("energy_ideal_vs_ramp", {})
+    ratios = {t: ideal[t] / e for t, e in r["energy_vs_ramp"].items() if t in ideal}
+    worst = max(ratios, key=ratios.get) if ratios else None
+    txt = (f"E at 25 ns, 10 fF: {ref['energy'] * FJ:.2f} fJ (histories {ref['energy_min'] * FJ:.2f}"
+           f"..{ref['energy_max'] * FJ:.2f})")
+    if worst:
+        txt += (f"; ideal inputs x{ratios.get('25n', float('nan')):.2f}, up to "
+                f"x{ratios[worst]:.2f} at {worst}s")
+    return txt + (f"; leakage {r['leakage'] * PW:.1f} pW ({r['leakage_state']}, "
+                  f"gmin {r['leakage_gmin']:g})")
+
+
+def _row(vals, scale, fmt=".4f") -> str:
+    return ", ".join(f"{v * scale:{fmt}}" for v in vals)
+
+
+def _table(name: str, tmpl: str, rows, scale, ind: str, fmt=".4f") -> str:
+    body = f', \\\n{ind}    '.join(f'"{_row(r, scale, fmt)}"' for r in rows)
     return f"{ind}{name} ({tmpl}) {{\n{ind}  values ({body}) ;\n{ind}}}\n"
 
 
@@ -60,9 +110,27 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
            "   the reference point is T = 25 ns, C_L = 10 fF on each output rail.",
            "   index_1 = PC ramp time T (ns), index_2 = load on each output rail (pF).",
            "   cell_rise: output rail crossing VDD/2 after PC crosses VDD/2 (rising_edge).",
-           "   internal_power: energy per power-clock cycle in fJ (PC source + VPWR well",
-           "   source, load charge included), booked on the rail that rises each cycle.",
-           "   Leakage: DC VPWR power with every power-clock at 0 (idle).",
+           "   internal_power in pJ (pF x V^2: the unit a Liberty reader derives from the",
+           "   capacitance and voltage units). On each output rail rise_power = fall_power =",
+           "   (E / n_out - C V^2 - P_leak 4 T / n_out) / 2, where E is the mean energy of one",
+           "   power-clock cycle (PC source + VPWR well source, each rail loaded with C) over",
+           "   every input history, n_out the dual-rail outputs, P_leak the cell leakage.",
+           "   A power report adds 1/2 C V^2 per transition of each output net and the leakage:",
+           "   with each output rail at 1 transition per cycle (the two rails of a pair make 2",
+           "   per cycle together, whatever the data: a PFAL rail rises and falls in every",
+           "   cycle in which it is 1), internal + switching + leakage = E per cycle.",
+           "   Input pins: rise_power = fall_power = half the energy into the dual-rail pair",
+           "   from its driver per cycle, at the reference load (negative: a PFAL input",
+           "   returns energy to its driver's power-clock). Then an instance's report is the",
+           "   energy into it through all its pins (what it dissipates); the sum over a",
+           "   netlist is what the supplies deliver. Activity for a report: set_power_activity",
+           "   -global -density <1/period> -duty 0.5 (OpenSTA drops -pins on PFAL outputs).",
+           "   Negative entries: the load energy a PFAL net returns to its power-clock exceeds",
+           "   the cell's own loss. E assumes inputs driven by library cells, as characterized;",
+           "   inputs from ideal sources returning fully to 0 V cost more (per cell below).",
+           "   Leakage: PC + VPWR power in the most leaking DC state a stopped power-clock can",
+           "   leave (idle, or hold with each input combination), each state at the gmin",
+           "   where a tenfold lower gmin moves it by less than 1 % (docs/views.md).",
            "   setup/hold: at the latest / earliest data skew (grid T/4) passing the swing check.",
            "   Stated swing: in hold the rail at 1 >= 0.9 VDD, the rail at 0 <= 0.1 VDD.",
            "   Residual (max over the tables, V): after recovery the rail that was high stays",
@@ -71,6 +139,7 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
         res = ", ".join(f"{k} {v:.3f}" for k, v in r["residual"].items())
         hdr.append(f"   {n}: hold high min {r['hold_high_min']:.3f} V, low max "
                    f"{r['hold_low_max']:.4f} V; residual {res}")
+        hdr.append("     " + energy_note(r))
         for tag, p in r["probe"].items():
             if p["fail_fF"]:
                 hdr.append(f"     ramp {tag} (outside the tables) FAILS at loads "
@@ -79,9 +148,9 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
     L = ["\n".join(hdr), f"library ({lib_name(corner)}) {{",
          "  delay_model : table_lookup ;",
          '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;', '  current_unit : "1uA" ;',
-         '  pulling_resistance_unit : "1kohm" ;', '  leakage_power_unit : "1nW" ;',
+         '  pulling_resistance_unit : "1kohm" ;', '  leakage_power_unit : "1pW" ;',
          "  capacitive_load_unit (1, pf) ;",
-         "  /* energy: voltage_unit * current_unit * time_unit = 1 fJ */",
+         "  /* internal_power: capacitive_load_unit * voltage_unit^2 = 1 pJ */",
          "  input_threshold_pct_rise : 50 ;", "  input_threshold_pct_fall : 50 ;",
          "  output_threshold_pct_rise : 50 ;", "  output_threshold_pct_fall : 50 ;",
          "  slew_lower_threshold_pct_rise : 10 ;", "  slew_upper_threshold_pct_rise : 90 ;",
@@ -103,6 +172,9 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
          "    variable_1 : input_transition_time ;",
          "    variable_2 : total_output_net_capacitance ;",
          f'    index_1 ("{i1}") ;', f'    index_2 ("{i2}") ;', "  }",
+         "  power_lut_template (pfal_input_energy) {",
+         "    variable_1 : input_transition_time ;",
+         f'    index_1 ("{i1}") ;', "  }",
          "  lu_table_template (pfal_constraint) {",
          "    variable_1 : related_pin_transition ;",
          f'    index_1 ("{i1}") ;', "  }"]
@@ -110,7 +182,7 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
     for n, r in results.items():
         spec = CELLS[n]
         L += [f"  cell ({n}) {{", f"    area : {areas[n]:.4f} ;",
-              f"    cell_leakage_power : {r['leakage'] * NW:.6f} ;",
+              f"    cell_leakage_power : {r['leakage'] * PW:.4f} ;",
               "    pg_pin (VPWR) { pg_type : primary_power ; voltage_name : VPWR ; }",
               "    pg_pin (VGND) { pg_type : primary_ground ; voltage_name : VGND ; }",
               "    pg_pin (VPB) { pg_type : nwell ; physical_connection : device_layer ; "
@@ -131,9 +203,12 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
                       .rstrip("\n"),
                       _table("fall_constraint", "pfal_constraint", [vals], NS, ind + "  ")
                       .rstrip("\n"), "      }"]
+            win = input_tables(r)[p.removesuffix("_N")]
+            L += ["      internal_power () {",
+                  *(_table(k, "pfal_input_energy", [win], PJ, ind + "  ", ".7f").rstrip("\n")
+                    for k in ("rise_power", "fall_power")), "      }"]
             L.append("    }")
-        nout = len(spec.function)
-        zero = [[0.0] * len(loads) for _ in ramps]
+        energy = power_tables(r)
         for o, expr in spec.function.items():
             for rail, f in ((o, expr), (o + "_N", f"~({expr})")):
                 L += [f"    pin ({rail}) {{", "      direction : output ;",
@@ -148,10 +223,8 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
                              [[v / 0.8 for v in row] for row in r["rise_transition"][rail]],
                              NS, ind + "  ").rstrip("\n"),
                       "      }", "      internal_power () {", '        related_pin : "PC" ;',
-                      _table("rise_power", "pfal_energy",
-                             [[v / nout for v in row] for row in r["energy"]], FJ, ind + "  ")
-                      .rstrip("\n"),
-                      _table("fall_power", "pfal_energy", zero, FJ, ind + "  ").rstrip("\n"),
+                      *(_table(k, "pfal_energy", energy, PJ, ind + "  ", ".7f").rstrip("\n")
+                        for k in ("rise_power", "fall_power")),
                       "      }", "    }"]
         L.append("  }")
     L.append("}")

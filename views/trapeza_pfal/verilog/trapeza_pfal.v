@@ -66,12 +66,12 @@ module trapeza_iecrl__xor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (2.217, 0.787);
-    (PC => Y_N) = (2.207, 0.786);
-    $setuphold(posedge PC, A, -0.132, 6.649);
-    $setuphold(posedge PC, A_N, -0.132, 6.649);
-    $setuphold(posedge PC, B, -0.132, 6.649);
-    $setuphold(posedge PC, B_N, -0.132, 6.649);
+    (PC => Y) = (2.219, 0.787);
+    (PC => Y_N) = (2.217, 0.788);
+    $setuphold(posedge PC, A, -0.131, 6.649);
+    $setuphold(posedge PC, A_N, -0.131, 6.649);
+    $setuphold(posedge PC, B, -0.131, 6.649);
+    $setuphold(posedge PC, B_N, -0.131, 6.649);
   endspecify
 endmodule
 `endcelldefine
@@ -106,12 +106,12 @@ module trapeza_pfal__and2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.727, 0.747);
-    (PC => Y_N) = (0.354, 0.770);
-    $setuphold(posedge PC, A, 6.147, 6.520);
-    $setuphold(posedge PC, A_N, 6.147, 6.520);
-    $setuphold(posedge PC, B, 6.147, 6.520);
-    $setuphold(posedge PC, B_N, 6.147, 6.520);
+    (PC => Y) = (0.736, 0.747);
+    (PC => Y_N) = (0.509, 0.771);
+    $setuphold(posedge PC, A, 6.147, 6.525);
+    $setuphold(posedge PC, A_N, 6.147, 6.525);
+    $setuphold(posedge PC, B, 6.147, 6.525);
+    $setuphold(posedge PC, B_N, 6.147, 6.525);
   endspecify
 endmodule
 `endcelldefine
@@ -146,7 +146,7 @@ module trapeza_pfal__buf_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.453, 0.746);
+    (PC => Y) = (0.453, 0.747);
     (PC => Y_N) = (0.453, 0.747);
     $setuphold(posedge PC, A, 6.145, 6.520);
     $setuphold(posedge PC, A_N, 6.145, 6.520);
@@ -184,8 +184,8 @@ module trapeza_pfal__buf_2 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.183, 0.618);
-    (PC => Y_N) = (0.181, 0.619);
+    (PC => Y) = (0.183, 0.619);
+    (PC => Y_N) = (0.183, 0.620);
     $setuphold(posedge PC, A, 6.145, 6.546);
     $setuphold(posedge PC, A_N, 6.145, 6.546);
   endspecify
@@ -222,7 +222,7 @@ module trapeza_pfal__inv_1 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.452, 0.746);
+    (PC => Y) = (0.452, 0.747);
     (PC => Y_N) = (0.453, 0.747);
     $setuphold(posedge PC, A, 6.145, 6.520);
     $setuphold(posedge PC, A_N, 6.145, 6.520);
@@ -260,8 +260,8 @@ module trapeza_pfal__inv_2 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.181, 0.618);
-    (PC => Y_N) = (0.183, 0.619);
+    (PC => Y) = (0.183, 0.619);
+    (PC => Y_N) = (0.183, 0.620);
     $setuphold(posedge PC, A, 6.145, 6.546);
     $setuphold(posedge PC, A_N, 6.145, 6.546);
   endspecify
@@ -298,7 +298,7 @@ module trapeza_pfal__mux2_1 (A, A_N, B, B_N, S, S_N, PC, Y, Y_N, VPWR, VGND, VPB
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.862, 0.781);
+    (PC => Y) = (0.864, 0.781);
     (PC => Y_N) = (0.863, 0.782);
     $setuphold(posedge PC, A, 6.148, 6.634);
     $setuphold(posedge PC, A_N, 6.148, 6.634);
@@ -340,8 +340,8 @@ module trapeza_pfal__mux2_2 (A, A_N, B, B_N, S, S_N, PC, Y, Y_N, VPWR, VGND, VPB
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.361, 0.849);
-    (PC => Y_N) = (0.360, 0.849);
+    (PC => Y) = (0.362, 0.849);
+    (PC => Y_N) = (0.361, 0.849);
     $setuphold(posedge PC, A, 6.148, 6.685);
     $setuphold(posedge PC, A_N, 6.148, 6.685);
     $setuphold(posedge PC, B, 6.148, 6.685);
@@ -382,12 +382,12 @@ module trapeza_pfal__nand2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.354, 0.769);
-    (PC => Y_N) = (0.727, 0.747);
-    $setuphold(posedge PC, A, 6.147, 6.520);
-    $setuphold(posedge PC, A_N, 6.147, 6.520);
-    $setuphold(posedge PC, B, 6.147, 6.520);
-    $setuphold(posedge PC, B_N, 6.147, 6.520);
+    (PC => Y) = (0.509, 0.770);
+    (PC => Y_N) = (0.736, 0.748);
+    $setuphold(posedge PC, A, 6.147, 6.524);
+    $setuphold(posedge PC, A_N, 6.147, 6.524);
+    $setuphold(posedge PC, B, 6.147, 6.524);
+    $setuphold(posedge PC, B_N, 6.147, 6.524);
   endspecify
 endmodule
 `endcelldefine
@@ -422,12 +422,12 @@ module trapeza_pfal__nor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.683, 0.747);
+    (PC => Y) = (0.735, 0.747);
     (PC => Y_N) = (0.509, 0.771);
-    $setuphold(posedge PC, A, 6.146, 6.521);
-    $setuphold(posedge PC, A_N, 6.146, 6.521);
-    $setuphold(posedge PC, B, 6.146, 6.521);
-    $setuphold(posedge PC, B_N, 6.146, 6.521);
+    $setuphold(posedge PC, A, 6.147, 6.524);
+    $setuphold(posedge PC, A_N, 6.147, 6.524);
+    $setuphold(posedge PC, B, 6.147, 6.524);
+    $setuphold(posedge PC, B_N, 6.147, 6.524);
   endspecify
 endmodule
 `endcelldefine
@@ -463,11 +463,11 @@ module trapeza_pfal__or2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y_N, q_Y_N);
   specify
     (PC => Y) = (0.509, 0.770);
-    (PC => Y_N) = (0.684, 0.748);
-    $setuphold(posedge PC, A, 6.146, 6.521);
-    $setuphold(posedge PC, A_N, 6.146, 6.521);
-    $setuphold(posedge PC, B, 6.146, 6.521);
-    $setuphold(posedge PC, B_N, 6.146, 6.521);
+    (PC => Y_N) = (0.735, 0.748);
+    $setuphold(posedge PC, A, 6.147, 6.523);
+    $setuphold(posedge PC, A_N, 6.147, 6.523);
+    $setuphold(posedge PC, B, 6.147, 6.523);
+    $setuphold(posedge PC, B_N, 6.147, 6.523);
   endspecify
 endmodule
 `endcelldefine
@@ -502,8 +502,8 @@ module trapeza_pfal__rbuf0_1 (A, A_N, R, R_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.741, 0.781);
-    (PC => Y_N) = (0.355, 0.774);
+    (PC => Y) = (0.792, 0.781);
+    (PC => Y_N) = (0.506, 0.774);
     $setuphold(posedge PC, A, 6.149, 6.644);
     $setuphold(posedge PC, A_N, 6.149, 6.644);
     $setuphold(posedge PC, R, 6.149, 6.644);
@@ -542,8 +542,8 @@ module trapeza_pfal__rbuf1_1 (A, A_N, R, R_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.354, 0.772);
-    (PC => Y_N) = (0.745, 0.781);
+    (PC => Y) = (0.506, 0.772);
+    (PC => Y_N) = (0.788, 0.781);
     $setuphold(posedge PC, A, 6.149, 6.632);
     $setuphold(posedge PC, A_N, 6.149, 6.632);
     $setuphold(posedge PC, R, 6.149, 6.632);
@@ -582,8 +582,8 @@ module trapeza_pfal__wdrv_4 (A, A_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.169, 0.628);
-    (PC => Y_N) = (0.166, 0.629);
+    (PC => Y) = (0.170, 0.630);
+    (PC => Y_N) = (0.170, 0.631);
     $setuphold(posedge PC, A, 6.144, 6.554);
     $setuphold(posedge PC, A_N, 6.144, 6.554);
   endspecify
@@ -620,8 +620,8 @@ module trapeza_pfal__xnor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.859, 0.780);
-    (PC => Y_N) = (0.851, 0.783);
+    (PC => Y) = (0.866, 0.782);
+    (PC => Y_N) = (0.867, 0.783);
     $setuphold(posedge PC, A, 6.123, 6.638);
     $setuphold(posedge PC, A_N, 6.123, 6.638);
     $setuphold(posedge PC, B, 6.123, 6.638);
@@ -660,8 +660,8 @@ module trapeza_pfal__xor2_1 (A, A_N, B, B_N, PC, Y, Y_N, VPWR, VGND, VPB, VNB);
   buf (Y, q_Y);
   buf (Y_N, q_Y_N);
   specify
-    (PC => Y) = (0.851, 0.782);
-    (PC => Y_N) = (0.859, 0.781);
+    (PC => Y) = (0.867, 0.782);
+    (PC => Y_N) = (0.866, 0.783);
     $setuphold(posedge PC, A, 6.123, 6.639);
     $setuphold(posedge PC, A_N, 6.123, 6.639);
     $setuphold(posedge PC, B, 6.123, 6.639);

@@ -53,7 +53,12 @@ sweep (docs/shortfalls.md).
 `make views` characterizes every logic cell with ngspice on its extracted R+C netlist at five
 corners and rewrites the committed `views/trapeza_pfal/` (Liberty per corner, Verilog models
 with specify blocks, merged LEF, measured data) and the datasheets in
-`build/trapeza_pfal/datasheets/`; see `docs/views.md`. It is slow (minutes per corner), so
+`build/trapeza_pfal/datasheets/`; see `docs/views.md`. Every input vector runs after every
+other, so each delay and constraint is the worst over the input histories and each energy
+their mean; leakage is read where ngspice's gmin no longer moves it; internal power is in
+the pJ the Liberty's units imply, written so that a power report (OpenSTA) sums to the
+simulated energy (docs/views.md, "Energy in a power report"; `tests/test_power.py`). It is
+slow (about an hour on 8 cores; the three-input cells take 20 minutes each per corner), so
 `make test` only checks the committed views against the sources and re-simulates one arc per
 cell. `scripts/bench_char.py` reports its wall time. matplotlib (datasheet figures) is pinned in
 the `test` and `docs` extras.

@@ -48,9 +48,13 @@ The writer refuses in these cases:
 - **Values:** scalars (`scalar` template) at the reference point T = 25 ns with 10 fF on
   every CRC rail. They are not tables over ramp and load.
 - **Area:** the routed die (`layout.json` `die_um`, equal to the LEF `SIZE`).
-- **Cell attributes:** `dont_use` and `dont_touch`. The leakage is VPWR power with every PC
-  at 0. The header gives the energy per cycle (the four PC sources plus VPWR), the sweep
-  runs and every method.
+- **Cell attributes:** `dont_use` and `dont_touch`. The header gives the energy per cycle
+  by source (the four PC sources and VPWR), the sweep runs and every method.
+- **Power** (the cell Liberty's convention, `writers/liberty.py`, docs/views.md): an
+  `internal_power` group on each power-clock pin PC0..PC3, in pJ (pF × V², the unit a
+  Liberty reader derives from the capacitance and voltage units), and `cell_leakage_power`
+  in nW. With OpenSTA's internal + switching + leakage, the macro's power at the reference
+  point is the measured energy per cycle (below, "Power").
 
 ## How the numbers are measured (all ngspice on the extraction, tt, T = 25 ns)
 
@@ -72,6 +76,41 @@ at least once (this is checked). A bench load of 10 fF sits on every CRC rail.
   switching rails the Liberty takes the larger of the idle and operating values. The two
   methods agree within 12 % on every switching rail at n = 4, 8 and 16, and the test checks
   this within 20 %.
+- **Power** (from the operating run and the cells' data).
+  - *Energy per cycle:* each source's energy (PC0..PC3, VPWR) over each model cycle (4 T),
+    averaged over the cycles; their sum is the energy per cycle. The input sources' energy
+    is not included (the cells driving the inputs book it).
+  - *internal_power on PC<k>:* `rise_power` = `fall_power` = E_k / 2, scalars. OpenSTA
+    (`findInputInternalPower`) multiplies the mean of rise and fall by the pin's activity;
+    for a clock that is 2 / period, so it books E_k per cycle. E_k is:
+    - the energy from the PC<k> source per cycle,
+    - plus PC<k>'s share of the VPWR energy,
+    - less C V² per dual-rail output pair that PC<k> drives (C = the reference load; all
+      CRC pairs are driven by PC3). A power report books ½ C V² per transition of each
+      output net. The two rails of a PFAL pair make two transitions per cycle together,
+      whatever the data (the operating run checks one rail rise per pair per cycle),
+    - less PC<k>'s share of the leakage over the cycle (4 T).
+
+    The shares are the plan's instances on PC<k> over all instances. Then internal +
+    switching + leakage is the energy per cycle. E_k may be negative: PC3's outputs return
+    more load energy than PC3 loses, and PC0 receives energy through devices and coupling
+    from the input drivers and the other PCs. The header lists each PC's parts.
+- **Leakage** (`cell_leakage_power`). A power-clock stopped at a phase boundary leaves
+  two adjacent PCs at VDD and two at 0. There are four such DC states, and the Liberty
+  takes the most leaking one. Each state's value is composed from the cells' DC leakage
+  states (`charact.leakage`: PC + VPWR power at a settled gmin, `leakage_states` in
+  `views/trapeza_pfal/char/<corner>.json`): an instance on a PC at VDD counts its cell's
+  most leaking hold state, and one on a PC at 0 its idle state. The layout's fill cells
+  have no devices and count 0 (the well junctions are not in the extraction, nor in the
+  cells' values). This is a composition, not a simulation of the macro:
+  - an instance on a PC at VDD whose inputs come from a phase at 0 sees both input rails
+    at 0, a state the cells' hold states (valid dual-rail inputs) do not include;
+  - every instance is taken at its worst hold state independently.
+
+  The writer refuses when a cell of the plan has no `leakage_states`. The earlier value,
+  VPWR power at t = 0 of the operating run (all PCs at 0) at ngspice's default gmin, is
+  kept in the data as `leakage_t0`. It was mostly gmin current: at n = 4 it is 0.286 nW,
+  and the same state composed from the cells is 0.000066 nW.
 - **Skew runs.** All switching-input trapezoids from model cycle 1 on (the second load
   cycle) move together by s·T. The PCs do not move, and neither do the power-up cycle and
   model cycle 0, because cycle 0 follows an undefined power-up state.
@@ -108,12 +147,33 @@ which is all that doc kept). The _hvt cells' n = 16 energy was 905 fJ.
 | setup / hold (all switching pins) | 3.125 / 9.375 ns | 6.25 / 9.375 ns | 6.25 / 9.375 ns |
 | CRC cell_rise (max per rail), ns | 0.74-1.00 | 0.73-1.32 | 0.70-1.99 (0.70-2.00) |
 | CRC rise_transition, ns | 25.1 | 25.1 | 25.1-25.2 |
-| leakage | 0.29 nW | 0.59 nW | 1.18 nW (1.19 nW) |
+| leakage: stopped clock, composed (state) | 5.74 nW (PC0 PC1 at VDD) | 11.87 nW (PC0 PC1) | 24.11 nW (PC0 PC1) |
+| earlier leakage: VPWR at t = 0, default gmin | 0.29 nW | 0.59 nW | 1.18 nW (1.19 nW) |
 | energy per cycle | 152 fJ (152) | 273 fJ (274) | 549 fJ (553) |
+| by source PC0 / PC1 / PC2 / PC3 / VPWR, fJ | −6.7 / 39.7 / 17.3 / 101.0 / 0.4 | −30.3 / 81.3 / 32.0 / 189.2 / 0.6 | −71.3 / 163.2 / 65.2 / 391.0 / 0.3 |
+| internal_power E_k, PC0 / PC1 / PC2 / PC3, fJ per cycle | −6.7 / 39.7 / 17.3 / −28.7 | −30.5 / 81.1 / 31.9 / −70.1 | −72.0 / 162.5 / 64.9 / −127.7 |
+| switching booked by a power report (C V² per pair) | 129.6 fJ | 259.2 fJ | 518.4 fJ |
+| OpenSTA `report_power` total × 4 T | 151.73 fJ (measured 151.73) | not run | 548.46 fJ (measured 548.46) |
 | wall time | 152 s (2 ngspice jobs, shared) | 136 s (8 jobs, shared) | 387 s (`make`, 8 jobs, shared) |
+
+The power rows come from the operating run (skew 0) of the current code. At n = 8 that run
+was made on its own, on a layout routed for this (the rest of that column is from the earlier
+full run). At n = 16 the whole Liberty was written again: same setup, hold and CRC, 1094 s
+with 2 ngspice jobs beside a 7-job characterization. The leakage row is composed from the
+committed views' `leakage_states` (tt, every cell settled at gmin 1e-13). In those, every
+cell's worst hold state is 382-385 pW and its idle state 0.003 pW. Almost all of the hold
+value comes from PC (buf_1, at the earlier rung 1e-18: 378 of 380 pW). The four stopped
+states at n = 4 are PC0 PC3 4.60, PC0 PC1 5.74, PC1 PC2 4.22 and PC2 PC3 3.07 nW. The n = 8
+and n = 16 power rows were computed with an earlier ladder's values (settled at 1e-18,
+0.6 % lower). That moves each E_k by less than 0.01 fJ.
 
 How to read these numbers:
 
+- **Most of the energy goes to OpenSTA's switching column.** OpenSTA books C V² per output
+  pair per cycle (130 fJ of 152 at n = 4). Most of that energy returns to PC3, so PC3's
+  internal power is negative and the four internal values sum to only 22 fJ at n = 4
+  (12 fJ at n = 8, 27 fJ at n = 16). PC0 draws a net negative energy at every n: it
+  receives energy from the input drivers and the other PCs.
 - **Capacitances grow with fan-out.** R3 selects every slice's load mux, and R1 drives every
   slice's reset buffer; R2 drives only slice 0. PC3 also charges the register nets (routed
   across the macro and into the next slice).
@@ -158,8 +218,31 @@ directory. The layout is DRC 0 / 0 and LVS match. It then writes the Liberty and
   - 0 < setup, hold ≤ T, and the skew T/8 beyond each limit failed.
   - Every CRC rail has an arc from PC3, with 0 < delay < T/2 and a transition within
     0.9-1.5 T.
+- **Power (OpenSTA):** `report_power` on the one-macro design (every port connected;
+  clocks pc0..pc3 of period 4 T, waveform {(k + 0.5) T, (k + 2.5) T}; `set_clock_transition`
+  T; `set_load` 0.01 on the CRC rails; the output rails' activity from the measurement run).
+  - Its total × 4 T is the measured energy per cycle within 10 %.
+  - Its internal part × 4 T is the energy less C V² per output pair and the leakage over the
+    cycle, within 10 %.
+  - Its switching part is C V² per pair per cycle, and its leakage is the Liberty's.
+  - Damaged copies with every internal_power value × 1000 and × 0.5 fail. At n = 4 the × 0.5
+    copy moves the total by only −7.1 %, inside the 10 % on the total. The internal
+    comparison catches it.
 
-Run time is 72-87 s here on a shared machine (about 20 s layout, the rest ngspice).
+  The activity is set with `set_power_activity -global -density` (the rails' mean). OpenSTA
+  3.1 ignores a `-pins` activity on these outputs: it copies a pin's activity only on pins
+  its activity search reaches, and the search does not pass clock → output (`rising_edge`)
+  arcs. A `-pins` run books 0 switching. A global density gives the same total, since only
+  the outputs book power from it.
+- **Leakage:** `cell_leakage_power` is the most leaking of the four stopped-clock states,
+  composed again in the test from the cells' data. Every cell's value was read at a gmin
+  below ngspice's default. For the t = 0 state (all PCs at 0), the composed value is
+  more than 100× below the transient's VPWR power there, and the Liberty's value is not
+  that transient value.
+
+Run time is 72-87 s here on a shared machine (about 20 s layout, the rest ngspice); 95-109 s
+with 2 ngspice jobs on a machine with 7 other busy cores. The three OpenSTA power runs take
+0.2 s.
 
 ## Not done
 
@@ -169,8 +252,14 @@ Run time is 72-87 s here on a shared machine (about 20 s layout, the rest ngspic
   `max_capacitance` is that load.
 - **One constraint for all switching pins.** Setup/hold come from a joint shift of all
   switching inputs. Per-pin values would need one sweep per input group.
-- **No PC-to-PC skew**, and no `internal_power` groups; the energy per cycle is in the
-  header.
+- **No PC-to-PC skew.**
+- **Power at one point.** The internal power is a scalar at T = 25 ns and 10 fF, for the
+  measurement run's data; the header gives the spread of the energy over its cycles. Power
+  at another ramp, load or activity is not modelled. The VPWR and leakage shares per PC
+  are by instance count, not measured per PC.
+- **Leakage is composed, not simulated** on the macro (above). A DC run of the extraction
+  at a settled gmin in each stopped-clock state would need the latch state of every
+  instance set (nodesets), and was not done.
 - **Wire resistance.** The extraction has wire C but no R, like the routed proof
   (docs/macro.md). Pin-to-cell delays inside the macro are therefore 0.
 - **The n = 16 non-monotonic late-skew failure** is reported, not explained.

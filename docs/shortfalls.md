@@ -8,7 +8,7 @@ Generated from `docs/shortfalls.toml` by `trapeza shortfalls --md`; do not edit.
 | macro-liberty-corners | macro Liberty corners | tt, ss and ff | brief: 'the Trapeza macro, with ... its LEF, its Liberty'; issue 24 item 3 | tt_025C_1v80 only | `trapeza macro --out build --width 16 --poly 0x1021 --init 0x6363 --layout --rc --liberty` |
 | leaf-liberty | leaf cells with a Liberty from our ngspice runs | 20 of 20 at 5 corners | brief: 'Each leaf cell also gets ... Liberty from our own ngspice runs'; issue 19 | 17 of 20 at 5 corners (none for: restore_1, s2a_1, the enable latch) | `make views` |
 | ramp-index | power-clock ramps indexed by the Liberty tables | 2.5, 5, 10, 25, 50, 100, 250 ns at 5 corners | brief: the energy bench 'sweeps ramp times from 2.5 ns to 250 ns'; issue 19 item 3 | 25, 50, 100, 250 ns at 5 corners | `make views` |
-| swing-fast-ramps | cells that reach the stated swing at the fast ramps (10 fF on each rail) | 0 of 85 (cell, corner) miss it at 2.5, 5 and 10 ns | brief: 'Each dual-rail output must reach a stated swing in hold', swept from 2.5 ns; issue 19 item 3 | 2.5 ns: 28; 5 ns: 9; 10 ns: 0 of 85 (cell, corner) miss the swing at 10 fF | `make views   # views/trapeza_pfal/char/<corner>.json, 'probe'` |
+| swing-fast-ramps | cells that reach the stated swing at the fast ramps (10 fF on each rail) | 0 of 85 (cell, corner) miss it at 2.5, 5 and 10 ns | brief: 'Each dual-rail output must reach a stated swing in hold', swept from 2.5 ns; issue 19 item 3 | 2.5 ns: 28; 5 ns: 10; 10 ns: 0 of 85 (cell, corner) miss the swing at 10 fF | `make views   # views/trapeza_pfal/char/<corner>.json, 'probe'` |
 | energy-sweep | energy per CRC computation after R+C extraction | n = 16 macro, Tr 2.5 to 250 ns, tt/ss/ff/sf/fs, one ngspice session per corner, CRC = reference at every point | brief: the energy bench; issue 20 | not built (no `trapeza energy`) | `make energy` |
 | energy-model | E = (RC/T)·C·V² per cell, summed, beside the measured energy | plotted against the measurement over Tr, per corner, where they part stated | brief: 'We recompute E = (RC/T)·C·V² from each cell's extracted R and C and plot it against the measurement'; issue 20 item 3 | not built (no `trapeza energy`) | `make energy` |
 | cmos-reference | static CMOS reference (same CRC and buffer) on sky130_fd_sc_hd | routed by OpenROAD; KLayout DRC 0, LVS match, STA met at tt, ss, ff; gate-level CRC = reference | brief part 4 (reference flow); issue 21 | not built (no `trapeza cmos`) | `trapeza cmos` |

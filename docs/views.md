@@ -28,13 +28,28 @@ Four-phase trapezoidal PWL power-clocks, each phase evaluate / hold / recover / 
 ramp time T (period 4T); phase p evaluates at (p + 4m) T. Ideal dual-rail sources on phase 1
 feed a driver stage (`trapeza_pfal__buf_1`, extracted) on phase 2, which feeds the cell on
 phase 3; both rails of each output carry C_L. Models: the kit's `combined/continuous` pieces.
-One cycle per input combination, plus a warm-up cycle. Two ngspice sessions per (cell,
-corner), each sweeping T with `alterparam`/`reset`:
+
+**Input histories.** The inputs run every vector after every other vector and after itself
+(`charact.sequence`: a de Bruijn sequence of the 2^k combinations, preceded by a warm-up
+cycle that closes it), so a cell with k inputs runs 4^k + 1 cycles: 5, 17 and 65 for one,
+two and three inputs. Each delay, transition and setup/hold entry is the worst over those
+histories; each energy entry is their mean, with the minimum and maximum kept in the data
+and stated in the Liberty header and the datasheet. Before issue 32 the sequence held each
+combination once, which missed, for example, trapeza_pfal__rbuf0_1's Y_N rising for
+(A, R) = 00 right after 10 (`tests/test_histories.py`, table below).
+
+Three ngspice sessions per (cell, corner), the first two sweeping T with `alterparam`/`reset`:
 
 * load copies C_L = 1, 2, 5, 10, 20 fF (each with its own PC and VPWR source) over
-  T = 2.5, 5, 10, 25, 50, 100, 250 ns;
+  T = 2.5, 5, 10, 25, 50, 100, 250 ns, and one ideal-input copy at 10 fF whose inputs are
+  ideal trapezoids returning fully to 0 V (no driver stage);
 * skew copies at 10 fF, data sources and drivers shifted by s T, s in
-  {-0.75, -0.5, -0.25, 0, 0.5, 0.75, 1, 1.25}, over the table ramps.
+  {-0.75, -0.5, -0.25, 0, 0.5, 0.75, 1, 1.25}, over the table ramps;
+* leakage (`benches/pfal_leak.spice.tmpl`): DC operating points, one copy of the cell per
+  state a stopped power-clock can leave it in (idle: PC and every rail at 0; hold: PC at
+  VDD with each input combination, the latch started in the evaluated state with
+  `.nodeset` and checked after), each with its own PC and VPWR source, solved at every gmin
+  from 1e-12 (ngspice's default) down to 1e-19 S.
 
 Tables (Liberty index_1) use T = 25, 50, 100, 250 ns; T = 2.5, 5, 10 ns are swept and their
 pass/fail per load is reported in the Liberty header and the datasheet, not hidden: e.g. the
@@ -44,8 +59,31 @@ The reference point of checks and datasheets is T = 25 ns, C_L = 10 fF.
 
 Measured quantities (definitions in the `charact.py` docstring): delay (rising rail at VDD/2
 after PC at VDD/2), 10-90 % transition, energy per cycle (PC + VPWR sources over 4T), input
-and PC pin capacitance (charge / voltage), leakage (VPWR at t = 0, all phases 0), setup/hold
-(latest/earliest passing skew, resolution T/4), hold-window swing, idle residual.
+and PC pin capacitance (charge / voltage), leakage (below), setup/hold (latest/earliest
+passing skew, resolution T/4), hold-window swing, idle residual.
+
+## Leakage
+
+ngspice puts its gmin (default 1e-12 S) across every junction, and in the idle state that
+conductance carried far more current than the cell leaks: the old Liberty's value (VPWR
+power at t = 0 of the transient, all power-clocks at 0) was mostly gmin. Each state's
+leakage is now read at every rung of a gmin ladder (1e-12 down to 1e-22 S, one `op` each)
+and taken at the first gmin at which a tenfold lower gmin moves it by less than 1 %
+(`charact.settled`). Two guards: a hold rung counts only if its latch is in the evaluated
+state (at a DC operating point the latch is bistable; the run starts it there with
+`.nodeset`, and a rung where the solver lands in the contention state instead, about
+40 uW, is passed over); and the ladder of a state ends where its value rises by more than
+1 % (`charact.valid_rungs`: lowering gmin can only take current away from one operating
+point, so a rise is the solver jumping to another, which at tiny gmin it does for the
+floating rails of idle). A state that has not settled when its ladder ends is kept as a
+named bound (`leakage_bound`); that happens only for idle at ff_n40C_1v95, where the real
+junction leakage is below what the solver resolves (a bound of 0.1 to 1.4 fW, against
+80 pW in hold), and a cell whose most leaking state did not settle is an error. The ladders
+are kept in `views/trapeza_pfal/char/<corner>.json`; `tests/test_leakage.py` checks the rule
+on every cell, state and corner, re-runs buf_1 at tt and ss, and pushes both rules just past
+1 % on each side. The cell's leakage is its most leaking state: for every PFAL cell that is hold (PC at
+VDD: subthreshold current from PC through the off evaluation and latch devices to the rail
+held at 0), far above idle (junction leakage from VPWR only).
 
 ## Stated swing and the residual
 
@@ -80,12 +118,64 @@ the stated residual bound).
 
 ## Liberty conventions
 
-Units ns, pF, V, uA, kohm, nW; energies in fJ (V x uA x ns). Thresholds 50 % for delay,
+Units ns, pF, V, uA, kohm, pW (leakage); internal power in pJ, the unit a Liberty reader
+derives from capacitive_load_unit x voltage_unit^2 (pF x V^2). Before issue 32 the tables
+held fJ under these units, so OpenSTA read every energy 1000x too large. Thresholds 50 % for delay,
 10/90 % for slews with `slew_derate_from_library : 0.8`, so a table index equals the
 0-to-VDD ramp time T of the power-clock and output transitions are stored as (10-90 %)/0.8.
 PC is `clock : true`; each output rail has one `rising_edge` arc from PC (cell_rise,
-rise_transition over T x C_L) and `internal_power` whose `rise_power` is the energy of one
-whole cycle (divided among the outputs), since exactly one rail of a dual-rail output rises
-per cycle. Data inputs have `setup_rising`/`hold_rising` to PC (1-D over T) and their
+rise_transition over T x C_L) and an `internal_power` group (below). Data inputs have `setup_rising`/`hold_rising` to PC (1-D over T) and their
 capacitance. pg_pins VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell).
 Output falls (recovery) are not arcs: they follow PC's falling edge and end at the residual.
+
+## Energy in a power report
+
+A power report (OpenSTA's `report_power`) sums, per instance, internal power (each pin's
+tables times that pin's transition density), switching power (1/2 C V^2 per transition of
+each output net, C = the net's load) and leakage. Two things make a PFAL cell differ from a
+static one, and the tables are written so that the report's sum is right anyway:
+
+* **The output load.** A PFAL rail pulses, rising in evaluate and falling in recovery, in
+  every cycle in which it is 1, so the two rails of a dual-rail output make two transitions
+  per cycle together whatever the data, and the switching term books C V^2 per output pair
+  per cycle. A PFAL net does not dissipate that: its charge goes back to the power-clock in
+  recovery, and what the load really costs is already in the simulated energy E. So the
+  output tables hold the rest, as rise_power and fall_power alike (`internal_energy`):
+
+      output table(T, C) = (E(T, C) / n_out - C V^2 - P_leak 4 T / n_out) / 2
+
+  with E the mean energy per cycle drawn from the cell's PC and VPWR sources with a
+  capacitor C on each rail, n_out the dual-rail outputs and P_leak the cell's leakage, which
+  the report adds over the whole cycle. The entries are negative where the load's returned
+  energy exceeds the cell's own loss (C V^2 = 32 fJ at 10 fF, tt, against E = 6 to 13 fJ):
+  read the internal column of a report only together with the switching one.
+* **The input.** A PFAL input is not a capacitor: while the cell evaluates, its input
+  devices couple the driver's rail up while the driver holds, and that charge goes back into
+  the driver's power-clock, so a cell driving PFAL inputs draws less from its own supplies
+  than the same cell driving the same capacitance (a buf_1 driving a buf_1 input: about
+  1.5 fJ per cycle at tt, 25 ns, against 2.1 fJ with its 0.9 fF as a capacitor). The
+  characterization measures the energy into each input pair from its driver (`v * i` over
+  the cycle, the `input_energy` data; about -1.2 fJ per cycle for a buf_1 input at tt,
+  25 ns) and the Liberty books it on the input pins, shared by the pair's two transitions
+  (1-D over the ramp, at the reference load; `input_tables`).
+
+So each instance's internal + switching + leakage is the energy into it through all its pins
+per cycle (supplies and inputs, less what its outputs deliver): what it dissipates. The
+sum over a netlist is what its supplies deliver. Per instance, the supplies alone differ by
+the energy returned through its outputs: a report is right for the whole and for each cell's
+dissipation, not for the current of each cell's own power-clock.
+
+**Activity.** Set it with `set_power_activity -global -density <1/period> -duty 0.5`:
+one transition per rail per cycle, exact for every dual-rail pair whatever the data.
+OpenSTA 3.1 drops `-pins` activities on PFAL outputs (they are reached only through the
+rising_edge arc from PC, which its activity search does not cross), and without an
+activity it reports no internal or switching power for a PFAL instance at all (a test
+asserts both, so a newer OpenSTA that changes this is noticed). In a block that mixes static
+cells, their activity must be set apart. `tests/test_power.py` runs OpenSTA this way on a
+small netlist of library cells against a transistor-level bench of its own.
+
+**Inputs from ideal sources.** The energy assumes the inputs are driven by library cells,
+as in the bench (a buf_1 per input pair) and in any block: a driver's rail that was high
+returns only to its residual, and the cell evaluates from there. Driven by ideal sources
+whose rails return fully to 0 V a cell draws more; the ideal-input copy of the
+characterization measures it, and the Liberty header and the datasheet give the ratio.
