@@ -65,7 +65,8 @@ def energy(rev: str) -> None:
         ref = w["ref"]
         ratio = w["energy_ideal_vs_ramp"]["25n"] / w["energy_vs_ramp"]["25n"]
         top = max((d[n]["energy_ideal_vs_ramp"][t] / d[n]["energy_vs_ramp"][t], t, k)
-                  for k, d in allc.items() for t in d[n]["energy_ideal_vs_ramp"])
+                  for k, d in allc.items() for t in d[n]["energy_ideal_vs_ramp"]
+                  if t in d[n]["energy_vs_ramp"])
         print(f"| {n} | {old[n]['ref']['energy'] * 1e15:.2f} | {ref['energy'] * 1e15:.2f} | "
               f"{ref['energy_min'] * 1e15:.2f}..{ref['energy_max'] * 1e15:.2f} | "
               f"{ratio:.2f} | {top[0]:.2f} ({top[2][:2]}, {top[1]}s) |")

@@ -179,3 +179,87 @@ as in the bench (a buf_1 per input pair) and in any block: a driver's rail that 
 returns only to its residual, and the cell evaluates from there. Driven by ideal sources
 whose rails return fully to 0 V a cell draws more; the ideal-input copy of the
 characterization measures it, and the Liberty header and the datasheet give the ratio.
+
+**OpenSTA against the transistor-level chain** (`tests/test_power.py`, tt, T = 25 ns; fJ per
+cycle, OpenSTA internal + switching + leakage x 4 T against the bench's energy into each
+instance through all its pins; the chain's u0/u4 are driven by ideal sources and not
+compared). Before, every instance read about 1,300 to 1,800 x its energy (fJ read as pJ,
+and rise_power = E with fall_power = 0, which OpenSTA averages):
+
+| Liberty | u1 inv_1 | u5 buf_1 | u2 xor2_1 | u3 buf_1 (10 fF) |
+|---|---|---|---|---|
+| before (2ca5c91) | 2968 vs 1.614 | 3118 vs 1.817 | 5747 vs 3.170 | 5924 vs 4.510 |
+| after | 1.646 vs 1.614 (1.020) | 1.814 vs 1.817 (0.998) | 2.968 vs 3.170 (0.936) | 4.346 vs 4.510 (0.964) |
+
+The instances' supplies alone give 1.436, 1.229, 4.837 and 5.292 fJ: the difference is the
+energy each one's outputs get back from the PFAL inputs they drive.
+
+## Before and after issue 32
+
+From `scripts/issue32_diff.py 2ca5c91 <table>` (the committed characterization before and after).
+
+**Leakage** (pW; before: VPWR at t = 0 of the transient, all power-clocks at 0, default gmin; after: the most leaking DC state at a settled gmin, always a hold state; the last column is the idle state after, in fW):
+
+| cell | tt before pW | after pW | ss before pW | after pW | sf before pW | after pW | fs before pW | after pW | ff before pW | after pW | idle after, tt (fW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| trapeza_iecrl__buf_1 | 12.53 | 381.2 | 15.72 | 2237.0 | 12.45 | 38.7 | 12.08 | 2375.0 | 14.57 | 79.6 | 2.90 |
+| trapeza_iecrl__xor2_1 | 12.49 | 382.1 | 15.88 | 2246.9 | 12.51 | 39.7 | 12.05 | 2382.8 | 14.56 | 79.7 | 2.83 |
+| trapeza_pfal__and2_1 | 12.49 | 383.0 | 15.78 | 2257.9 | 12.47 | 40.1 | 12.08 | 2389.4 | 14.55 | 79.8 | 2.89 |
+| trapeza_pfal__buf_1 | 12.53 | 381.8 | 15.72 | 2245.8 | 12.45 | 38.8 | 12.08 | 2381.5 | 14.57 | 79.7 | 2.90 |
+| trapeza_pfal__buf_2 | 12.59 | 596.9 | 18.46 | 2968.9 | 12.48 | 87.0 | 12.91 | 2883.1 | 14.61 | 164.5 | 4.06 |
+| trapeza_pfal__inv_1 | 12.53 | 381.8 | 15.72 | 2245.8 | 12.45 | 38.8 | 12.08 | 2381.5 | 14.57 | 79.7 | 2.90 |
+| trapeza_pfal__inv_2 | 12.59 | 596.9 | 18.46 | 2968.9 | 12.48 | 87.0 | 12.91 | 2883.1 | 14.61 | 164.5 | 4.06 |
+| trapeza_pfal__mux2_1 | 12.49 | 383.9 | 15.88 | 2240.6 | 12.51 | 39.9 | 12.06 | 2368.8 | 14.56 | 79.9 | 2.83 |
+| trapeza_pfal__mux2_2 | 12.60 | 384.7 | 16.07 | 2257.8 | 12.53 | 41.8 | 12.91 | 2369.0 | 14.62 | 80.0 | 2.83 |
+| trapeza_pfal__nand2_1 | 12.49 | 380.3 | 15.78 | 2257.8 | 12.47 | 40.1 | 12.08 | 2389.3 | 14.55 | 79.8 | 2.89 |
+| trapeza_pfal__nor2_1 | 12.56 | 383.0 | 15.87 | 2257.9 | 12.44 | 40.1 | 12.38 | 2389.4 | 14.58 | 79.8 | 2.89 |
+| trapeza_pfal__or2_1 | 12.56 | 380.3 | 15.87 | 2257.8 | 12.44 | 40.1 | 12.38 | 2389.3 | 14.58 | 79.8 | 2.89 |
+| trapeza_pfal__rbuf0_1 | 12.80 | 383.1 | 15.96 | 2258.1 | 12.96 | 41.3 | 12.32 | 2387.9 | 15.11 | 79.8 | 2.85 |
+| trapeza_pfal__rbuf1_1 | 12.85 | 383.1 | 15.97 | 2258.1 | 12.96 | 41.3 | 12.45 | 2387.9 | 15.14 | 79.8 | 2.89 |
+| trapeza_pfal__wdrv_4 | 12.59 | 597.0 | 18.46 | 2969.3 | 12.48 | 87.2 | 12.92 | 2883.1 | 14.61 | 164.5 | 4.06 |
+| trapeza_pfal__xnor2_1 | 12.49 | 383.9 | 15.88 | 2240.7 | 12.51 | 39.9 | 12.05 | 2368.8 | 14.56 | 79.9 | 2.83 |
+| trapeza_pfal__xor2_1 | 12.49 | 383.9 | 15.88 | 2240.7 | 12.51 | 39.9 | 12.05 | 2368.8 | 14.56 | 79.9 | 2.83 |
+
+**Energy per cycle** at tt, 25 ns, 10 fF (before: one cycle per input combination; after: the mean over every history, its spread, and the ratio with ideal inputs returning fully to 0 V):
+
+| cell (tt, 25 ns, 10 fF) | E before fJ | E after fJ (mean) | histories min..max fJ | ideal inputs / cells, 25 ns | largest ratio over ramps and corners |
+|---|---|---|---|---|---|
+| trapeza_iecrl__buf_1 | 11.35 | 6.88 | 2.38..10.95 | 0.99 | 1.00 (sf, 250ns) |
+| trapeza_iecrl__xor2_1 | 9.08 | 8.67 | 2.84..13.43 | 1.01 | 1.01 (ff, 250ns) |
+| trapeza_pfal__and2_1 | 6.47 | 6.41 | 4.68..9.11 | 1.09 | 1.80 (sf, 100ns) |
+| trapeza_pfal__buf_1 | 5.89 | 5.55 | 4.11..6.96 | 1.12 | 3.15 (sf, 250ns) |
+| trapeza_pfal__buf_2 | 8.17 | 7.30 | 4.57..10.03 | 1.12 | 2.54 (sf, 50ns) |
+| trapeza_pfal__inv_1 | 5.89 | 5.55 | 4.14..6.98 | 1.12 | 3.15 (sf, 250ns) |
+| trapeza_pfal__inv_2 | 8.17 | 7.30 | 4.57..10.05 | 1.12 | 2.54 (sf, 50ns) |
+| trapeza_pfal__mux2_1 | 8.77 | 8.78 | 6.32..11.81 | 1.10 | 1.59 (sf, 5ns) |
+| trapeza_pfal__mux2_2 | 12.62 | 12.73 | 9.17..17.24 | 1.15 | 1.60 (sf, 5ns) |
+| trapeza_pfal__nand2_1 | 6.46 | 6.41 | 4.65..9.06 | 1.09 | 1.80 (sf, 100ns) |
+| trapeza_pfal__nor2_1 | 6.43 | 6.40 | 4.92..8.43 | 1.09 | 1.79 (sf, 100ns) |
+| trapeza_pfal__or2_1 | 6.42 | 6.40 | 4.95..8.39 | 1.09 | 1.80 (sf, 100ns) |
+| trapeza_pfal__rbuf0_1 | 6.33 | 6.79 | 5.36..8.88 | 1.07 | 1.56 (sf, 100ns) |
+| trapeza_pfal__rbuf1_1 | 6.47 | 6.74 | 5.49..8.28 | 1.07 | 1.57 (sf, 100ns) |
+| trapeza_pfal__wdrv_4 | 8.89 | 7.83 | 4.87..10.80 | 1.11 | 2.54 (sf, 50ns) |
+| trapeza_pfal__xnor2_1 | 8.84 | 8.96 | 6.65..11.89 | 1.09 | 1.42 (sf, 5ns) |
+| trapeza_pfal__xor2_1 | 8.84 | 8.96 | 6.62..11.92 | 1.09 | 1.42 (sf, 5ns) |
+
+**Input histories**: the largest ratio, new over old, over every cell_rise and rise_transition entry of each cell, per corner (the worst history the old sequence missed; rbuf0_1's Y_N at ss is the case of `tests/test_histories.py`):
+
+| cell | tt: max new/old | ss: max new/old | sf: max new/old | fs: max new/old | ff: max new/old |
+|---|---|---|---|---|---|
+| trapeza_iecrl__buf_1 | 2.35 (rise_transition Y_N 25 ns 20 fF) | 2.42 (rise_transition Y_N 25 ns 20 fF) | 2.70 (rise_transition Y_N 25 ns 20 fF) | 2.08 (rise_transition Y_N 25 ns 20 fF) | 2.25 (rise_transition Y_N 25 ns 20 fF) |
+| trapeza_iecrl__xor2_1 | 1.03 (cell_rise Y_N 100 ns 1 fF) | 1.08 (cell_rise Y_N 100 ns 1 fF) | 1.02 (cell_rise Y_N 250 ns 1 fF) | 1.04 (cell_rise Y_N 25 ns 1 fF) | 1.11 (cell_rise Y_N 250 ns 2 fF) |
+| trapeza_pfal__and2_1 | 1.66 (cell_rise Y_N 25 ns 20 fF) | 1.94 (cell_rise Y_N 50 ns 1 fF) | 1.01 (cell_rise Y_N 25 ns 20 fF) | 2.13 (cell_rise Y_N 50 ns 1 fF) | 1.05 (cell_rise Y_N 25 ns 20 fF) |
+| trapeza_pfal__buf_1 | 1.03 (cell_rise Y_N 25 ns 2 fF) | 1.05 (cell_rise Y_N 100 ns 1 fF) | 1.00 (cell_rise Y 25 ns 20 fF) | 1.13 (cell_rise Y_N 100 ns 1 fF) | 1.00 (cell_rise Y 25 ns 10 fF) |
+| trapeza_pfal__buf_2 | 1.01 (cell_rise Y_N 25 ns 5 fF) | 1.03 (cell_rise Y_N 50 ns 5 fF) | 1.00 (cell_rise Y_N 25 ns 20 fF) | 1.05 (cell_rise Y_N 50 ns 5 fF) | 1.01 (cell_rise Y_N 25 ns 20 fF) |
+| trapeza_pfal__inv_1 | 1.03 (cell_rise Y 25 ns 2 fF) | 1.05 (cell_rise Y 100 ns 1 fF) | 1.00 (cell_rise Y_N 25 ns 20 fF) | 1.13 (cell_rise Y 100 ns 1 fF) | 1.00 (cell_rise Y_N 25 ns 10 fF) |
+| trapeza_pfal__inv_2 | 1.01 (cell_rise Y 25 ns 5 fF) | 1.03 (cell_rise Y 50 ns 5 fF) | 1.00 (cell_rise Y 25 ns 20 fF) | 1.05 (cell_rise Y 50 ns 5 fF) | 1.01 (cell_rise Y 25 ns 20 fF) |
+| trapeza_pfal__mux2_1 | 1.00 (cell_rise Y 25 ns 2 fF) | 1.02 (cell_rise Y_N 25 ns 1 fF) | 1.01 (cell_rise Y 25 ns 20 fF) | 1.03 (cell_rise Y 100 ns 2 fF) | 1.00 (cell_rise Y 25 ns 20 fF) |
+| trapeza_pfal__mux2_2 | 1.00 (cell_rise Y_N 25 ns 10 fF) | 1.02 (cell_rise Y_N 25 ns 1 fF) | 1.01 (cell_rise Y 25 ns 20 fF) | 1.02 (cell_rise Y_N 25 ns 2 fF) | 1.00 (cell_rise Y_N 25 ns 5 fF) |
+| trapeza_pfal__nand2_1 | 1.66 (cell_rise Y 25 ns 20 fF) | 1.95 (cell_rise Y 50 ns 1 fF) | 1.01 (cell_rise Y 25 ns 20 fF) | 2.14 (cell_rise Y 50 ns 1 fF) | 1.05 (cell_rise Y 25 ns 20 fF) |
+| trapeza_pfal__nor2_1 | 1.08 (cell_rise Y 25 ns 10 fF) | 1.05 (cell_rise Y 100 ns 1 fF) | 1.00 (cell_rise Y_N 25 ns 10 fF) | 1.07 (cell_rise Y 100 ns 1 fF) | 1.02 (cell_rise Y 25 ns 20 fF) |
+| trapeza_pfal__or2_1 | 1.08 (cell_rise Y_N 25 ns 10 fF) | 1.05 (cell_rise Y_N 100 ns 1 fF) | 1.00 (cell_rise Y 25 ns 10 fF) | 1.07 (cell_rise Y_N 100 ns 1 fF) | 1.02 (cell_rise Y_N 25 ns 20 fF) |
+| trapeza_pfal__rbuf0_1 | 1.66 (cell_rise Y_N 25 ns 20 fF) | 3.46 (cell_rise Y_N 25 ns 10 fF) | 1.01 (cell_rise Y_N 25 ns 20 fF) | 6.23 (cell_rise Y_N 25 ns 5 fF) | 1.06 (cell_rise Y 25 ns 20 fF) |
+| trapeza_pfal__rbuf1_1 | 1.67 (cell_rise Y 25 ns 20 fF) | 3.43 (cell_rise Y 25 ns 10 fF) | 1.01 (cell_rise Y 25 ns 20 fF) | 6.20 (cell_rise Y 25 ns 2 fF) | 1.05 (cell_rise Y_N 25 ns 20 fF) |
+| trapeza_pfal__wdrv_4 | 1.02 (cell_rise Y_N 25 ns 10 fF) | 1.03 (cell_rise Y_N 50 ns 5 fF) | 1.00 (cell_rise Y_N 25 ns 20 fF) | 1.06 (cell_rise Y_N 25 ns 1 fF) | 1.00 (cell_rise Y_N 25 ns 20 fF) |
+| trapeza_pfal__xnor2_1 | 1.03 (cell_rise Y_N 25 ns 2 fF) | 1.07 (cell_rise Y_N 25 ns 1 fF) | 1.02 (cell_rise Y 25 ns 20 fF) | 1.07 (cell_rise Y_N 100 ns 2 fF) | 1.01 (cell_rise Y 25 ns 20 fF) |
+| trapeza_pfal__xor2_1 | 1.03 (cell_rise Y 25 ns 2 fF) | 1.07 (cell_rise Y 25 ns 1 fF) | 1.02 (cell_rise Y_N 25 ns 20 fF) | 1.07 (cell_rise Y 100 ns 2 fF) | 1.01 (cell_rise Y_N 25 ns 20 fF) |
