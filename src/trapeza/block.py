@@ -22,6 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import TrapezaError, orfs
+from .paths import REPO
 from .build import cell_dir
 from .cells import CELLS, LIB, TAP, CellSpec
 from .tech import timing
@@ -36,7 +37,6 @@ SPECIAL = ("VPWR", "VGND") + tuple(f"PC{k}" for k in range(PHASES))
 FLOW = Path(__file__).resolve().parent / "flow"
 FLOW_LEFS = "lef"        # the cell LEFs OpenROAD reads (flow_lefs), in the block's folder
 KLAYOUT_MERGE = "klayout"   # the ORFS-style merge and its checks, a folder of their own
-REPO = Path(__file__).resolve().parents[2]
 
 
 # ----------------------------------------------------------------------------- LEF

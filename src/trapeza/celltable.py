@@ -10,11 +10,12 @@ import json
 from pathlib import Path
 
 from .cells import CELLS
+from .paths import DOCS, FIXTURES
+from .tech.corners import REF_CORNER
 from .tech.rules import Rules
 from .template import Template
 
-REPO = Path(__file__).resolve().parents[2]
-KIT = REPO / "tests" / "fixtures" / "kit_reference_tt.json"
+KIT = FIXTURES / "kit_reference_tt.json"
 KIT_OF = {"buf_1": "buf_1", "buf_2": "buf_2", "inv_1": "inv_1", "inv_2": "inv_2",
           "wdrv_4": "buf_2", "and2_1": "and2_1", "nand2_1": "nand2_1", "or2_1": "or2_1",
           "nor2_1": "nor2_1", "xor2_1": "xor2_1", "xnor2_1": "xnor2_1", "mux2_1": "mux2_1",
@@ -33,7 +34,7 @@ def rows(R: Rules, T: Template, sizing: dict, build_rows: dict, views: Path) -> 
     for name, spec in CELLS.items():
         cell = spec.build(R, T, sizing)
         b = build_rows[name]
-        tt = char.get("tt_025C_1v80", {}).get(name)
+        tt = char.get(REF_CORNER, {}).get(name)
         k = kit.get("sky130_fd_sc_hd__" + KIT_OF.get(name.split("__")[1], ""), None)
         out.append({
             "cell": name, "sites": cell.width // T.site_w,
@@ -78,7 +79,7 @@ def markdown(rs: list[dict]) -> str:
 
 def add_arguments(p) -> None:
     p.add_argument("--out", type=Path, default=Path("build"))
-    p.add_argument("--doc", type=Path, default=REPO / "docs" / "cells.md")
+    p.add_argument("--doc", type=Path, default=DOCS / "cells.md")
     p.add_argument("-j", "--jobs", type=int, default=2)
 
 

@@ -54,18 +54,15 @@ from string import Template as StrTemplate
 
 from . import TrapezaError
 from .cells import CELLS, CellSpec
-from .sim import BENCHES, corner, subckt_ports
-from .tools import ngspice, pdk
+from .paths import BENCHES, pdk
+from .sim import subckt_ports
+from .tech.corners import (CORNERS, REF_LOAD, REF_RAMP, RESIDUAL_LIMIT,  # noqa: F401
+                           SWING, corner)
+from .tools import ngspice
 
 # Characterized corners (Liberty, Verilog checks), each paired with an RC corner in
 # tech/timing.toml. `trapeza views --corners ...` runs any of these.
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "sf_025C_1v80", "fs_025C_1v80", "ff_n40C_1v95")
-ALL_CORNERS = CORNERS
 DRIVER = "trapeza_pfal__buf_1"
-SWING = 0.9                       # stated swing, every logic cell: hi >= 0.9 VDD, lo <= 0.1 VDD
-RESIDUAL_LIMIT = 0.6              # stated bound on any rail in recovery-end/idle, x VDD
-REF_RAMP = 25e-9                  # reference point of datasheets and checks
-REF_LOAD = 10e-15
 TABLE_RAMPS = (25e-9, 50e-9, 100e-9, 250e-9)   # Liberty index_1 (must all pass)
 PROBE_RAMPS = (2.5e-9, 5e-9, 10e-9)     # swept and reported (pass or fail), not in the tables
 TABLE_LOADS = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15)  # Liberty index_2, on each rail

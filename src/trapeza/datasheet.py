@@ -10,6 +10,7 @@ from pathlib import Path
 
 from .cells import CELLS
 from .sizing import DEFAULT_SIZING, load_sizing
+from .tech.corners import REF_CORNER, REF_RAMP
 from .tech.rules import default_rules
 
 LAYERS = [  # (mag layer names, colour, alpha) drawn bottom to top
@@ -87,7 +88,7 @@ def _tab(head, rows) -> str:
 def datasheet_md(name: str, results: dict[str, dict[str, dict]], report: dict,
                  sizing: dict) -> str:
     spec = CELLS[name]
-    tt = results.get("tt_025C_1v80") or next(iter(results.values()))
+    tt = results.get(REF_CORNER) or next(iter(results.values()))
     r = tt[name]
     ins, outs = spec.inputs, list(spec.function)
     L = [f"# {name}", "", "PFAL (dual-rail, power-clocked) cell. " + ", ".join(
@@ -161,8 +162,8 @@ def datasheet_md(name: str, results: dict[str, dict[str, dict]], report: dict,
                   f"{t}s {ideal[t] * 1e15:.2f} fJ (x{ideal[t] / r['energy_vs_ramp'][t]:.2f})"
                   for t in sorted(ideal, key=lambda k: float(k[:-1]))) + ".", ""]
     L += ["![energy vs ramp time](energy.png)", "",
-          f"Setup/hold to PC at 25 ns (tt): {r['setup'][r['ramps'].index(25e-9)] * 1e9:.2f} / "
-          f"{r['hold'][r['ramps'].index(25e-9)] * 1e9:.2f} ns; leakage {r['leakage'] * 1e12:.2f} pW "
+          f"Setup/hold to PC at 25 ns (tt): {r['setup'][r['ramps'].index(REF_RAMP)] * 1e9:.2f} / "
+          f"{r['hold'][r['ramps'].index(REF_RAMP)] * 1e9:.2f} ns; leakage {r['leakage'] * 1e12:.2f} pW "
           f"({r['leakage_state']}, gmin {r['leakage_gmin']:g}; idle "
           f"{r['leakage_states']['idle'] * 1e15:.2f} fW).",
           ""]

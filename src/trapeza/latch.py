@@ -41,6 +41,7 @@ from . import TrapezaError
 from .cells import LIB
 from .macro import PHASES, Inst, Plan, _rail, write_schematic
 from .sim import corner, deck_head, pc_pwl, run_probes, subckt_ports
+from .tech.corners import REF_CORNER, REF_LOAD, REF_RAMP
 
 MUX, BUF = f"{LIB}__mux2_1", f"{LIB}__buf_1"
 NAME = "trapeza_pfal_enlatch"
@@ -138,7 +139,7 @@ LEAD = 1   # an idle power-clock cycle first; latch cycle c is power-clock cycle
 
 
 def simulate(pl: Plan, netlist: Path, steps: list[Step], corner_name: str, workdir: Path,
-             T: float = 25e-9, cload: float = 10e-15, probe_gates: bool = True) -> dict:
+             T: float = REF_RAMP, cload: float = REF_LOAD, probe_gates: bool = True) -> dict:
     """ngspice on the plan's netlist: ideal trapezoidal power-clocks (ramp T), D and EN as
     dual-rail trapezoids on the phase before the mux, 10 fF on the Q rails. Every gate
     output is read mid-hold of its phase in every latch cycle (probe_gates=False: only Q,
@@ -216,7 +217,7 @@ def check(pl: Plan, steps: list[Step], result: dict, swing: float = 0.9) -> dict
 # ------------------------------------------------------------------ command line
 def add_arguments(p) -> None:
     p.add_argument("--out", type=Path, default=Path("build"))
-    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--corner", default=REF_CORNER)
     p.add_argument("--damage", choices=DAMAGES, default=None,
                    help="simulate the damaged copy (must fail)")
     p.add_argument("--layout", action="store_true",

@@ -12,14 +12,14 @@ from string import Template as StrTemplate
 
 from . import TrapezaError
 from .cells import CellSpec
-from .sim import BENCHES, corner, pc_pwl, subckt_ports
-from .tools import ngspice, pdk
-
-SWING = 0.9   # stated swing of every PFAL cell in hold: hi >= 0.9 VDD, lo <= 0.1 VDD
+from .paths import BENCHES, pdk
+from .sim import pc_pwl, subckt_ports
+from .tech.corners import REF_LOAD, REF_RAMP, SWING, corner
+from .tools import ngspice
 
 
 def truth_check(spec: CellSpec, netlist: Path, corner_name: str, workdir: Path,
-                T: float = 25e-9, cload: float = 10e-15, hookup: dict | None = None) -> list[str]:
+                T: float = REF_RAMP, cload: float = REF_LOAD, hookup: dict | None = None) -> list[str]:
     """Returns the failures (empty when the cell is right). `hookup` renames which bench
     node a cell port is tied to (a damaged wiring, for tests)."""
     c = corner(corner_name)

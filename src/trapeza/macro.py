@@ -29,6 +29,7 @@ from . import TrapezaError
 from .cells import CELLS, LIB
 from .crc import check_params, lfsr
 from .sim import BENCHES, corner, deck_head, pc_pwl, run_probes, subckt_ports
+from .tech.corners import REF_LOAD, REF_RAMP
 from .slice_model import EXTERNAL_PHASE, ZERO, build_datapath, simulate
 
 MAX_WIDTH = 32
@@ -261,8 +262,8 @@ def sources(pl: Plan, st: Stimulus, T: float, vdd: float) -> list[str]:
 
 
 def simulate_macro(pl: Plan, netlist: Path, st: Stimulus, corner_name: str, workdir: Path,
-                   T: float = 25e-9, subckt: str | None = None, probe_gates: bool = True,
-                   cload: float = 10e-15, nodes=None) -> dict:
+                   T: float = REF_RAMP, subckt: str | None = None, probe_gates: bool = True,
+                   cload: float = REF_LOAD, nodes=None) -> dict:
     """Run the macro netlist in ngspice and read, mid-hold, every gate output of the plan
     (per phase) and the CRC register after each cycle. `nodes(inst, pin)` names the net of
     an instance pin where the netlist's names differ from the plan's (an extraction).

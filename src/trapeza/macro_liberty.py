@@ -75,10 +75,11 @@ from .charact import Wave
 from .macro import LEAD, PHASES, Plan, Stimulus
 from .sim import corner as get_corner, deck_head, subckt_ports
 from .slice_model import EXTERNAL_PHASE
+from .tech.corners import REF_CORNER, REF_LOAD, REF_RAMP
 from .tools import ngspice
 
-REF_T = 25e-9           # the reference ramp of the cell Liberty
-REF_LOAD = 10e-15       # on every CRC output rail (the cells' reference load)
+REF_T = REF_RAMP        # the reference ramp of the cell Liberty; REF_LOAD on every CRC
+                        # output rail (tech/corners.py)
 SKEWS_LATE = (0.25, 0.5, 0.75, 1.0, 1.25)
 SKEWS_EARLY = (-0.25, -0.5, -0.75, -1.0)   # earlier, a rail's trapezoids of model cycles 0
                                            # and 1 would overlap (one cycle is 4 T)
@@ -332,7 +333,7 @@ def pc_internal_energy(pl: Plan, e_src: dict[str, float], leak: float, cload: fl
 
 
 # ------------------------------------------------------------------------------ measuring
-def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = "tt_025C_1v80",
+def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = REF_CORNER,
             T: float = REF_T, cload: float = REF_LOAD,
             jobs: int | None = None, refine: int = 1, progress=None,
             cell_data: Path | None = None) -> dict:
@@ -584,7 +585,7 @@ def _scalar(name: str, v: float) -> str:
 
 def _shown(path: str) -> str:
     """A data file as the header names it: relative to the repository when inside it."""
-    from .views import ROOT
+    from .paths import REPO as ROOT
     p = Path(path).resolve()
     return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else p.name
 
@@ -737,7 +738,7 @@ def render(pl: Plan, d: dict, area: float) -> str:
 
 
 def write_macro_liberty(plan: Plan, layout_dir: Path, out_path: Path,
-                        corner: str = "tt_025C_1v80", workdir: Path | None = None,
+                        corner: str = REF_CORNER, workdir: Path | None = None,
                         jobs: int | None = None, refine: int = 1, progress=None,
                         cell_data: Path | None = None) -> dict:
     """Measure the routed macro in `layout_dir` and write its Liberty to `out_path` (and the

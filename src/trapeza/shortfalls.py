@@ -26,8 +26,9 @@ from pathlib import Path
 from typing import Callable
 
 from . import TrapezaError
+from .paths import REPO
+from .tech.corners import REF_CORNER
 
-REPO = Path(__file__).resolve().parents[2]
 LIST = Path("docs") / "shortfalls.toml"
 MD = Path("docs") / "shortfalls.md"
 FIELDS = ("id", "what", "target", "source", "measured", "command")
@@ -112,7 +113,7 @@ def _options(cmd: str) -> set[str]:
     return set(re.findall(r"(?<![\w-])(--[\w-]+)", _help(cmd)))
 
 
-def _liberty(root: Path, corner: str = "tt_025C_1v80") -> str:
+def _liberty(root: Path, corner: str = REF_CORNER) -> str:
     from .cells import LIB
     return (root / "views" / LIB / "lib" / f"{LIB}__{corner}.lib").read_text()
 

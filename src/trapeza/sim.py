@@ -11,25 +11,10 @@ from pathlib import Path
 from string import Template as StrTemplate
 
 from . import TrapezaError
-from .tools import ngspice, pdk
+from .paths import BENCHES, pdk
+from .tech.corners import REF_RAMP, Corner, corner  # noqa: F401  (benches name corners)
+from .tools import ngspice
 
-BENCHES = Path(__file__).resolve().parents[2] / "benches"
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str  # e.g. tt_025C_1v80
-    fet: str
-    temp: float
-    vdd: float
-
-
-def corner(name: str) -> Corner:
-    m = re.fullmatch(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)", name)
-    if not m:
-        raise TrapezaError(f"corner {name!r} is not like tt_025C_1v80")
-    t = float(m.group(3)) * (-1 if m.group(2) else 1)
-    return Corner(name, m.group(1), t, float(f"{m.group(4)}.{m.group(5)}"))
 
 
 def deck_head(title: str, c: Corner, netlist: Path, ports: list[str],
@@ -100,7 +85,7 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 
 
 def hold_check(netlist: Path, cell: str, function, corner_name: str, workdir: Path,
-               T: float = 25e-9, cload: float = 5e-15, data=(0, 1, 1, 0, 1)) -> dict:
+               T: float = REF_RAMP, cload: float = 5e-15, data=(0, 1, 1, 0, 1)) -> dict:
     """Run the cell (dual-rail A/A_N in, Y/Y_N out, PC on phase 1) over `data`; sample both
     output rails mid-hold of each cycle and in the middle of the following idle.
     Returns {'samples': [(a, want, y, y_n, y_idle, y_n_idle)], 'vdd': v}."""

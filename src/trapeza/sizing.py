@@ -6,9 +6,10 @@ import tomllib
 from pathlib import Path
 
 from . import TrapezaError
+from .paths import SIZING
 from .tech.rules import GRID, Rules
 
-DEFAULT_SIZING = Path(__file__).resolve().parents[2] / "sizing" / "trapeza_pfal.toml"
+DEFAULT_SIZING = SIZING / "trapeza_pfal.toml"
 
 
 def _nm(cell: str, key: str, um) -> int:

@@ -8,15 +8,11 @@ import subprocess
 from pathlib import Path
 
 from . import TrapezaError
+from .paths import pdk  # noqa: F401  (the kit, for the tool drivers)
 
 TOOLS = ("magic", "netgen", "ngspice", "klayout")
 
 
-def pdk() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "sky130A").is_dir():
-        raise TrapezaError(f"process kit not found: $PDK_ROOT/sky130A (PDK_ROOT={root!r})")
-    return Path(root) / "sky130A"
 
 
 def check_tools() -> None:

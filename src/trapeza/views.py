@@ -16,6 +16,8 @@ from . import TrapezaError, charact
 from .charact import netlist_hash  # noqa: F401  (views' netlist identity)
 from .build import build_cell, write_site_lef
 from .cells import CELLS, LIB
+from .paths import VIEWS as VIEWS_ROOT
+from .tech.corners import REF_CORNER
 from .sizing import DEFAULT_SIZING, load_sizing
 from .tech.rules import default_rules
 from .template import DEFAULT
@@ -23,9 +25,7 @@ from .tools import check_tools
 from .writers.liberty import lib_name, write_liberty
 from .writers.verilog import write_verilog
 
-ROOT = Path(__file__).resolve().parents[2]
-VIEWS = ROOT / "views" / LIB
-REF_CORNER = "tt_025C_1v80"
+VIEWS = VIEWS_ROOT / LIB
 
 
 def build_cells(names, out: Path, jobs: int = 2) -> dict[str, Path]:

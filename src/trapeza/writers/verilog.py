@@ -15,6 +15,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..cells import CELLS
+from ..tech.corners import REF_RAMP
 
 
 def _ns(v):
@@ -56,7 +57,7 @@ def verilog_model(name: str, ref: dict) -> str:
         fall = ref["ref"]["fall"][r]
         L.append(f"    (PC => {r}) = ({_ns(ref['ref']['delay'][r])}, "
                  f"{_ns(fall) if fall is not None else '0.000'});")
-    i_ref = ref["ramps"].index(25e-9) if 25e-9 in ref["ramps"] else 0
+    i_ref = ref["ramps"].index(REF_RAMP) if REF_RAMP in ref["ramps"] else 0
     for r in rails_in:
         L.append(f"    $setuphold(posedge PC, {r}, {_ns(ref['setup'][i_ref])}, "
                  f"{_ns(ref['hold'][i_ref])});")
