@@ -12,7 +12,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from trapeza import charact, views
+from trapeza.library import charact, views
 
 
 def main() -> int:

@@ -17,11 +17,12 @@ import tempfile
 import time
 from pathlib import Path
 
-from trapeza import macro, tiler
-from trapeza.cells import LIB
-from trapeza.sizing import DEFAULT_SIZING, load_sizing
+from trapeza.designs.crc import plan as macro
+from trapeza.assembly import tiler
+from trapeza.library.cells import LIB
+from trapeza.library.sizing import DEFAULT_SIZING, load_sizing
 from trapeza.tech.rules import default_rules
-from trapeza.template import DEFAULT
+from trapeza.tech.template import DEFAULT
 
 
 def main() -> None:
@@ -46,7 +47,7 @@ def main() -> None:
             lay = ["-"] * 4
             nodes = None
             if a.layout:
-                from trapeza.macro_layout import build_layout, extracted_nodes
+                from trapeza.assembly.layout import build_layout, extracted_nodes
                 t1 = time.time()
                 r = build_layout(pl, a.build, Path(tmp) / "layout", pex=a.sim,
                                  progress=lambda s: None)

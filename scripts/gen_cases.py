@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from trapeza.crc import lfsr  # noqa: E402
+from trapeza.designs.crc.model import lfsr  # noqa: E402
 
 OUT = ROOT / "tests" / "cases" / "crc_cases.json"
 SEED = 14443

@@ -16,7 +16,7 @@ from views/trapeza_pfal/char/<corner>.json at a git revision and in the work tre
 import argparse
 
 from char_diff import load   # the same reader: char JSON at a revision or in the work tree
-from trapeza.charact import CORNERS
+from trapeza.library.charact import CORNERS
 
 
 def leakage(rev: str) -> None:

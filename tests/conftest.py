@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from trapeza.sizing import DEFAULT_SIZING, load_sizing
+from trapeza.library.sizing import DEFAULT_SIZING, load_sizing
 from trapeza.tech.rules import default_rules
-from trapeza.template import DEFAULT
+from trapeza.tech.template import DEFAULT
 
 from no_skips import (pytest_collectreport, pytest_deselected,  # noqa: F401 (the gate's hooks)
                       pytest_sessionfinish)
@@ -34,7 +34,7 @@ def scaled(s, net: str, k: float):
     scaled by k: that net's total C becomes k times its own."""
     import dataclasses
 
-    from trapeza import parasitics
+    from trapeza.formats import parasitics
     of = parasitics.net_of(s)
     return dataclasses.replace(s, caps=[(a, b, c * (k if net in (of[a], of[b]) else 1.0))
                                         for a, b, c in s.caps])
@@ -46,7 +46,7 @@ def assert_capacitance_counted_once(d: Path, stem: str, rc: str = "rc"):
     fail: Magic's own R+C netlist (<stem>.raw.spice, coupling counted twice) and the
     largest and the smallest net scaled by 1.03 and 0.97, just past the 2 % on each side
     (1.01 stays inside)."""
-    from trapeza import parasitics
+    from trapeza.formats import parasitics
     net, ref = (parasitics.top(d / f"{stem}.{k}.spice") for k in (rc, "c"))
     assert parasitics.compare(net, ref) == []
     assert parasitics.compare(parasitics.top(d / f"{stem}.raw.spice"), ref)
@@ -65,9 +65,9 @@ def nsdm_pulled_in_gds(name, R, T, sizing, d: Path) -> Path:
     edge: a damaged copy that any abutment on that edge must show (nsdm.1)."""
     import dataclasses
 
-    from trapeza.cells import CELLS
-    from trapeza.verify import magic
-    from trapeza.writers.mag import write_mag
+    from trapeza.library.cells import CELLS
+    from trapeza.tools import magic
+    from trapeza.formats.mag import write_mag
     cell = CELLS[name].build(R, T, sizing)
     nsdm = next(r for r in cell.rects if r.layer == "nsdm")
     cell.rects[cell.rects.index(nsdm)] = dataclasses.replace(nsdm, x0=nsdm.x0 + 10)
@@ -79,8 +79,8 @@ def nsdm_pulled_in_gds(name, R, T, sizing, d: Path) -> Path:
 @pytest.fixture(scope="session")
 def views_cache(tmp_path_factory, R, T, sizing):
     """Build a cell's views (no checks) once per test session worker."""
-    from trapeza.build import build_cell
-    from trapeza.cells import CELLS, LIB
+    from trapeza.library.build import build_cell
+    from trapeza.library.cells import CELLS, LIB
     root = tmp_path_factory.mktemp("views")
     done = {}
 

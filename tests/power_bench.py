@@ -27,8 +27,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from trapeza import sim
-from trapeza.cells import CELLS, LIB
+from trapeza.sim import decks as sim
+from trapeza.library.cells import CELLS, LIB
 from trapeza.tools import ngspice
 
 T = 25e-9                 # ramp time; period 4 T

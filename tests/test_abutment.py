@@ -9,9 +9,10 @@ import dataclasses
 import pytest
 from conftest import nsdm_pulled_in_gds
 
-from trapeza.cells import CELLS, TAP
-from trapeza.cells.mos import implant_strip
-from trapeza.verify import abutment, klayout, magic
+from trapeza.library.cells import CELLS, TAP
+from trapeza.library.cells.mos import implant_strip
+from trapeza.library import abutment
+from trapeza.tools import klayout, magic
 
 BUF = "trapeza_pfal__buf_1"
 EDGE_LAYERS = ("nsdm", "psdm", "nwell", "npc")

@@ -12,11 +12,13 @@ from pathlib import Path
 
 import pytest
 
-from trapeza import TrapezaError, block, orfs
-from trapeza.build import cell_dir, write_site_lef
-from trapeza.cells import CELLS, LIB
+from trapeza import TrapezaError
+from trapeza.designs import block
+from trapeza.tools import orfs
+from trapeza.library.build import cell_dir, write_site_lef
+from trapeza.library.cells import CELLS, LIB
 from trapeza.tech import timing
-from trapeza.verify import lefpins, sdc
+from trapeza.tools import lefpins, sdc
 
 LOGIC = [n for n, s in CELLS.items() if s.kind == "logic"]
 WITH_LOGIC = [n for n, s in CELLS.items() if s.kind != "template"]

@@ -3,9 +3,9 @@
 layout pins are the ports of its schematic."""
 import pytest
 
-from trapeza.cells import CELLS
-from trapeza.writers.cdl import cdl_text
-from trapeza.writers.mag import mag_text
+from trapeza.library.cells import CELLS
+from trapeza.formats.cdl import cdl_text
+from trapeza.formats.mag import mag_text
 
 
 @pytest.mark.parametrize("name", list(CELLS))

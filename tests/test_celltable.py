@@ -3,10 +3,11 @@
 characterization."""
 import pytest
 
-from trapeza import celltable
-from trapeza.build import build_library
-from trapeza.cells import CELLS
-from trapeza.views import VIEWS
+from trapeza.library import celltable
+from trapeza.library.build import build_library
+from trapeza.library.cells import CELLS
+from trapeza.library.views import VIEWS
+from trapeza.paths import DOCS
 
 
 @pytest.mark.magic
@@ -20,5 +21,5 @@ def test_cell_table_is_current(R, T, sizing, tmp_path):
     assert all(r["energy_fj"] and 1 < r["energy_fj"] < 100 for r in logic), logic
     assert all(r["lvs"] in ("match", "no devices") for r in rows)
     text = celltable.markdown(rows)
-    assert (celltable.REPO / "docs" / "cells.md").read_text() == text, \
+    assert (DOCS / "cells.md").read_text() == text, \
         "docs/cells.md is stale: run `trapeza celltable`"

@@ -89,9 +89,9 @@ def test_a_deselected_test_fails_the_run_and_a_clean_run_passes(tmp_path):
 def test_every_ngspice_run_goes_through_one_runner():
     py = sorted(SRC.rglob("*.py")) + sorted(TESTS.rglob("*.py"))
     calls = _scan(py, [r"""["']ngspice["'],\s*["']-b"""])
-    assert len(calls) == 1 and calls[0].startswith("src/trapeza/tools.py:"), calls
+    assert len(calls) == 1 and calls[0].startswith("src/trapeza/tools/__init__.py:"), calls
     threads = _scan(py, [r"num_threads\s*" + "=", "OMP_NUM_" + "THREADS"])
-    assert len(threads) == 2 and all(t.startswith("src/trapeza/tools.py:") for t in threads)
+    assert len(threads) == 2 and all(t.startswith("src/trapeza/tools/__init__.py:") for t in threads)
 
 
 @pytest.mark.spice

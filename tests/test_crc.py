@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from trapeza import TrapezaError
-from trapeza import crc
+from trapeza.designs.crc import model as crc
 from trapeza.cli import main
 
 CHECK = b"123456789"

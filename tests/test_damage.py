@@ -5,12 +5,11 @@ import itertools
 
 import pytest
 
-from trapeza import harness
-from trapeza.build import check_cell
-from trapeza.cells import CELLS, TAP
-from trapeza.verify import klayout, magic, netgen
-from trapeza.writers.cdl import write_cdl
-from trapeza.writers.mag import write_mag
+from trapeza.library import harness
+from trapeza.library.cells import CELLS, TAP
+from trapeza.tools import klayout, magic, netgen
+from trapeza.formats.cdl import write_cdl
+from trapeza.formats.mag import write_mag
 
 BUF = "trapeza_pfal__buf_1"
 
@@ -95,7 +94,7 @@ def test_swapped_pins_fail_lvs_and_simulation(name, a, b, sim_sees, views_cache,
     with the two inputs crossed must fail its truth table. rbuf1 (Y = A | R) is symmetric
     in A and R: no simulation can see the swap, and LVS (asserted for every cell) is what
     catches it; the test asserts that symmetry rather than skipping."""
-    from trapeza.logicsim import truth_check
+    from trapeza.library.logicsim import truth_check
     d = views_cache(name)
     r = netgen.lvs(d / f"{name}.lvs.spice", _swapped_schematic(name, sizing, a, b, tmp_path),
                    name, tmp_path)

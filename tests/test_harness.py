@@ -6,8 +6,8 @@ import re
 
 import pytest
 
-from trapeza.build import build_cell
-from trapeza.cells import CELLS, LIB
+from trapeza.library.build import build_cell
+from trapeza.library.cells import CELLS, LIB
 
 pytestmark = [pytest.mark.magic, pytest.mark.klayout, pytest.mark.netgen]
 

@@ -13,11 +13,11 @@ import re
 
 import pytest
 
-from trapeza import charact, views
-from trapeza.cells import CELLS, LIB
-from trapeza.sim import corner, deck_head
+from trapeza.library import charact, views
+from trapeza.library.cells import CELLS, LIB
+from trapeza.sim.decks import corner, deck_head
 from trapeza.tools import ngspice
-from trapeza.writers.liberty import lib_name, read_index, read_tables
+from trapeza.formats.liberty import lib_name, read_index, read_tables
 
 CELL, DRV = f"{LIB}__rbuf0_1", f"{LIB}__buf_1"
 T, CL = 25e-9, 20e-15

@@ -5,8 +5,8 @@ boundary-aligned placement. Damaged copies: a kit cell's own GDS inside a 5.44 u
 flagged as equal, in any of the placements, and also when one of its contacts is removed."""
 import pytest
 
-from trapeza.cells import CELLS
-from trapeza.verify import kitxor
+from trapeza.library.cells import CELLS
+from trapeza.library import kitxor
 
 pytestmark = [pytest.mark.klayout, pytest.mark.magic]
 

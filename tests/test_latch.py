@@ -7,10 +7,12 @@ write 1, hold 1 (latch.DEFAULT_STEPS); Q is decoded mid-hold of the feedback buf
 in every cycle and compared with the model."""
 import pytest
 
-from trapeza import TrapezaError, latch, macro
-from trapeza.cells import CELLS
+from trapeza import TrapezaError
+from trapeza.designs import latch
+from trapeza.designs.crc import plan as macro
+from trapeza.library.cells import CELLS
 from trapeza.cli import main
-from trapeza.writers.cdl import write_cdl
+from trapeza.formats.cdl import write_cdl
 
 TT = "tt_025C_1v80"
 STEPS = latch.DEFAULT_STEPS
@@ -148,8 +150,8 @@ def test_routed_latch_is_clean_matches_and_holds(views_cache, tmp_path):
     """The router's layout of the latch: both DRC decks 0, LVS against the plan, and the
     extraction with wire capacitance holds and writes in ngspice; the schematic of the
     crossed-feedback copy must not match the layout."""
-    from trapeza import macro_layout
-    from trapeza.verify import netgen
+    from trapeza.assembly import layout as macro_layout
+    from trapeza.tools import netgen
     pl = latch.plan()
     build = None
     for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):

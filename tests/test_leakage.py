@@ -7,9 +7,9 @@ import re
 
 import pytest
 
-from trapeza import charact, views
-from trapeza.cells import CELLS, LIB
-from trapeza.writers.liberty import lib_name
+from trapeza.library import charact, views
+from trapeza.library.cells import CELLS, LIB
+from trapeza.formats.liberty import lib_name
 
 DATA = views.load_results()
 BUF = f"{LIB}__buf_1"

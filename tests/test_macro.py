@@ -8,10 +8,11 @@ import json
 import pytest
 
 from conftest import CASES, assert_capacitance_counted_once, nsdm_pulled_in_gds
-from trapeza import macro
-from trapeza.cells import LIB
+from trapeza.designs.crc import plan as macro
+from trapeza.library.cells import LIB
 from trapeza.cli import main
-from trapeza.verify import abutment, klayout
+from trapeza.library import abutment
+from trapeza.tools import klayout
 
 BUF = "trapeza_pfal__buf_1"
 
@@ -111,8 +112,8 @@ def test_n16_fixed_macro_at_ss(views_cache, tmp_path):
 def test_tiles_are_clean_and_abut(R, T, sizing, tmp_path):
     """The tiler's unrouted macro (tiles of abutting cells, phase tracks, one via1 per
     cell on its phase) is clean in both decks; rows are padded to one width."""
-    from trapeza import tiler
-    from trapeza.verify import klayout, magic
+    from trapeza.assembly import tiler
+    from trapeza.tools import klayout, magic
     pl = macro.plan(8, 0x07, 0x00)
     top, placed = tiler.write_tiles(pl, R, T, sizing, tmp_path)
     assert top.height == 8 * T.height
@@ -149,9 +150,9 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     once caused, docs/extraction.md) it must not."""
     import time
 
-    from trapeza import macro_layout
-    from trapeza.cells import CELLS
-    from trapeza.verify import netgen
+    from trapeza.assembly import layout as macro_layout
+    from trapeza.library.cells import CELLS
+    from trapeza.tools import netgen
     pl = macro.plan(4, 0x7, 0x0)
     placed_cells = {i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}
     build = None
@@ -208,7 +209,8 @@ def test_routed_macro_is_drc_clean_and_matches_its_plan(views_cache, capsys, tmp
     assert len(lines) - len(cut) >= 10
     bad = tmp_path / "floating_ground.spice"
     bad.write_text("\n".join(cut) + "\n")
-    from trapeza import TrapezaError, parasitics
+    from trapeza import TrapezaError
+    from trapeza.formats import parasitics
     with pytest.raises(TrapezaError, match="net VGND is split"):
         parasitics.net_of(parasitics.top(bad))
     res = macro.simulate_macro(pl, bad, st, "tt_025C_1v80", tmp_path / "sim_rc_bad",
@@ -227,8 +229,8 @@ def _routed_proof(views_cache, tmp_path, capsys, width, runs, rc_corners):
     (its internal nets are split into R nodes) in every cycle."""
     import time
 
-    from trapeza import macro_layout
-    from trapeza.cells import CELLS
+    from trapeza.assembly import layout as macro_layout
+    from trapeza.library.cells import CELLS
     pl = macro.plan(width, *runs[0][:2])
     build = None
     for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from trapeza import macro, macro_liberty as ml
-from trapeza.cells import CELLS
+from trapeza.designs.crc import plan as macro, liberty as ml
+from trapeza.library.cells import CELLS
 
 T_NS = ml.REF_T * 1e9
 
@@ -19,7 +19,7 @@ T_NS = ml.REF_T * 1e9
 def routed4(views_cache, tmp_path_factory):
     """The 4-slice programmable macro (0x7, init 0), routed and extracted with wire C, and
     its Liberty at tt."""
-    from trapeza import macro_layout
+    from trapeza.assembly import layout as macro_layout
     pl = macro.plan(4, 0x7, 0x0)
     build = None
     for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):

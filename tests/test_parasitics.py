@@ -5,9 +5,10 @@ netlists. The routed macros are checked in test_macro.py."""
 import pytest
 
 from conftest import assert_capacitance_counted_once
-from trapeza import TrapezaError, parasitics
-from trapeza.cells import CELLS
-from trapeza.sizing import DEFAULT_SIZING, load_sizing
+from trapeza import TrapezaError
+from trapeza.formats import parasitics
+from trapeza.library.cells import CELLS
+from trapeza.library.sizing import DEFAULT_SIZING, load_sizing
 from trapeza.tech.rules import default_rules
 
 # the cells that get an R+C netlist (build.build_cell: those with devices)

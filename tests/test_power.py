@@ -24,8 +24,8 @@ from __future__ import annotations
 import pytest
 
 import power_bench as pb
-from trapeza import views
-from trapeza.writers.liberty import lib_name
+from trapeza.library import views
+from trapeza.formats.liberty import lib_name
 
 CORNER = "tt_025C_1v80"
 LIB_TT = views.VIEWS / "lib" / f"{lib_name(CORNER)}.lib"

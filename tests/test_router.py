@@ -4,8 +4,8 @@ clearance check sees other nets and partial cut overlaps, the maze router connec
 terminal and keeps its halo off other nets."""
 import pytest
 
-from trapeza import router
-from trapeza.router import Grid, Obstacles, RouteError
+from trapeza.assembly import router
+from trapeza.assembly.router import Grid, Obstacles, RouteError
 
 
 def _inside(inner, outer, margin=0):

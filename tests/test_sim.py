@@ -3,8 +3,8 @@
 power-clocks, each logic cell's dual-rail output follows its function in hold."""
 import pytest
 
-from trapeza.cells import CELLS
-from trapeza.sim import hold_check
+from trapeza.library.cells import CELLS
+from trapeza.sim.decks import hold_check
 
 pytestmark = pytest.mark.spice
 # single-input cells here; the characterization sweep (charact.py) proves every cell
@@ -48,7 +48,7 @@ def restorer_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e
     input's evaluate (a full cycle after the input's hold) and mid-cycle."""
     from string import Template as ST
 
-    from trapeza.sim import BENCHES, corner, pc_pwl, subckt_ports
+    from trapeza.sim.decks import BENCHES, corner, pc_pwl, subckt_ports
     from trapeza.tools import ngspice, pdk
     c = corner(corner_name)
     n = len(data)
@@ -102,7 +102,7 @@ def s2a_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e-9):
     import re
     from string import Template as ST
 
-    from trapeza.sim import BENCHES, corner, pc_pwl, subckt_ports
+    from trapeza.sim.decks import BENCHES, corner, pc_pwl, subckt_ports
     from trapeza.tools import ngspice, pdk
     c = corner(corner_name)
     n = len(data)
@@ -144,6 +144,6 @@ def test_input_driver_samples_static_level(corner, views_cache, tmp_path):
                                     "fs_025C_1v80"])
 @pytest.mark.parametrize("name", [n for n, s in CELLS.items() if s.kind == "logic"])
 def test_truth_table_in_hold(name, corner, views_cache, tmp_path):
-    from trapeza.logicsim import truth_check
+    from trapeza.library.logicsim import truth_check
     bad = truth_check(CELLS[name], views_cache(name) / f"{name}.pex.spice", corner, tmp_path)
     assert bad == []

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from trapeza import crc
-from trapeza import slice_model as sm
+from trapeza.designs.crc import model as crc
+from trapeza.designs.crc import slice_model as sm
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "crc_cases.json"

@@ -14,10 +14,12 @@ from pathlib import Path
 
 import pytest
 
-from trapeza import TrapezaError, block, charact
+from trapeza import TrapezaError
+from trapeza.designs import block
+from trapeza.library import charact
 from trapeza.tech import timing
-from trapeza.verify import sdc
-from trapeza.writers.liberty import read_index
+from trapeza.tools import sdc
+from trapeza.formats.liberty import read_index
 
 SPEC = timing.load()
 LIBS = block.find_libs(block.REPO)

@@ -14,10 +14,10 @@ from pathlib import Path
 
 import pytest
 
-from trapeza import charact, views
-from trapeza.cells import CELLS, LIB
-from trapeza.writers.liberty import lib_name, read_index, read_tables, write_liberty
-from trapeza.writers.verilog import verilog_model
+from trapeza.library import charact, views
+from trapeza.library.cells import CELLS, LIB
+from trapeza.formats.liberty import lib_name, read_index, read_tables, write_liberty
+from trapeza.formats.verilog import verilog_model
 
 LOGIC = charact.logic_cells()
 DATA = views.load_results()
@@ -41,13 +41,13 @@ def test_committed_views_cover_every_logic_cell_and_corner():
 @pytest.mark.parametrize("corner", charact.CORNERS)
 def test_liberty_equals_regenerated_from_data(corner, tmp_path):
     d = DATA[corner]
-    new = write_liberty(corner, d["cells"], d["area_um2"], tmp_path / "x.lib")
+    new = write_liberty(corner, d["cells"], d["area_um2"], tmp_path / "x.lib", views.FUNCTIONS)
     assert new == (LIBDIR / f"{lib_name(corner)}.lib").read_text()
 
 
 def test_verilog_equals_regenerated_from_data():
     tt = DATA[views.REF_CORNER]["cells"]
-    assert "\n".join(verilog_model(n, r) for n, r in tt.items()) == VFILE.read_text()
+    assert "\n".join(verilog_model(n, r, CELLS[n].function) for n, r in tt.items()) == VFILE.read_text()
 
 
 @pytest.mark.magic
@@ -323,7 +323,7 @@ def test_unsimulatable_netlist_fails_loudly(nets, tmp_path):
 
 def test_datasheet_for_every_logic_cell(views_cache, sizing, tmp_path):
     import matplotlib  # noqa: F401  (pinned in the test extra: the datasheet figures need it)
-    from trapeza.datasheet import write_datasheets
+    from trapeza.library.datasheet import write_datasheets
     results = {c: d["cells"] for c, d in DATA.items()}
     name = f"{LIB}__buf_1"
     dirs = {name: views_cache(name)}

@@ -11,16 +11,16 @@ from . import TrapezaError
 # (subcommand, module that holds add_arguments and run_cli, help). Modules are imported
 # when the parser is built, each only for its own subcommand's options.
 COMMANDS = [
-    ("crc", "crc", "bit-serial LFSR reference CRC"),
-    ("cells", "build", "generate cells and their views into build/"),
-    ("views", "views", "characterize logic cells; write Liberty, Verilog, merged LEF into "
+    ("crc", "designs.crc.model", "bit-serial LFSR reference CRC"),
+    ("cells", "library.build", "generate cells and their views into build/"),
+    ("views", "library.views", "characterize logic cells; write Liberty, Verilog, merged LEF into "
      "views/ and datasheets into build/"),
-    ("block", "block", "place and route a block using every row cell, check it"),
-    ("kitxor", "verify.kitxor", "XOR every cell against same-width kit cells (hd, hdll): no "
+    ("block", "designs.block", "place and route a block using every row cell, check it"),
+    ("kitxor", "library.kitxor", "XOR every cell against same-width kit cells (hd, hdll): no "
      "cell may equal a kit cell"),
-    ("macro", "macro", "the n-slice CRC macro: plan, netlists, layout"),
-    ("latch", "latch", "the PFAL enable latch: plan, schematic, ngspice proof"),
-    ("celltable", "celltable", "regenerate docs/cells.md (every cell, one row)"),
+    ("macro", "designs.crc.cli", "the n-slice CRC macro: plan, netlists, layout"),
+    ("latch", "designs.latch", "the PFAL enable latch: plan, schematic, ngspice proof"),
+    ("celltable", "library.celltable", "regenerate docs/cells.md (every cell, one row)"),
     ("shortfalls", "shortfalls", "the figures not met yet (docs/shortfalls.toml), each "
      "measured again now"),
     ("release", "release", "bump the version and tag it; refused while docs/shortfalls.toml "

@@ -114,14 +114,14 @@ def _options(cmd: str) -> set[str]:
 
 
 def _liberty(root: Path, corner: str = REF_CORNER) -> str:
-    from .cells import LIB
+    from .library.cells import LIB
     return (root / "views" / LIB / "lib" / f"{LIB}__{corner}.lib").read_text()
 
 
 @probe("hvt-pairs")
 def _hvt_pairs(root: Path) -> str:
-    from .cells import CELLS
-    from .sizing import DEFAULT_SIZING, load_sizing
+    from .library.cells import CELLS
+    from .library.sizing import DEFAULT_SIZING, load_sizing
     from .tech.rules import default_rules
     sizing = load_sizing(DEFAULT_SIZING, default_rules())
     models = [d.model for s in CELLS.values() if s.kind == "logic"
@@ -139,8 +139,8 @@ def _macro_liberty_corners(root: Path) -> str:
 
 @probe("leaf-liberty")
 def _leaf_liberty(root: Path) -> str:
-    from .cells import CELLS
-    from .charact import CORNERS
+    from .library.cells import CELLS
+    from .library.charact import CORNERS
     leaf = sorted(n for n, s in CELLS.items() if s.kind != "template")
     have = set.intersection(*(set(re.findall(r"^\s*cell\s*\(\s*(\S+?)\s*\)", _liberty(root, c),
                                              re.M)) for c in CORNERS))
@@ -153,7 +153,7 @@ def _leaf_liberty(root: Path) -> str:
 
 @probe("ramp-index")
 def _ramp_index(root: Path) -> str:
-    from .charact import CORNERS
+    from .library.charact import CORNERS
     idx = set()
     for c in CORNERS:
         m = re.search(r"lu_table_template\s*\(\s*pfal_ramp_load\s*\)\s*\{\s*variable_1[^;]*;"
@@ -166,8 +166,8 @@ def _ramp_index(root: Path) -> str:
 
 @probe("swing-fast-ramps")
 def _swing_fast_ramps(root: Path) -> str:
-    from .cells import LIB
-    from .charact import PROBE_RAMPS, REF_LOAD
+    from .library.cells import LIB
+    from .library.charact import PROBE_RAMPS, REF_LOAD
     load = round(REF_LOAD * 1e15, 3)
     fails, total = {T: 0 for T in PROBE_RAMPS}, 0
     for f in sorted((root / "views" / LIB / "char").glob("*.json")):
@@ -179,21 +179,45 @@ def _swing_fast_ramps(root: Path) -> str:
         f" of {total} (cell, corner) miss the swing at {load:g} fF"
 
 
-def _module_graph(root: Path) -> dict[str, set[str]]:
-    """Top-level modules of src/trapeza and the top-level modules each imports (lazy
-    imports inside functions included)."""
+STAGES = ("tech", "formats", "tools", "sim", "library", "assembly", "designs")  # bottom up
+TOP = {"__init__", "paths", "cli", "release", "shortfalls"}   # outside the stages by design
+
+
+def _modules(root: Path) -> dict[str, Path]:
+    """Every module of src/trapeza by dotted name below trapeza (`library.charact`)."""
     pkg = root / "src" / "trapeza"
-    names = {p.stem for p in pkg.glob("*.py")} | {p.name for p in pkg.iterdir()
-                                                    if (p / "__init__.py").exists()}
-    g = {}
-    for p in pkg.glob("*.py"):
-        deps = set()
-        for node in ast.walk(ast.parse(p.read_text())):
-            if isinstance(node, ast.ImportFrom) and node.level == 1:
-                deps |= {node.module.split(".")[0]} if node.module else \
-                    {a.name for a in node.names}
-        g[p.stem] = deps & names - {p.stem, "__init__"}
-    return g
+    out = {}
+    for f in sorted(pkg.rglob("*.py")):
+        parts = list(f.relative_to(pkg).with_suffix("").parts)
+        if parts[-1] == "__init__" and len(parts) > 1:
+            parts = parts[:-1]
+        out[".".join(parts)] = f
+    return out
+
+
+def _imports(name: str, f: Path, names) -> set[str]:
+    """The package's modules `name` imports (lazy imports inside functions included)."""
+    pkg = name.split(".")[:-1] if f.name != "__init__.py" else name.split(".")
+    deps = set()
+    for node in ast.walk(ast.parse(f.read_text())):
+        if isinstance(node, ast.ImportFrom) and node.level > 0:
+            base = pkg[:len(pkg) - node.level + 1] + (node.module.split(".") if node.module else [])
+            for a in node.names:
+                cand = ".".join(base + [a.name])
+                dep = cand if cand in names else ".".join(base)
+                if dep in names and dep != name:
+                    deps.add(dep)
+    return deps
+
+
+def _stage(name: str) -> int | None:
+    s = name.split(".")[0]
+    return STAGES.index(s) if s in STAGES else None
+
+
+def _module_graph(root: Path) -> dict[str, set[str]]:
+    mods = _modules(root)
+    return {n: _imports(n, f, mods) for n, f in mods.items()}
 
 
 def _cycles(g: dict[str, set[str]]) -> list[list[str]]:
@@ -226,13 +250,42 @@ def _cycles(g: dict[str, set[str]]) -> list[list[str]]:
     return sorted(out)
 
 
+def _long_functions(root: Path, limit: int = 80) -> list[str]:
+    out = []
+    for n, f in _modules(root).items():
+        for node in ast.walk(ast.parse(f.read_text())):
+            if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)) and \
+                    node.end_lineno - node.lineno + 1 > limit:
+                out.append(f"{n}.{node.name}")
+    return sorted(out)
+
+
+def _private_imports(root: Path) -> list[str]:
+    out = []
+    for n, f in _modules(root).items():
+        for node in ast.walk(ast.parse(f.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level > 0:
+                out += [f"{n}: {a.name}" for a in node.names
+                        if a.name.startswith("_") and not a.name.startswith("__")]
+    return sorted(out)
+
+
 @probe("package-stages")
 def _package_stages(root: Path) -> str:
     g = _module_graph(root)
-    flat = sorted(m for m in g if m != "__init__")
+    loose = sorted(n for n in g if _stage(n) is None and n.split(".")[0] not in TOP)
+    up = sorted(f"{a} -> {b}" for a, deps in g.items() for b in deps
+                if _stage(a) is not None and _stage(b) is not None and _stage(b) > _stage(a))
     cyc = _cycles(g)
-    return (f"{len(flat)} modules side by side in src/trapeza/; import cycles: "
-            + ("; ".join(" <-> ".join(c) for c in cyc) or "none"))
+    long_ = _long_functions(root)
+    private = _private_imports(root)
+    if not (loose or up or cyc or long_ or private):
+        raise TrapezaError("package-stages: met (stages, no upward import, no cycle, no "
+                           "function over 80 lines, no private import): remove the row")
+    return (f"{len(g)} modules in {len([s for s in STAGES if s in {n.split('.')[0] for n in g}])}"
+            f" stages; loose modules: {len(loose)}; upward imports: {len(up)}; import cycles: "
+            + ("; ".join(" <-> ".join(c) for c in cyc) or "none")
+            + f"; functions over 80 lines: {len(long_)}; private names imported: {len(private)}")
 
 
 def _cli_absent(cmd: str) -> Callable[[Path], str]:

@@ -49,7 +49,7 @@ class TimingSpec:
 
     def rules(self, rc: str) -> Path:
         """The kit's OpenRCX rule file of an RC corner."""
-        from ..tools import pdk
+        from ..paths import pdk
         return pdk() / self.openrcx_dir / self.rc_corners[rc]
 
 

@@ -80,23 +80,35 @@ by KLayout (docs/macro.md, docs/block.md).
 
 ## Layout of the code
 
-- `src/trapeza/tech/rules.py` — the one rule table (nm, each value beside its rule ID).
-- `src/trapeza/tech/timing.toml` — the one timing spec of every flow (period, IO delays,
-  derates, limits, Liberty-corner to RC-corner pairs); `verify/sdc.py` compares a flow's SDC
-  and STA scripts with it (docs/block.md, "Timing sign-off").
-- `src/trapeza/template.py` — site, tracks, rails, power-clock tracks; see `docs/template.md`.
-- `sizing/trapeza_pfal.toml` — the sizing table (input file, W/L per cell and drive).
-- `src/trapeza/cells/` — generators (plain functions of rules, template, sizing) and the registry.
-- `src/trapeza/circuits.py` — circuit descriptions; `writers/cdl.py` writes CDL from them.
-- `src/trapeza/writers/mag.py` — the .mag writer (implants and npc as Magic mask hints);
-  `verify/` drives Magic, KLayout, netgen; `verify/abutment.py` assembles cells with klayout.db.
-- `src/trapeza/parasitics.py` — R+C netlists that count each capacitance once, and the
-  per-net check against the C-only extraction (docs/extraction.md).
-- `src/trapeza/sim.py`, `benches/` — ngspice benches on the extracted netlists.
-- `src/trapeza/crc.py`, `slice_model.py` — the CRC reference models (`trapeza crc ...`),
-  `docs/crc-model.md` for the timing, `tests/cases/` for the vectors.
-- `src/trapeza/shortfalls.py`, `release.py` — the list of figures not met and its probes;
-  `make release`.
+`src/trapeza/` is a package by stage; each stage imports only the stages below it (bottom
+first), and each folder's `__init__.py` says what it holds and what it may import:
+
+- `paths.py` — the repository's folders and the kit (`$PDK_ROOT/sky130A`); the one place
+  that reaches up from `src/trapeza/`.
+- `tech/` — `rules.py` (the one rule table, nm, each value beside its rule ID),
+  `template.py` (site, tracks, rails, power-clock tracks; `docs/template.md`), `corners.py`
+  (the one corner table and the reference point), `timing.toml`/`timing.py` (the one timing
+  spec of every flow), `geom.py` (rectangles and cells), `names.py` (library and pin names).
+- `formats/` — readers and writers with no tool runs: `.mag` (implants and npc as Magic mask
+  hints), CDL (and the transistor-netlist data it writes), Liberty, Verilog models, and the
+  R+C netlists that count each capacitance once (`parasitics.py`, docs/extraction.md).
+- `tools/` — the one runner (`run`, `ngspice` on one thread) and the Magic, netgen,
+  KLayout and OpenROAD-flow-scripts drivers, the block flow's Tcl (`tools/flow/`), the
+  SDC check against the timing spec (`sdc.py`).
+- `sim/` — ngspice decks (`decks.py`: the kit's models, the four-phase power-clock PWL,
+  probes) and waveforms (`waves.py`).
+- `library/` — the cells: registry and generators (`cells/`, plain functions of rules,
+  template and sizing), circuit descriptions (`circuits.py`, the CDL's source), sizing,
+  build (DRC, LVS, extraction), characterization (`charact.py`), views, datasheets, the
+  cell table, the abutment and kit-XOR checks.
+- `assembly/` — a plan of instances and nets (`plan.py`, no design's fields), the tiler,
+  the router and the routed layout (`layout.py`).
+- `designs/` — `crc/` (the reference model, the slice model, the CRC plan and its proof,
+  the macro Liberty, `trapeza macro`), the enable latch, the OpenROAD block.
+- `cli.py` (the subcommand table), `shortfalls.py` and `release.py` on top.
+
+`sizing/trapeza_pfal.toml` is the sizing table (input file, W/L per cell and drive);
+`benches/` the SPICE bench templates; `tests/cases/` the project's own test inputs.
 
 ## CRC reference
 

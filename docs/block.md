@@ -3,7 +3,7 @@
 `make block` (or `trapeza block --build build --out build/block`) takes the cells that
 `trapeza cells` built and proves they work in a routed block:
 
-1. **Netlist** (`src/trapeza/block.py`, `gen_netlist`): generated from the registry
+1. **Netlist** (`src/trapeza/designs/block.py`, `gen_netlist`): generated from the registry
    `CELLS`, so a new cell is picked up without code changes. A four-phase pipeline:
    - `drv_*`: every cell of kind `driver` (static inputs `d_*`), on PC3;
    - stages `s0_*` .. `s3_*`: the cells of kind `logic`, in registry order, go to stage
@@ -19,7 +19,7 @@
 2. **SDC** (`gen_sdc`): PC0..PC3 are four clocks of one period a quarter period apart;
    every value comes from the timing spec `src/trapeza/tech/timing.toml`
    ([below](#timing-sign-off-the-spec-parasitics-sta)).
-3. **OpenROAD** (`src/trapeza/flow/block.tcl`): the sky130 tech LEF, our
+3. **OpenROAD** (`src/trapeza/tools/flow/block.tcl`): the sky130 tech LEF, our
    `trapeza_pfal.site.lef` (SITE `trapeza_site` 0.46 x 5.44) and the cell LEFs that Magic
    wrote; `initialize_floorplan` on `trapeza_site` (odd rows MX); the phase and rail grid
    (below); `tapcell` with `trapeza_pfal__tap_1` (checkerboard, `-distance 7`, and the flow
@@ -64,7 +64,7 @@ Magic's `def read` is not the only way a block gets its GDS: OpenROAD-flow-scrip
 has KLayout read the DEF and put each cell's GDS under the instances. Cells that abut
 cleanly only when Magic writes the assembled GDS would fail there (before the cell
 changes of issue 15, nsdm.1/psdm.1 between abutting cells); so the block is merged that
-way too (`block.klayout_merge`, `src/trapeza/orfs.py`), by ORFS's own scripts, run where they lie under `$FLOW_HOME`
+way too (`block.klayout_merge`, `src/trapeza/tools/orfs.py`), by ORFS's own scripts, run where they lie under `$FLOW_HOME`
 (nothing of ORFS is copied into the repository):
 
 1. `$FLOW_HOME/util/generate_klayout_tech.py` (ORFS's Makefile target `do-klayout`) fills
@@ -101,7 +101,7 @@ datatype 20 and Magic reads 16 and 20 as metal; no rule needs the pins copied to
 wire overlaps each pin), so they are not. On the mask these pins end where the wire ends,
 0.34 um inside the die, while the block's abstract would show them reaching its edge.
 
-## The phase and rail grid (`src/trapeza/flow/phase_grid.tcl`)
+## The phase and rail grid (`src/trapeza/tools/flow/phase_grid.tcl`)
 
 The power-clocks are **special nets** (`setSpecial`, USE CLOCK), so the router never
 routes them; the grid draws them as special wires with odb:
@@ -131,7 +131,7 @@ stripes take 0.71-3.03 um, where a met2 wire of 0.14 cannot pass between two str
 0.40 um apart), met3 and met4. The cell LEF test checks that no cell shape on met2 comes
 within the met2 spacing of a stripe and no cell uses met3 or above.
 
-## Cell LEF against GDS (`src/trapeza/verify/lefpins.py`)
+## Cell LEF against GDS (`src/trapeza/tools/lefpins.py`)
 
 For every cell (`tests/test_block.py`): each LEF pin rect on li1/met1/met2/nwell lies on
 the drawn layer in the cell's GDS; each GDS pin label lies inside the LEF pin of that name
@@ -170,7 +170,7 @@ same file.
 
 | value | spec | from |
 |---|---|---|
-| clock period | 100 ns | 4 x `charact.REF_RAMP` (evaluate, hold, recover, idle) |
+| clock period | 100 ns | 4 x `library.charact.REF_RAMP` (evaluate, hold, recover, idle) |
 | clock transition | 25 ns | the PC ramp `REF_RAMP`, the Liberty's reference point |
 | input delay | 6 ns | >= the largest cell_rise at the reference ramp in any committed Liberty (5.71 ns, ss) |
 | output delay | 6.5 ns | >= the largest setup at the reference ramp in any committed Liberty (6.21 ns, ff) |
@@ -202,7 +202,7 @@ _violation_count` and the drivers left without parasitics
 (`report_parasitic_annotation`): only the special nets PC0..PC3 (ideal clocks) and VPWR,
 VGND may be.
 
-**The check** (`trapeza.verify.sdc`) is independent of the generator: it reads the SDC every
+**The check** (`trapeza.tools.sdc`) is independent of the generator: it reads the SDC every
 STA script read (as written, or as OpenSTA's `write_sdc` writes it back) and compares every
 value with the spec: each clock's period and waveform (clock i of n rises at i/n of the
 period), the clock transition of every clock, each IO delay and that its clock exists, one
@@ -233,7 +233,7 @@ s2a_1 and restore_1 have no Liberty yet (they are drivers, not characterized), s
 treats them as black boxes.
 
 **Tests**: `tests/test_timing_spec.py` (no tool): the spec's period is 4 x `REF_RAMP`, its
-corners are `charact.CORNERS`, its limits fit the committed Liberty's largest indices and its
+corners are `library.charact.CORNERS`, its limits fit the committed Liberty's largest indices and its
 IO delays cover the Liberty's delays and setups; the generated SDC and the scripts `sta_plan`
 writes match the spec, and so does the SDC as `write_sdc` writes it
 (`tests/cases/timing/write_sdc_form.sdc`); damaged copies each fail naming what differs

@@ -2,8 +2,8 @@
 
 Every R+C netlist Trapeza simulates (cells: `<cell>.pex.spice`; routed tops:
 `layout/flat/<top>.rc.spice`) and the C-only netlist of a routed top
-(`layout/flat/<top>.c.spice`) come from one step: `verify.magic.rc_tcl` in Magic, then
-`verify.magic.rc_netlist` (`src/trapeza/parasitics.py`) in Python.
+(`layout/flat/<top>.c.spice`) come from one step: `tools.magic.rc_tcl` in Magic, then
+`tools.magic.rc_netlist` (`src/trapeza/formats/parasitics.py`) in Python.
 
 ## The Magic defect it works around
 
@@ -72,7 +72,7 @@ in only one of the two also fail. `rc_netlist` runs it on every netlist it write
 
 ## The routed top: flat, not hierarchical
 
-`macro_layout.flat_extract` flattens the routed top (`flatten`), drops the cells' bulk
+`assembly.layout.flat_extract` flattens the routed top (`flatten`), drops the cells' bulk
 labels, and extracts the flat copy with `rc_tcl` in `layout/flat/`. The subckt is named
 after the top, as the plan's is. Until this issue, the C-only netlist of a routed top
 (used by the macro Liberty and the per-gate proofs) was Magic's hierarchical `ext2spice`
@@ -95,7 +95,7 @@ nets, which carry the same names in both:
 So, as the issue asks, the flat one is used: `flat/<top>.c.spice` for the macro Liberty and
 the per-gate C-only proofs, and `flat/<top>.rc.spice` for the R+C proofs. The per-gate
 proofs find each plan instance's pins in the flat netlist through the `.ext`'s `equiv`
-lines (`macro_layout.extracted_nodes`): flattening keeps each cell's pin labels as
+lines (`assembly.layout.extracted_nodes`): flattening keeps each cell's pin labels as
 `<path>.<pin>`.
 
 ## The floating ground, and the damaged copy that checks for it
@@ -190,7 +190,7 @@ When a Magic release closes issue 550 (its R+C netlist then carries each capacit
 
 1. Run `tests/test_parasitics.py` against it. The damaged copy "Magic's own R+C netlist"
    then stops failing (`compare(raw, c)` becomes empty), and that is the sign.
-2. In `verify.magic.rc_netlist`, write `<stem>.raw.spice` to `out` after the same
+2. In `tools.magic.rc_netlist`, write `<stem>.raw.spice` to `out` after the same
    `parasitics.compare` (keep the check and the C-only netlist), and drop
    `parasitics.merge`.
 3. Replace the "Magic's own R+C netlist" damaged copy with another that doubles one

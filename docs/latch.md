@@ -1,11 +1,11 @@
 # The enable latch (issue 5) and its damaged copies (issue 8)
 
-`src/trapeza/latch.py`, `trapeza latch [--corner C] [--damage D] [--layout]`, tests in
+`src/trapeza/designs/latch.py`, `trapeza latch [--corner C] [--damage D] [--layout]`, tests in
 `tests/test_latch.py`. It follows the ECRL register latch of seed 004 (Fig. 2).
 
 ## Circuit
 
-The latch is made only of existing library cells, as a `macro.Plan` with one row:
+The latch is made only of existing library cells, as a `assembly.plan.Plan` with one row:
 
 | instance | cell | phase | pins |
 |---|---|---|---|
@@ -15,8 +15,8 @@ The latch is made only of existing library cells, as a `macro.Plan` with one row
 | `l_fb` | `trapeza_pfal__buf_1` | k+3 | A = F2, Y = Q (the feedback buffer) |
 
 All nets are dual rail (`Q`/`Q_N`). EN = 1 takes D, EN = 0 keeps Q. 4 cells, 30 transistors,
-77.57 um2 of cells (`macro.report`). The LVS schematic is written from the plan by
-`macro.write_schematic`, not from the layout.
+77.57 um2 of cells (`designs.crc.plan.report`). The LVS schematic is written from the plan by
+`assembly.plan.write_schematic`, not from the layout.
 
 Timing: the value goes once round the loop in each power-clock cycle. D and EN are read by
 the mux during its evaluate and hold. So they are dual-rail trapezoids on phase k-1, like
@@ -90,7 +90,7 @@ exploratory run at tt. There is no test for it.
 
 ## Routed layout
 
-`trapeza latch --layout` and `macro_layout.build_layout` run on the plan unchanged (the
+`trapeza latch --layout` and `assembly.layout.build_layout` run on the plan unchanged (the
 router and tiler were not modified). Results:
 - one row, 34.68 x 5.44 um;
 - 20 pin stacks, 12 nets, routed in 3 passes;

@@ -1,9 +1,9 @@
 # The macro Liberty (issue 6, item 2)
 
-`trapeza.macro_liberty.write_macro_liberty(plan, layout_dir, out_path, corner="tt_025C_1v80")`
+`trapeza.designs.crc.liberty.write_macro_liberty(plan, layout_dir, out_path, corner="tt_025C_1v80")`
 writes a Liberty for a **routed** macro: a library named `<macro>__<corner>` (the cell
 libraries' naming) holding one cell, the macro. It reads the routed build directory
-(`macro_layout.build_layout(plan, build, layout_dir, pex=True)`): `flat/<name>.c.spice`
+(`assembly.layout.build_layout(plan, build, layout_dir, pex=True)`): `flat/<name>.c.spice`
 (Magic's flat extraction, devices and wire C, each capacitance once: docs/extraction.md),
 `<name>.lef`, `<name>.sch.spice` and `layout.json`.
 It writes nothing into `layout_dir`. The measured data go next to the Liberty as `<out>.json`,
@@ -11,10 +11,11 @@ and the ngspice decks go to `<out stem>.work/`.
 
 ```
 from pathlib import Path
-from trapeza import macro, macro_layout, macro_liberty
+from trapeza.assembly import layout
+from trapeza.designs.crc import liberty, plan as macro
 pl = macro.plan(8, 0x07, 0x00)
-macro_layout.build_layout(pl, Path("build"), Path("/tmp/L8"), pex=True)
-macro_liberty.write_macro_liberty(pl, Path("/tmp/L8"), Path("/tmp/L8lib/crc8.lib"))
+layout.build_layout(pl, Path("build"), Path("/tmp/L8"), pex=True)
+liberty.write_macro_liberty(pl, Path("/tmp/L8"), Path("/tmp/L8lib/crc8.lib"))
 ```
 
 The writer refuses in these cases:
@@ -58,7 +59,7 @@ The writer refuses in these cases:
 
 ## How the numbers are measured (all ngspice on the extraction, tt, T = 25 ns)
 
-The stimulus is the proof's (`macro.sources`), with two reset (load) cycles and then the
+The stimulus is the proof's (`designs.crc.plan.sources`), with two reset (load) cycles and then the
 message `1011` followed by n zeros: a 1 walks through the register, so every CRC rail rises
 at least once (this is checked). A bench load of 10 fF sits on every CRC rail.
 
@@ -98,7 +99,7 @@ at least once (this is checked). A bench load of 10 fF sits on every CRC rail.
 - **Leakage** (`cell_leakage_power`). A power-clock stopped at a phase boundary leaves
   two adjacent PCs at VDD and two at 0. There are four such DC states, and the Liberty
   takes the most leaking one. Each state's value is composed from the cells' DC leakage
-  states (`charact.leakage`: PC + VPWR power at a settled gmin, `leakage_states` in
+  states (`library.charact.leakage`: PC + VPWR power at a settled gmin, `leakage_states` in
   `views/trapeza_pfal/char/<corner>.json`): an instance on a PC at VDD counts its cell's
   most leaking hold state, and one on a PC at 0 its idle state. The layout's fill cells
   have no devices and count 0 (the well junctions are not in the extraction, nor in the
@@ -246,7 +247,7 @@ with 2 ngspice jobs on a machine with 7 other busy cores. The three OpenSTA powe
 
 ## Not done
 
-- **Other corners.** Only tt is run; `corner=` accepts any `sim.corner` name, but ss/ff
+- **Other corners.** Only tt is run; `corner=` accepts any `tech.corners.corner` name, but ss/ff
   were not run.
 - **No tables.** There are no tables over ramp or load, only scalars at T = 25 ns / 10 fF;
   `max_capacitance` is that load.

@@ -5,7 +5,7 @@
 their CDL), both written from the **logical plan**, never from a layout, and `report.json`
 (instances, transistors, cell area, cells per slice).
 
-## Plan (`src/trapeza/macro.py`)
+## Plan (`src/trapeza/designs/crc/plan.py`)
 
 The slice model's gates (`slice_model.build_datapath`, `docs/crc-model.md`) map one to one
 onto library cells; every net is dual rail (`NET`, `NET_N`), each instance's PC pin goes to
@@ -35,7 +35,7 @@ A fixed polynomial without the x^0 term is refused (use the programmable unit).
 Timing is the slice model's (one message bit per power-clock cycle; R0, m by PC3, R1 by PC0,
 R2 by PC1, R3 by PC2; the CRC is valid in the phase-3 hold of the last message cycle).
 
-## Proof (`macro.simulate_macro`, `macro.compare`)
+## Proof (`designs.crc.plan.simulate_macro`, `compare`)
 
 ngspice runs the macro netlist with ideal trapezoidal PWL power-clocks (ramp 25 ns), the
 control and message rails as trapezoids on their driving phase, G/B as DC levels, 10 fF on
@@ -51,7 +51,7 @@ fixed n = 16 macro also at ss_100C_1v60. n = 16 takes about 2 minutes in ngspice
 The damaged copy (`plan(..., wrong_phase="s3_rbuf")`: one instance tapped to the next phase
 track) is caught: 96 phase mismatches and a wrong CRC.
 
-## Tiler (`src/trapeza/tiler.py`)
+## Tiler (`src/trapeza/assembly/tiler.py`)
 
 One row per slice: the slice's polynomial gates, then its four gates in phase order, a
 2-site fill between logic cells (router pin access), taps at both ends and wherever a cell
@@ -81,9 +81,9 @@ LSB slice and the controls); the die keeps its width and adds one 5.44 um row pe
 Route and simulation time grow faster than n: x2.4-2.5 (route) and x3.2-3.9 (simulation)
 per doubling of n.
 
-## Routed layout (`src/trapeza/router.py`, `src/trapeza/macro_layout.py`)
+## Routed layout (`src/trapeza/assembly/router.py`, `src/trapeza/assembly/layout.py`)
 
-`trapeza macro --layout` (and `macro_layout.build_layout`) routes the tiler's placement
+`trapeza macro --layout` (and `assembly.layout.build_layout`) routes the tiler's placement
 itself and checks it. OpenROAD was tried first (`macro_pnr.py` and `flow/macro.tcl`, removed
 once this router worked; in the git history): its detailed router needed 20-40 minutes at
 n = 8 and still ended with 4-80 violations, because inside a row met1 holds rails, PC risers and input stubs and met2 the
@@ -151,7 +151,7 @@ with wire capacitance (substrate and coupling, each once; `flat/<name>.c.spice`,
 docs/extraction.md) and runs 8-bit messages from `tests/cases/crc_cases.json` in ngspice
 with 25 ns ramps: the default polynomial and init at tt and at ss_100C_1v60, and a second
 polynomial programmed into the same layout through the G/B pins at tt. Every gate output is
-read mid-hold of its phase in every cycle (`macro_layout.extracted_nodes` maps each plan
+read mid-hold of its phase in every cycle (`assembly.layout.extracted_nodes` maps each plan
 instance pin to the net Magic named, through the flat `.ext`'s `equiv` lines: flattening
 keeps every cell pin label as `<path>.<pin>`) and must equal the slice model; the register
 must give the reference CRC. (Until issue 14 this ran on Magic's hierarchical netlist, which
@@ -215,7 +215,7 @@ before (Magic's doubled capacitance):
 | n = 8, 0x07 / 0x00 | CRC 0x34, 0 wrong (CI) | 0x34, 0 wrong (CI) | 605-680 s without KLU, 52 s with |
 | n = 16, 0x1021 / 0x6363 | CRC 0x1156, 0 wrong (CI) | 0x1156, 0 wrong (CI) | 1,157-1,963 s without KLU, 154 s with |
 
-The macro benches run ngspice with `.option klu` (its sparse solver; `sim.deck_head`): the
+The macro benches run ngspice with `.option klu` (its sparse solver; `sim.decks.deck_head`): the
 same probe values within 2 mV, 13x faster on the flat R+C netlists and 2x on the C-only
 ones, which is what lets the R+C proofs of n = 8 and n = 16 run in CI.
 

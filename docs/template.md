@@ -1,6 +1,6 @@
 # The Trapeza row template
 
-Source of truth: `src/trapeza/template.py` (choices) and `src/trapeza/tech/rules.py` (rules).
+Source of truth: `src/trapeza/tech/template.py` (choices) and `src/trapeza/tech/rules.py` (rules).
 Numbers below are the defaults; a test checks the template against the rule table.
 
 - Height 16 tracks x 0.34 um = **5.44 um**; SITE `trapeza_site` **0.46 x 5.44 um** (not the
@@ -47,7 +47,7 @@ Numbers below are the defaults; a test checks the template against the rule tabl
 ```
 
 PFAL buf_1/inv_1 are 6 sites (2.76 um x 5.44 um = 15.0 um2). The x plan of a PFAL cell is in
-the docstring of `src/trapeza/cells/pfal.py`.
+the docstring of `src/trapeza/library/cells/pfal.py`.
 
 ## Cell edges: what every cell draws at its boundary
 
@@ -86,7 +86,7 @@ copy (buf_1's nsdm pulled 0.01 um in from its left edge) fails with nsdm.1. Two 
 4-row blocks (every cell but the tap in each row, random order and orientation, seeds 1
 and 2, taps every 12 um) are checked the same way. The routed macro is also rewritten by
 KLayout from the cells' GDS with nothing of Magic's in its parents
-(`macro_layout.rewritten_drc`) and checked in both decks (docs/macro.md).
+(`assembly.layout.rewritten_drc`) and checked in both decks (docs/macro.md).
 
 Before and after (the same checks on the cells of ef7558c, before issue 15):
 

@@ -1,7 +1,7 @@
 # Cell views: Liberty, Verilog, LEF, datasheets (issue 4)
 
 `make views` (= `trapeza views --out build -j $(JOBS)`) rebuilds every cell, characterizes
-every registry cell with `kind == "logic"` at the corners in `charact.CORNERS`
+every registry cell with `kind == "logic"` at the corners in `library.charact.CORNERS`
 (tt_025C_1v80, ss_100C_1v60, sf_025C_1v80, fs_025C_1v80, ff_n40C_1v95) on its Magic-extracted R+C
 netlist (each capacitance counted once, checked net by net against the C-only extraction:
 docs/extraction.md), and writes, only if every (cell, corner) passes:
@@ -22,7 +22,7 @@ halved), and runs the functional/swing proof plus the Verilog-vs-ngspice compari
 and corner. The full characterization is not part of `make test` (about 10 min on 8 cores
 for 16 cells; `scripts/bench_char.py` measures it).
 
-## Bench (benches/pfal_char.spice.tmpl, src/trapeza/charact.py)
+## Bench (benches/pfal_char.spice.tmpl, src/trapeza/library/charact.py)
 
 Four-phase trapezoidal PWL power-clocks, each phase evaluate / hold / recover / idle of one
 ramp time T (period 4T); phase p evaluates at (p + 4m) T. Ideal dual-rail sources on phase 1
@@ -30,7 +30,7 @@ feed a driver stage (`trapeza_pfal__buf_1`, extracted) on phase 2, which feeds t
 phase 3; both rails of each output carry C_L. Models: the kit's `combined/continuous` pieces.
 
 **Input histories.** The inputs run every vector after every other vector and after itself
-(`charact.sequence`: a de Bruijn sequence of the 2^k combinations, preceded by a warm-up
+(`library.charact.sequence`: a de Bruijn sequence of the 2^k combinations, preceded by a warm-up
 cycle that closes it), so a cell with k inputs runs 4^k + 1 cycles: 5, 17 and 65 for one,
 two and three inputs. Each delay, transition and setup/hold entry is the worst over those
 histories; each energy entry is their mean, with the minimum and maximum kept in the data
@@ -57,7 +57,7 @@ buffer fails at ss_100C_1v60 for T = 2.5 ns (wrong value) and at 5 ns with 20 fF
 50 fF misses the swing at ss even at 25 ns, which is why the load index stops at 20 fF.
 The reference point of checks and datasheets is T = 25 ns, C_L = 10 fF.
 
-Measured quantities (definitions in the `charact.py` docstring): delay (rising rail at VDD/2
+Measured quantities (definitions in the `library.charact.py` docstring): delay (rising rail at VDD/2
 after PC at VDD/2), 10-90 % transition, energy per cycle (PC + VPWR sources over 4T), input
 and PC pin capacitance (charge / voltage), leakage (below), setup/hold (latest/earliest
 passing skew, resolution T/4), hold-window swing, idle residual.
@@ -69,11 +69,11 @@ conductance carried far more current than the cell leaks: the old Liberty's valu
 power at t = 0 of the transient, all power-clocks at 0) was mostly gmin. Each state's
 leakage is now read at every rung of a gmin ladder (1e-12 down to 1e-22 S, one `op` each)
 and taken at the first gmin at which a tenfold lower gmin moves it by less than 1 %
-(`charact.settled`). Two guards: a hold rung counts only if its latch is in the evaluated
+(`library.charact.settled`). Two guards: a hold rung counts only if its latch is in the evaluated
 state (at a DC operating point the latch is bistable; the run starts it there with
 `.nodeset`, and a rung where the solver lands in the contention state instead, about
 40 uW, is passed over); and the ladder of a state ends where its value rises by more than
-1 % (`charact.valid_rungs`: lowering gmin can only take current away from one operating
+1 % (`library.charact.valid_rungs`: lowering gmin can only take current away from one operating
 point, so a rise is the solver jumping to another, which at tiny gmin it does for the
 floating rails of idle). A state that has not settled when its ladder ends is kept as a
 named bound (`leakage_bound`); that happens only for idle at ff_n40C_1v95, where the real
