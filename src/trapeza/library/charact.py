@@ -166,6 +166,52 @@ class Bench:
         return list(self.spec.function)
 
 
+def _copy_lines(b: Bench, cp: Copy, ports: list[str], dports: list[str], L: list[str],
+                vec: list[str]) -> None:
+    """One copy of the stage into the deck lines L and the saved vectors vec: its power
+    sources (energy copies), its drivers (or ideal inputs), its loads and the cell; the
+    copy's node map is kept on it (cp.node) for the analysis."""
+    spec, seq, ins, outs = b.spec, b.seq, b.spec.inputs, b.outputs
+    allcyc = list(range(len(seq)))
+    j = cp.tag
+    k = f"{cp.skew:+.4f}".replace("+", "p").replace("-", "m").replace(".", "")
+    node = {"VGND": "0", "VNB": "0"}
+    if cp.energy:
+        L.append(f"Vpc_{j} pc_{j} 0 {_pwl(PH_DUT, allcyc)}")
+        L.append(f"Vvp_{j} vp_{j} 0 {{VDD}}")
+        node.update(PC=f"pc_{j}", VPWR=f"vp_{j}", VPB=f"vp_{j}")
+        vec += [f"v(pc_{j})", f"i(Vpc_{j})", f"i(Vvp_{j})"]
+    else:
+        node.update(PC="pcs", VPWR="vpwr", VPB="vpwr")
+    for x in ins:
+        if cp.ideal:
+            node[x], node[x + "_N"] = f"id_{x}_{j}", f"id_{x}n_{j}"
+            for r, cyc in ((x, [m for m in allcyc if seq[m][x]]),
+                           (x + "_N", [m for m in allcyc if not seq[m][x]])):
+                L.append(f"Vid_{r}_{j} {node[r]} 0 {_pwl(PH_DRV, cyc)}")
+            vec += [f"v({node[x]})", f"v({node[x + '_N']})"]
+            continue
+        dn = {"A": f"src_{x}_{k}", "A_N": f"src_{x}n_{k}", "PC": f"pcd_{k}",
+              "Y": f"d_{x}_{j}", "Y_N": f"d_{x}n_{j}", "VPWR": "vpwr", "VPB": "vpwr",
+              "VGND": "0", "VNB": "0"}
+        L.append(f"Xd_{x}_{j} " + " ".join(dn[p] for p in dports) + f" {DRIVER}")
+        if cp.energy:
+            L.append(f"Vm_{x}_{j} d_{x}_{j} i_{x}_{j} 0")
+            L.append(f"Vm_{x}n_{j} d_{x}n_{j} i_{x}n_{j} 0")
+            node[x], node[x + "_N"] = f"i_{x}_{j}", f"i_{x}n_{j}"
+            vec += [f"i(Vm_{x}_{j})", f"i(Vm_{x}n_{j})"]
+        else:
+            node[x], node[x + "_N"] = f"d_{x}_{j}", f"d_{x}n_{j}"
+        vec += [f"v({node[x]})", f"v({node[x + '_N']})"]
+    for o in outs:
+        node[o], node[o + "_N"] = f"o_{o}_{j}", f"o_{o}n_{j}"
+        L.append(f"C_{o}_{j} o_{o}_{j} 0 {cp.load:g}")
+        L.append(f"C_{o}n_{j} o_{o}n_{j} 0 {cp.load:g}")
+        vec += [f"v(o_{o}_{j})", f"v(o_{o}n_{j})"]
+    L.append(f"Xdut_{j} " + " ".join(node.get(p, "0") for p in ports) + f" {spec.name}")
+    cp.node = node  # type: ignore[attr-defined]
+
+
 def make_bench(spec: CellSpec, corner_name: str, netlists: dict[str, Path], ramps,
                loads=TABLE_LOADS, skews=SKEWS, ideal: bool = False) -> tuple[str, Bench]:
     """The deck and its description. `ideal`: one more copy at the reference load whose
@@ -206,43 +252,7 @@ def make_bench(spec: CellSpec, corner_name: str, netlists: dict[str, Path], ramp
             L.append(f"Vsrc_{x}n_{k} src_{x}n_{k} 0 {_pwl(PH_SRC + s, zeros)}")
     vec.append("v(pcs)")
     for cp in copies:
-        j = cp.tag
-        k = f"{cp.skew:+.4f}".replace("+", "p").replace("-", "m").replace(".", "")
-        node = {"VGND": "0", "VNB": "0"}
-        if cp.energy:
-            L.append(f"Vpc_{j} pc_{j} 0 {_pwl(PH_DUT, allcyc)}")
-            L.append(f"Vvp_{j} vp_{j} 0 {{VDD}}")
-            node.update(PC=f"pc_{j}", VPWR=f"vp_{j}", VPB=f"vp_{j}")
-            vec += [f"v(pc_{j})", f"i(Vpc_{j})", f"i(Vvp_{j})"]
-        else:
-            node.update(PC="pcs", VPWR="vpwr", VPB="vpwr")
-        for x in ins:
-            if cp.ideal:
-                node[x], node[x + "_N"] = f"id_{x}_{j}", f"id_{x}n_{j}"
-                for r, cyc in ((x, [m for m in allcyc if seq[m][x]]),
-                               (x + "_N", [m for m in allcyc if not seq[m][x]])):
-                    L.append(f"Vid_{r}_{j} {node[r]} 0 {_pwl(PH_DRV, cyc)}")
-                vec += [f"v({node[x]})", f"v({node[x + '_N']})"]
-                continue
-            dn = {"A": f"src_{x}_{k}", "A_N": f"src_{x}n_{k}", "PC": f"pcd_{k}",
-                  "Y": f"d_{x}_{j}", "Y_N": f"d_{x}n_{j}", "VPWR": "vpwr", "VPB": "vpwr",
-                  "VGND": "0", "VNB": "0"}
-            L.append(f"Xd_{x}_{j} " + " ".join(dn[p] for p in dports) + f" {DRIVER}")
-            if cp.energy:
-                L.append(f"Vm_{x}_{j} d_{x}_{j} i_{x}_{j} 0")
-                L.append(f"Vm_{x}n_{j} d_{x}n_{j} i_{x}n_{j} 0")
-                node[x], node[x + "_N"] = f"i_{x}_{j}", f"i_{x}n_{j}"
-                vec += [f"i(Vm_{x}_{j})", f"i(Vm_{x}n_{j})"]
-            else:
-                node[x], node[x + "_N"] = f"d_{x}_{j}", f"d_{x}n_{j}"
-            vec += [f"v({node[x]})", f"v({node[x + '_N']})"]
-        for o in outs:
-            node[o], node[o + "_N"] = f"o_{o}_{j}", f"o_{o}n_{j}"
-            L.append(f"C_{o}_{j} o_{o}_{j} 0 {cp.load:g}")
-            L.append(f"C_{o}n_{j} o_{o}n_{j} 0 {cp.load:g}")
-            vec += [f"v(o_{o}_{j})", f"v(o_{o}n_{j})"]
-        L.append(f"Xdut_{j} " + " ".join(node.get(p, "0") for p in ports) + f" {spec.name}")
-        cp.node = node  # type: ignore[attr-defined]
+        _copy_lines(b, cp, ports, dports, L, vec)
     b.vectors = vec
     inc = "\n".join(f".include {p.resolve()}" for p in
                     dict.fromkeys([netlists[DRIVER], netlists[spec.name]]))
@@ -304,72 +314,63 @@ def _input_energies(b: Bench, w: Wave, cp: Copy, T: float) -> dict[str, list[flo
     return out
 
 
-def analyse_ramp(b: Bench, w: Wave, T: float, vdd: float) -> dict:
-    """Everything measured at one ramp time. Raises nothing: failures are listed."""
-    res = {"T": T, "fail": {}, "loads": {}}
-    for cp in b.copies:
-        e = _check_copy(b, w, cp, T, vdd)
-        if e:
-            res["fail"][cp.tag] = e
-    for cp in (c for c in b.copies if c.energy):
-        if cp.tag in res["fail"]:
-            continue
-        if cp.ideal:
-            res["ideal_energy"] = _energies(b, w, cp, T, vdd)
-            continue
-        d = {"delay": {}, "trans": {}, "fall": {}, "residual": {}, "energy": [], "cin": {},
-             "truth": [], "pc_cap": [], "phases": [], "w_in": _input_energies(b, w, cp, T)}
-        pc = f"v(pc_{cp.tag})"
-        missing: list[str] = []
-        ipc = w.v(f"i(Vpc_{cp.tag})")
-        for m, combo in enumerate(b.seq):
-            want = b.spec.evaluate(combo)
-            ev0 = (PH_DUT + 4 * m) * T
-            t_pc = w.cross(pc, vdd / 2, ev0, ev0 + T)
-            t_pcf = w.cross(pc, vdd / 2, ev0 + 2 * T, ev0 + 3 * T, rising=False)
-            row = {"in": combo, "want": want}
-            for o in b.outputs:
-                hi = o if want[o] else o + "_N"
-                n = f"v({cp.node[hi]})"
-                t50 = w.cross(n, vdd / 2, ev0, ev0 + 2 * T)
-                t10 = w.cross(n, 0.1 * vdd, ev0, ev0 + 2 * T)
-                if t10 is None and w.at(n, ev0) >= 0.1 * vdd:
-                    t10 = ev0  # the rail starts above 10 % (a residual): from evaluate start
-                t90 = w.cross(n, 0.9 * vdd, ev0, ev0 + 2 * T)
-                tf = w.cross(n, vdd / 2, ev0 + 2 * T, ev0 + 4 * T, rising=False)
-                if None in (t_pc, t50, t10, t90):
-                    missing.append(f"node {hi} (copy {cp.tag}) cycle {m} inputs {combo}: "
-                                   "no 10/50/90 % rising crossing in evaluate/hold")
-                    continue
-                d["delay"].setdefault(hi, []).append(t50 - t_pc)
-                d["trans"].setdefault(hi, []).append(t90 - t10)
-                d["fall"].setdefault(hi, []).append(None if tf is None else tf - t_pcf)
-                for r in (o, o + "_N"):
-                    rn = f"v({cp.node[r]})"
-                    d["residual"].setdefault(r, []).append(
-                        w.extreme(rn, ev0 + 3 * T, ev0 + 4 * T)[1])
-                    row[r] = w.at(rn, ev0 + 1.5 * T)
-            # samples at the end of evaluate, mid-hold, end of recovery, mid-idle
-            d["phases"].append({r: [w.at(f"v({cp.node[r]})", ev0 + k * T) for k in PHASE_AT]
-                                for o in b.outputs for r in (o, o + "_N")})
-            if m > 0:  # the warm-up cycle starts from an uncharged state
-                # PC pin capacitance: charge in evaluate over VDD, less the loaded rails
-                q = w.integral(lambda i: -ipc[i], ev0, ev0 + T)
-                d["pc_cap"].append(q / vdd - len(b.outputs) * cp.load)  # one rail per output
-            for x in b.spec.inputs:
-                r = x if combo[x] else x + "_N"
-                cur = w.v(f"i(Vm_{r.replace('_N', 'n')}_{cp.tag})")
-                e0 = (PH_DRV + 4 * m) * T
-                q = w.integral(lambda i: cur[i], e0, e0 + T)
-                vin = w.at(f"v({cp.node[r]})", e0 + T)
-                d["cin"].setdefault(r, []).append(q / vin)
-            d["truth"].append(row)
-        d["energy"] = _energies(b, w, cp, T, vdd)
-        if missing:
-            res["fail"][cp.tag] = missing
-            continue
-        res["loads"][cp.load] = d
-    # setup / hold from the skew copies (reference load) and the unskewed reference copy
+def _measure_copy(b: Bench, w: Wave, cp: Copy, T: float, vdd: float) -> tuple[dict, list]:
+    """Delay, transition, fall, residual, energy, input capacitance and energy, truth and
+    phase samples of one energy copy over every cycle; and the crossings it could not find."""
+    d = {"delay": {}, "trans": {}, "fall": {}, "residual": {}, "energy": [], "cin": {},
+         "truth": [], "pc_cap": [], "phases": [], "w_in": _input_energies(b, w, cp, T)}
+    pc = f"v(pc_{cp.tag})"
+    missing: list[str] = []
+    ipc = w.v(f"i(Vpc_{cp.tag})")
+    for m, combo in enumerate(b.seq):
+        want = b.spec.evaluate(combo)
+        ev0 = (PH_DUT + 4 * m) * T
+        t_pc = w.cross(pc, vdd / 2, ev0, ev0 + T)
+        t_pcf = w.cross(pc, vdd / 2, ev0 + 2 * T, ev0 + 3 * T, rising=False)
+        row = {"in": combo, "want": want}
+        for o in b.outputs:
+            hi = o if want[o] else o + "_N"
+            n = f"v({cp.node[hi]})"
+            t50 = w.cross(n, vdd / 2, ev0, ev0 + 2 * T)
+            t10 = w.cross(n, 0.1 * vdd, ev0, ev0 + 2 * T)
+            if t10 is None and w.at(n, ev0) >= 0.1 * vdd:
+                t10 = ev0  # the rail starts above 10 % (a residual): from evaluate start
+            t90 = w.cross(n, 0.9 * vdd, ev0, ev0 + 2 * T)
+            tf = w.cross(n, vdd / 2, ev0 + 2 * T, ev0 + 4 * T, rising=False)
+            if None in (t_pc, t50, t10, t90):
+                missing.append(f"node {hi} (copy {cp.tag}) cycle {m} inputs {combo}: "
+                               "no 10/50/90 % rising crossing in evaluate/hold")
+                continue
+            d["delay"].setdefault(hi, []).append(t50 - t_pc)
+            d["trans"].setdefault(hi, []).append(t90 - t10)
+            d["fall"].setdefault(hi, []).append(None if tf is None else tf - t_pcf)
+            for r in (o, o + "_N"):
+                rn = f"v({cp.node[r]})"
+                d["residual"].setdefault(r, []).append(
+                    w.extreme(rn, ev0 + 3 * T, ev0 + 4 * T)[1])
+                row[r] = w.at(rn, ev0 + 1.5 * T)
+        # samples at the end of evaluate, mid-hold, end of recovery, mid-idle
+        d["phases"].append({r: [w.at(f"v({cp.node[r]})", ev0 + k * T) for k in PHASE_AT]
+                            for o in b.outputs for r in (o, o + "_N")})
+        if m > 0:  # the warm-up cycle starts from an uncharged state
+            # PC pin capacitance: charge in evaluate over VDD, less the loaded rails
+            q = w.integral(lambda i: -ipc[i], ev0, ev0 + T)
+            d["pc_cap"].append(q / vdd - len(b.outputs) * cp.load)  # one rail per output
+        for x in b.spec.inputs:
+            r = x if combo[x] else x + "_N"
+            cur = w.v(f"i(Vm_{r.replace('_N', 'n')}_{cp.tag})")
+            e0 = (PH_DRV + 4 * m) * T
+            q = w.integral(lambda i: cur[i], e0, e0 + T)
+            vin = w.at(f"v({cp.node[r]})", e0 + T)
+            d["cin"].setdefault(r, []).append(q / vin)
+        d["truth"].append(row)
+    d["energy"] = _energies(b, w, cp, T, vdd)
+    return d, missing
+
+
+def _skews(b: Bench, w: Wave, res: dict, T: float, vdd: float) -> None:
+    """Setup and hold into `res`, from the skew copies (reference load) and the unskewed
+    reference copy: the latest and earliest passing skew, and the crossings there."""
     ok = {0.0: not any(c.load == REF_LOAD and c.energy and not c.ideal
                        and c.tag in res["fail"] for c in b.copies)}
     for cp in b.copies:
@@ -408,7 +409,49 @@ def analyse_ramp(b: Bench, w: Wave, T: float, vdd: float) -> dict:
     res["hold"] = max(hold) if hold else None
     res["setup_bounded"] = late < max(SKEWS)
     res["hold_bounded"] = early > min(SKEWS)
+
+
+def analyse_ramp(b: Bench, w: Wave, T: float, vdd: float) -> dict:
+    """Everything measured at one ramp time. Raises nothing: failures are listed."""
+    res = {"T": T, "fail": {}, "loads": {}}
+    for cp in b.copies:
+        e = _check_copy(b, w, cp, T, vdd)
+        if e:
+            res["fail"][cp.tag] = e
+    for cp in (c for c in b.copies if c.energy):
+        if cp.tag in res["fail"]:
+            continue
+        if cp.ideal:
+            res["ideal_energy"] = _energies(b, w, cp, T, vdd)
+            continue
+        d, missing = _measure_copy(b, w, cp, T, vdd)
+        if missing:
+            res["fail"][cp.tag] = missing
+            continue
+        res["loads"][cp.load] = d
+    _skews(b, w, res, T, vdd)
     return res
+
+
+def _every_ramp(out: dict, per: dict[float, dict], b: Bench) -> None:
+    """Into `out`, for every ramp swept (probe ramps included): which loads pass and the
+    first failure, and the energy at the reference load (with ideal inputs too)."""
+    out["energy_vs_ramp"] = {}
+    out["probe"] = {}
+    for T, r in sorted(per.items()):
+        bad = [e for tag, errs in r["fail"].items() if tag.startswith("l") for e in errs]
+        lf = sorted({c.load for c in b.copies if c.energy and not c.ideal
+                     and c.tag in r["fail"]})
+        out["probe"][ramp_tag(T)] = {
+            "pass_fF": [round(cl * 1e15, 3) for cl in sorted(r["loads"])],
+            "fail_fF": [round(cl * 1e15, 3) for cl in lf],
+            "first_failure": bad[0] if bad else None}
+        d = r["loads"].get(REF_LOAD)
+        if d and d["energy"]:
+            out["energy_vs_ramp"][ramp_tag(T)] = sum(d["energy"]) / len(d["energy"])
+        if r.get("ideal_energy"):
+            out.setdefault("energy_ideal_vs_ramp", {})[ramp_tag(T)] = \
+                sum(r["ideal_energy"]) / len(r["ideal_energy"])
 
 
 def _summarise(spec: CellSpec, corner_name: str, per: dict[float, dict], vdd: float,
@@ -476,23 +519,7 @@ def _summarise(spec: CellSpec, corner_name: str, per: dict[float, dict], vdd: fl
     out["setup"] = [per[T]["setup"] for T in tab]
     out["hold"] = [per[T]["hold"] for T in tab]
     out["skew_pass"] = {ramp_tag(T): per[T]["skew_pass"] for T in tab}
-    # energy over every ramp swept (probe ramps included) at the reference load
-    out["energy_vs_ramp"] = {}
-    out["probe"] = {}
-    for T, r in sorted(per.items()):
-        bad = [e for tag, errs in r["fail"].items() if tag.startswith("l") for e in errs]
-        lf = sorted({c.load for c in b.copies if c.energy and not c.ideal
-                     and c.tag in r["fail"]})
-        out["probe"][ramp_tag(T)] = {
-            "pass_fF": [round(cl * 1e15, 3) for cl in sorted(r["loads"])],
-            "fail_fF": [round(cl * 1e15, 3) for cl in lf],
-            "first_failure": bad[0] if bad else None}
-        d = r["loads"].get(REF_LOAD)
-        if d and d["energy"]:
-            out["energy_vs_ramp"][ramp_tag(T)] = sum(d["energy"]) / len(d["energy"])
-        if r.get("ideal_energy"):
-            out.setdefault("energy_ideal_vs_ramp", {})[ramp_tag(T)] = \
-                sum(r["ideal_energy"]) / len(r["ideal_energy"])
+    _every_ramp(out, per, b)
     return out
 
 

@@ -85,6 +85,45 @@ def _tab(head, rows) -> str:
             + "".join("| " + " | ".join(str(c) for c in r) + " |\n" for r in rows))
 
 
+def _corner_table(name: str, results: dict[str, dict[str, dict]]) -> str:
+    """One row per corner: swing, residual, delay, energy and its spread, leakage, short ramps."""
+    crow = []
+    for corner, res in results.items():
+        c = res[name]
+        short = "; ".join(f"{t}: fails at {p['fail_fF']} fF" for t, p in c["probe"].items()
+                          if p["fail_fF"]) or "all pass"
+        crow.append([corner, "pass", f"{c['hold_high_min']:.3f}", f"{c['hold_low_max']:.4f}",
+                     f"{max(c['residual_ref'].values()):.3f}", f"{max(c['residual'].values()):.3f}",
+                     f"{max(c['ref']['delay'].values()) * 1e9:.3f}",
+                     f"{c['ref']['energy'] * 1e15:.2f}",
+                     f"{c['ref']['energy_min'] * 1e15:.2f}..{c['ref']['energy_max'] * 1e15:.2f}",
+                     f"{c['leakage'] * 1e12:.1f} ({c['leakage_state']})", short])
+    return _tab(["corner", "tables (25-250 ns)", "hold high min (V)", "hold low max (V)",
+                   "residual @25ns/10fF (V)", "residual max (V)", "delay @ref (ns)",
+                   "E/cycle @ref (fJ)", "E over histories (fJ)", "leakage (pW, state)",
+                   "short ramps (2.5/5/10 ns)"], crow)
+
+
+def _tables(r: dict) -> list[str]:
+    """The delay and energy tables at the reference corner, ramp by load."""
+    L = []
+    loads = [f"{c * 1e15:g} fF" for c in r["loads"]]
+    L += ["## Delay PC -> rising rail (ns), tt_025C_1v80, worst rail", ""]
+    L.append(_tab(["T \\ C_L"] + loads, [[f"{T * 1e9:g} ns"] + [
+        f"{max(r['cell_rise'][q][i][j] for q in r['rails']) * 1e9:.3f}"
+        for j in range(len(r['loads']))] for i, T in enumerate(r["ramps"])]))
+    L += ["## Energy per power-clock cycle (fJ), tt_025C_1v80", "",
+          "The mean over every input history (each vector after every other), with inputs "
+          "driven by library cells (a trapeza_pfal__buf_1 per input, as in a block). "
+          "The Liberty's internal_power holds this energy less what a power report adds on "
+          "its own (C V^2 per output pair per cycle as switching power, and the leakage): "
+          "see docs/views.md.", ""]
+    L.append(_tab(["T \\ C_L"] + loads, [[f"{T * 1e9:g} ns"] + [
+        f"{r['energy'][i][j] * 1e15:.2f}" for j in range(len(r['loads']))]
+        for i, T in enumerate(r["ramps"])]))
+    return L
+
+
 def datasheet_md(name: str, results: dict[str, dict[str, dict]], report: dict,
                  sizing: dict) -> str:
     spec = CELLS[name]
@@ -126,35 +165,8 @@ def datasheet_md(name: str, results: dict[str, dict[str, dict]], report: dict,
           "that was high keeps a residual near |Vtp| (pfet_01v8 bulks on DC VPWR); it is "
           "measured, not claimed to be zero. The Verilog model drives both rails 0 in "
           "recovery/idle (digital abstraction, docs/views.md).", ""]
-    crow = []
-    for corner, res in results.items():
-        c = res[name]
-        short = "; ".join(f"{t}: fails at {p['fail_fF']} fF" for t, p in c["probe"].items()
-                          if p["fail_fF"]) or "all pass"
-        crow.append([corner, "pass", f"{c['hold_high_min']:.3f}", f"{c['hold_low_max']:.4f}",
-                     f"{max(c['residual_ref'].values()):.3f}", f"{max(c['residual'].values()):.3f}",
-                     f"{max(c['ref']['delay'].values()) * 1e9:.3f}",
-                     f"{c['ref']['energy'] * 1e15:.2f}",
-                     f"{c['ref']['energy_min'] * 1e15:.2f}..{c['ref']['energy_max'] * 1e15:.2f}",
-                     f"{c['leakage'] * 1e12:.1f} ({c['leakage_state']})", short])
-    L.append(_tab(["corner", "tables (25-250 ns)", "hold high min (V)", "hold low max (V)",
-                   "residual @25ns/10fF (V)", "residual max (V)", "delay @ref (ns)",
-                   "E/cycle @ref (fJ)", "E over histories (fJ)", "leakage (pW, state)",
-                   "short ramps (2.5/5/10 ns)"], crow))
-    loads = [f"{c * 1e15:g} fF" for c in r["loads"]]
-    L += ["## Delay PC -> rising rail (ns), tt_025C_1v80, worst rail", ""]
-    L.append(_tab(["T \\ C_L"] + loads, [[f"{T * 1e9:g} ns"] + [
-        f"{max(r['cell_rise'][q][i][j] for q in r['rails']) * 1e9:.3f}"
-        for j in range(len(r['loads']))] for i, T in enumerate(r["ramps"])]))
-    L += ["## Energy per power-clock cycle (fJ), tt_025C_1v80", "",
-          "The mean over every input history (each vector after every other), with inputs "
-          "driven by library cells (a trapeza_pfal__buf_1 per input, as in a block). "
-          "The Liberty's internal_power holds this energy less what a power report adds on "
-          "its own (C V^2 per output pair per cycle as switching power, and the leakage): "
-          "see docs/views.md.", ""]
-    L.append(_tab(["T \\ C_L"] + loads, [[f"{T * 1e9:g} ns"] + [
-        f"{r['energy'][i][j] * 1e15:.2f}" for j in range(len(r['loads']))]
-        for i, T in enumerate(r["ramps"])]))
+    L.append(_corner_table(name, results))
+    L += _tables(r)
     ideal = r.get("energy_ideal_vs_ramp", {})
     if ideal:
         L += ["With ideal input sources whose rails return fully to 0 V (no driver stage), "

@@ -335,30 +335,14 @@ def pc_internal_energy(pl: Plan, e_src: dict[str, float], leak: float, cload: fl
 
 
 # ------------------------------------------------------------------------------ measuring
-def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = REF_CORNER,
-            T: float = REF_T, cload: float = REF_LOAD,
-            jobs: int | None = None, refine: int = 1, progress=None,
-            cell_data: Path | None = None) -> dict:
-    """Run the measurement decks (module docstring) and return the data the Liberty is
-    written from. `refine` bisections after the T/4 sweep: resolution T / 2^(2 + refine).
-    `cell_data`: the cells' characterization data at this corner (for the leakage;
-    default the committed views, `default_cell_data`)."""
-    layout_dir = Path(layout_dir)
-    netlist = layout_dir / "flat" / f"{pl.name}.c.spice"
-    if not netlist.exists():
-        raise TrapezaError(f"{netlist} missing: build the layout with pex=True (flat extraction)")
-    c = get_corner(corner_name)
-    vdd = c.vdd
-    wd = Path(workdir)     # never inside layout_dir: the layout is an input
-    st = stimulus(pl)
-    static = static_inputs(pl)
-    reads = read_phases(pl)
-    leak = leakage_composed(pl, cell_data or default_cell_data(corner_name))  # before the runs
-
+def _runs(pl: Plan, netlist: Path, c, st: Stimulus, T: float, cload: float, wd: Path,
+          jobs, refine: int, progress) -> tuple[dict, Wave, dict]:
+    """The operating run at every skew of the T/4 grid, then `refine` bisections between
+    each side's last pass and first failure, and the idle run beside them."""
     def op(skew):
         text, vec, src = operating_deck(pl, netlist, c, st, T, skew, cload, full=(skew == 0))
         w = _run_deck(text, wd / f"skew{skew:+.4f}", vec)
-        cmp = macro.compare(pl, st, {"trace": _trace(pl, st, w, T), "vdd": vdd})
+        cmp = macro.compare(pl, st, {"trace": _trace(pl, st, w, T), "vdd": c.vdd})
         ok = cmp["crc"] == cmp["expected"] and not cmp["mismatches"]
         if progress:
             progress(f"{pl.name}: inputs shifted {skew:+g} T: {'passes' if ok else 'fails'}")
@@ -393,23 +377,11 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = REF_CO
                     todo.append((last + fail[0]) / 2)
             runs.update(zip(todo, ex.map(op, todo)))
         w_idle, start = f_idle.result()
-    ref = runs[0.0]
-    swept = sorted((ln.split()[1] for ln in ref["src"] if "PWL(" in ln
-                    and not ln.split()[1].startswith("PC")
-                    and any(t >= _t_from(ln.split()[1], T) for t in _rising_ramps(ln, vdd))),
-                   key=port_key)
-    switching = [r for n in pl.inputs if n not in static for r in pl.rails(n)]
-    if sorted(swept) != sorted(switching):
-        raise TrapezaError(f"{pl.name}: the skew runs move no trapezoid of "
-                           f"{sorted(set(switching) - set(swept))}")
-    if not ref["ok"]:
-        raise TrapezaError(f"{pl.name} at {corner_name}: the extracted macro does not "
-                           f"reproduce the model at skew 0 (CRC {ref['crc']}, want "
-                           f"{ref['expected']}; {ref['mismatches']} mismatches: {ref['first']})")
-    w = ref["wave"]
+    return runs, w_idle, start
 
-    # --- capacitances ------------------------------------------------------------------
-    cycles = range(LEAD, st.cycles + LEAD)
+
+def _pc_caps(pl: Plan, w: Wave, cycles, T: float, cload: float, vdd: float) -> dict:
+    """PC<k> capacitance: charge in each evaluate ramp less the output loads', over VDD."""
     outs = [r for n in pl.outputs for r in pl.rails(n)]
     pc_cap = {}
     for k in range(PHASES):
@@ -421,8 +393,15 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = REF_CO
             ql = sum(cload * (w.at(f"v({r})", t0 + T) - w.at(f"v({r})", t0)) for r in outs)
             vals.append((q - ql) / vdd)
         pc_cap[f"PC{k}"] = {"max": max(vals), "min": min(vals)}
+    return pc_cap
+
+
+def _input_caps(pl: Plan, src: list[str], w: Wave, w_idle: Wave, start: dict, T: float,
+                vdd: float) -> tuple[dict, dict, dict]:
+    """Input capacitance of every rail: from its ramps in the operating run and from the
+    idle run; the Liberty takes the larger. Returns (cap, cap_idle, cap_op)."""
     cap_op = {}
-    for ln in ref["src"]:
+    for ln in src:
         r = ln.split()[1]
         if r.startswith("PC") or "PWL(" not in ln:
             continue
@@ -438,11 +417,14 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = REF_CO
     for r, t0 in start.items():
         isrc = w_idle.v(f"i(V{r})")
         cap_idle[r] = w_idle.integral(lambda i: -isrc[i], t0, t0 + T) / w_idle.at(f"v({r})", t0 + T)
-    cap = {}
-    for n in pl.inputs:
-        for r in pl.rails(n):
-            cap[r] = max(cap_idle[r], cap_op.get(r, {}).get("max", 0.0))
-    # --- output arcs (rising_edge from the driving gate's PC) --------------------------
+    cap = {r: max(cap_idle[r], cap_op.get(r, {}).get("max", 0.0))
+           for n in pl.inputs for r in pl.rails(n)}
+    return cap, cap_idle, cap_op
+
+
+def _arcs(pl: Plan, w: Wave, cycles, T: float, vdd: float) -> dict:
+    """Output arcs, rising_edge from the driving gate's PC: max over the cycles in which
+    the rail rises."""
     drv = {i.conns["Y"]: i.pc for i in pl.insts if i.conns["Y"] in pl.outputs}
     arcs = {}
     for net in pl.outputs:
@@ -470,13 +452,14 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = REF_CO
                                    "measurement run; its arc is not measured")
             arcs[r] = {"related": f"PC{k}", "cell_rise": max(d), "cell_rise_min": min(d),
                        "rise_transition": max(tr), "rises": len(d)}
-    # --- setup / hold from the skew sweep ----------------------------------------------
-    s_late, s_early, edge_note = sweep_summary({s: r["ok"] for s, r in runs.items()})
-    # --- power ---------------------------------------------------------------------------
-    # energy of each source per power-clock cycle (mean over the model cycles), the output
-    # rails' activity in the same cycles, and the leakage composed from the cells' DC states
+    return arcs
+
+
+def _power(pl: Plan, w: Wave, cycles, arcs: dict, leak: dict, T: float, cload: float,
+           vdd: float) -> dict:
+    """Energy of each source per power-clock cycle (mean over the model cycles), the output
+    rails' activity in the same cycles, and the power-clock pins' internal energy."""
     ivp = w.v("i(VVPWR)")
-    leak_t0 = -vdd * ivp[0]       # the earlier value: VPWR at t = 0 at ngspice's default gmin
     e_src: dict[str, list[float]] = {}
     for m in cycles:
         t0 = 4 * m * T
@@ -491,26 +474,69 @@ def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = REF_CO
         if n_up != len(cycles):
             raise TrapezaError(f"{pl.name}: output {net} has {n_up} rail rises in "
                                f"{len(cycles)} cycles, not one per cycle")
-    activity = {r: 2 * a["rises"] / (len(cycles) * 4 * T) for r, a in arcs.items()}
-    internal = pc_internal_energy(pl, {k: sum(v) / len(v) for k, v in e_src.items()},
-                                  leak["leakage"], cload, vdd, T)
+    mean = {k: sum(v) / len(v) for k, v in e_src.items()}
+    return {"energy_per_cycle": sum(e) / len(e), "energy_per_cycle_min": min(e),
+            "energy_per_cycle_max": max(e), "energy_source": mean,
+            "energy_source_cycles": e_src, "cycles": len(cycles),
+            "activity": {r: 2 * a["rises"] / (len(cycles) * 4 * T) for r, a in arcs.items()},
+            "internal": pc_internal_energy(pl, mean, leak["leakage"], cload, vdd, T),
+            # the earlier leakage value: VPWR at t = 0 at ngspice's default gmin
+            "leakage_t0": -vdd * ivp[0]}
+
+
+def measure(pl: Plan, layout_dir: Path, workdir: Path, corner_name: str = REF_CORNER,
+            T: float = REF_T, cload: float = REF_LOAD,
+            jobs: int | None = None, refine: int = 1, progress=None,
+            cell_data: Path | None = None) -> dict:
+    """Run the measurement decks (module docstring) and return the data the Liberty is
+    written from. `refine` bisections after the T/4 sweep: resolution T / 2^(2 + refine).
+    `cell_data`: the cells' characterization data at this corner (for the leakage;
+    default the committed views, `default_cell_data`)."""
+    layout_dir = Path(layout_dir)
+    netlist = layout_dir / "flat" / f"{pl.name}.c.spice"
+    if not netlist.exists():
+        raise TrapezaError(f"{netlist} missing: build the layout with pex=True (flat extraction)")
+    c = get_corner(corner_name)
+    vdd = c.vdd
+    st = stimulus(pl)
+    static = static_inputs(pl)
+    leak = leakage_composed(pl, cell_data or default_cell_data(corner_name))  # before the runs
+    # never inside layout_dir: the layout is an input
+    runs, w_idle, start = _runs(pl, netlist, c, st, T, cload, Path(workdir), jobs, refine,
+                                progress)
+    ref = runs[0.0]
+    swept = sorted((ln.split()[1] for ln in ref["src"] if "PWL(" in ln
+                    and not ln.split()[1].startswith("PC")
+                    and any(t >= _t_from(ln.split()[1], T) for t in _rising_ramps(ln, vdd))),
+                   key=port_key)
+    switching = [r for n in pl.inputs if n not in static for r in pl.rails(n)]
+    if sorted(swept) != sorted(switching):
+        raise TrapezaError(f"{pl.name}: the skew runs move no trapezoid of "
+                           f"{sorted(set(switching) - set(swept))}")
+    if not ref["ok"]:
+        raise TrapezaError(f"{pl.name} at {corner_name}: the extracted macro does not "
+                           f"reproduce the model at skew 0 (CRC {ref['crc']}, want "
+                           f"{ref['expected']}; {ref['mismatches']} mismatches: {ref['first']})")
+    w, cycles = ref["wave"], range(LEAD, st.cycles + LEAD)
+    cap, cap_idle, cap_op = _input_caps(pl, ref["src"], w, w_idle, start, T, vdd)
+    arcs = _arcs(pl, w, cycles, T, vdd)
+    s_late, s_early, edge_note = sweep_summary({s: r["ok"] for s, r in runs.items()})
+    power = _power(pl, w, cycles, arcs, leak, T, cload, vdd)
+    leak_t0 = power.pop("leakage_t0")
     return {
         "name": pl.name, "corner": corner_name, "vdd": vdd, "temp": c.temp, "T": T,
         "cload": cload, "bits": st.bits, "reset_cycles": st.reset_cycles, "crc": ref["crc"],
         "skew_from_cycle": SKEW_FROM, "swept": swept,
-        "reads": {n: f"PC{p}" for n, p in reads.items()},
+        "reads": {n: f"PC{p}" for n, p in read_phases(pl).items()},
         "static": sorted(static, key=port_key),
-        "pc_cap": pc_cap, "cap": cap, "cap_idle": cap_idle, "cap_op": cap_op, "arcs": arcs,
+        "pc_cap": _pc_caps(pl, w, cycles, T, cload, vdd), "cap": cap, "cap_idle": cap_idle,
+        "cap_op": cap_op, "arcs": arcs,
         "skews": {f"{s:+.4f}": {k: v for k, v in r.items() if k not in ("wave", "src")}
                   for s, r in runs.items()},
         "s_late": s_late, "s_early": s_early, "setup": T * (1 - s_late),
         "hold": T * (1 + s_early), "sweep_note": edge_note,
         "resolution": T / 2 ** (2 + refine),
-        "energy_per_cycle": sum(e) / len(e), "energy_per_cycle_min": min(e),
-        "energy_per_cycle_max": max(e),
-        "energy_source": {k: sum(v) / len(v) for k, v in e_src.items()},
-        "energy_source_cycles": e_src, "cycles": len(cycles), "activity": activity,
-        "internal": internal, **leak, "leakage_t0": leak_t0,
+        **power, **leak, "leakage_t0": leak_t0,
     }
 
 
@@ -640,7 +666,8 @@ def power_note(pl: Plan, d: dict) -> list[str]:
     return out
 
 
-def render(pl: Plan, d: dict, area: float) -> str:
+def _render_header(pl: Plan, d: dict) -> str:
+    """The comment that opens the macro Liberty: what was measured, how, and the numbers."""
     corner, vdd, temp, T = d["corner"], d["vdd"], d["temp"], d["T"]
     lib = f"{pl.name}__{corner}"
     static = set(d["static"])
@@ -680,7 +707,14 @@ def render(pl: Plan, d: dict, area: float) -> str:
            "   (recovery) and are not arcs; the rail that was high keeps a residual.",
            *power_note(pl, d),
            "*/"]
-    L = ["\n".join(hdr), f"library ({lib}) {{", "  delay_model : table_lookup ;",
+    return "\n".join(hdr)
+
+
+def render(pl: Plan, d: dict, area: float) -> str:
+    corner, vdd, temp, T = d["corner"], d["vdd"], d["temp"], d["T"]
+    lib = f"{pl.name}__{corner}"
+    static = set(d["static"])
+    L = [_render_header(pl, d), f"library ({lib}) {{", "  delay_model : table_lookup ;",
          '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;', '  current_unit : "1uA" ;',
          '  pulling_resistance_unit : "1kohm" ;', '  leakage_power_unit : "1nW" ;',
          "  capacitive_load_unit (1, pf) ;",
