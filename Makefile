@@ -1,14 +1,56 @@
-# Trapeza: `make` builds the library (and, later, the macro) into build/; `make test` checks it.
+# Trapeza: `make` builds the library and the default macro into build/; `make test` checks it.
+#
+# The default targets are files, each rebuilt only when one of its inputs is newer (or it is
+# missing), so a second `make` with nothing changed does nothing: `cells` is
+# build/trapeza_pfal/report.md, `macro` the default macro's Liberty and report.md, and
+# `macro-layout` the 8-slice macro's report.md. Each is written last by its command, and only
+# when every check passed (`trapeza macro` first replaces the whole build/macro/<name>/), so
+# a failed run leaves no target that looks built; .DELETE_ON_ERROR removes one a failing
+# recipe wrote anyway (`trapeza cells` writes its report before it exits 1 on a check).
+ifeq ($(filter grouped-target,$(.FEATURES)),)
+$(error GNU make 4.3 or newer is needed (grouped targets); this is $(MAKE_VERSION))
+endif
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PY      ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
 JOBS    ?= 2
-SRC     := $(shell find src -name '*.py') $(wildcard sizing/*.toml benches/*)
+
+# What every build reads: the package (its Python, its data: tech/timing.toml, flow/*.tcl),
+# the sizing table, the ngspice benches and pyproject.toml. Any of them newer than a target
+# rebuilds it (conservative: `trapeza` imports every subcommand's module, whatever it runs).
+INPUTS  := $(sort $(shell find src -type f -not -path '*/__pycache__/*' -not -path '*.egg-info/*') \
+             $(wildcard sizing/*.toml benches/*) pyproject.toml)
+# A file removed or renamed (git mv keeps its time) changes no time among the inputs left,
+# so their list is a file too, rewritten (while the Makefile is read) only when it changes.
+# (Only when a goal builds: `make test` or `make help` in a clean clone writes nothing.)
+INPUT_LIST := build/.inputs
+BUILDS  := $(filter-out help clean test views shortfalls release,$(or $(MAKECMDGOALS),all))
+ifneq ($(BUILDS),)
+ifneq ($(file <$(INPUT_LIST)),$(INPUTS))
+$(shell mkdir -p $(dir $(INPUT_LIST)))
+$(file >$(INPUT_LIST),$(INPUTS))
+endif
+endif
+# The macro Liberty also reads the cells' committed characterization data (their leakage
+# states), which `make views` rewrites.
+CELL_DATA := $(wildcard views/trapeza_pfal/char/*.json)
+
+CELLS_OUT := build/trapeza_pfal/report.md
+MACRO     := trapeza_crc16_1021_6363
+MACRO_OUT := build/macro/$(MACRO)/$(MACRO).lib build/macro/$(MACRO)/report.md
+MACRO8    := trapeza_crc8_07_00
+MACRO8_OUT := build/macro/$(MACRO8)/report.md
+# A macro recipe's last step: each target written, else the name above is not the macro's.
+define written
+@for f in $(1); do [ -f $$f ] || { \
+  echo "Makefile: $$f not written: is $(2) still the macro's name?" >&2; exit 1; }; done
+endef
 
 .PHONY: all cells macro macro-layout block views test shortfalls release help clean
 .DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
 
 all: cells macro ## cells with their views (DRC/LVS checked) and the default macro (n=16, 0x1021, 0x6363)
 
@@ -17,18 +59,25 @@ $(BIN)/trapeza: pyproject.toml
 	$(BIN)/pip install -q -e '.[test]'
 	touch $@
 
-build/trapeza_pfal/report.md: $(BIN)/trapeza $(SRC)
+$(CELLS_OUT): $(BIN)/trapeza $(INPUTS) $(INPUT_LIST)
 	$(BIN)/trapeza cells --out build -j $(JOBS)
 
-cells: build/trapeza_pfal/report.md ## cells: .mag, GDS, LEF, CDL, LVS and R+C netlists, report
+cells: $(CELLS_OUT) ## cells: .mag, GDS, LEF, CDL, LVS and R+C netlists, report
 
-macro: build/trapeza_pfal/report.md ## default CRC macro (n=16, 0x1021, 0x6363): plan, Verilog, LVS schematic, tiles, routed layout with DRC/LVS, LEF, flat C and R+C netlists (layout/flat), Liberty (tt, ~15 min), report.md (build/macro/)
+# Grouped (&:): one run writes both; either missing (a run without --liberty) or older rebuilds.
+$(MACRO_OUT) &: $(CELLS_OUT) $(BIN)/trapeza $(INPUTS) $(INPUT_LIST) $(CELL_DATA)
 	$(BIN)/trapeza macro --out build --width 16 --poly 0x1021 --init 0x6363 --layout --rc --liberty
+	$(call written,$(MACRO_OUT),MACRO)
 
-macro-layout: build/trapeza_pfal/report.md ## routed 8-slice macro (0x07): layout, Magic/KLayout DRC, LVS (build/macro/trapeza_crc8_07_00/layout)
+macro: $(MACRO_OUT) ## default CRC macro (n=16, 0x1021, 0x6363): plan, Verilog, LVS schematic, tiles, routed layout with DRC/LVS, LEF, flat C and R+C netlists (layout/flat), Liberty (tt, ~15 min), report.md (build/macro/)
+
+$(MACRO8_OUT): $(CELLS_OUT) $(BIN)/trapeza $(INPUTS) $(INPUT_LIST)
 	$(BIN)/trapeza macro --out build --width 8 --poly 0x07 --init 0x00 --layout
+	$(call written,$@,MACRO8)
 
-block: build/trapeza_pfal/report.md ## OpenROAD block using every row cell: route, GDS merged by Magic and as ORFS does (KLayout), DRC and LVS of each (build/block/)
+macro-layout: $(MACRO8_OUT) ## routed 8-slice macro (0x07): layout, Magic/KLayout DRC, LVS (build/macro/trapeza_crc8_07_00/layout)
+
+block: $(CELLS_OUT) ## OpenROAD block using every row cell: route, GDS merged by Magic and as ORFS does (KLayout), DRC and LVS of each (build/block/)
 	$(BIN)/trapeza block --build build --out build/block
 
 views: $(BIN)/trapeza ## characterize every logic cell (ngspice, tt/ss/sf/fs/ff): views/trapeza_pfal/ + build/trapeza_pfal/datasheets/

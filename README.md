@@ -12,6 +12,12 @@ make block    # OpenROAD block with every row cell: route, merged-GDS DRC and LV
 make shortfalls  # the figures not met yet, each measured again now (docs/shortfalls.md)
 ```
 
+`make` builds real files: a second `make` with nothing changed does nothing; a change under
+`src/`, `sizing/`, `benches/` or `pyproject.toml` (and the cells' characterization data, for
+the macro) rebuilds the cells and the macro (`tests/test_make.py`).
+`scripts/same_outputs.py REV [REV]` builds two revisions side by side and compares what
+`make` writes, file by file (`--quick`: cells and the 8-slice layout).
+
 Both create `.venv` and install the Python packages pinned in `pyproject.toml` (klayout;
 for the tests pytest, pytest-xdist and matplotlib). Magic, netgen, ngspice, KLayout,
 OpenROAD, OpenSTA and Icarus must be on PATH and `$PDK_ROOT/sky130A` must exist; otherwise a
