@@ -45,22 +45,13 @@ def _flip(T: Template, r: int, y: int) -> int:
     return r * T.height + (T.height - y if r % 2 else y)
 
 
-def layout(pl: Plan, R: Rules, T: Template, sizing: dict, progress=print,
-           keep_going: bool = False) -> tuple[Cell, dict]:
-    """The routed top cell (tiles as subcells, routing and straps in the top) and a summary.
-    keep_going: record pins without access in the summary (["no_access"]) and stop before
-    routing, instead of raising at the first."""
-    placed, W = tiler.place(pl, R, T, sizing, gap_sites=GAP_SITES)
-    rows = max(p.row for p in placed) + 1
-    H = T.height
-    lib = {c: CELLS[c].build(R, T, sizing) for c in {p.cell for p in placed}}
-    px = Grid.px
-    G = Grid(x0=-LEFT_COLS * px + px // 2, y0=0,
-             nx=LEFT_COLS + -(-W // px) + RIGHT_COLS, ny=rows * T.n_tracks + 1)
+def _obstacles(pl: Plan, placed: list, lib: dict, insts: dict, rows: int, W: int, R: Rules,
+               T: Template) -> tuple[Obstacles, dict]:
+    """Every cell's shapes as obstacles, owned by the net of its pin (or by itself), the
+    phase stripes and the tiles' PC vias; and each instance pin's li1 (pin_li)."""
     obs = Obstacles()
-    insts = {i.name: i for i in pl.insts}
+    H = T.height
 
-    # --- obstacles: every cell's shapes, owned by the net of its pin (or by itself) -------
     pin_li = {}     # (inst, pin) -> (pin rect, [li rects of its component])
     for p in placed:
         c = lib[p.cell]
@@ -97,7 +88,13 @@ def layout(pl: Plan, R: Rules, T: Template, sizing: dict, progress=print,
             obs.add("via1", (x - via1 // 2, y - via1 // 2, x + via1 // 2, y + via1 // 2),
                     f"PC{p.phase}")
 
-    # --- phase straps on met4 at the right, one via2+via3 per stripe ----------------------
+    return obs, pin_li
+
+
+def _phase_straps(G: Grid, W: int, rows: int, T: Template) -> dict[int, int]:
+    """The grid columns of the met4 phase straps at the right, taken, with the nodes of
+    each stripe's via2+via3 pad; {phase: column}."""
+    px = Grid.px
     i_cells_end = LEFT_COLS + -(-W // px)
     pc_col = {ph: i_cells_end + 3 + 2 * ph for ph in range(PHASES)}
     for ph, i in pc_col.items():
@@ -108,7 +105,13 @@ def layout(pl: Plan, R: Rules, T: Template, sizing: dict, progress=print,
             for dj in (-1, 0, 1, 2):
                 G.take(i, (y - G.y0) // G.py + dj, 0, f"PC{ph}")
 
-    # --- pin access -----------------------------------------------------------------------
+    return pc_col
+
+
+def _pin_access(pl: Plan, G: Grid, obs: Obstacles, pin_li: dict, placed: list, R: Rules,
+                T: Template, keep_going: bool) -> tuple[list, dict, list]:
+    """A via stack from every instance pin up to the routing grid; (stacks, nets: their
+    grid nodes per net, the pins without access when keep_going)."""
     nets: dict[str, list] = {}
     stacks = []
     # Per instance, all its pins; a pin that finds no clear stack undoes the instance's
@@ -156,11 +159,12 @@ def layout(pl: Plan, R: Rules, T: Template, sizing: dict, progress=print,
         stacks += done
         for a in done:
             nets.setdefault(a.net, []).extend([a.node, a.partner])
-    progress(f"{pl.name}: {len(stacks)} pin stacks")
-    if no_access:
-        return None, {"pin_stacks": len(stacks), "no_access": no_access}
+    return stacks, nets, no_access
 
-    # --- routing --------------------------------------------------------------------------
+
+def _route(pl: Plan, G: Grid, nets: dict, W: int, progress) -> tuple[dict, dict, set]:
+    """Route every net, ports to the nearer edge; (paths, each port's edge node, inputs)."""
+    px = Grid.px
     ins = {r for n in pl.inputs for r in pl.rails(n)}
     outs = {r for n in pl.outputs for r in pl.rails(n)}
     left = [(0, j) for j in range(0, G.ny)]
@@ -183,12 +187,12 @@ def layout(pl: Plan, R: Rules, T: Template, sizing: dict, progress=print,
         raise TrapezaError(f"{pl.name}: ports without a pin: {', '.join(missing)}")
     progress(f"{pl.name}: {len(paths)} nets routed")
 
-    # --- draw -----------------------------------------------------------------------------
-    x_lo = G.xy(0, 0)[0] - px // 2
-    x_hi = G.xy(G.nx - 1, 0)[0] + px // 2
-    top = Cell(pl.name, x_hi - x_lo, rows * H)
-    tiles_cell, _ = tiler.tiles_cell(pl, R, T, sizing, placed, W, lib)
-    top.place(tiles_cell, "tiles", 0, 0)
+    return paths, edge_pin, ins
+
+
+def _draw_wires(R: Rules, G: Grid, top: Cell, stacks: list, paths: dict, edge_pin: dict,
+                ins: set, x_lo: int, x_hi: int) -> None:
+    """The pin stacks, the routed wires (gaps closed) and the port pins into `top`."""
     for a in stacks:
         for l, rr in a.rects:
             top.add(l, *rr)
@@ -215,7 +219,16 @@ def layout(pl: Plan, R: Rules, T: Template, sizing: dict, progress=print,
         x0, x1 = (x_lo, x + pad) if i == 0 else (x - pad, x_hi)
         top.add("metal3", x0, y - w3, x1, y + w3)
         top.pin(n, "metal3", x0, y - w3, x1, y + w3, "input" if n in ins else "output")
-    # phase straps
+
+
+def _draw_straps(R: Rules, G: Grid, T: Template, top: Cell, pc_col: dict, rows: int,
+                 W: int) -> None:
+    """The met4 phase straps with their stripe pads, and the met2 power straps at the left
+    with each rail run out to its strap."""
+    H, px = T.height, Grid.px
+    pad = router.node_pad(R) // 2
+    w3 = R["m3.width"] // 2
+    via1 = R["via.size"] + 2 * R["m1.enclose_via"]
     v2 = R["via2.size"] + 2 * R["m2.enclose_via2"]
     v3 = R["via3.size"] + 2 * R["m3.enclose_via3"]
     for ph, i in pc_col.items():
@@ -243,6 +256,35 @@ def layout(pl: Plan, R: Rules, T: Template, sizing: dict, progress=print,
         top.add("metal1", xc - sw // 2, y - T.rail_w // 2, 0, y + T.rail_w // 2)
         for dx in (-via1 // 2 - 40, via1 // 2 + 40):
             top.add("via1", xc + dx - via1 // 2, y - via1 // 2, xc + dx + via1 // 2, y + via1 // 2)
+
+
+def layout(pl: Plan, R: Rules, T: Template, sizing: dict, progress=print,
+           keep_going: bool = False) -> tuple[Cell, dict]:
+    """The routed top cell (tiles as subcells, routing and straps in the top) and a summary.
+    keep_going: record pins without access in the summary (["no_access"]) and stop before
+    routing, instead of raising at the first."""
+    placed, W = tiler.place(pl, R, T, sizing, gap_sites=GAP_SITES)
+    rows = max(p.row for p in placed) + 1
+    H = T.height
+    lib = {c: CELLS[c].build(R, T, sizing) for c in {p.cell for p in placed}}
+    px = Grid.px
+    G = Grid(x0=-LEFT_COLS * px + px // 2, y0=0,
+             nx=LEFT_COLS + -(-W // px) + RIGHT_COLS, ny=rows * T.n_tracks + 1)
+    insts = {i.name: i for i in pl.insts}
+    obs, pin_li = _obstacles(pl, placed, lib, insts, rows, W, R, T)
+    pc_col = _phase_straps(G, W, rows, T)
+    stacks, nets, no_access = _pin_access(pl, G, obs, pin_li, placed, R, T, keep_going)
+    progress(f"{pl.name}: {len(stacks)} pin stacks")
+    if no_access:
+        return None, {"pin_stacks": len(stacks), "no_access": no_access}
+    paths, edge_pin, ins = _route(pl, G, nets, W, progress)
+    x_lo = G.xy(0, 0)[0] - px // 2
+    x_hi = G.xy(G.nx - 1, 0)[0] + px // 2
+    top = Cell(pl.name, x_hi - x_lo, rows * H)
+    tiles_cell, _ = tiler.tiles_cell(pl, R, T, sizing, placed, W, lib)
+    top.place(tiles_cell, "tiles", 0, 0)
+    _draw_wires(R, G, top, stacks, paths, edge_pin, ins, x_lo, x_hi)
+    _draw_straps(R, G, T, top, pc_col, rows, W)
     info = {"rows": rows, "row_width_um": W / 1000, "pin_stacks": len(stacks),
             "nets_routed": len(paths),
             "wire_nodes": sum(len(p) for ps in paths.values() for p in ps),

@@ -376,95 +376,109 @@ def path_rects(R: Rules, G: Grid, paths: list[list[tuple]]) -> dict[str, list[tu
 
 
 # ----------------------------------------------------------------------------- negotiated
+class _Negotiation:
+    """The state of one negotiated-congestion routing: use and history of every node, the
+    present-cost factor, and the A* search of one net against them."""
+
+    def __init__(self, G: Grid, nets, edges, no_via):
+        self.G, self.nets, self.edges, self.no_via = G, nets, edges, no_via
+        self.hard = dict(G.owner)
+        self.hist: dict = {}
+        self.use: dict = {}          # node -> {net: count}
+        self.pf = 0.5
+
+    def others(self, node, net):
+        k = 0
+        for dj in (-1, 0, 1):
+            for o in self.use.get((node[0], node[1] + dj, node[2]), ()):
+                if o != net:
+                    k += 1
+        return k
+
+    def hard_ok(self, node, net):
+        i, j, L = node
+        if not (0 <= i < self.G.nx and 0 <= j < self.G.ny):
+            return False
+        for dj in (-1, 0, 1):
+            o = self.hard.get((i, j + dj, L))
+            if o is not None and o != net:
+                return False
+        return True
+
+    def search(self, net, tree: set, goal: list) -> list:
+        """The cheapest path from the net's tree to any node of `goal` (A*)."""
+        gs = set(goal)
+        gi = sorted({g[0] for g in goal})
+        gj = sorted({g[1] for g in goal})
+
+        def h(n):
+            return min(abs(n[0] - a) for a in gi) + (0 if len(gj) > 1 else abs(n[1] - gj[0]))
+        dist = {n: 0.0 for n in tree}
+        prev = {}
+        pq = [(h(n), 0.0, n) for n in tree]
+        heapq.heapify(pq)
+        hit = None
+        while pq:
+            f, d, n = heapq.heappop(pq)
+            if d > dist.get(n, 1e18):
+                continue
+            if n in gs:
+                hit = n
+                break
+            i, j, L = n
+            steps = [((i + di, j + dj, L), STEP if ((di != 0) if L == 0 else (dj != 0)) else WRONG)
+                     for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1))]
+            if (i, j) not in self.no_via:
+                steps.append(((i, j, 1 - L), VIA))
+            for m, c in steps:
+                if not self.hard_ok(m, net):
+                    continue
+                cost = c * (1 + self.hist.get(m, 0)) * (1 + self.pf * self.others(m, net))
+                nd = d + cost
+                if nd < dist.get(m, 1e18):
+                    dist[m] = nd
+                    prev[m] = n
+                    heapq.heappush(pq, (nd + h(m), nd, m))
+        if hit is None:
+            raise RouteError(f"net {net}: no path to {goal[0][:2]}")
+        path = [hit]
+        while path[-1] not in tree:
+            path.append(prev[path[-1]])
+        path.reverse()
+        return path
+
+    def one(self, net):
+        terms = self.nets[net]
+        tree = {(terms[0][0], terms[0][1], 0)}
+        goals = [[(t[0], t[1], 0)] for t in terms[1:]]
+        if self.edges.get(net):
+            goals.append([(i, j, 0) for i, j in self.edges[net]])
+        paths = []
+        for goal in goals:
+            if set(goal) & tree:
+                continue
+            path = self.search(net, tree, goal)
+            tree.update(path)
+            paths.append(path)
+        return paths
+
+
 def route_all(G: Grid, nets: dict[str, list[tuple]], edges: dict[str, list[tuple]],
               passes: int = 200, progress=None, no_via: set = frozenset()) -> dict[str, list[list[tuple]]]:
     """Negotiated-congestion routing (PathFinder): every pass reroutes every net, paying
     for nodes other nets use (present cost) and for nodes that were contested before
     (history), until no two nets are within each other's halo. Nodes in G.owner (pin
     landings, straps) are hard: no other net comes near them."""
-    hard = dict(G.owner)
-    hist: dict = {}
-    use: dict = {}          # node -> {net: count}
+    st = _Negotiation(G, nets, edges, no_via)
+    use, hist = st.use, st.hist
     routes: dict = {}
-    pf = 0.5
     order = sorted(nets, key=lambda n: -len(nets[n]))
-
-    def others(node, net):
-        k = 0
-        for dj in (-1, 0, 1):
-            for o in use.get((node[0], node[1] + dj, node[2]), ()):
-                if o != net:
-                    k += 1
-        return k
-
-    def hard_ok(node, net):
-        i, j, L = node
-        if not (0 <= i < G.nx and 0 <= j < G.ny):
-            return False
-        for dj in (-1, 0, 1):
-            o = hard.get((i, j + dj, L))
-            if o is not None and o != net:
-                return False
-        return True
-
-    def one(net):
-        terms = nets[net]
-        tree = {(terms[0][0], terms[0][1], 0)}
-        goals = [[(t[0], t[1], 0)] for t in terms[1:]]
-        if edges.get(net):
-            goals.append([(i, j, 0) for i, j in edges[net]])
-        paths = []
-        for goal in goals:
-            gs = set(goal)
-            if gs & tree:
-                continue
-            gi = sorted({g[0] for g in goal})
-            gj = sorted({g[1] for g in goal})
-
-            def h(n):
-                return min(abs(n[0] - a) for a in gi) + (0 if len(gj) > 1 else abs(n[1] - gj[0]))
-            dist = {n: 0.0 for n in tree}
-            prev = {}
-            pq = [(h(n), 0.0, n) for n in tree]
-            heapq.heapify(pq)
-            hit = None
-            while pq:
-                f, d, n = heapq.heappop(pq)
-                if d > dist.get(n, 1e18):
-                    continue
-                if n in gs:
-                    hit = n
-                    break
-                i, j, L = n
-                steps = [((i + di, j + dj, L), STEP if ((di != 0) if L == 0 else (dj != 0)) else WRONG)
-                         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1))]
-                if (i, j) not in no_via:
-                    steps.append(((i, j, 1 - L), VIA))
-                for m, c in steps:
-                    if not hard_ok(m, net):
-                        continue
-                    cost = c * (1 + hist.get(m, 0)) * (1 + pf * others(m, net))
-                    nd = d + cost
-                    if nd < dist.get(m, 1e18):
-                        dist[m] = nd
-                        prev[m] = n
-                        heapq.heappush(pq, (nd + h(m), nd, m))
-            if hit is None:
-                raise RouteError(f"net {net}: no path to {goal[0][:2]}")
-            path = [hit]
-            while path[-1] not in tree:
-                path.append(prev[path[-1]])
-            path.reverse()
-            tree.update(path)
-            paths.append(path)
-        return paths
-
     redo = order
     for p in range(passes):
         for net in redo:
             for n in {n for path in routes.get(net, ()) for n in path}:     # rip up
                 del use[n][net]
-            routes[net] = one(net)
+            routes[net] = st.one(net)
             for n in {n for path in routes[net] for n in path}:
                 use.setdefault(n, {})[net] = 1
         bad = [n for n, u in use.items() if u and (len(u) > 1 or any(
@@ -484,7 +498,7 @@ def route_all(G: Grid, nets: dict[str, list[tuple]], edges: dict[str, list[tuple
         near = {(n[0], n[1] + dj, n[2]) for n in bad for dj in (-1, 0, 1)}
         hot = {o for m in near for o in use.get(m, ())}
         redo = order if p < 2 else [n for n in order if n in hot]
-        pf = min(pf * 1.6, 1e4)   # bounded: costs must stay finite
+        st.pf = min(st.pf * 1.6, 1e4)   # bounded: costs must stay finite
     err = RouteError(f"{len(bad)} nodes still contested after {passes} passes, e.g. {bad[0]}")
     err.contested, err.routes = bad, routes
     raise err

@@ -16,7 +16,7 @@ Generated from `docs/shortfalls.toml` by `trapeza shortfalls --md`; do not edit.
 | buffer | latch-array message buffer | 8 words x 16 bits: write, hold 2·W cycles, read back on the cells' R+C netlists at tt and ss | brief: 'a latch-array message buffer (default 8 words by 16 bits)'; issue 23 | not built (no `trapeza buffer`) | `trapeza buffer --words 8 --bits 16` |
 | macro-buffer | the buffer routed beside the CRC in one macro | DRC 0 (Magic, KLayout), LVS match; a message read from the buffer gives the reference CRC after R+C extraction at tt and ss; `make` builds it | brief: 'The tiler also places the latch array and the phase straps'; issue 24 | the macro has no buffer (no `trapeza macro --words`) | `make` |
 | charger | stepwise on-chip charger for the phases | a stepwise charger driving the four power-clocks | brief: 'Phase 2: a stepwise on-chip charger for the phases.' | not built (no `trapeza charger`) | `trapeza charger` |
-| package-stages | the package by stage | packages tech, formats, tools, sim, library, assembly, designs, each importing only those below it; no import cycle, no function over 80 lines, no private name imported across modules | issue 18 | 58 modules in 7 stages; loose modules: 0; upward imports: 0; import cycles: none; functions over 80 lines: 4; private names imported: 0 | `trapeza shortfalls --measure package-stages` |
+| package-stages | the package by stage | packages tech, formats, tools, sim, library, assembly, designs, each importing only those below it; no import cycle, no function over 80 lines, no private name imported across modules | issue 18 | 58 modules in 7 stages; loose modules: 0; upward imports: 0; import cycles: none; functions over 80 lines: 1; private names imported: 0 | `trapeza shortfalls --measure package-stages` |
 | gate-limits | gates that fail just past their limit, on each side and of each kind | swing 1 % short on each rail, one arc 10.5 % slow and fast, one DRC error per deck, one grid step of LVS width, one character of a committed view, kit XOR just under, one register bit of a routed proof | issue 17 item 1 | gross damage only (halved delay, cut contact, swapped pair) | `make test` |
 | liberty-bench | Liberty entry types checked by an independent ngspice bench (its own deck and measurement code) | every entry type the views write, for a buffer, a two-input gate, a mux and a resettable buffer at tt and ss | issue 17 item 2 | 0 entry types (one arc re-simulated by charact's own deck) | `make test` |
 
