@@ -25,12 +25,13 @@ to the next of the same code (measured on HEAD against HEAD, default goal):
   absolute path (the plan's schematic .includes the cells' CDL; the macro's measured data
   names the cells' data it read) names that folder; it is replaced by <build folder>;
 - netlist order: Magic's ext2spice writes the same devices, R and C in an order, and with
-  element numbers, that change from run to run (*.c.spice, *.raw.spice; the same reading
-  as trapeza's netlist_hash): comments dropped, each element line without its name, sorted;
+  element numbers, that change from run to run (*.c.spice, *.raw.spice): comments
+  dropped, each element line without its name, sorted;
 - node numbers, R/C values within RC_REL: the flat R+C netlists of the routed macro
   (layout/flat/*.raw.spice, *.rc.spice) also number extresist's sub-nodes (<net>.t3,
   <net>.n12) differently, and print capacitances that differ in the fifth or sixth digit
-  (up to 9e-5 relative seen); compared with the sub-node numbers dropped, the count of R
+  (up to 9e-5 relative seen; a cell's pex.spice too, once in 12 builds of xnor2_1, which
+  is why trapeza's parasitics.fingerprint compares values within a tolerance); compared with the sub-node numbers dropped, the count of R
   and C between each pair of nets exact, each value within RC_REL (1e-3);
 - numbers within JSON_REL: the macro Liberty's measured data (<name>.json) holds sums over
   that netlist and ngspice results on it, which differ in their last digits (up to 2e-8
@@ -40,8 +41,8 @@ to the next of the same code (measured on HEAD against HEAD, default goal):
   BGNSTR) and a .mag it writes (`timestamp`) with the time; those are zeroed;
 - seconds, wall clock: wall time, not output: the "seconds" entries of any JSON (layout.json:
   seconds per layout step) and "measured in N s" in the macro report.md (the Liberty's).
-Every LEF, Liberty, Verilog, CDL, .mag written by trapeza, pex.spice and lvs.spice was
-byte-identical run to run. Not compared (counted by kind): tool logs, Magic's .ext, the Tcl
+Every LEF, Liberty, Verilog, CDL, .mag written by trapeza and lvs.spice was byte-identical
+run to run in those runs (and pex.spice, but for the one build above). Not compared (counted by kind): tool logs, Magic's .ext, the Tcl
 scripts, ngspice decks and their results, KLayout's DRC databases, make's build/.inputs.
 
 --venv shared (default) gives each folder a .venv that takes the Python packages of an
@@ -83,7 +84,7 @@ RC_REL = 1e-3                       # flat R+C netlists: R and C values within t
 
 
 def netlist_lines(text: str) -> list[str]:
-    """As charact.netlist_hash reads a netlist: comments and blank lines dropped, each R, C,
+    """A netlist without Magic's order: comments and blank lines dropped, each R, C,
     X or M line without its element name, the lines sorted; continuation lines joined."""
     text = re.sub(r"\n\+", " ", text)
     out = []

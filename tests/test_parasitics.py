@@ -2,6 +2,8 @@
 """Each capacitance counted once (issue 14): every cell's R+C netlist against the C-only
 extraction of the same layout, net by net, and the joining step on small hand-written
 netlists. The routed macros are checked in test_macro.py."""
+from pathlib import Path
+
 import pytest
 
 from conftest import assert_capacitance_counted_once
@@ -84,3 +86,69 @@ def test_nets_must_agree_between_the_two_extractions():
     with pytest.raises(TrapezaError, match="resistance '1.0.0' is not a number"):
         parasitics.top(RAW.replace("Y.n0 10", "Y.n0 1.0.0"))
     assert parasitics.top(RAW.replace("Y.n0 10", "Y.n0 0.01k")).res[0][2] == pytest.approx(10)
+
+
+# ------------------------------------------------- a netlist's fingerprint (the tables' netlist)
+
+JITTER = Path(__file__).parent / "cases" / "jitter"        # one cell built twice by Magic: values moved in the 5th digit
+
+
+def _scaled(text: str, kind: str, node: str, factor: float) -> str:
+    """The netlist with every R (C) of one net (touching one node) times factor."""
+    out = []
+    for ln in text.splitlines():
+        t = ln.split()
+        if t and t[0][0] == kind and (node in t[1:3] if kind == "C" else
+                                      any(x == node or x.startswith(node + ".") for x in t[1:3])):
+            unit = "f" if t[3].endswith("f") else ""
+            ln = " ".join(t[:3] + [f"{float(t[3].rstrip('f')) * factor:.9g}{unit}"])
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def test_two_builds_of_one_cell_have_one_fingerprint():
+    """Magic's two runs of one layout write different values (the CI failure of stop 33 hashed
+    them exactly); their fingerprints agree, so committed tables are not called stale."""
+    a, b = (JITTER / f"xnor2_1.run_{k}.pex.spice" for k in "ab")
+    assert parasitics.top(a).caps != parasitics.top(b).caps
+    assert parasitics.differences(parasitics.fingerprint(a), parasitics.fingerprint(b)) == []
+
+
+def _moved_by(kind: str, node: str, step: float) -> list[str]:
+    """Differences after one net's R (kind R) or one node's C (kind C) moved by step times
+    the fingerprint's limit (relative tolerance and floor) on it."""
+    text = (JITTER / "xnor2_1.run_a.pex.spice").read_text()
+    ref = parasitics.fingerprint(text)
+    key, floor = {"R": ("R_ohm", parasitics.ABS_OHM), "C": ("C_fF", parasitics.ABS_FF)}[kind]
+    factor = 1 + step * (parasitics.FINGERPRINT_REL + floor / ref[key][node])
+    return parasitics.differences(parasitics.fingerprint(_scaled(text, kind, node, factor)), ref)
+
+
+NET_AND_NODE = [("R", "Y"), ("C", "B_N")]
+
+
+@pytest.mark.parametrize("kind,node", NET_AND_NODE)
+@pytest.mark.parametrize("step", [1.1, -1.1])
+@pytest.mark.damage("one net's R, one node's C of a cell's netlist 1.1x its limit past the "
+                    "tables' netlist, each way (fingerprint)")
+def test_a_value_just_past_the_tolerance_changes_the_fingerprint(kind, node, step):
+    assert _moved_by(kind, node, step)
+
+
+@pytest.mark.parametrize("kind,node", NET_AND_NODE)
+@pytest.mark.parametrize("step", [0.9, -0.9])
+def test_a_value_just_inside_the_tolerance_keeps_the_fingerprint(kind, node, step):
+    assert _moved_by(kind, node, step) == []
+
+
+@pytest.mark.parametrize("old,new", [
+    ("X2 Y.t2 A.t1 a_362_80.t0 VNB.t1 sky130_fd_pr__nfet_01v8 ad=0.0651 pd=0.73 as=0.0798 "
+     "ps=0.8 w=0.42", "X2 Y.t2 A.t1 a_362_80.t0 VNB.t1 sky130_fd_pr__nfet_01v8 ad=0.0651 "
+     "pd=0.73 as=0.0798 ps=0.8 w=0.43"),
+    ("C50 B_N VPWR", "C50 B_N VGND")])
+def test_a_device_or_capacitor_moved_changes_the_topology(old, new):
+    text = (JITTER / "xnor2_1.run_a.pex.spice").read_text()
+    assert old in text
+    moved = text.replace(old, new)
+    diff = parasitics.differences(parasitics.fingerprint(moved), parasitics.fingerprint(text))
+    assert diff and diff[0].startswith("topology"), diff

@@ -16,6 +16,7 @@ import pytest
 
 from trapeza.library import charact, views
 from trapeza.library.cells import CELLS, LIB
+from trapeza.formats.parasitics import differences, fingerprint
 from trapeza.formats.liberty import lib_name, read_index, read_tables, write_liberty
 from trapeza.formats.verilog import verilog_model
 
@@ -58,9 +59,10 @@ def test_lef_and_extracted_netlists_equal_the_committed(tmp_path):
     lef = views.merged_lef(dirs, tmp_path / LIB / f"{LIB}.site.lef")
     assert lef == (views.VIEWS / f"{LIB}.lef").read_text(), "LEF changed: run `make views`"
     for corner, d in DATA.items():
-        for n, h in d["netlist_sha256"].items():
-            assert views.netlist_hash(dirs[n] / f"{n}.pex.spice") == h, \
-                f"{n}: extracted netlist changed since the {corner} tables: run `make views`"
+        for n, fp in d["netlist"].items():
+            diff = differences(fingerprint(dirs[n] / f"{n}.pex.spice"), fp)
+            assert not diff, f"{n}: extracted netlist changed since the {corner} tables " \
+                             f"({diff[0]}): run `make views`"
 
 
 # ---------------------------------------------------------------------------------- OpenSTA

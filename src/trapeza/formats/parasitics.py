@@ -14,6 +14,7 @@ summed over its resistor nodes) against the C-only extraction, within TOLERANCE.
 docs/extraction.md says how to drop the workaround once Magic is fixed."""
 from __future__ import annotations
 
+import hashlib
 import math
 import re
 from collections import defaultdict
@@ -26,6 +27,11 @@ TOLERANCE = 0.02        # per-net total C, relative (issue 14)
 ABS_FF = 5e-4           # below this (fF) a difference is print rounding, not capacitance
 FF = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6}     # capacitance suffix -> fF
 OHM = {"": 1.0, "k": 1e3, "meg": 1e6}
+# A netlist's fingerprint (the tables' netlist): each net's C and R within this, relative.
+# Magic's extresist moves a value's 5th digit from run to run (6e-5 seen: its sums follow
+# its varying order); a layout change moves some net's C or R by far more.
+FINGERPRINT_REL = 1e-3
+ABS_OHM = 1e-3          # below this a difference of R is print rounding
 _SUB_NODE = re.compile(r"^(.+)\.[tn]\d+$")   # extresist's node names: <net>.t<k>, <net>.n<k>
 
 
@@ -219,3 +225,42 @@ def compare(rc: Subckt, conly: Subckt, tol: float = TOLERANCE) -> list[str]:
             bad.append((abs(ratio - 1), f"{n}: {a[n]:.4f} fF, C-only {b[n]:.4f} fF "
                                         f"({ratio:.3f}x)"))
     return [m for _, m in sorted(bad, key=lambda x: -x[0])]
+
+
+def fingerprint(source: Path | str) -> dict:
+    """What a cell's R+C netlist is, to tell whether tables simulated on one still describe
+    another: its topology (ports, devices with their geometry, the node pairs each R and C
+    joins), hashed; each node's C (fF: how extresist spread its net's C, which the C-only
+    extraction set) and each net's R (ohm). `differences` compares two."""
+    s = top(source)
+    net = net_of(s)
+    topo = [" ".join(["ports"] + s.ports)] + [" ".join(ln.split()[1:]) for ln in s.lines]
+    topo += [f"{k} " + " ".join(_pair(a, b)) for k, els in (("R", s.res), ("C", s.caps))
+             for a, b, _ in els]
+    cap: dict[str, list[float]] = defaultdict(list)
+    for a, b, c in s.caps:
+        cap[a].append(c)
+        cap[b].append(c)
+    res: dict[str, list[float]] = defaultdict(list)
+    for a, b, r in s.res:
+        res[net[a]].append(r)
+    return {"topology": hashlib.sha256("\n".join(sorted(topo)).encode()).hexdigest()[:16],
+            "C_fF": _sums(cap), "R_ohm": _sums(res)}
+
+
+def _sums(values: dict[str, list[float]]) -> dict[str, float]:
+    return {n: float(f"{math.fsum(v):.6g}") for n, v in sorted(values.items())}
+
+
+def differences(a: dict, b: dict, rel: float = FINGERPRINT_REL) -> list[str]:
+    """How fingerprint `a` differs from `b` (one line each); empty when the topology is the
+    same and every node's C and net's R is within `rel`."""
+    if a["topology"] != b["topology"]:
+        return [f"topology {a['topology']} is not {b['topology']}"]
+    out = []
+    for key, floor in (("C_fF", ABS_FF), ("R_ohm", ABS_OHM)):
+        x, y = a[key], b[key]
+        out += [f"{key} {n}: only in one" for n in sorted(x.keys() ^ y.keys())]
+        out += [f"{key} {n}: {x[n]:.6g}, was {y[n]:.6g}" for n in sorted(x.keys() & y.keys())
+                if abs(x[n] - y[n]) > rel * abs(y[n]) + floor]
+    return out

@@ -54,6 +54,7 @@ from string import Template as StrTemplate
 from .. import TrapezaError
 from .cells import CELLS, CellSpec
 from ..paths import BENCHES, pdk
+from ..formats.parasitics import differences, fingerprint
 from ..sim.decks import subckt_ports
 from ..tech.corners import (CORNERS, REF_LOAD, REF_RAMP, RESIDUAL_LIMIT,  # noqa: F401
                             SWING, corner)   # (CORNERS, RESIDUAL_LIMIT: the tests read them here)
@@ -73,19 +74,6 @@ ANALYSIS_VERSION = "4"            # bump when the analysis changes: invalidates 
 STEPS = 100                       # time steps per ramp time (tmax = T/STEPS)
 # Phase of each stage (a cycle of phase p starts its evaluate at (p + 4m) T)
 PH_SRC, PH_DRV, PH_DUT = 1, 2, 3
-
-
-def netlist_hash(path: Path) -> str:
-    """Hash of an extracted netlist's content, not its order: Magic's ext2spice writes the
-    same R, C and devices in a different order (and numbering) from run to run, so each
-    element line is hashed without its name, sorted; comments are left out."""
-    lines = []
-    for ln in path.read_text().splitlines():
-        t = ln.split()
-        if not t or ln.startswith("*"):
-            continue
-        lines.append(" ".join(t[1:]) if t[0][0].upper() in "RCXM" else ln.strip())
-    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()[:16]
 
 
 def logic_cells() -> list[str]:
@@ -696,37 +684,37 @@ def _session(spec, corner_name, netlists, workdir: Path, tag: str, ramps, loads,
     return per, b
 
 
-def _key(texts, netlists) -> str:
-    """Cache key: the decks' text, the netlists' content (not Magic's varying line order)
-    and the analysis version."""
+def _key(texts) -> str:
+    """Cache key: the decks' text and the analysis version. The netlists the decks read
+    are compared apart, by fingerprint (Magic's values move in their 5th digit)."""
     h = hashlib.sha256()
     for t in texts:
         h.update(t.encode())
-    for p in sorted(set(netlists)):
-        h.update(netlist_hash(p).encode())
     h.update(ANALYSIS_VERSION.encode())
     return h.hexdigest()
 
 
-def _cached(path: Path, key: str, run):
-    """`run()`'s result, stored at `path` under `key` and reused while the key holds
-    (incremental `make views`): the transient sessions and the leakage session are kept
-    apart, so a change of one does not rerun the other."""
+def _cached(path: Path, key: str, netlists, run):
+    """`run()`'s result, stored at `path` under `key` and the netlists' fingerprints, and
+    reused while the key holds and each netlist is the same (incremental `make views`):
+    the transient sessions and the leakage session are kept apart, so a change of one does
+    not rerun the other."""
+    prints = {p.name: fingerprint(p) for p in sorted(set(netlists))}
     if path.exists():
         old = json.loads(path.read_text())
-        if old.get("key") == key:
+        if old.get("key") == key and old.get("netlists", {}).keys() == prints.keys() and \
+                not any(differences(f, old["netlists"][n]) for n, f in prints.items()):
             return old["result"]
     out = json.loads(json.dumps(run()))  # the form it has when read back
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"key": key, "result": out}))
+    path.write_text(json.dumps({"key": key, "netlists": prints, "result": out}))
     return out
 
 
 def transient_key(name, corner_name, netlists, ramps, loads, skews, ideal) -> str:
     spec = CELLS[name]
     return _key([make_bench(spec, corner_name, netlists, ramps, loads, sk, idl)[0]
-                 for sk, idl in (((), ideal), (skews, False))],
-                [netlists[name], netlists[DRIVER]])
+                 for sk, idl in (((), ideal), (skews, False))])
 
 
 def characterize(name: str, corner_name: str, netlists: dict[str, Path], workdir: Path,
@@ -760,10 +748,11 @@ def characterize(name: str, corner_name: str, netlists: dict[str, Path], workdir
         out["sim_seconds"] = round(time.time() - t0, 1)
         return out
     out = dict(_cached(workdir / "result.json", transient_key(
-        name, corner_name, netlists, ramps, loads, skews, ideal), transient))
+        name, corner_name, netlists, ramps, loads, skews, ideal),
+        (netlists[name], netlists[DRIVER]), transient))
     if leak:
         deck = leak_deck(spec, corner_name, netlists[name], GMIN_LADDER)[0]
-        out.update(_cached(workdir / "leak.json", _key([deck], [netlists[name]]),
+        out.update(_cached(workdir / "leak.json", _key([deck]), [netlists[name]],
                            lambda: leakage(spec, corner_name, netlists[name], workdir / "leak")))
     return out
 

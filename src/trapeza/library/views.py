@@ -13,7 +13,6 @@ from pathlib import Path
 
 from .. import TrapezaError
 from . import charact
-from .charact import netlist_hash  # noqa: F401  (views' netlist identity)
 from .build import build_cell, write_site_lef
 from .cells import CELLS, LIB
 from ..paths import VIEWS as VIEWS_ROOT
@@ -23,6 +22,7 @@ from ..tech.rules import default_rules
 from ..tech.template import DEFAULT
 from ..tools import check_tools
 from ..formats.liberty import lib_name, write_liberty
+from ..formats.parasitics import fingerprint
 from ..formats.verilog import write_verilog
 
 FUNCTIONS = {n: s.function for n, s in CELLS.items()}   # what the view writers need of the registry
@@ -62,7 +62,7 @@ def areas(cell_dirs: dict[str, Path]) -> dict[str, float]:
 
 
 def write_views(results: dict[str, dict[str, dict]], cell_dirs: dict[str, Path], dest: Path,
-                hashes: dict[str, str]) -> list[Path]:
+                prints: dict[str, dict]) -> list[Path]:
     """Write Liberty per corner, Verilog, merged LEF and data into dest (replaced whole)."""
     tmp = dest.with_name(dest.name + ".partial")
     shutil.rmtree(tmp, ignore_errors=True)
@@ -72,7 +72,7 @@ def write_views(results: dict[str, dict[str, dict]], cell_dirs: dict[str, Path],
     # regenerate Liberty and Verilog from it
     results = {c: dict(sorted(res.items())) for c, res in results.items()}
     for corner, res in results.items():
-        data = {"corner": corner, "netlist_sha256": {n: hashes[n] for n in res},
+        data = {"corner": corner, "netlist": {n: prints[n] for n in res},
                 "area_um2": {n: ar[n] for n in res},
                 "cells": {n: {k: v for k, v in r.items() if k != "sim_seconds"}
                           for n, r in res.items()}}
@@ -95,7 +95,8 @@ def write_views(results: dict[str, dict[str, dict]], cell_dirs: dict[str, Path],
 
 
 def load_results(views: Path = VIEWS) -> dict[str, dict]:
-    """{corner: {'netlist_sha256':..., 'cells': {cell: summary}}} from committed data."""
+    """{corner: {'netlist': {cell: fingerprint}, 'cells': {cell: summary}}} from committed
+    data (the fingerprint of the R+C netlist each cell's tables were simulated on)."""
     return {p.stem: json.loads(p.read_text()) for p in sorted((views / "char").glob("*.json"))}
 
 
@@ -105,8 +106,7 @@ def produce(names, corners, dirs: dict[str, Path], nets: dict[str, Path], dest: 
     t0 = time.time()
     results = charact.characterize_library(names, corners, nets, workdir, jobs, progress,
                                            **char)
-    hashes = {n: netlist_hash(nets[n]) for n in names}
-    write_views(results, dirs, dest, hashes)
+    write_views(results, dirs, dest, {n: fingerprint(nets[n]) for n in names})
     progress(f"[{time.time() - t0:6.1f}s] wrote {dest}")
     return results
 

@@ -11,12 +11,13 @@ docs/extraction.md), and writes, only if every (cell, corner) passes:
 | `views/trapeza_pfal/lib/trapeza_pfal__<corner>.lib` | Liberty per corner: tt_025C_1v80, ss_100C_1v60, sf_025C_1v80, fs_025C_1v80, ff_n40C_1v95 |
 | `views/trapeza_pfal/verilog/trapeza_pfal.v` | Verilog model per cell with specify block |
 | `views/trapeza_pfal/trapeza_pfal.lef` | merged LEF: the site plus every cell's MACRO as Magic wrote it |
-| `views/trapeza_pfal/char/<corner>.json` | the measured data the Liberty is written from, with the SHA-256 of each R+C netlist |
+| `views/trapeza_pfal/char/<corner>.json` | the measured data the Liberty is written from, with each R+C netlist's fingerprint (`parasitics.fingerprint`: a hash of its topology, each node's C and each net's R) |
 | `build/trapeza_pfal/datasheets/<cell>/` | datasheet: `<cell>.md`, `layout.png`, `energy.png` |
 
 Nothing is hand-edited; a new cell in the registry gets all of this from `make views`.
 CI (`tests/test_views.py`) checks that the committed files equal the regenerated ones
-(LEF rebuilt with Magic, netlist hashes equal, Liberty and Verilog rewritten from the data),
+(LEF rebuilt with Magic, each netlist's fingerprint the same: topology equal, every C and
+R within 0.1 %, since Magic's extresist moves values in their 5th digit from run to run, Liberty and Verilog rewritten from the data),
 re-simulates one arc per cell within 10 % of its table (and catches a copy with that delay
 halved), and runs the functional/swing proof plus the Verilog-vs-ngspice comparison per cell
 and corner. The full characterization is not part of `make test` (about 10 min on 8 cores
