@@ -48,7 +48,7 @@ define written
   echo "Makefile: $$f not written: is $(2) still the macro's name?" >&2; exit 1; }; done
 endef
 
-.PHONY: all cells macro macro-layout block views test shortfalls release help clean
+.PHONY: all cells macro macro-layout block views energy test shortfalls release help clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -79,6 +79,13 @@ macro-layout: $(MACRO8_OUT) ## routed 8-slice macro (0x07): layout, Magic/KLayou
 
 block: $(CELLS_OUT) ## OpenROAD block using every row cell: route, GDS merged by Magic and as ORFS does (KLayout), DRC and LVS of each (build/block/)
 	$(BIN)/trapeza block --build build --out build/block
+
+# The sweep runs on the default macro's flat R+C extraction, which its build writes.
+ENERGY_OUT := docs/energy.json docs/energy.md
+$(ENERGY_OUT) &: $(MACRO_OUT) $(BIN)/trapeza $(INPUTS) $(INPUT_LIST)
+	$(BIN)/trapeza energy --out build --width 16 --poly 0x1021 --init 0x6363 --doc docs
+
+energy: $(ENERGY_OUT) ## energy per CRC computation of the default macro over Tr 2.5..250 ns at the five corners (ngspice, one session per corner, in parallel): docs/energy.md
 
 views: $(BIN)/trapeza ## characterize every logic cell (ngspice, tt/ss/sf/fs/ff): views/trapeza_pfal/ + build/trapeza_pfal/datasheets/
 	$(BIN)/trapeza views --out build -j $(JOBS)

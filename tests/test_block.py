@@ -14,6 +14,7 @@ import pytest
 
 from trapeza import TrapezaError
 from trapeza.designs import block
+from trapeza.formats import lef
 from trapeza.tools import orfs
 from trapeza.library.build import cell_dir, write_site_lef
 from trapeza.library.cells import CELLS, LIB
@@ -25,7 +26,7 @@ WITH_LOGIC = [n for n, s in CELLS.items() if s.kind != "template"]
 
 
 def _macro(views_cache, name):
-    return block.parse_lef((views_cache(name) / f"{name}.lef").read_text())[name]
+    return lef.read_file(views_cache(name) / f"{name}.lef")[name]
 
 
 # ------------------------------------------------------------------ no tools
@@ -118,13 +119,13 @@ def test_klayout_merge_errors_name_cells_and_vias():
 def test_cell_lef_agrees_with_gds_pins(name, views_cache, T, tmp_path):
     d = views_cache(name)
     m = _macro(views_cache, name)
-    r = lefpins.check(m.pins, d / f"{name}.gds", name, tmp_path)
+    r = lefpins.check(m.pin_rects(), d / f"{name}.gds", name, tmp_path)
     assert r["errors"] == [], r
     assert set(m.pins) <= set(r["labels"])
     # met2 and above belong to the phase stripes and the router: only the PC pin's riser
     # crosses the stripe band, and no cell shape may sit on a stripe.
     band = [(T.pc_track_y(k) - T.pc_track_w // 2) / 1000 for k in range(4)]
-    for pin, g in list(m.pins.items()) + [("OBS", m.obs)]:
+    for pin, g in list(m.pin_rects().items()) + [("OBS", m.obs)]:
         for x0, y0, x1, y1 in g.get("met2", []):
             assert all(y1 <= b - 0.14 or y0 >= b + T.pc_track_w / 1000 + 0.14 for b in band), \
                 (name, pin, "met2 shape within spacing of a phase stripe")
@@ -143,9 +144,9 @@ def test_cell_lef_agrees_with_gds_pins(name, views_cache, T, tmp_path):
 def test_lef_pin_moved_off_its_shape_is_caught(views_cache, tmp_path):
     name = "trapeza_pfal__buf_1"
     m = _macro(views_cache, name)
-    x0, y0, x1, y1 = m.pins["A"]["li1"][0]
-    m.pins["A"]["li1"][0] = (x0 + 0.3, y0, x1 + 0.3, y1)
-    r = lefpins.check(m.pins, views_cache(name) / f"{name}.gds", name, tmp_path)
+    x0, y0, x1, y1 = m.pins["A"].rects["li1"][0]
+    m.pins["A"].rects["li1"][0] = (x0 + 0.3, y0, x1 + 0.3, y1)
+    r = lefpins.check(m.pin_rects(), views_cache(name) / f"{name}.gds", name, tmp_path)
     assert any(e.startswith("A: LEF li1 rect not on drawn li1") for e in r["errors"]), r
     assert any("A: GDS label" in e for e in r["errors"]), r
 

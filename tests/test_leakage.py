@@ -3,13 +3,12 @@
 negligible, in the most leaking DC state, at every corner; the committed Liberty carries it."""
 from __future__ import annotations
 
-import re
 
 import pytest
 
 from trapeza.library import charact, views
 from trapeza.library.cells import CELLS, LIB
-from trapeza.formats.liberty import lib_name
+from trapeza.formats.liberty import Liberty, lib_name
 
 DATA = views.load_results()
 BUF = f"{LIB}__buf_1"
@@ -65,12 +64,11 @@ def test_a_rise_down_the_ladder_ends_it():
 
 @pytest.mark.parametrize("corner", charact.CORNERS)
 def test_liberty_leakage_equals_the_data(corner):
-    text = (views.VIEWS / "lib" / f"{lib_name(corner)}.lib").read_text()
-    assert re.search(r'leakage_power_unit : "1pW" ;', text)
-    got = dict(re.findall(r"cell \((\S+)\) \{\s*area : [\d.]+ ;\s*cell_leakage_power : "
-                          r"([-\d.]+) ;", text))
+    lib = Liberty.read(views.VIEWS / "lib" / f"{lib_name(corner)}.lib")
+    assert lib.attrs["leakage_power_unit"] == "1pW"
     for n, d in DATA[corner]["cells"].items():
-        assert float(got[n]) == pytest.approx(d["leakage"] * 1e12, abs=1e-4), n
+        got = float(lib.cell(n)["cell_leakage_power"])
+        assert got == pytest.approx(d["leakage"] * 1e12, abs=1e-4), n
 
 
 @pytest.mark.spice

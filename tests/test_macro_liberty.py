@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from trapeza.assembly import liberty as al
 from trapeza.designs.crc import plan as macro, liberty as ml
 from trapeza.library.cells import CELLS
 
@@ -95,7 +96,7 @@ def test_macro_liberty_values_are_measured_and_sane(routed4):
     # area = die of the routed layout = LEF SIZE
     w, h = rep["die_um"]
     assert float(re.search(r"area : ([\d.]+)", text).group(1)) == pytest.approx(w * h, abs=1e-3)
-    assert ml.lef_size((lay / f"{pl.name}.lef").read_text()) == pytest.approx((w, h))
+    assert al.lef_size((lay / f"{pl.name}.lef").read_text()) == pytest.approx((w, h))
     # capacitances: positive, in a sane range, two methods agreeing on the switching rails
     for r, c in d["cap"].items():
         assert 0.5e-15 < c < 100e-15, (r, c)
@@ -130,8 +131,8 @@ def test_macro_liberty_values_are_measured_and_sane(routed4):
 def test_macro_liberty_pins_equal_the_lef(routed4):
     pl, lay, lib, _, _ = routed4
     text, lef = lib.read_text(), (lay / f"{pl.name}.lef").read_text()
-    pins = ml.liberty_pins(text)
-    assert sorted(pins) == sorted(ml.lef_pins(lef)) == sorted(pl.ports())
+    pins = al.liberty_pins(text)
+    assert sorted(pins) == sorted(al.lef_pins(lef)) == sorted(pl.ports())
     assert ml.check_pins(text, lef) == []
     assert {p for p, v in pins.items() if v["clock"]} == {f"PC{k}" for k in range(4)}
     assert {p: v["pg_type"] for p, v in pins.items() if v["pg_type"]} == {

@@ -72,12 +72,6 @@ def test_a_probe_of_something_built_fails(tmp_path, monkeypatch):
     assert shortfalls.stale(rows)[0].startswith("esp-25ns: `trapeza cmos` exists now")
 
 
-def test_import_cycles_are_found():
-    g = {"a": {"b"}, "b": {"c"}, "c": {"a"}, "d": {"a"}, "e": set()}
-    assert shortfalls._cycles(g) == [["a", "b", "c"]]
-    assert shortfalls._cycles({"a": {"b"}, "b": set()}) == []
-
-
 def test_cli_prints_the_list_with_its_count():
     p = subprocess.run([Path(sys.executable).with_name("trapeza"), "shortfalls", "--check"], capture_output=True,
                        text=True)

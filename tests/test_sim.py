@@ -48,7 +48,8 @@ def restorer_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e
     input's evaluate (a full cycle after the input's hold) and mid-cycle."""
     from string import Template as ST
 
-    from trapeza.sim.decks import BENCHES, corner, pc_pwl, subckt_ports
+    from trapeza.sim.decks import BENCHES, corner, subckt_ports
+    from trapeza.sim.stimulus import clock
     from trapeza.tools import ngspice, pdk
     c = corner(corner_name)
     n = len(data)
@@ -64,8 +65,8 @@ def restorer_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e
     deck = ST((BENCHES / "pfal_hold.spice.tmpl").read_text()).substitute(
         cell=name, models=pdk() / "libs.tech" / "combined" / "continuous", fet=c.fet,
         netlist=net, temp=c.temp, vdd=c.vdd,
-        sources=f"Va a 0 {pc_pwl(0, T, c.vdd, n, list(data))}\n"
-                f"Va_n a_n 0 {pc_pwl(0, T, c.vdd, n, [1 - d for d in data])}",
+        sources=f"Va a 0 {clock(0, T, c.vdd, n, list(data))}\n"
+                f"Va_n a_n 0 {clock(0, T, c.vdd, n, [1 - d for d in data])}",
         ports=" ".join(node[p] for p in subckt_ports(net, name)),
         loads="Cy y 0 10f\nCy_n y_n 0 10f", tstep=f"{T / 100:g}", tstop=f"{4 * n * T:g}",
         measures="\n".join(meas))
@@ -102,7 +103,8 @@ def s2a_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e-9):
     import re
     from string import Template as ST
 
-    from trapeza.sim.decks import BENCHES, corner, pc_pwl, subckt_ports
+    from trapeza.sim.decks import BENCHES, corner, subckt_ports
+    from trapeza.sim.stimulus import clock
     from trapeza.tools import ngspice, pdk
     c = corner(corner_name)
     n = len(data)
@@ -119,7 +121,7 @@ def s2a_run(net, name, corner_name, workdir, data=(1, 0, 0, 1, 1, 0), T=25e-9):
     deck = ST((BENCHES / "pfal_hold.spice.tmpl").read_text()).substitute(
         cell=name, models=pdk() / "libs.tech" / "combined" / "continuous", fet=c.fet,
         netlist=net, temp=c.temp, vdd=c.vdd,
-        sources=f"Vd d 0 {pwl}\nVpc1 pc1 0 {pc_pwl(1, T, c.vdd, n + 1)}",
+        sources=f"Vd d 0 {pwl}\nVpc1 pc1 0 {clock(1, T, c.vdd, n + 1)}",
         ports=" ".join(node[p] for p in subckt_ports(net, name)),
         loads="Cy y 0 10f\nCy_n y_n 0 10f", tstep=f"{T / 100:g}", tstop=f"{4 * (n + 1) * T:g}",
         measures="\n".join(meas))

@@ -20,6 +20,8 @@ COMMANDS = [
      "cell may equal a kit cell"),
     ("macro", "designs.crc.cli", "the n-slice CRC macro: plan, netlists, layout"),
     ("latch", "designs.latch", "the PFAL enable latch: plan, schematic, ngspice proof"),
+    ("energy", "designs.crc.energy", "energy per CRC computation on the R+C-extracted macro, "
+     "over the power-clock ramp, per corner (ngspice, one session per corner)"),
     ("celltable", "library.celltable", "regenerate docs/cells.md (every cell, one row)"),
     ("shortfalls", "shortfalls", "the figures not met yet (docs/shortfalls.toml), each "
      "measured again now"),

@@ -14,7 +14,6 @@ and raises once it exists, so whoever builds it must measure it and update the r
 """
 from __future__ import annotations
 
-import ast
 import functools
 import json
 import re
@@ -27,7 +26,7 @@ from typing import Callable
 
 from . import TrapezaError
 from .paths import REPO
-from .tech.corners import REF_CORNER
+from .tech.corners import CORNERS, REF_CORNER
 
 LIST = Path("docs") / "shortfalls.toml"
 MD = Path("docs") / "shortfalls.md"
@@ -113,9 +112,11 @@ def _options(cmd: str) -> set[str]:
     return set(re.findall(r"(?<![\w-])(--[\w-]+)", _help(cmd)))
 
 
-def _liberty(root: Path, corner: str = REF_CORNER) -> str:
+def _liberty(root: Path, corner: str = REF_CORNER):
+    """The committed cell Liberty at `corner`, read (formats.liberty.Liberty)."""
+    from .formats.liberty import Liberty
     from .library.cells import LIB
-    return (root / "views" / LIB / "lib" / f"{LIB}__{corner}.lib").read_text()
+    return Liberty.read(root / "views" / LIB / "lib" / f"{LIB}__{corner}.lib")
 
 
 @probe("hvt-pairs")
@@ -142,8 +143,7 @@ def _leaf_liberty(root: Path) -> str:
     from .library.cells import CELLS
     from .library.charact import CORNERS
     leaf = sorted(n for n, s in CELLS.items() if s.kind != "template")
-    have = set.intersection(*(set(re.findall(r"^\s*cell\s*\(\s*(\S+?)\s*\)", _liberty(root, c),
-                                             re.M)) for c in CORNERS))
+    have = set.intersection(*(set(_liberty(root, c).cells) for c in CORNERS))
     missing = [n.split("__")[1] for n in leaf if n not in have]
     if not any("latch" in n for n in have):
         missing.append("the enable latch")
@@ -156,11 +156,11 @@ def _ramp_index(root: Path) -> str:
     from .library.charact import CORNERS
     idx = set()
     for c in CORNERS:
-        m = re.search(r"lu_table_template\s*\(\s*pfal_ramp_load\s*\)\s*\{\s*variable_1[^;]*;"
-                      r"[^}]*?index_1\s*\(\s*\"([^\"]*)\"", _liberty(root, c))
-        if not m:
-            raise TrapezaError(f"{c}: no pfal_ramp_load index_1 in the committed Liberty")
-        idx.add(tuple(f"{float(v):g}" for v in m.group(1).split(",")))
+        lib = _liberty(root, c)
+        ramps = lib.template("pfal_ramp_load", "lu_table_template")[0]
+        if not ramps:
+            raise lib.error("no pfal_ramp_load index_1")
+        idx.add(tuple(f"{v:g}" for v in ramps))
     return "; ".join(", ".join(i) for i in sorted(idx)) + f" ns at {len(CORNERS)} corners"
 
 
@@ -179,122 +179,46 @@ def _swing_fast_ramps(root: Path) -> str:
         f" of {total} (cell, corner) miss the swing at {load:g} fF"
 
 
-STAGES = ("tech", "formats", "tools", "sim", "library", "assembly", "designs")  # bottom up
-TOP = {"__init__", "paths", "cli", "release", "shortfalls"}   # outside the stages by design
-
-
-def _modules(root: Path) -> dict[str, Path]:
-    """Every module of src/trapeza by dotted name below trapeza (`library.charact`)."""
-    pkg = root / "src" / "trapeza"
-    out = {}
-    for f in sorted(pkg.rglob("*.py")):
-        parts = list(f.relative_to(pkg).with_suffix("").parts)
-        if parts[-1] == "__init__" and len(parts) > 1:
-            parts = parts[:-1]
-        out[".".join(parts)] = f
-    return out
-
-
-def _imports(name: str, f: Path, names) -> set[str]:
-    """The package's modules `name` imports (lazy imports inside functions included)."""
-    pkg = name.split(".")[:-1] if f.name != "__init__.py" else name.split(".")
-    deps = set()
-    for node in ast.walk(ast.parse(f.read_text())):
-        if isinstance(node, ast.ImportFrom) and node.level > 0:
-            base = pkg[:len(pkg) - node.level + 1] + (node.module.split(".") if node.module else [])
-            for a in node.names:
-                cand = ".".join(base + [a.name])
-                dep = cand if cand in names else ".".join(base)
-                if dep in names and dep != name:
-                    deps.add(dep)
-    return deps
-
-
-def _stage(name: str) -> int | None:
-    s = name.split(".")[0]
-    return STAGES.index(s) if s in STAGES else None
-
-
-def _module_graph(root: Path) -> dict[str, set[str]]:
-    mods = _modules(root)
-    return {n: _imports(n, f, mods) for n, f in mods.items()}
-
-
-def _cycles(g: dict[str, set[str]]) -> list[list[str]]:
-    """Strongly connected components of more than one module (Tarjan)."""
-    index, low, stack, on, out = {}, {}, [], set(), []
-
-    def visit(v):
-        index[v] = low[v] = len(index)
-        stack.append(v)
-        on.add(v)
-        for w in g.get(v, ()):
-            if w not in index:
-                visit(w)
-                low[v] = min(low[v], low[w])
-            elif w in on:
-                low[v] = min(low[v], index[w])
-        if low[v] == index[v]:
-            comp = []
-            while True:
-                w = stack.pop()
-                on.discard(w)
-                comp.append(w)
-                if w == v:
-                    break
-            if len(comp) > 1:
-                out.append(sorted(comp))
-    for v in sorted(g):
-        if v not in index:
-            visit(v)
-    return sorted(out)
-
-
-def _long_functions(root: Path, limit: int = 80) -> list[str]:
-    out = []
-    for n, f in _modules(root).items():
-        for node in ast.walk(ast.parse(f.read_text())):
-            if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)) and \
-                    node.end_lineno - node.lineno + 1 > limit:
-                out.append(f"{n}.{node.name}")
-    return sorted(out)
-
-
-def _private_imports(root: Path) -> list[str]:
-    out = []
-    for n, f in _modules(root).items():
-        for node in ast.walk(ast.parse(f.read_text())):
-            if isinstance(node, ast.ImportFrom) and node.level > 0:
-                out += [f"{n}: {a.name}" for a in node.names
-                        if a.name.startswith("_") and not a.name.startswith("__")]
-    return sorted(out)
-
-
-@probe("package-stages")
-def _package_stages(root: Path) -> str:
-    g = _module_graph(root)
-    loose = sorted(n for n in g if _stage(n) is None and n.split(".")[0] not in TOP)
-    up = sorted(f"{a} -> {b}" for a, deps in g.items() for b in deps
-                if _stage(a) is not None and _stage(b) is not None and _stage(b) > _stage(a))
-    cyc = _cycles(g)
-    long_ = _long_functions(root)
-    private = _private_imports(root)
-    if not (loose or up or cyc or long_ or private):
-        raise TrapezaError("package-stages: met (stages, no upward import, no cycle, no "
-                           "function over 80 lines, no private import): remove the row")
-    return (f"{len(g)} modules in {len([s for s in STAGES if s in {n.split('.')[0] for n in g}])}"
-            f" stages; loose modules: {len(loose)}; upward imports: {len(up)}; import cycles: "
-            + ("; ".join(" <-> ".join(c) for c in cyc) or "none")
-            + f"; functions over 80 lines: {len(long_)}; private names imported: {len(private)}")
-
-
 def _cli_absent(cmd: str) -> Callable[[Path], str]:
     return lambda root: _absent(f"`trapeza {cmd}`", cmd in _subcommands(),
                                 f"not built (no `trapeza {cmd}`)")
 
 
-for _rid, _cmd in (("energy-sweep", "energy"), ("energy-model", "energy"),
-                   ("cmos-reference", "cmos"), ("esp-25ns", "cmos"), ("buffer", "buffer"),
+ENERGY = Path("docs") / "energy.json"       # the default macro's sweep (make energy)
+
+
+def _energy_rows(root: Path) -> dict | None:
+    p = root / ENERGY
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+@probe("energy-sweep")
+def _energy_sweep(root: Path) -> str:
+    from .designs.crc.energy import RAMPS_NS
+    d = _energy_rows(root)
+    if d is None:
+        return f"no sweep committed ({ENERGY}; `make energy` writes it)"
+    want = {(c, float(t)) for c in CORNERS for t in RAMPS_NS}
+    ok = {(r["corner"], float(r["tr_ns"])) for r in d["rows"] if r["ok"]}
+    if d["width"] == 16 and want <= ok:
+        raise TrapezaError("energy-sweep: met (every corner and ramp at n = 16 reads the "
+                           "reference CRC): remove the row")
+    miss = [f"{c} {t:g} ns" for c, t in sorted(want - ok)]
+    tail = f"; missing or failed: {', '.join(miss[:6])}{' ...' if len(miss) > 6 else ''}"
+    return (f"n = {d['width']}: {len(want & ok)} of {len(want)} (corner, Tr) points read the "
+            f"reference CRC" + (tail if miss else ""))
+
+
+@probe("energy-model")
+def _energy_model(root: Path) -> str:
+    d = _energy_rows(root)
+    rows = d["rows"] if d else []
+    with_model = [r for r in rows if "model_fJ_per_bit" in r]
+    return (f"the model beside {len(with_model)} of {len(rows)} measured points "
+            f"({ENERGY}); not plotted")
+
+
+for _rid, _cmd in (("cmos-reference", "cmos"), ("esp-25ns", "cmos"), ("buffer", "buffer"),
                    ("charger", "charger")):
     probe(_rid)(_cli_absent(_cmd))
 

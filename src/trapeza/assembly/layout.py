@@ -32,6 +32,7 @@ from ..tools import check_tools
 from ..library import abutment
 from ..tools import klayout, magic, netgen
 from ..formats.mag import write_mag
+from ..formats.lef import read_file as read_lef
 
 LEFT_COLS = 8        # grid columns left of the cells: input pins, then the power straps
 RIGHT_COLS = 14      # right of the cells: routing, four PC straps, output pins
@@ -65,7 +66,7 @@ def _obstacles(pl: Plan, placed: list, lib: dict, insts: dict, rows: int, W: int
             pr = router.flat_rects(Cell("p", c.width, c.height, [pin_rect(pin)]), p.x,
                                    p.row * H, "MX" if p.row % 2 else "N")[0][1]
             for k, (l, r) in enumerate(rects):
-                if l == "locali" and router._overlap(r, pr):
+                if l == "locali" and router.overlap(r, pr):
                     names[comp[k]] = conns.get(pin.name, pin.name if pin.name in
                                                ("VPWR", "VGND") else f"{p.name}.{pin.name}")
                     if pin.name in conns:
@@ -322,7 +323,7 @@ def extracted_nodes(d: Path, top: str, inst_paths: dict[str, str]):
 
 def flat_extract(d: Path, top: str, paths: list[Path]) -> Path:
     """Flat extraction of the routed top in d/flat/: <top>.c.spice (wire C) and
-    <top>.rc.spice (wire R and C, each capacitance once: verify.magic.rc_netlist), each a
+    <top>.rc.spice (wire R and C, each capacitance once: tools.magic.rc_netlist), each a
     subckt named <top>; returns d/flat. Flat, because extresist resolves only the cell it
     runs in and Magic's hierarchical netlist loses coupling between parent and child
     (docs/extraction.md). The cells' bulk labels (VNB on the p-well, VPB on the n-well) are
@@ -332,8 +333,7 @@ def flat_extract(d: Path, top: str, paths: list[Path]) -> Path:
     connected through the taps and the wells."""
     flat = f"{top}_flat"
     (d / f"{flat}.mag").unlink(missing_ok=True)
-    magic._magic(d, "flatten", f"load {top}\nflatten {flat}\nload {flat}\nsave {flat}\n",
-                 paths)
+    magic.run_tcl(d, "flatten", magic.flatten_tcl(top, flat), paths)
     mag = d / f"{flat}.mag"
     if not mag.exists():
         raise TrapezaError(f"magic wrote no {mag.name}")
@@ -352,7 +352,7 @@ def flat_extract(d: Path, top: str, paths: list[Path]) -> Path:
     # <top>, like the plan's
     (fd / f"{top}.mag").write_text("\n".join(out) + "\n")
     mag.unlink()
-    magic._magic(fd, "extract", f"load {top}\n{magic.extract_tcl('ext')}{magic.rc_tcl(top, 'ext')}")
+    magic.run_tcl(fd, "extract", f"load {top}\n{magic.extract_tcl('ext')}{magic.rc_tcl(top, 'ext')}")
     magic.rc_netlist(fd, top, fd / f"{top}.rc.spice")
     return fd
 
@@ -402,11 +402,9 @@ def build_layout(pl: Plan, build: Path, out: Path, T: Template = DEFAULT,
             raise TrapezaError(f"cell {n} not built in {build / LIB}")
     top_name = pl.name
     paths = [cell_dir(build.resolve(), n) for n in names]
-    log = magic._magic(d, "check", magic.drc_tcl(top_name) + f"""gds write {top_name}.gds
-lef write {top_name}.lef -hide
-{magic.extract_tcl("ext")}ext2spice lvs
-ext2spice -p ext -o {top_name}.lvs.spice
-""", paths)
+    log = magic.run_tcl(d, "check", magic.drc_tcl(top_name) + f"gds write {top_name}.gds\n"
+                        f"lef write {top_name}.lef -hide\n" + magic.extract_tcl("ext") +
+                        magic.lvs_tcl(f"{top_name}.lvs.spice"), paths)
     drc = magic.parse_drc(log, str(d / "check.log"))
     lap("magic drc, gds, extraction")
     if pex:
@@ -422,7 +420,7 @@ ext2spice -p ext -o {top_name}.lvs.spice
     lvs = netgen.lvs(d / f"{top_name}.lvs.spice", sch, top_name, d)
     lap("lvs")
     lef = d / f"{top_name}.lef"
-    lef_pins = sorted(re.findall(r"^\s*PIN (\S+)", lef.read_text(), re.M)) if lef.exists() else []
+    lef_pins = sorted(p for m in read_lef(lef).values() for p in m.pins) if lef.exists() else []
     rep = {"name": top_name, **info, "lef_pins": lef_pins, "magic_drc": drc["count"],
            "magic_drc_why": drc["why"], "magic_drc_at": drc["at"][:20],
            "klayout_drc": kdrc["count"], "klayout_drc_why": kdrc["why"],

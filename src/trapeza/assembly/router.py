@@ -29,7 +29,7 @@ class RouteError(Exception):
 
 
 # ----------------------------------------------------------------------------- geometry
-def _overlap(a, b, gap=0) -> bool:
+def overlap(a, b, gap=0) -> bool:
     return a[0] < b[2] + gap and b[0] < a[2] + gap and a[1] < b[3] + gap and b[1] < a[3] + gap
 
 
@@ -74,7 +74,7 @@ def components(rects: list[tuple]) -> list[int]:
             same = la == lb and la in cond
             via = (la in VIA_LAYERS and lb in VIA_LAYERS[la]) or \
                   (lb in VIA_LAYERS and la in VIA_LAYERS[lb])
-            if (same or via) and _overlap(ra, rb):
+            if (same or via) and overlap(ra, rb):
                 parent[find(a)] = find(b)
     return [find(i) if i in set(idx) else -1 for i in range(len(rects))]
 
@@ -199,13 +199,13 @@ def clear(R: Rules, obs: Obstacles, shapes: list[tuple], net: str) -> bool:
     for layer, r in shapes:
         s = R[SPACE[layer]]
         for o, onet in obs.near(layer, r, s):
-            if layer in CUTS and _overlap(o, r):
+            if layer in CUTS and overlap(o, r):
                 if o == r and onet == net:
                     continue      # the very same contact of the same net: shared
                 return False      # no cut on a cut of a subcell (Magic: partial overlap)
             if o == r or _apart(o, r, s):
                 continue
-            if onet == net and layer not in CUTS and _overlap(o, r, 1):
+            if onet == net and layer not in CUTS and overlap(o, r, 1):
                 continue          # the same net, touching: one shape
             return False
     return True
@@ -230,7 +230,7 @@ def notch_free(R: Rules, shapes: list[tuple]) -> bool:
     a thin wire joining two pads must not leave a slot between them."""
     for k, (la, a) in enumerate(shapes):
         for lb, b in shapes[k + 1:]:
-            if la == lb and la in SPACE and not _overlap(a, b, 1) and not _apart(a, b, R[SPACE[la]]):
+            if la == lb and la in SPACE and not overlap(a, b, 1) and not _apart(a, b, R[SPACE[la]]):
                 return False
     return True
 

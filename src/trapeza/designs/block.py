@@ -30,6 +30,9 @@ from ..tech import timing
 from ..tech.template import DEFAULT, Template
 from ..tools import FLOW, check_tools, pdk, run
 from ..tools import klayout, magic, netgen, sdc
+from ..tools.sdc import lib_corner
+from ..formats.lef import Macro, add_obs, read_file as read_lef
+from ..tech.layers import by_lef, gds_spec
 
 TOP = "trapeza_block"
 PHASES = 4
@@ -40,63 +43,13 @@ KLAYOUT_MERGE = "klayout"   # the ORFS-style merge and its checks, a folder of t
 
 
 # ----------------------------------------------------------------------------- LEF
-@dataclass
-class Macro:
-    name: str
-    width: float
-    height: float
-    pins: dict          # pin -> {layer: [(x0, y0, x1, y1), ...]}
-    obs: dict           # layer -> rects
-    cls: str = ""
-
-
-def parse_lef(text: str) -> dict[str, Macro]:
-    """Just enough of LEF 5.7 for Magic's cell LEFs: MACRO, SIZE, PIN/PORT/OBS rects."""
-    out: dict[str, Macro] = {}
-    m = None
-    pin = None
-    layer = None
-    in_obs = False
-    for raw in text.splitlines():
-        t = raw.split("#")[0].strip().rstrip(";").split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            m = out[t[1]] = Macro(t[1], 0, 0, {}, {})
-        elif m is None:
-            continue
-        elif t[0] == "CLASS" and pin is None and not in_obs:
-            m.cls = " ".join(t[1:])
-        elif t[0] == "SIZE":
-            m.width, m.height = float(t[1]), float(t[3])
-        elif t[0] == "PIN":
-            pin = t[1]
-            m.pins[pin] = {}
-        elif t[0] == "OBS":
-            in_obs = True
-        elif t[0] == "LAYER":
-            layer = t[1]
-        elif t[0] == "RECT":
-            r = tuple(float(v) for v in t[1:5])
-            tgt = m.obs if in_obs else m.pins[pin]
-            tgt.setdefault(layer, []).append(r)
-        elif t[0] == "END" and len(t) > 1:
-            if t[1] == pin:
-                pin = None
-            elif t[1] == m.name:
-                m = None
-        elif t[0] == "END" and in_obs:
-            in_obs = False
-    return out
-
-
 def load_macros(build: Path, names: list[str]) -> dict[str, Macro]:
     out = {}
     for n in names:
         p = cell_dir(build, n) / f"{n}.lef"
         if not p.exists():
             raise TrapezaError(f"no LEF for {n} ({p}); run `trapeza cells` first")
-        out.update(parse_lef(p.read_text()))
+        out.update(read_lef(p))
     return out
 
 
@@ -119,7 +72,7 @@ for name, gds in cfg["cells"].items():
     out[name] = res
 json.dump(out, open(cfg["out"], "w"))
 '''
-CUT_LAYERS = {"mcon": "67/44", "via": "68/44", "via2": "69/44"}
+CUT_LAYERS = {n: gds_spec(by_lef(n).drawing) for n in ("mcon", "via", "via2")}
 
 
 def flow_lefs(build: Path, names: list[str], d: Path) -> dict[str, Path]:
@@ -137,18 +90,9 @@ def flow_lefs(build: Path, names: list[str], d: Path) -> dict[str, Path]:
     cuts = json.loads(out.read_text())
     res = {}
     for n in names:
-        text = (cell_dir(build, n) / f"{n}.lef").read_text()
-        obs = "".join(f"      LAYER {layer} ;\n" + "".join(
-            f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;\n" for x0, y0, x1, y1 in rects)
-            for layer, rects in cuts[n].items() if rects)
-        if obs:
-            if re.search(r"^\s*OBS\s*$", text, re.M):
-                text = re.sub(r"^(\s*OBS\s*\n)", lambda m: m.group(1) + obs, text, count=1,
-                              flags=re.M)
-            else:
-                text = text.replace(f"END {n}\n", f"  OBS\n{obs}  END\nEND {n}\n", 1)
+        src = cell_dir(build, n) / f"{n}.lef"
         p = d / f"{n}.lef"
-        p.write_text(text)
+        p.write_text(add_obs(src.read_text(), n, cuts[n], str(src)))
         res[n] = p
     return res
 
@@ -164,7 +108,7 @@ def site_lef(build: Path) -> Path:
 
 def pc_riser(m: Macro) -> tuple[float, float, float, float]:
     """The PC pin's met1 riser: its tallest met1 rect (docs/template.md)."""
-    rects = m.pins.get("PC", {}).get("met1", [])
+    rects = m.pins["PC"].rects.get("met1", []) if "PC" in m.pins else []
     if not rects:
         raise TrapezaError(f"{m.name}: PC pin has no met1 riser in its LEF")
     return max(rects, key=lambda r: r[3] - r[1])
@@ -509,7 +453,7 @@ def run_openroad(d: Path) -> dict:
 
 # ----------------------------------------------------------------------------- merge, DRC, LVS
 def _magic(d: Path, tag: str, body: str, build: Path, names) -> str:
-    return magic._magic(d, tag, body, [cell_dir(build, n) for n in names])
+    return magic.run_tcl(d, tag, body, [cell_dir(build, n) for n in names])
 
 
 def merge_gds(d: Path, build: Path, names: list[str]) -> Path:
@@ -518,12 +462,8 @@ def merge_gds(d: Path, build: Path, names: list[str]) -> Path:
     tlef = tech_lef()
     for old in (d / f"{TOP}.mag", d / f"{TOP}.gds"):   # `load` would reuse an old layout
         old.unlink(missing_ok=True)
-    out = _magic(d, "merge", f"lef read {tlef}\n" +
-                 "".join(f"load {n}\n" for n in names) +
-                 f"load {TOP} -silent\ndef read {TOP}.def\nselect top cell\n"
-                 f'puts "TRAPEZA_CHILDREN [cellname list children]"\n'
-                 f"save {TOP}\ngds write {TOP}.gds\n", build, names)
-    kids = set(re.search(r"^TRAPEZA_CHILDREN (.*)$", out, re.M).group(1).split())
+    out = _magic(d, "merge", magic.def_merge_tcl(tlef, names, TOP), build, names)
+    kids = magic.def_children(out)
     if abstract := [k for k in kids if k not in names]:
         raise TrapezaError(f"merge: cells without layout in the block: {abstract}")
     gds = d / f"{TOP}.gds"
@@ -539,10 +479,8 @@ def magic_drc(d: Path, build: Path, names: list[str]) -> dict:
 
 
 def extract(d: Path, build: Path, names: list[str]) -> Path:
-    _magic(d, "extract", f"""load {TOP}
-{magic.extract_tcl("ext")}ext2spice lvs
-ext2spice -p ext -o {TOP}.lvs.spice
-""", build, names)
+    _magic(d, "extract", f"load {TOP}\n" + magic.extract_tcl("ext") +
+           magic.lvs_tcl(f"{TOP}.lvs.spice"), build, names)
     return d / f"{TOP}.lvs.spice"
 
 
@@ -618,11 +556,6 @@ LIMIT_CHECKS = ("max_slew", "max_capacitance", "max_fanout")   # OpenSTA's sta::
 
 def find_libs(root: Path) -> list[Path]:
     return sorted((root / "views" / LIB / "lib").glob(f"{LIB}__*.lib"))
-
-
-def lib_corner(lib: Path) -> str:
-    """trapeza_pfal__tt_025C_1v80.lib -> tt_025C_1v80."""
-    return lib.stem.split("__")[-1]
 
 
 def spef_file(rc: str) -> str:

@@ -40,7 +40,8 @@ from pathlib import Path
 from .. import TrapezaError
 from ..library.cells import LIB
 from ..assembly.plan import PHASES, Inst, Plan, rail, write_schematic
-from ..sim.decks import corner, deck_head, pc_pwl, run_probes, subckt_ports
+from ..sim.decks import corner, deck_head, run_probes, subckt_ports
+from ..sim.stimulus import clock
 from ..tech.corners import REF_CORNER, REF_LOAD, REF_RAMP
 
 MUX, BUF = f"{LIB}__mux2_1", f"{LIB}__buf_1"
@@ -153,7 +154,7 @@ def simulate(pl: Plan, netlist: Path, steps: list[Step], corner_name: str, workd
     # rshunt: a gate-only node left undriven (the damaged copy's cut feedback) still has a
     # DC path; 1 Tohm changes nothing else measurably
     lines = deck_head(pl.name, c, netlist, ports, options="method=gear klu rshunt=1e12")
-    lines += [f"VPC{k} PC{k} 0 {pc_pwl(k, T, c.vdd, n_cyc)}" for k in range(PHASES)]
+    lines += [f"VPC{k} PC{k} 0 {clock(k, T, c.vdd, n_cyc)}" for k in range(PHASES)]
     for net, bit in (("D", lambda s: s.d), ("EN", lambda s: s.en)):
         # read by the mux in power-clock cycle c + LEAD; phase k_in drives it in the same
         # cycle when k_in < mux phase, else (mux on phase 0) in the cycle before
@@ -162,8 +163,8 @@ def simulate(pl: Plan, netlist: Path, steps: list[Step], corner_name: str, workd
         for cyc, s in enumerate(steps):
             level[cyc + LEAD - back] = bit(s)
         t, f = pl.rails(net)
-        lines.append(f"V{t} {t} 0 {pc_pwl(k_in, T, c.vdd, n_cyc, level)}")
-        lines.append(f"V{f} {f} 0 {pc_pwl(k_in, T, c.vdd, n_cyc, [1 - v for v in level])}")
+        lines.append(f"V{t} {t} 0 {clock(k_in, T, c.vdd, n_cyc, level)}")
+        lines.append(f"V{f} {f} 0 {clock(k_in, T, c.vdd, n_cyc, [1 - v for v in level])}")
     lines.append(f"Xlatch {' '.join(ports)} {pl.name}")
     for net in pl.outputs:
         for r in pl.rails(net):

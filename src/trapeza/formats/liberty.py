@@ -24,12 +24,18 @@ that was high keeps a residual (reported in the header) because the pfet bulks s
 default_fanout_load 1: each input counts once against an SDC max_fanout (OpenSTA counts an
 input with no fanout_load as 0, so no fanout limit could be broken), as the kit's own
 sky130_fd_sc_hd Liberty does.
+
+`library_head` writes the opening of a library (units, thresholds, operating conditions),
+shared with the macro Liberty (designs/crc/liberty.py). `Liberty` reads any Liberty text,
+ours or the kit's, on the maintained parser liberty-parser (section "reading" below).
 """
 from __future__ import annotations
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
+from .. import TrapezaError
 from ..tech.names import LIB, inputs_of
 
 NS, PF, FJ, PJ, PW = 1e9, 1e12, 1e15, 1e12, 1e12
@@ -141,29 +147,39 @@ def _header(corner: str, results: dict[str, dict]) -> str:
     return "\n".join(hdr)
 
 
+def library_head(name: str, corner: str, vdd: float, temp: float, max_transition: float,
+                 leakage_unit: str, unit_note: str | None = None) -> list[str]:
+    """The opening of a library, shared by the cell and the macro Liberty: units (time ns,
+    capacitance pF, leakage `leakage_unit`), with `unit_note` as a comment after them, the
+    thresholds, `max_transition` (ns), the operating conditions of `corner` and the
+    VPWR / VGND voltage maps."""
+    return [f"library ({name}) {{",
+            "  delay_model : table_lookup ;",
+            '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;', '  current_unit : "1uA" ;',
+            '  pulling_resistance_unit : "1kohm" ;', f'  leakage_power_unit : "{leakage_unit}" ;',
+            "  capacitive_load_unit (1, pf) ;",
+            *([f"  /* {unit_note} */"] if unit_note else []),
+            "  input_threshold_pct_rise : 50 ;", "  input_threshold_pct_fall : 50 ;",
+            "  output_threshold_pct_rise : 50 ;", "  output_threshold_pct_fall : 50 ;",
+            "  slew_lower_threshold_pct_rise : 10 ;", "  slew_upper_threshold_pct_rise : 90 ;",
+            "  slew_lower_threshold_pct_fall : 10 ;", "  slew_upper_threshold_pct_fall : 90 ;",
+            "  slew_derate_from_library : 0.8 ;",
+            f"  default_max_transition : {max_transition:.4f} ;",
+            "  default_fanout_load : 1.0 ;",
+            "  nom_process : 1 ;", f"  nom_temperature : {temp:g} ;", f"  nom_voltage : {vdd:g} ;",
+            f"  operating_conditions ({corner}) {{",
+            f"    process : 1 ; temperature : {temp:g} ; voltage : {vdd:g} ;", "  }",
+            f"  default_operating_conditions : {corner} ;",
+            f"  voltage_map (VPWR, {vdd:g}) ;", "  voltage_map (VGND, 0) ;"]
+
+
 def _library_head(corner: str, first: dict) -> list[str]:
-    """Units, thresholds, operating conditions, voltage maps and table templates."""
+    """The library head, the well voltage maps and the table templates."""
     vdd, temp, ramps, loads = first["vdd"], first["temp"], first["ramps"], first["loads"]
     i1 = ", ".join(f"{t * NS:.4f}" for t in ramps)
     i2 = ", ".join(f"{c * PF:.4f}" for c in loads)
-    return [f"library ({lib_name(corner)}) {{",
-         "  delay_model : table_lookup ;",
-         '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;', '  current_unit : "1uA" ;',
-         '  pulling_resistance_unit : "1kohm" ;', '  leakage_power_unit : "1pW" ;',
-         "  capacitive_load_unit (1, pf) ;",
-         "  /* internal_power: capacitive_load_unit * voltage_unit^2 = 1 pJ */",
-         "  input_threshold_pct_rise : 50 ;", "  input_threshold_pct_fall : 50 ;",
-         "  output_threshold_pct_rise : 50 ;", "  output_threshold_pct_fall : 50 ;",
-         "  slew_lower_threshold_pct_rise : 10 ;", "  slew_upper_threshold_pct_rise : 90 ;",
-         "  slew_lower_threshold_pct_fall : 10 ;", "  slew_upper_threshold_pct_fall : 90 ;",
-         "  slew_derate_from_library : 0.8 ;",
-         "  default_max_transition : %.4f ;" % (ramps[-1] * NS),
-         "  default_fanout_load : 1.0 ;",
-         "  nom_process : 1 ;", f"  nom_temperature : {temp:g} ;", f"  nom_voltage : {vdd:g} ;",
-         f"  operating_conditions ({corner}) {{",
-         f"    process : 1 ; temperature : {temp:g} ; voltage : {vdd:g} ;", "  }",
-         f"  default_operating_conditions : {corner} ;",
-         f"  voltage_map (VPWR, {vdd:g}) ;", "  voltage_map (VGND, 0) ;",
+    return [*library_head(lib_name(corner), corner, vdd, temp, ramps[-1] * NS, "1pW",
+                          "internal_power: capacitive_load_unit * voltage_unit^2 = 1 pJ"),
          f"  voltage_map (VPB, {vdd:g}) ;", "  voltage_map (VNB, 0) ;",
          "  lu_table_template (pfal_ramp_load) {",
          "    variable_1 : input_net_transition ;",
@@ -265,19 +281,228 @@ def write_liberty(corner: str, results: dict[str, dict], areas: dict[str, float]
     return text
 
 
+# ------------------------------------------------------------------------------ reading
+# One reader for Liberty text (ours and the kit's), on the maintained parser liberty-parser
+# (`liberty.parser`). It parses the whole file into groups; this layer adds what Trapeza's
+# callers ask: cells, pins and pg_pins with their simple attributes (quotes removed), a
+# pin's timing / internal_power tables as floats checked against their index, and a
+# template's indices. Anything the parser refuses, or a file lacking what is asked, is a
+# one-line TrapezaError naming the file. Tables are checked when asked (a pin's `tables`).
+# The parser is pure Python, about 1 s per MB: our cell Liberty (~140 KB) in 0.25 s, the
+# kit's sky130_fd_sc_hd tt Liberty (13 MB) in 12-17 s (its name filter saves only a
+# quarter), so read the kit's once per process, not per question. Importing liberty-parser
+# loads sympy (about 1 s): it is imported on first use, not with this module.
+
+@dataclass(frozen=True)
+class Table:
+    """One lookup table of a pin. `values[i][j]` is at index_1[i], index_2[j]; a table over
+    one index is one row, a scalar one row of one value with no index. The indices are the
+    table's own, else its template's."""
+    group: str                  # timing | internal_power
+    name: str                   # cell_rise, rise_transition, rise_constraint, rise_power, ...
+    related_pin: str | None
+    timing_type: str | None
+    template: str
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]
+
+
+TEMPLATES = ("lu_table_template", "power_lut_template")
+
+
+def _plain(v):
+    """An attribute value or group argument as Python: quoted strings unquoted, complex
+    attributes as lists, numbers as the parser read them (int or float)."""
+    from liberty.types import ArithExpression, EscapedString, NameBitSelection, WithUnit
+    if isinstance(v, list):
+        return [_plain(x) for x in v]
+    if isinstance(v, (EscapedString, ArithExpression)):
+        return v.value
+    if isinstance(v, (WithUnit, NameBitSelection)):
+        return str(v)
+    return v
+
+
+def _listed(v) -> list:
+    """A complex attribute's values as a list (a simple attribute's one value too)."""
+    v = _plain(v)
+    return v if isinstance(v, list) else [v]
+
+
+def _parse_error(e: Exception) -> str:
+    """The parser's exception as one line: where, and what it met."""
+    from liberty.parser import ExceptionWithLineNum
+    from liberty.tokenized import UnexpectedToken
+    where, inner = "", e
+    if isinstance(e, ExceptionWithLineNum):
+        where, inner = f"line {e.line_num + 1}, position {e.char_num}: ", e.e
+    if isinstance(inner, UnexpectedToken):
+        got = "end of file" if inner.actual is None else repr(inner.actual)
+        what = f"unexpected {got}, expected {inner.expected}"
+    else:
+        what = f"{type(inner).__name__} {inner}".strip()
+    return " ".join((where + what).split())
+
+
+class Liberty:
+    """A parsed Liberty library: `Liberty(text, source)` or `Liberty.read(path)`."""
+
+    def __init__(self, text: str, source: str = "Liberty text"):
+        from liberty.parser import parse_liberty   # here: it loads sympy (about 1 s)
+        self.source = source
+        try:
+            lib = parse_liberty(text)
+        except Exception as e:   # the parser raises its own and Python's errors
+            raise self.error(f"not read by liberty-parser: {_parse_error(e)}") from None
+        if lib.group_name != "library":
+            raise self.error(f"top group is {lib.group_name}, not library")
+        self.name = str(_plain(lib.args[0])) if lib.args else ""
+        self.attrs = {a.name: _plain(a.value) for a in lib.attributes}
+        self.root = lib   # the parser's tree (liberty.types.Group), for what is not here
+        self._cells = {}
+        for g in lib.get_groups("cell"):
+            n = str(_plain(g.args[0])) if g.args else ""
+            if n in self._cells:
+                raise self.error(f"cell {n} defined twice")
+            self._cells[n] = g
+        self._templates = {}
+        for kind in TEMPLATES:
+            for g in lib.get_groups(kind):
+                self._templates[(kind, str(_plain(g.args[0])) if g.args else "")] = g
+
+    @classmethod
+    def read(cls, path: Path) -> Liberty:
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except OSError as e:
+            raise TrapezaError(f"{path}: cannot read ({e.strerror})") from None
+        return cls(text, str(path))
+
+    def error(self, what: str) -> TrapezaError:
+        return TrapezaError(f"{self.source}: {what}")
+
+    @property
+    def cells(self) -> list[str]:
+        """Cell names in file order."""
+        return list(self._cells)
+
+    def cell(self, name: str) -> dict:
+        """A cell's simple attributes (area, cell_leakage_power, ...)."""
+        return {a.name: _plain(a.value) for a in self._cell(name).attributes}
+
+    def _cell(self, name: str):
+        if name not in self._cells:
+            raise self.error(f"no cell {name}")
+        return self._cells[name]
+
+    def _pin_groups(self, cell: str, kind: str) -> dict:
+        out = {}
+        for g in self._cell(cell).get_groups(kind):
+            for a in g.args:              # pin (A, B) { ... } declares both
+                out[str(_plain(a))] = g
+        return out
+
+    def pins(self, cell: str) -> dict[str, dict]:
+        """{pin: its simple attributes (direction, clock, capacitance, function, ...)}."""
+        return {n: {a.name: _plain(a.value) for a in g.attributes}
+                for n, g in self._pin_groups(cell, "pin").items()}
+
+    def pg_pins(self, cell: str) -> dict[str, dict]:
+        """{pg_pin: its simple attributes (pg_type, voltage_name, ...)}."""
+        return {n: {a.name: _plain(a.value) for a in g.attributes}
+                for n, g in self._pin_groups(cell, "pg_pin").items()}
+
+    def template(self, name: str, kind: str | None = None) -> tuple[list[float], list[float]]:
+        """(index_1, index_2) of the table template `name` (index_2 empty for one
+        variable); `kind` one of TEMPLATES, else whichever defines it."""
+        kinds = [k for k in ([kind] if kind else TEMPLATES) if (k, name) in self._templates]
+        if not kinds:
+            raise self.error(f"no {kind or 'table template'} {name}")
+        if len(kinds) > 1:
+            raise self.error(f"table template {name} defined as {' and '.join(kinds)}")
+        g = self._templates[(kinds[0], name)]
+        where = f"{kinds[0]} {name}"
+        return self._index(g, "index_1", where), self._index(g, "index_2", where)
+
+    def _index(self, g, key: str, where: str) -> list[float]:
+        v = g.get_attributes(key)
+        if not v:
+            return []
+        if len(v) > 1:
+            raise self.error(f"{where}: {key} given twice")
+        return self._floats(",".join(str(x) for x in _listed(v[0])), f"{where} {key}")
+
+    def _floats(self, s: str, where: str) -> list[float]:
+        try:
+            return [float(x) for x in s.replace("\\\n", "").split(",")]
+        except ValueError:
+            raise self.error(f"{where}: not a list of numbers: {' '.join(s.split())[:60]!r}") \
+                from None
+
+    def tables(self, cell: str, pin: str) -> list[Table]:
+        """Every table of a pin's timing and internal_power groups, in file order, each
+        checked against its index."""
+        g = self._pin_groups(cell, "pin").get(pin)
+        if g is None:
+            raise self.error(f"cell {cell}: no pin {pin}")
+        out = []
+        for grp in g.groups:
+            if grp.group_name not in ("timing", "internal_power"):
+                continue
+            related, ttype = _plain(grp.get("related_pin")), _plain(grp.get("timing_type"))
+            for t in grp.groups:
+                if "values" in t:
+                    out.append(self._table(cell, pin, grp.group_name, related, ttype, t))
+        return out
+
+    def table(self, cell: str, pin: str, name: str, related_pin: str | None = None,
+              timing_type: str | None = None) -> Table:
+        """The one table `name` of a pin (optionally of that related pin / timing type)."""
+        hit = [t for t in self.tables(cell, pin) if t.name == name
+               and related_pin in (None, t.related_pin) and timing_type in (None, t.timing_type)]
+        if len(hit) != 1:
+            raise self.error(f"cell {cell} pin {pin}: {len(hit)} {name} tables"
+                             + (f" related to {related_pin}" if related_pin else "")
+                             + (f" of {timing_type}" if timing_type else "") + ", want 1")
+        return hit[0]
+
+    def _table(self, cell: str, pin: str, group: str, related, ttype, t) -> Table:
+        where = f"cell {cell} pin {pin} {group} {t.group_name}"
+        tmpl = str(_plain(t.args[0])) if t.args else "scalar"
+        if "index_3" in t:
+            raise self.error(f"{where}: tables over three indices are not read")
+        own = [self._index(t, k, where) for k in ("index_1", "index_2")]
+        if tmpl == "scalar":
+            idx = own
+        else:
+            kind = "power_lut_template" if group == "internal_power" else "lu_table_template"
+            if (kind, tmpl) in self._templates:
+                idx = [o or b for o, b in zip(own, self.template(tmpl, kind))]
+            elif own[0]:
+                idx = own
+            else:
+                raise self.error(f"{where}: no {kind} {tmpl}")
+        vals = t.get_attributes("values")
+        if len(vals) > 1:
+            raise self.error(f"{where}: values given twice")
+        rows = [self._floats(str(r), f"{where} values") for r in _listed(vals[0])]
+        want = (len(idx[0]) if idx[1] else 1, len(idx[1]) or len(idx[0]) or 1)
+        if len(rows) != want[0] or any(len(r) != want[1] for r in rows):
+            got = "/".join(str(n) for n in sorted({len(r) for r in rows}))
+            raise self.error(f"{where}: values {len(rows)} rows of {got}, want {want[0]} of "
+                             f"{want[1]} for its index ({tmpl})")
+        return Table(group, t.group_name, related, ttype, tmpl, idx[0], idx[1], rows)
+
+
 def read_tables(text: str) -> dict:
-    """Parse the cell_rise tables back: {(cell, pin): [[ns]]} (for checks and tests)."""
-    out = {}
-    for cm in re.finditer(r"cell \((\S+)\) \{(.*?)\n  \}", text, re.S):
-        for pm in re.finditer(r"pin \((\S+)\) \{(.*?)\n    \}", cm.group(2), re.S):
-            t = re.search(r"cell_rise \(\w+\) \{\s*values \((.*?)\) ;", pm.group(2), re.S)
-            if t:
-                rows = re.findall(r'"([^"]*)"', t.group(1))
-                out[(cm.group(1), pm.group(1))] = [[float(v) for v in r.split(",")] for r in rows]
-    return out
+    """The cell_rise tables: {(cell, pin): [[ns]]} (for checks and tests)."""
+    lib = Liberty(text)
+    return {(c, p): tabs[0].values for c in lib.cells for p in lib.pins(c)
+            if (tabs := [t for t in lib.tables(c, p) if t.name == "cell_rise"])}
 
 
 def read_index(text: str) -> tuple[list[float], list[float]]:
-    m = re.search(r"lu_table_template \(pfal_ramp_load\) \{.*?index_1 \(\"(.*?)\"\) ;\s*"
-                  r"index_2 \(\"(.*?)\"\) ;", text, re.S)
-    return ([float(v) for v in m.group(1).split(",")], [float(v) for v in m.group(2).split(",")])
+    """(index_1, index_2) of the pfal_ramp_load template: PC ramps (ns), loads (pF)."""
+    return Liberty(text).template("pfal_ramp_load", "lu_table_template")

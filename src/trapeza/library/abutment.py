@@ -18,9 +18,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import TrapezaError
+from ..tech.layers import BOUNDARY, LAYERS, ROUTING
 from ..tools import klayout, magic
 
-BOUNDARY = (235, 4)   # Magic writes FIXED_BBOX (the abutment box) on this layer
 SIDE = ("N|N", "N|MY", "MY|N", "MY|MY")
 STACK = ("VGND", "VPWR")
 GAP = 4000   # nm between slots: beyond nwell.2a (1.27 um) plus every overhang
@@ -184,9 +184,10 @@ def check(gds: Path, top: str, slots: list[Slot]) -> dict:
 
 
 # A parent cell of ours (tiles, routed top) draws routing only: li1 up to met5 with their
-# cuts, pins and labels (GDS layers 67-72), and its abutment box. Anything else Magic
-# writes into a parent is a patch it derived from the children (implants, npc).
-PARENT_LAYERS = frozenset(range(67, 73)) | {BOUNDARY[0]}
+# cuts, pins and labels (their GDS layers, any datatype), and its abutment box (BOUNDARY,
+# where Magic writes FIXED_BBOX). Anything else Magic writes into a parent is a patch it
+# derived from the children (implants, npc).
+PARENT_LAYERS = frozenset(LAYERS[n].drawing[0] for n in ROUTING) | {BOUNDARY[0]}
 
 
 def rewrite_gds(src: Path, leaves: dict[str, Path], out: Path) -> dict:

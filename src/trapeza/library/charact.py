@@ -59,6 +59,7 @@ from ..sim.decks import subckt_ports
 from ..tech.corners import (CORNERS, REF_LOAD, REF_RAMP, RESIDUAL_LIMIT,  # noqa: F401
                             SWING, corner)   # (CORNERS, RESIDUAL_LIMIT: the tests read them here)
 from ..tools import ngspice
+from ..sim.stimulus import pwl_param, starts
 from ..sim.waves import Wave
 
 # Characterized corners (Liberty, Verilog checks), each paired with an RC corner in
@@ -117,20 +118,6 @@ def sequence(spec: CellSpec) -> list[dict[str, int]]:
 
 # ------------------------------------------------------------------------------------ deck
 
-def _pwl(phase: float, cycles: list[int], shift: float = 0.0) -> str:
-    """Trapezoids of `phase`, drawn in the cycles listed; times in units of the param T."""
-    pts = ["0 0"]
-    last = 0.0
-    for m in cycles:
-        t0 = phase + 4 * m + shift
-        if t0 <= last:
-            raise TrapezaError(f"pwl: phase {phase} shift {shift} starts before t=0")
-        pts += [f"{{{t0:g}*T}} 0", f"{{{t0 + 1:g}*T}} {{VDD}}", f"{{{t0 + 2:g}*T}} {{VDD}}",
-                f"{{{t0 + 3:g}*T}} 0"]
-        last = t0 + 3
-    return "PWL(" + " ".join(pts) + ")"
-
-
 @dataclass
 class Copy:
     tag: str
@@ -165,7 +152,7 @@ def _copy_lines(b: Bench, cp: Copy, ports: list[str], dports: list[str], L: list
     k = f"{cp.skew:+.4f}".replace("+", "p").replace("-", "m").replace(".", "")
     node = {"VGND": "0", "VNB": "0"}
     if cp.energy:
-        L.append(f"Vpc_{j} pc_{j} 0 {_pwl(PH_DUT, allcyc)}")
+        L.append(f"Vpc_{j} pc_{j} 0 {pwl_param(starts(PH_DUT, allcyc))}")
         L.append(f"Vvp_{j} vp_{j} 0 {{VDD}}")
         node.update(PC=f"pc_{j}", VPWR=f"vp_{j}", VPB=f"vp_{j}")
         vec += [f"v(pc_{j})", f"i(Vpc_{j})", f"i(Vvp_{j})"]
@@ -176,7 +163,7 @@ def _copy_lines(b: Bench, cp: Copy, ports: list[str], dports: list[str], L: list
             node[x], node[x + "_N"] = f"id_{x}_{j}", f"id_{x}n_{j}"
             for r, cyc in ((x, [m for m in allcyc if seq[m][x]]),
                            (x + "_N", [m for m in allcyc if not seq[m][x]])):
-                L.append(f"Vid_{r}_{j} {node[r]} 0 {_pwl(PH_DRV, cyc)}")
+                L.append(f"Vid_{r}_{j} {node[r]} 0 {pwl_param(starts(PH_DRV, cyc))}")
             vec += [f"v({node[x]})", f"v({node[x + '_N']})"]
             continue
         dn = {"A": f"src_{x}_{k}", "A_N": f"src_{x}n_{k}", "PC": f"pcd_{k}",
@@ -228,16 +215,16 @@ def make_bench(spec: CellSpec, corner_name: str, netlists: dict[str, Path], ramp
     L, vec = [], []
     allcyc = list(range(n))
     # DUT power-clock: one source per energy copy, a shared one for the skew copies
-    L.append(f"Vpcs pcs 0 {_pwl(PH_DUT, allcyc)}")
+    L.append(f"Vpcs pcs 0 {pwl_param(starts(PH_DUT, allcyc))}")
     shifts = sorted({cp.skew for cp in copies})
     for s in shifts:
         k = f"{s:+.4f}".replace("+", "p").replace("-", "m").replace(".", "")
-        L.append(f"Vpcd_{k} pcd_{k} 0 {_pwl(PH_DRV + s, allcyc)}")
+        L.append(f"Vpcd_{k} pcd_{k} 0 {pwl_param(starts(PH_DRV + s, allcyc))}")
         for x in ins:
             ones = [m for m in allcyc if seq[m][x]]
             zeros = [m for m in allcyc if not seq[m][x]]
-            L.append(f"Vsrc_{x}_{k} src_{x}_{k} 0 {_pwl(PH_SRC + s, ones)}")
-            L.append(f"Vsrc_{x}n_{k} src_{x}n_{k} 0 {_pwl(PH_SRC + s, zeros)}")
+            L.append(f"Vsrc_{x}_{k} src_{x}_{k} 0 {pwl_param(starts(PH_SRC + s, ones))}")
+            L.append(f"Vsrc_{x}n_{k} src_{x}n_{k} 0 {pwl_param(starts(PH_SRC + s, zeros))}")
     vec.append("v(pcs)")
     for cp in copies:
         _copy_lines(b, cp, ports, dports, L, vec)

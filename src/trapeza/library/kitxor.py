@@ -6,7 +6,7 @@ in sky130_fd_sc_hd and sky130_fd_sc_hdll, at every placement that aligns their b
 Placements: the kit cell's boundary box put at our cell's bottom-left (y offset 0) and with
 its top at our top (y offset = our height - kit height, 2.72 um for the 2.72 um high kit
 rows), in each of the four orientations R0/MX/MY/R180 about its own boundary box. The kit
-boundary is its prBoundary (235/4) shape if it has one, else the SIZE of its LEF macro
+boundary is its prBoundary (BOUNDARY) shape if it has one, else the SIZE of its LEF macro
 (origin 0 0; the kit GDS carry no prBoundary, and their bbox includes the nwell and rail
 overhang, so it is not the boundary), else the cell bbox. Ours is our prBoundary, else bbox.
 
@@ -16,17 +16,16 @@ $PDK_ROOT at run time; nothing of the kit is copied into the repository."""
 from __future__ import annotations
 
 import os
-import re
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import TrapezaError
+from ..formats.lef import read_file as read_lef
+from ..tech.layers import BOUNDARY, LAYERS as TECH_LAYERS
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-          "li1": (67, 20), "met1": (68, 20)}
-BOUNDARY = (235, 4)
+LAYERS = {n: TECH_LAYERS[n].drawing for n in ("diff", "tap", "poly", "licon", "li1", "met1")}
 THRESHOLD_UM2 = 0.5
 KIT_LIBS = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
 # (name, DTrans-style code): rotation code and mirror flag of klayout.db.Trans
@@ -87,16 +86,9 @@ def _lef_sizes(gds: Path) -> dict[str, tuple[int, int, int, int]]:
     """MACRO -> boundary box (nm) from ORIGIN/SIZE of the LEF files beside the GDS."""
     out = {}
     for lef in sorted((gds.parent.parent / "lef").glob("*.lef")):
-        text = lef.read_text(errors="replace")
-        for m in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1", text, re.S | re.M):
-            size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
-            origin = re.search(r"ORIGIN\s+(-?[\d.]+)\s+(-?[\d.]+)", m.group(2))
-            if not size:
-                continue
-            ox, oy = (float(origin.group(1)), float(origin.group(2))) if origin else (0.0, 0.0)
-            x0, y0 = round(-ox * 1000), round(-oy * 1000)
-            out.setdefault(m.group(1), (x0, y0, x0 + round(float(size.group(1)) * 1000),
-                                        y0 + round(float(size.group(2)) * 1000)))
+        for name, m in read_lef(lef, errors="replace").items():
+            if m.size is not None:
+                out.setdefault(name, m.box_nm())
     return out
 
 

@@ -13,7 +13,8 @@ from string import Template as StrTemplate
 from .. import TrapezaError
 from .cells import CellSpec
 from ..paths import BENCHES, pdk
-from ..sim.decks import pc_pwl, subckt_ports
+from ..sim.decks import subckt_ports
+from ..sim.stimulus import clock
 from ..tech.corners import REF_LOAD, REF_RAMP, SWING, corner
 from ..tools import ngspice
 
@@ -28,12 +29,12 @@ def truth_check(spec: CellSpec, netlist: Path, corner_name: str, workdir: Path,
     n = len(combos)
     node = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "PC": "pc1",
             "Y": "y", "Y_N": "y_n"}
-    src = [f"Vpc1 pc1 0 {pc_pwl(1, T, c.vdd, n + 1)}"]
+    src = [f"Vpc1 pc1 0 {clock(1, T, c.vdd, n + 1)}"]
     for i, x in enumerate(ins):
         node[x], node[f"{x}_N"] = x.lower(), f"{x.lower()}_n"
-        src.append(f"V{x} {x.lower()} 0 {pc_pwl(0, T, c.vdd, n, [cb[i] for cb in combos])}")
+        src.append(f"V{x} {x.lower()} 0 {clock(0, T, c.vdd, n, [cb[i] for cb in combos])}")
         src.append(f"V{x}_N {x.lower()}_n 0 "
-                   f"{pc_pwl(0, T, c.vdd, n, [1 - cb[i] for cb in combos])}")
+                   f"{clock(0, T, c.vdd, n, [1 - cb[i] for cb in combos])}")
     node.update(hookup or {})
     ports = subckt_ports(netlist, spec.name)
     unknown = [p for p in ports if p not in node]

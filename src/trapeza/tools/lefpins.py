@@ -8,11 +8,13 @@ import json
 from pathlib import Path
 
 from . import run
+from ..tech.layers import by_lef, gds_spec
 
-# LEF layer -> (drawing, pin, label) GDS layer/datatype in sky130
-LAYERS = {"li1": ("67/20", "67/16", "67/5"), "met1": ("68/20", "68/16", "68/5"),
-          "met2": ("69/20", "69/16", "69/5"), "nwell": ("64/20", "64/16", "64/5"),
-          "pwell": (None, "122/16", "64/59")}
+# LEF layer -> (drawing, pin, label) 'layer/datatype' (tech/layers.py). No pwell drawing:
+# the cells draw none (the p-well is the substrate); Magic writes only VNB's pin and label.
+LAYERS = {n: (None if n == "pwell" else gds_spec(by_lef(n).drawing),
+              gds_spec(by_lef(n).pin), gds_spec(by_lef(n).label))
+          for n in ("li1", "met1", "met2", "nwell", "pwell")}
 
 SCRIPT = r'''
 import json, pya
@@ -79,7 +81,7 @@ json.dump({"errors": errs, "labels": sorted(labels_seen), "aliases": aliases}, o
 
 
 def check(lef_pins: dict, gds: Path, cell: str, workdir: Path) -> dict:
-    """lef_pins: {pin: {layer: [(x0, y0, x1, y1) um]}} (block.parse_lef). Returns
+    """lef_pins: {pin: {layer: [(x0, y0, x1, y1) um]}} (lef.Macro.pin_rects). Returns
     {'errors': [...], 'labels': [...], 'aliases': {label: pin}}; no errors means the LEF agrees with the GDS."""
     workdir.mkdir(parents=True, exist_ok=True)
     cfg = workdir / f"{cell}.lefpins.json"

@@ -13,7 +13,7 @@ from . import pdk, run
 LEF_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
-def _magic(workdir: Path, tag: str, body: str, paths=()) -> str:
+def run_tcl(workdir: Path, tag: str, body: str, paths=()) -> str:
     """Run `body` in batch Magic (kit magicrc) from workdir, with `paths` added to the
     cell search path; returns the output (also in <tag>.log)."""
     script = workdir / f"{tag}.tcl"
@@ -52,7 +52,7 @@ def parse_drc(out: str, where: str) -> dict:
 def drc(workdir: Path, cell: str, gds: bool = True) -> dict:
     """drc(full) on `cell` (its .mag in workdir): parse_drc's dict. Also writes <cell>.gds
     when gds is set, so KLayout checks the same layout."""
-    out = _magic(workdir, f"drc_{cell}",
+    out = run_tcl(workdir, f"drc_{cell}",
                  drc_tcl(cell) + (f"gds write {cell}.gds\n" if gds else ""))
     return parse_drc(out, str(workdir))
 
@@ -61,7 +61,7 @@ def gds_drc(gds: Path, top: str) -> dict:
     """drc(full) on `top` of a GDS read into Magic: parse_drc's dict. Magic runs in the
     GDS's folder with no cell path added, so every cell comes from the GDS; give the GDS
     a folder of its own when another layout of the same cells (.mag, ext/) is about."""
-    out = _magic(gds.parent, f"drc_{gds.stem}", f"gds read {gds.name}\n" + drc_tcl(top))
+    out = run_tcl(gds.parent, f"drc_{gds.stem}", f"gds read {gds.name}\n" + drc_tcl(top))
     return parse_drc(out, str(gds))
 
 
@@ -70,8 +70,8 @@ def gds_extract(gds: Path, top: str) -> Path:
     into <gds stem>.lvs.spice beside the GDS."""
     spice = gds.with_name(f"{gds.stem}.lvs.spice")
     spice.unlink(missing_ok=True)
-    _magic(gds.parent, f"extract_{gds.stem}", f"gds read {gds.name}\nload {top}\n"
-           f"{extract_tcl('ext')}ext2spice lvs\next2spice -p ext -o {spice.name}\n")
+    run_tcl(gds.parent, f"extract_{gds.stem}",
+            f"gds read {gds.name}\nload {top}\n" + extract_tcl("ext") + lvs_tcl(spice.name))
     if not spice.exists():
         raise TrapezaError(f"magic wrote no {spice.name} for {gds}")
     return spice
@@ -84,6 +84,34 @@ file mkdir {ext}
 extract path {ext}
 extract all
 """
+
+
+def lvs_tcl(spice: str, ext: str = "ext") -> str:
+    """Tcl, after extract_tcl(ext): the LVS netlist (ext2spice lvs) into the file `spice`."""
+    return f"ext2spice lvs\next2spice -p {ext} -o {spice}\n"
+
+
+def flatten_tcl(top: str, flat: str) -> str:
+    """Tcl: `top` flattened into a new cell `flat`, saved as <flat>.mag."""
+    return f"load {top}\nflatten {flat}\nload {flat}\nsave {flat}\n"
+
+
+def def_merge_tcl(tech_lef: Path, cells: list[str], top: str) -> str:
+    """Tcl: the cells' full layouts loaded first (so `def read` places them, not LEF
+    abstracts), the routed <top>.def read over them into <top>.mag and <top>.gds; prints
+    the top's children (def_children reads them)."""
+    return (f"lef read {tech_lef}\n" + "".join(f"load {n}\n" for n in cells) +
+            f"load {top} -silent\ndef read {top}.def\nselect top cell\n"
+            f'puts "TRAPEZA_CHILDREN [cellname list children]"\n'
+            f"save {top}\ngds write {top}.gds\n")
+
+
+def def_children(out: str) -> set[str]:
+    """The children def_merge_tcl printed."""
+    m = re.search(r"^TRAPEZA_CHILDREN (.*)$", out, re.M)
+    if not m:
+        raise TrapezaError("magic def merge: no children printed")
+    return set(m.group(1).split())
 
 
 def rc_tcl(stem: str, ext: str) -> str:
@@ -119,11 +147,9 @@ def views(workdir: Path, cell: str, lef_class: str, site: str, pex: bool = True)
     """Extract (LVS netlist and, with pex, C-only and R+C netlists), write LEF and GDS for
     `cell`. Cells without devices get no R+C netlist: Magic 8.3.629's extresist crashes
     on them."""
-    _magic(workdir, f"views_{cell}", f"""
+    run_tcl(workdir, f"views_{cell}", f"""
 load {cell}
-{extract_tcl("ext")}ext2spice lvs
-ext2spice -p ext -o {cell}.lvs.spice
-{rc_tcl(cell, "ext") if pex else ""}
+{extract_tcl("ext")}{lvs_tcl(f"{cell}.lvs.spice")}{rc_tcl(cell, "ext") if pex else ""}
 property LEFclass {{{lef_class}}}
 property LEFsite {site}
 property LEFsymmetry {{X Y}}

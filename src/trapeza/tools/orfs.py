@@ -18,6 +18,7 @@ import klayout.db as kdb
 
 from .. import TrapezaError
 from . import run
+from ..tech.layers import LAYERS, METALS
 
 PLATFORM = "sky130hd"   # its .lyt: the sky130 layer map for KLayout's LEF/DEF reader
 # KLayout's DEF reader only warns when a LEF is not found, and def2stream still exits 0:
@@ -85,18 +86,21 @@ def def2stream(d: Path, top: str, def_path: Path, gds: list[Path], lyt: Path) ->
     return out
 
 
-def pin_only(gds: Path, top: str, layers=(68, 69, 70, 71, 72)) -> list[tuple]:
-    """The top cell's pin shapes (datatype 16) outside drawn metal (datatype 20), as
-    (layer, x0, y0, x1, y1) um. KLayout's DEF reader puts a DEF PIN on the pin purpose
-    only (sky130hd.lyt: special-pins datatype 16), where Magic's `def read` draws it as
-    metal; the kit deck reads datatype 20 alone, Magic's GDS input reads both as metal.
-    Reported, not copied to 20: no rule needs it (the router's wire overlaps the pin)."""
+def pin_only(gds: Path, top: str, layers=METALS) -> list[tuple]:
+    """The top cell's pin shapes (pin purpose) outside drawn metal (drawing purpose) of
+    `layers` (names in tech/layers.py), as (GDS layer, x0, y0, x1, y1) um. KLayout's DEF
+    reader puts a DEF PIN on the pin purpose only (sky130hd.lyt: special-pins datatype),
+    where Magic's `def read` draws it as metal; the kit deck reads the drawing purpose
+    alone, Magic's GDS input reads both as metal. Reported, not copied to the drawing
+    purpose: no rule needs it (the router's wire overlaps the pin)."""
     ly = kdb.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
     out = []
-    for n in layers:
-        pin, drawn = ly.find_layer(n, 16), ly.find_layer(n, 20)
+    for name in layers:
+        lay = LAYERS[name]
+        n = lay.drawing[0]
+        pin, drawn = ly.find_layer(*lay.pin), ly.find_layer(*lay.drawing)
         if pin is None:
             continue
         metal = kdb.Region(cell.begin_shapes_rec(drawn)) if drawn is not None else kdb.Region()

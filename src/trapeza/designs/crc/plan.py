@@ -26,7 +26,8 @@ from pathlib import Path
 from ... import TrapezaError
 from ...library.cells import CELLS, LIB
 from .model import check_params, lfsr
-from ...sim.decks import corner, deck_head, pc_pwl, run_probes, subckt_ports
+from ...sim.decks import corner, deck_head, run_probes, subckt_ports
+from ...sim.stimulus import clock, clock_param
 from ...tech.corners import REF_LOAD, REF_RAMP
 from .slice_model import EXTERNAL_PHASE, ZERO, build_datapath, simulate
 from ...assembly.plan import (PHASES, Inst, Plan, inst_pins, port_key, rail,  # noqa: F401
@@ -150,29 +151,50 @@ LEAD = 1   # an idle power-clock cycle before the model's cycle 0 (sources of ph
            # for model cycle 0 evaluate in it)
 
 
-def sources(pl: Plan, st: Stimulus, T: float, vdd: float) -> list[str]:
+def sources(pl: Plan, st: Stimulus, T: float | None, vdd: float | None) -> list[str]:
     """Power-clocks, the dual-rail control/message trapezoids on their driving phase, and the
     static G/B levels. Model cycle c is power-clock cycle c + LEAD. A net read by phase
     (p + 1) mod 4 in model cycle c is driven by phase p = EXTERNAL_PHASE[net] in the cycle
-    whose hold covers that read: the same cycle, or the one before when p = 3."""
+    whose hold covers that read: the same cycle, or the one before when p = 3. With T and
+    vdd None, in the deck's params T and VDD (a session that sweeps them)."""
+    if T is None:
+        draw, level_of = clock_param, (lambda bit: "{VDD}" if bit else "0")
+    else:
+        draw = lambda ph, n, gate=None: clock(ph, T, vdd, n, gate)  # noqa: E731
+        level_of = lambda bit: f"{vdd * bit:g}"                     # noqa: E731
     n_cyc = st.cycles + LEAD
-    out = [f"VPC{k} PC{k} 0 {pc_pwl(k, T, vdd, n_cyc + 1)}" for k in range(PHASES)]
+    out = [f"VPC{k} PC{k} 0 {draw(k, n_cyc + 1)}" for k in range(PHASES)]
     sch = _schedule(pl, st)
     for net in pl.inputs:
         base = net if net in EXTERNAL_PHASE else re.match(r"[A-Za-z]+", net).group(0)
         t, f = pl.rails(net)
         if base in ("g", "b"):
             bit = ((pl.poly if base == "g" else pl.init) >> int(net[1:])) & 1
-            out += [f"V{t} {t} 0 {vdd * bit:g}", f"V{f} {f} 0 {vdd * (1 - bit):g}"]
+            out += [f"V{t} {t} 0 {level_of(bit)}", f"V{f} {f} 0 {level_of(1 - bit)}"]
             continue
         ph = EXTERNAL_PHASE[base]
         back = 1 if ph == PHASES - 1 else 0
         level = [0] * n_cyc
         for c, lv in enumerate(sch):
             level[c + LEAD - back] = lv[base]
-        out.append(f"V{t} {t} 0 {pc_pwl(ph, T, vdd, n_cyc, level)}")
-        out.append(f"V{f} {f} 0 {pc_pwl(ph, T, vdd, n_cyc, [1 - v for v in level])}")
+        out.append(f"V{t} {t} 0 {draw(ph, n_cyc, level)}")
+        out.append(f"V{f} {f} 0 {draw(ph, n_cyc, [1 - v for v in level])}")
     return out
+
+
+def register_trace(pl: Plan, st: Stimulus, w, T: float) -> dict:
+    """Register rails read from a waveform (sim.waves.Wave with v(<rail>) of every output
+    rail) mid-hold of their phase in every cycle, as simulate_macro probes them:
+    {(cycle, inst): (v_true, v_false)}, compare's trace."""
+    tr = {}
+    for cyc in range(st.cycles):
+        for i in pl.insts:
+            if i.conns["Y"] not in pl.outputs:
+                continue
+            t = (4 * (cyc + LEAD) + i.phase + 1.5) * T
+            y = rail(i.conns["Y"])
+            tr[(cyc, i.name)] = (w.at(f"v({y})", t), w.at(f"v({y}_N)", t))
+    return tr
 
 
 def simulate_macro(pl: Plan, netlist: Path, st: Stimulus, corner_name: str, workdir: Path,

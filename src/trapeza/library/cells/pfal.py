@@ -27,6 +27,8 @@ riser crosses the cell's phase track.
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 from ...tech.geom import Cell
 from ...tech.rules import GRID, Rules
 from ...tech.template import Template
@@ -84,6 +86,21 @@ def _plan_side(R: Rules, chain: tuple[str, ...], L: int) -> list[tuple]:
     return items
 
 
+@dataclass
+class _Plan:
+    """Where everything goes along x: the core's columns and gates, each chain's items read
+    outward ('g'/'c'/'end', see _plan_side), the static inverter island (or None), the cell
+    width."""
+    core: dict
+    sides: dict
+    island: dict | None
+    width: int
+
+    def x(self, side: str, u: int, width: int = 0) -> int:
+        """Outward distance u -> x of the left edge of a [u, u + width] span."""
+        return self.core["ca"] - u - width if side == "left" else self.core["cc"] + u
+
+
 def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...],
               right: tuple[str, ...], pin_order: tuple[str, ...] | None = None,
               supply: str = "PC", static_inv: tuple[str, str] | None = None) -> Cell:
@@ -100,59 +117,102 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
     wn, ln, wp, lp = size["wn"], size["ln"], size["wp"], size["lp"]
     if lp != ln:
         raise ValueError(f"{name}: the latch gates are shared by both rows, lp must equal ln")
-    s, li_sp, pe = R["licon.size"], R["li.space"], R["poly.enclose_licon"]
-    g2c = R["licon.to_gate"] + s // 2
-    pad2col = pe + li_sp + s // 2
-    latch_gap = s + R["poly.space"]
+    if supply not in ("PC", "VPWR"):
+        raise ValueError(f"{name}: supply {supply!r} is not PC or VPWR")
+    P = _plan_x(R, T, ln, left, right, static_inv)
+    c = Cell(name, P.width, T.height)
+    ncols, gates, contacts = _nfet_row(c, R, T, P, wn, ln)
+    pcols = diff_row(c, R, "p", T.pdiff_y0, wp, [(P.core["g1"], lp), (P.core["g2"], lp)],
+                     [P.core["ca"], P.core["cb"], P.core["cc"]])
+    xi, icols = _island_rows(c, R, T, P, wn, wp, ln, ncols) if P.island else (None, None)
+    s = R["licon.size"]
+    y_in, y_x1, y_x2 = T.track_y(T.in_track), T.track_y(T.x1_track), T.track_y(T.x2_track)
+    licon_top = max(ys[-1] for ys in ncols.values()) + s // 2
+    li_top = licon_top + R["li.enclose_licon_1dir"]
+    y_strap = _grid(li_top + R["li.space"] + s // 2)
+    ntop = T.ndiff_y0 + wn
+    _check_rows(R, T, ntop, T.pdiff_y0 + wp, li_top, y_strap, y_in, y_x1, y_x2, licon_top)
 
-    # --- x plan: core, then each chain outward ------------------------------------------
+    pads = _eval_gates(c, R, gates, ln, ntop, y_in)
+    _core_gates(c, R, T, P, ln, ntop, wp)
+    if P.island:
+        _island_gate(c, R, T, ln, ntop, wp, y_in, xi, icols, ncols, static_inv, pads)
+    _latch_straps(c, R, T, P, ln, ncols, pcols)
+    yb, pc_x = _chain_contacts(c, R, P, name, contacts, ncols, y_strap)
+    _shared_inputs(c, R, T, name, pads, y_in)
+    if supply == "VPWR":   # static latch: pfet sources straight up to the VPWR rail
+        if pc_x:
+            raise ValueError(f"{name}: PC contacts in a VPWR-supplied cell")
+        cb = P.core["cb"]
+        c.add("locali", cb - s // 2, pcols[cb][0], cb + s // 2, T.height)
+        rails_and_wells(c, R, T)
+        _signal_pins(c, R, T, P.core, pads, pin_order, y_in)
+        return c
+    riser = _pc_wiring(c, R, P, pc_x, yb, pcols)
+    rails_and_wells(c, R, T)
+    _signal_pins(c, R, T, P.core, pads, pin_order, y_in)
+    c.pin("PC", "metal1", *riser, "input", "clock")
+    c.props["pc_x"] = P.core["cb"]
+    return c
+
+
+def _plan_x(R: Rules, T: Template, ln: int, left, right, static_inv) -> _Plan:
+    """The x plan: the core, each chain outward from it, the island beyond the left chain;
+    the cell is a whole number of sites wide with the content centred on the grid."""
+    s, pe = R["licon.size"], R["poly.enclose_licon"]
+    g2c = R["licon.to_gate"] + s // 2
+    pad2col = pe + R["li.space"] + s // 2
     core = {"ca": 0}
     core["g1"] = max(g2c, pad2col - ln)                   # G1 pad reaches right, away from ca
-    core["g2"] = core["g1"] + ln + latch_gap              # G2 pad reaches left, away from cc
+    core["g2"] = core["g1"] + ln + s + R["poly.space"]    # G2 pad reaches left, away from cc
     core["cb"] = (core["g1"] + ln + core["g2"]) // 2
     core["cc"] = core["g2"] + max(ln + g2c, pad2col)
     sides = {"left": _plan_side(R, left, ln), "right": _plan_side(R, right, ln)}
-    island = None
-    if static_inv:   # inverter island beyond the left chain: [VPWR/VGND | gate | out]
-        enc = s // 2 + R["diff.enclose_licon_1dir"]
-        ends = [it for it in sides["left"] if it[0] == "end"]
-        d_end, p_end = max(e[1] for e in ends), max(e[2] for e in ends)
-        u_out = max(d_end + R["diff.space"] + enc, p_end - pe + li_sp + s // 2)
-        via_w = R["via.size"] + 2 * R["m1.enclose_via"]
-        u_g = max(u_out + max(g2c, pad2col - ln), p_end + R["poly.space"],
-                  # the input pad's met1 stub and the output column's stand side by side
-                  u_out + via_w + R["m1.space"] - ln - (s // 2 - pe))
-        u_rail = u_g + ln + max(g2c, _grid(latch_gap // 2))
-        island = {"out": u_out, "g": u_g, "rail": u_rail}
-        sides["left"].append(("end", u_rail + enc, u_g + ln + s))
-
-    def x_of(side, u, width=0):  # outward distance -> x of the left edge of a [u, u+width] span
-        return core["ca"] - u - width if side == "left" else core["cc"] + u
-
+    island = _plan_island(R, sides["left"], ln) if static_inv else None
+    P = _Plan(core, sides, island, 0)
     half_sp, poly_half = R["diff.space"] // 2, R["poly.space"] // 2
-    left_edge = min(x_of("left", max(it[1] + half_sp, it[2] + poly_half))
+    left_edge = min(P.x("left", max(it[1] + half_sp, it[2] + poly_half))
                     for it in sides["left"] if it[0] == "end")
-    right_edge = max(x_of("right", max(it[1] + half_sp, it[2] + poly_half))
+    right_edge = max(P.x("right", max(it[1] + half_sp, it[2] + poly_half))
                      for it in sides["right"] if it[0] == "end")
-    width = T.sites(right_edge - left_edge) * T.site_w
-    shift = -left_edge + (width - (right_edge - left_edge)) // 2 // GRID * GRID
+    P.width = T.sites(right_edge - left_edge) * T.site_w
+    shift = -left_edge + (P.width - (right_edge - left_edge)) // 2 // GRID * GRID
     for k in core:
         core[k] += shift
-    c = Cell(name, width, T.height)
+    return P
 
-    # --- nfet row: segments split at diffusion breaks -------------------------------------
-    ny0, py0 = T.ndiff_y0, T.pdiff_y0
-    ntop, ptop = ny0 + wn, py0 + wp
-    seqs = {side: [(it[0], it[1], x_of(side, it[2], ln if it[0] == "g" else 0))
-                   for it in sides[side] if it[0] != "end"] for side in sides}
-    # the left chain read outward is the row read right to left
-    left_seq, right_seq = list(reversed(seqs["left"])), seqs["right"]
+
+def _plan_island(R: Rules, left_items: list[tuple], ln: int) -> dict:
+    """The static inverter beyond the left chain, [VPWR/VGND | gate | out] read inward:
+    outward distances of its output column, gate and rail column; its end is added to the
+    left chain's items."""
+    s, pe, li_sp = R["licon.size"], R["poly.enclose_licon"], R["li.space"]
+    g2c, pad2col = R["licon.to_gate"] + s // 2, pe + li_sp + s // 2
+    enc = s // 2 + R["diff.enclose_licon_1dir"]
+    ends = [it for it in left_items if it[0] == "end"]
+    d_end, p_end = max(e[1] for e in ends), max(e[2] for e in ends)
+    u_out = max(d_end + R["diff.space"] + enc, p_end - pe + li_sp + s // 2)
+    via_w = R["via.size"] + 2 * R["m1.enclose_via"]
+    u_g = max(u_out + max(g2c, pad2col - ln), p_end + R["poly.space"],
+              # the input pad's met1 stub and the output column's stand side by side
+              u_out + via_w + R["m1.space"] - ln - (s // 2 - pe))
+    u_rail = u_g + ln + max(g2c, _grid((s + R["poly.space"]) // 2))
+    left_items.append(("end", u_rail + enc, u_g + ln + s))
+    return {"out": u_out, "g": u_g, "rail": u_rail}
+
+
+def _nfet_row(c: Cell, R: Rules, T: Template, P: _Plan, wn: int, ln: int):
+    """The nfet row, left chain (read right to left), core, right chain, split into
+    diffusion segments where two contacts meet. Returns the contact columns' licon rows
+    and the chains' gates and contacts as (net, x, side)."""
+    seqs = {side: [(it[0], it[1], P.x(side, it[2], ln if it[0] == "g" else 0))
+                   for it in P.sides[side] if it[0] != "end"] for side in P.sides}
+    core = P.core
     core_seq = [("c", "Y", core["ca"]), ("g", "Y_N", core["g1"]), ("c", "VGND", core["cb"]),
                 ("g", "Y", core["g2"]), ("c", "Y_N", core["cc"])]
-    row = [(k, n, x, "left") for k, n, x in left_seq] + \
+    row = [(k, n, x, "left") for k, n, x in reversed(seqs["left"])] + \
           [(k, n, x, "core") for k, n, x in core_seq] + \
-          [(k, n, x, "right") for k, n, x in right_seq]
-    # diffusion breaks: two contacts next to each other in the row
+          [(k, n, x, "right") for k, n, x in seqs["right"]]
     segs, cur = [], []
     for it in row:
         if cur and it[0] == "c" and cur[-1][0] == "c":
@@ -162,60 +222,87 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
     segs.append(cur)
     ncols = {}
     for seg in segs:
-        ncols.update(diff_row(c, R, "n", ny0, wn, [(x, ln) for k, _, x, _ in seg if k == "g"],
+        ncols.update(diff_row(c, R, "n", T.ndiff_y0, wn,
+                              [(x, ln) for k, _, x, _ in seg if k == "g"],
                               [x for k, _, x, _ in seg if k == "c"]))
     gates = [(n, x, side) for k, n, x, side in row if k == "g" and side != "core"]
     contacts = [(n, x, side) for k, n, x, side in row if k == "c" and side != "core"]
+    return ncols, gates, contacts
 
-    # --- pfet row (core only) ---------------------------------------------------------------
-    pcols = diff_row(c, R, "p", py0, wp, [(core["g1"], lp), (core["g2"], lp)],
-                     [core["ca"], core["cb"], core["cc"]])
-    if island:
-        xi = {k: x_of("left", u, ln if k == "g" else 0) for k, u in island.items()}
-        for kind, y0, w in (("n", ny0, wn), ("p", py0, wp)):
-            cols = diff_row(c, R, kind, y0, w, [(xi["g"], ln)], [xi["rail"], xi["out"]])
-            if kind == "n":
-                ncols.update(cols)
-                c.add("locali", xi["rail"] - s // 2, 0, xi["rail"] + s // 2, cols[xi["rail"]][0])
-            else:
-                icols = cols
-                c.add("locali", xi["rail"] - s // 2, cols[xi["rail"]][0], xi["rail"] + s // 2,
-                      T.height)
-    y_in, y_x1, y_x2 = T.track_y(T.in_track), T.track_y(T.x1_track), T.track_y(T.x2_track)
-    ext = li_pad_extension(R)
-    licon_top = max(ys[-1] for ys in ncols.values()) + s // 2
-    li_top = licon_top + R["li.enclose_licon_1dir"]
-    y_strap = _grid(li_top + li_sp + s // 2)
-    _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2, licon_top)
 
-    # --- evaluation gates: poly up to the input track, a pad reaching outward ----------------
-    pads = {}  # input rail -> [(licon x0, x1)]
+def _island_rows(c: Cell, R: Rules, T: Template, P: _Plan, wn: int, wp: int, ln: int,
+                 ncols: dict):
+    """The inverter's nfet and pfet, their rail column tied to VGND and VPWR in li1.
+    Returns the island's x positions and its pfet contact rows (its nfet's join ncols)."""
+    s = R["licon.size"]
+    xi = {k: P.x("left", u, ln if k == "g" else 0) for k, u in P.island.items()}
+    for kind, y0, w in (("n", T.ndiff_y0, wn), ("p", T.pdiff_y0, wp)):
+        cols = diff_row(c, R, kind, y0, w, [(xi["g"], ln)], [xi["rail"], xi["out"]])
+        if kind == "n":
+            ncols.update(cols)
+            c.add("locali", xi["rail"] - s // 2, 0, xi["rail"] + s // 2, cols[xi["rail"]][0])
+        else:
+            icols = cols
+            c.add("locali", xi["rail"] - s // 2, cols[xi["rail"]][0], xi["rail"] + s // 2,
+                  T.height)
+    return xi, icols
+
+
+def _eval_gates(c: Cell, R: Rules, gates, ln: int, ntop: int, y_in: int) -> dict:
+    """Evaluation gates: poly up to the input track, a pad reaching outward. Returns
+    {input rail: [(licon x0, x1)]}."""
+    pads = {}
     for net, x, side in gates:
         c.add("poly", x, ntop, x + ln, y_in)
         lic = poly_pad(c, R, x, ln, y_in, "l" if side == "left" else "r")
         pads.setdefault(net, []).append(lic)
     npc_band(c, R, y_in)   # every input pad sits on the input track
-    # --- core gates run n -> p, pads on the cross-couple tracks, straps close the latch ------
+    return pads
+
+
+def _core_gates(c: Cell, R: Rules, T: Template, P: _Plan, ln: int, ntop: int, wp: int) -> None:
+    """The latch gates run n -> p, with their endcap above the pfet row."""
+    ptop = T.pdiff_y0 + wp
     for g in ("g1", "g2"):
-        c.add("poly", core[g], ntop, core[g] + ln, py0)
-        c.add("poly", core[g], ptop, core[g] + ln, ptop + R["poly.endcap"])
-    if island:   # the inverter's gate runs n -> p; its output column joins like a shared input
-        c.add("poly", xi["g"], ntop, xi["g"] + ln, py0)
-        c.add("poly", xi["g"], ptop, xi["g"] + ln, ptop + R["poly.endcap"])
-        pads.setdefault(static_inv[0], []).append(poly_pad(c, R, xi["g"], ln, y_in, "l"))
-        x = xi["out"]
-        c.add("locali", x - s // 2, ncols[x][0], x + s // 2, icols[x][-1])
-        pads.setdefault(static_inv[1], []).append((x - s // 2, x + s // 2))
+        c.add("poly", P.core[g], ntop, P.core[g] + ln, T.pdiff_y0)
+        c.add("poly", P.core[g], ptop, P.core[g] + ln, ptop + R["poly.endcap"])
+
+
+def _island_gate(c: Cell, R: Rules, T: Template, ln: int, ntop: int, wp: int, y_in: int,
+                 xi: dict, icols: dict, ncols: dict, static_inv, pads: dict) -> None:
+    """The inverter's gate runs n -> p; its input pad and output column join the shared
+    inputs (pads)."""
+    s, ptop = R["licon.size"], T.pdiff_y0 + wp
+    c.add("poly", xi["g"], ntop, xi["g"] + ln, T.pdiff_y0)
+    c.add("poly", xi["g"], ptop, xi["g"] + ln, ptop + R["poly.endcap"])
+    pads.setdefault(static_inv[0], []).append(poly_pad(c, R, xi["g"], ln, y_in, "l"))
+    x = xi["out"]
+    c.add("locali", x - s // 2, ncols[x][0], x + s // 2, icols[x][-1])
+    pads.setdefault(static_inv[1], []).append((x - s // 2, x + s // 2))
+
+
+def _latch_straps(c: Cell, R: Rules, T: Template, P: _Plan, ln: int, ncols: dict,
+                  pcols: dict) -> None:
+    """The core gates' pads on the cross-couple tracks, li1 straps that close the latch,
+    and the Y / Y_N columns from the nfet contacts to the pfet contacts."""
+    s, core = R["licon.size"], P.core
+    y_x1, y_x2 = T.track_y(T.x1_track), T.track_y(T.x2_track)
     g1_lic = poly_pad(c, R, core["g1"], ln, y_x1, "r")
     g2_lic = poly_pad(c, R, core["g2"], ln, y_x2, "l")
     c.add("locali", g1_lic[0], y_x1 - s // 2, core["cc"] + s // 2, y_x1 + s // 2)
     c.add("locali", core["ca"] - s // 2, y_x2 - s // 2, g2_lic[1], y_x2 + s // 2)
-    for col in ("ca", "cc"):   # Y / Y_N columns from the nfet contacts to the pfet contacts
+    for col in ("ca", "cc"):
         c.add("locali", core[col] - s // 2, ncols[core[col]][0], core[col] + s // 2,
               pcols[core[col]][-1])
 
-    # --- contacts of the chains: PC to the met1 bar, VGND to the rail, Y/Y_N strapped -------
-    yb = ncols[core["ca"]][0]                      # lowest licon row: the PC bar's height
+
+def _chain_contacts(c: Cell, R: Rules, P: _Plan, name: str, contacts, ncols: dict,
+                    y_strap: int) -> tuple[int, list[int]]:
+    """The chains' contacts: PC gets an mcon for the met1 bar, VGND li1 down to the rail,
+    Y / Y_N a strap back to the core's column; then the core's VGND. Returns the bar's
+    height (the lowest licon row) and the PC contacts' x."""
+    s, core = R["licon.size"], P.core
+    yb = ncols[core["ca"]][0]
     pc_x = [x for n, x, _ in contacts if n == "PC"]
     for net, x, side in contacts:
         if net == "PC":
@@ -229,56 +316,51 @@ def pfal_gate(name: str, R: Rules, T: Template, size: dict, left: tuple[str, ...
                   max(x, core_x) + s // 2, y_strap + s // 2)
         else:
             raise ValueError(f"{name}: contact @{net} not allowed on the {side} chain")
-    # VGND of the core, down to the rail
     c.add("locali", core["cb"] - s // 2, 0, core["cb"] + s // 2, ncols[core["cb"]][0])
-    # --- inputs used by several gates: met1 stubs up to a met2 wire above the phase tracks ---
+    return yb, pc_x
+
+
+def _shared_inputs(c: Cell, R: Rules, T: Template, name: str, pads: dict, y_in: int) -> None:
+    """Inputs used by several gates: a met1 stub on each pad up to a met2 wire across the
+    cell above the phase tracks (every other free track first: via landings stay apart)."""
+    s = R["licon.size"]
     via = R["via.size"] + 2 * R["m1.enclose_via"]   # Magic draws via1 with its metal cover
     dup = sorted(n for n, p in pads.items() if len(p) > 1)
     e1 = R["m1.enclose_via_1dir"] - R["m1.enclose_via"]   # met1 beyond Magic's via1 cover
     top_ok = [k for k in range(max(T.pc_tracks) + 2, T.n_tracks)       # stub clears VPWR
               if T.track_y(k) + via // 2 + e1 + R["m1.space"] <= T.height - T.rail_w // 2]
-    free = top_ok[::2] + top_ok[1::2]   # every other track first: via landings stay apart
+    free = top_ok[::2] + top_ok[1::2]
     if len(dup) > len(free):
         raise ValueError(f"{name}: {len(dup)} shared inputs, only {len(free)} met2 tracks")
+    e2 = R["m2.enclose_via_1dir"] - R["m2.enclose_via"]
     for net, k in zip(dup, free):
         yt = T.track_y(k)
         xs = [(a + b) // 2 for a, b in pads[net]]
-        e2 = R["m2.enclose_via_1dir"] - R["m2.enclose_via"]
         for x in xs:
             c.box("viali", x, y_in, s, s)
-            c.add("metal1", x - via // 2, y_in - s // 2 - R["m1.enclose_mcon_1dir"], x + via // 2, yt + via // 2 + e1)
+            c.add("metal1", x - via // 2, y_in - s // 2 - R["m1.enclose_mcon_1dir"],
+                  x + via // 2, yt + via // 2 + e1)
             c.box("via1", x, yt, via, via)
             c.add("metal2", x - via // 2 - e2, yt - via // 2, x + via // 2 + e2, yt + via // 2)
         c.add("metal2", min(xs), yt - R["m2.width"] // 2, max(xs), yt + R["m2.width"] // 2)
 
+
+def _pc_wiring(c: Cell, R: Rules, P: _Plan, pc_x: list[int], yb: int, pcols: dict) -> tuple:
+    """PC in met1: a bar over every nfet PC contact and a riser in cb up to the pfet PC
+    contact (an IECRL gate has no nfet PC contact: its networks pull down to VGND; the
+    riser remains). Returns the riser, the PC pin's shape."""
+    s, cb = R["licon.size"], P.core["cb"]
     m1e, m1e1 = R["m1.enclose_mcon"], R["m1.enclose_mcon_1dir"]
-    if supply == "VPWR":   # static latch: pfet sources straight up to the VPWR rail
-        if pc_x:
-            raise ValueError(f"{name}: PC contacts in a VPWR-supplied cell")
-        c.add("locali", core["cb"] - s // 2, pcols[core["cb"]][0], core["cb"] + s // 2, T.height)
-        rails_and_wells(c, R, T)
-        _signal_pins(c, R, T, core, pads, pin_order, y_in)
-        return c
-    if supply != "PC":
-        raise ValueError(f"{name}: supply {supply!r} is not PC or VPWR")
-    # PC: met1 bar over every nfet PC contact, riser in cb up to the pfet PC contact (an
-    # IECRL gate has no nfet PC contact: its networks pull down to VGND; the riser remains)
     if pc_x:
-        bar_x0 = min(pc_x + [core["cb"]]) - s // 2 - m1e1
-        bar_x1 = max(pc_x + [core["cb"]]) + s // 2 + m1e1
+        bar_x0 = min(pc_x + [cb]) - s // 2 - m1e1
+        bar_x1 = max(pc_x + [cb]) + s // 2 + m1e1
         c.add("metal1", bar_x0, yb - s // 2 - m1e, bar_x1, yb + s // 2 + m1e)
-    ytop = pcols[core["cb"]][0]
-    mcon(c, R, core["cb"], ytop)
+    ytop = pcols[cb][0]
+    mcon(c, R, cb, ytop)
     rw = R["via.size"] + 2 * R["m1.enclose_via"]
-    riser = (core["cb"] - rw // 2, yb - s // 2 - m1e, core["cb"] + rw // 2, ytop + s // 2 + m1e1)
+    riser = (cb - rw // 2, yb - s // 2 - m1e, cb + rw // 2, ytop + s // 2 + m1e1)
     c.add("metal1", *riser)
-
-    rails_and_wells(c, R, T)
-
-    _signal_pins(c, R, T, core, pads, pin_order, y_in)
-    c.pin("PC", "metal1", *riser, "input", "clock")
-    c.props["pc_x"] = core["cb"]
-    return c
+    return riser
 
 
 def _signal_pins(c: Cell, R: Rules, T: Template, core: dict, pads: dict, pin_order, y_in: int):
@@ -290,8 +372,6 @@ def _signal_pins(c: Cell, R: Rules, T: Template, core: dict, pads: dict, pin_ord
     for net, col in (("Y", "ca"), ("Y_N", "cc")):
         c.pin(net, "locali", core[col] - s // 2, y_out - s // 2, core[col] + s // 2,
               y_out + s // 2, "output")
-
-
 
 
 def _check_rows(R, T, ntop, ptop, li_top, y_strap, y_in, y_x1, y_x2, licon_top):

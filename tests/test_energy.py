@@ -1,0 +1,139 @@
+# SPDX-License-Identifier: Apache-2.0
+"""Energy per CRC computation (issue 20), the reduced sweep: the routed n = 4 macro's flat
+R+C extraction, two ramps at tt in one ngspice session. Every point reads the reference
+CRC; one point is measured again by an independent deck (numeric sources, one ramp,
+ngspice's own integral) within 5 %; a phase source wired backwards gives a failed point,
+never an energy; a halved ramp draws more, as the adiabatic model says."""
+import json
+import re
+
+import pytest
+
+from trapeza import TrapezaError
+from trapeza.cli import main
+from trapeza.designs.crc import energy, plan as macro
+from trapeza.designs.crc.model import lfsr
+from trapeza.library.cells import CELLS
+from trapeza.sim.decks import corner, deck_head, subckt_ports
+from trapeza.tools import ngspice
+
+BITS = [1, 0, 1, 1, 0]
+RAMPS_NS = (5.0, 10.0)          # the second is the first doubled
+TT = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module")
+def routed4(views_cache, tmp_path_factory):
+    """The 4-slice programmable macro (0x7, init 0), routed, its flat R+C extraction."""
+    from trapeza.assembly import layout as macro_layout
+    pl = macro.plan(4, 0x7, 0x0)
+    build = None
+    for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):
+        build = views_cache(c).parents[2]
+    d = tmp_path_factory.mktemp("energy")
+    rep = macro_layout.build_layout(pl, build, d / "layout", pex=True, progress=lambda s: None)
+    assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
+    return pl, d / "layout" / "flat" / f"{pl.name}.rc.spice", d
+
+
+@pytest.fixture(scope="module")
+def swept(routed4):
+    pl, net, d = routed4
+    return energy.sweep(pl, net, BITS, RAMPS_NS, [TT], d / "sweep", jobs=1,
+                        progress=lambda s: None)
+
+
+@pytest.mark.spice
+@pytest.mark.magic
+def test_every_point_reads_the_reference_crc(swept):
+    want = f"{lfsr(4, 0x7, 0x0, BITS):#x}"
+    assert [r["tr_ns"] for r in swept] == list(RAMPS_NS)
+    for r in swept:
+        assert r["ok"] and r["crc"] == r["reference"] == want, r
+        assert r["fJ_per_computation"] == pytest.approx(r["fJ_per_bit"] * len(BITS))
+        assert r["fJ_per_computation"] == pytest.approx(sum(r["fJ_per_source"].values()))
+        assert r["fJ_per_bit"] > 0
+
+
+@pytest.mark.spice
+@pytest.mark.magic
+@pytest.mark.damage("a ramp halved: the energy per bit rises (adiabatic loss ~ 1/Tr)")
+def test_a_halved_ramp_draws_more(swept):
+    e = {r["tr_ns"]: r["fJ_per_bit"] for r in swept}
+    assert e[RAMPS_NS[0]] > 1.2 * e[RAMPS_NS[1]], e
+
+
+def _independent_energy(pl, net, T: float, workdir) -> float:
+    """Own deck (numeric PWL at one ramp, one transient) and ngspice's own integral of the
+    four phases' and VPWR's power over the message's cycles, in J."""
+    c = corner(TT)
+    st = macro.Stimulus(BITS)
+    ports = subckt_ports(net, pl.name)
+    lines = deck_head("independent energy bench", c, net, ports)
+    lines += macro.sources(pl, st, T, c.vdd)
+    lines.append(f"Xm {' '.join(ports)} {pl.name}")
+    lines += [f"Cl_{r} {r} 0 10f" for n in pl.outputs for r in pl.rails(n)]
+    t0, t1 = 4 * (macro.LEAD + st.reset_cycles) * T, 4 * (macro.LEAD + st.cycles) * T
+    power = " + ".join(f"v({n})*i({s})" for n, s in
+                       [(f"PC{k}", f"VPC{k}") for k in range(4)] + [("VPWR", "VVPWR")])
+    lines += [".control", f"tran {T / 100:g} {4 * (st.cycles + macro.LEAD + 1) * T:g}",
+              f"let p = -({power})", f"meas tran etot INTEG p from={t0:g} to={t1:g}",
+              "print etot", "quit", ".endc", ".end"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / "independent.spice"
+    deck.write_text("\n".join(lines) + "\n")
+    m = re.search(r"^etot\s*=\s*(\S+)", ngspice(deck), re.M)
+    assert m, "ngspice printed no etot"
+    return float(m.group(1))
+
+
+@pytest.mark.spice
+@pytest.mark.magic
+def test_one_point_equals_an_independent_bench(routed4, swept, tmp_path):
+    pl, net, _ = routed4
+    T = RAMPS_NS[1] * 1e-9
+    e = _independent_energy(pl, net, T, tmp_path)
+    got = next(r for r in swept if r["tr_ns"] == RAMPS_NS[1])["fJ_per_computation"]
+    assert got == pytest.approx(e * 1e15, rel=0.05)
+
+
+@pytest.mark.spice
+@pytest.mark.magic
+@pytest.mark.damage("a phase source wired with its sign reversed: a failed point, no energy")
+def test_a_reversed_phase_source_is_a_failed_point(routed4, tmp_path, monkeypatch):
+    pl, net, _ = routed4
+    good = energy.sweep_deck
+
+    def reversed_pc1(*a, **k):
+        text = good(*a, **k)
+        assert "\nVPC1 PC1 0 " in text
+        return text.replace("\nVPC1 PC1 0 ", "\nVPC1 0 PC1 ")
+    monkeypatch.setattr(energy, "sweep_deck", reversed_pc1)
+    rows = energy.run_corner(pl, net, TT, macro.Stimulus(BITS), [RAMPS_NS[1]], tmp_path)
+    assert len(rows) == 1 and not rows[0]["ok"] and "fJ_per_bit" not in rows[0], rows
+
+
+@pytest.mark.parametrize("args,what", [
+    (["--message-bits", "10x1"], "--message-bits"),
+    (["--ramp-ns", "5,a"], "--ramp-ns"),
+    (["--ramp-ns", "0"], "--ramp-ns"),
+    (["--corner", "xx_025C_1v80"], "xx_025C_1v80"),
+    (["--width", "4", "--poly", "0x7", "--init", "0x0"], "give --message-bits"),
+    (["--width", "4", "--poly", "0x7", "--init", "0x0", "--message-bits", "101"],
+     "no R+C extraction")])
+def test_bad_input_is_one_line_naming_it(args, what, tmp_path, capsys):
+    assert main(["energy", "--out", str(tmp_path), *args]) != 0
+    err = capsys.readouterr().err.strip()
+    assert len(err.splitlines()) == 1 and what in err, err
+    assert not any(tmp_path.iterdir())
+
+
+def test_the_default_message_is_a_16_bit_case():
+    pl = macro.plan(16, 0x1021, 0x6363)
+    bits = energy.default_message(pl)
+    case = next(c for c in json.loads(energy.CASES.read_text())["cases"] if c["bits"] == bits
+                and c["width"] == 16 and c["poly"] == "0x1021" and c["init"] == "0x6363")
+    assert len(bits) == 16 and lfsr(16, 0x1021, 0x6363, [int(b) for b in bits]) == \
+        int(case["crc"], 16)
+    with pytest.raises(TrapezaError, match="give --message-bits"):
+        energy.default_message(macro.plan(4, 0x7, 0x0))

@@ -9,6 +9,7 @@ leaf cells (`trapeza_pfal`), verified through Magic, KLayout, netgen and ngspice
 make          # every cell with its views (DRC/LVS checked) and the default macro (n=16), routed and checked
 make test     # all tests, tool checks included, 2 jobs
 make block    # OpenROAD block with every row cell: route, merged-GDS DRC and LVS (docs/block.md)
+make energy   # energy per CRC computation of the default macro, Tr 2.5..250 ns, five corners (docs/energy.md)
 make shortfalls  # the figures not met yet, each measured again now (docs/shortfalls.md)
 ```
 
@@ -92,17 +93,22 @@ first), and each folder's `__init__.py` says what it holds and what it may impor
 - `paths.py` — the repository's folders and the kit (`$PDK_ROOT/sky130A`); the one place
   that reaches up from `src/trapeza/`.
 - `tech/` — `rules.py` (the one rule table, nm, each value beside its rule ID),
+  `layers.py` (the one layer table: Magic type, GDS layer/datatype, LEF name),
   `template.py` (site, tracks, rails, power-clock tracks; `docs/template.md`), `corners.py`
   (the one corner table and the reference point), `timing.toml`/`timing.py` (the one timing
   spec of every flow), `geom.py` (rectangles and cells), `names.py` (library and pin names).
 - `formats/` — readers and writers with no tool runs: `.mag` (implants and npc as Magic mask
-  hints), CDL (and the transistor-netlist data it writes), Liberty, Verilog models, and the
-  R+C netlists that count each capacitance once (`parasitics.py`, docs/extraction.md).
-- `tools/` — the one runner (`run`, `ngspice` on one thread) and the Magic, netgen,
-  KLayout and OpenROAD-flow-scripts drivers, the block flow's Tcl (`tools/flow/`), the
-  SDC check against the timing spec (`sdc.py`).
-- `sim/` — ngspice decks (`decks.py`: the kit's models, the four-phase power-clock PWL,
-  probes) and waveforms (`waves.py`).
+  hints), CDL (and the transistor-netlist data it writes), Liberty (the writer and the one
+  reader, on the maintained `liberty-parser`), Verilog models, the R+C netlists that count
+  each capacitance once and their fingerprint (`parasitics.py`, docs/extraction.md), and
+  the one LEF reader (`lef.py`: klayout.db's LEF reader drops a pin's direction and use).
+- `tools/` — the one runner (`run`, `ngspice` on one thread) and the Magic (every Magic
+  Tcl snippet: `magic.py`), netgen, KLayout and OpenROAD-flow-scripts drivers, the block
+  flow's Tcl (`tools/flow/`), the SDC check against the timing spec (`sdc.py`).
+- `sim/` — ngspice decks (`decks.py`: the kit's models, probes), the one trapezoid builder
+  (`stimulus.py`: the four-phase power-clock and data rails as PWL, numeric or in the
+  deck's params), waveforms (`waves.py`) and energy from them (`energy.py`: what a source
+  delivers; the session that sweeps a parameter).
 - `library/` — the cells: registry and generators (`cells/`, plain functions of rules,
   template and sizing), circuit descriptions (`circuits.py`, the CDL's source), sizing,
   build (DRC, LVS, extraction), characterization (`charact.py`), views, datasheets, the
@@ -110,8 +116,15 @@ first), and each folder's `__init__.py` says what it holds and what it may impor
 - `assembly/` — a plan of instances and nets (`plan.py`, no design's fields), the tiler,
   the router and the routed layout (`layout.py`).
 - `designs/` — `crc/` (the reference model, the slice model, the CRC plan and its proof,
-  the macro Liberty, `trapeza macro`), the enable latch, the OpenROAD block.
+  the macro Liberty, `trapeza macro`, the energy sweep `trapeza energy`), the enable
+  latch, the OpenROAD block.
 - `cli.py` (the subcommand table), `shortfalls.py` and `release.py` on top.
+
+Python dependencies (pyproject.toml, pinned): `klayout` (klayout.db: GDS for the abutment,
+kit-XOR and pin checks; GPL-3.0-or-later) and `liberty-parser` (the Liberty reader;
+GPL-3.0-or-later; it brings lark, numpy and sympy). Trapeza's own files are Apache-2.0
+(their SPDX lines); Apache-2.0 code may be combined with GPL-3.0 libraries, and an
+installed Trapeza with these two dependencies is distributed on their terms.
 
 `sizing/trapeza_pfal.toml` is the sizing table (input file, W/L per cell and drive);
 `benches/` the SPICE bench templates; `tests/cases/` the project's own test inputs.

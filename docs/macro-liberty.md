@@ -51,7 +51,7 @@ The writer refuses in these cases:
 - **Area:** the routed die (`layout.json` `die_um`, equal to the LEF `SIZE`).
 - **Cell attributes:** `dont_use` and `dont_touch`. The header gives the energy per cycle
   by source (the four PC sources and VPWR), the sweep runs and every method.
-- **Power** (the cell Liberty's convention, `writers/liberty.py`, docs/views.md): an
+- **Power** (the cell Liberty's convention, `formats/liberty.py`, docs/views.md): an
   `internal_power` group on each power-clock pin PC0..PC3, in pJ (pF × V², the unit a
   Liberty reader derives from the capacitance and voltage units), and `cell_leakage_power`
   in nW. With OpenSTA's internal + switching + leakage, the macro's power at the reference

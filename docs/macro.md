@@ -132,7 +132,7 @@ Measured (this machine, one core each):
 (before this session's changes: n = 8 about 3 min; n = 16 did not route.)
 
 **Another writer's GDS** (issue 15): `build_layout` also rewrites the routed GDS with KLayout
-from the cells' own GDS (`verify/abutment.rewrite_gds`: every leaf cell replaced by its
+from the cells' own GDS (`library/abutment.rewrite_gds`: every leaf cell replaced by its
 per-cell GDS, every parent stripped of anything but its routing, li1..met5, so no patch of
 Magic's survives) and runs both decks on it, in `layout/rewrite/`; `layout.json` key
 `rewrite`, and the CLI fails on a non-zero count. n = 16: Magic 0, KLayout 0, nothing to drop

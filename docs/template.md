@@ -55,7 +55,7 @@ Magic derives nsdm/psdm from the diffusions (grown 0.125 um) and npc from poly c
 when it writes a parent it adds patches where children's implants come close. Another writer
 (KLayout's merge in OpenROAD-flow-scripts, gdstk, a user's flow) adds none. So each cell
 draws them itself, as Magic mask hints (`MASKHINTS_NSDM`, `_PSDM`, `_NPC` properties of the
-.mag, which Magic ORs into its GDS output; `writers/mag.py`), edge to edge:
+.mag, which Magic ORs into its GDS output; `formats/mag.py`), edge to edge:
 
 | cell | y (um) | layer |
 |---|---|---|
@@ -80,7 +80,7 @@ draws them itself, as Magic mask hints (`MASKHINTS_NSDM`, `_PSDM`, `_NPC` proper
 
 Checked by `tests/test_abutment.py`: every ordered pair of the 24 cells (taps and fills
 included) side by side in N|N, N|MY, MY|N and MY|MY, and stacked MX across VGND and across
-VPWR (3,456 pairs, each after a tap), placed by klayout.db (`verify/abutment.py`), with the
+VPWR (3,456 pairs, each after a tap), placed by klayout.db (`library/abutment.py`), with the
 kit's KLayout deck and Magic drc(full) on the same GDS read into Magic: 0 and 0. The damaged
 copy (buf_1's nsdm pulled 0.01 um in from its left edge) fails with nsdm.1. Two shuffled
 4-row blocks (every cell but the tap in each row, random order and orientation, seeds 1
