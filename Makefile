@@ -81,7 +81,7 @@ block: $(CELLS_OUT) ## OpenROAD block using every row cell: route, GDS merged by
 	$(BIN)/trapeza block --build build --out build/block
 
 # The sweep runs on the default macro's flat R+C extraction, which its build writes.
-ENERGY_OUT := docs/energy.json docs/energy.md
+ENERGY_OUT := docs/energy.json docs/energy.md docs/energy.csv docs/energy.png
 $(ENERGY_OUT) &: $(MACRO_OUT) $(BIN)/trapeza $(INPUTS) $(INPUT_LIST)
 	$(BIN)/trapeza energy --out build --width 16 --poly 0x1021 --init 0x6363 --doc docs
 

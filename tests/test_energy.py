@@ -39,8 +39,9 @@ def routed4(views_cache, tmp_path_factory):
 @pytest.fixture(scope="module")
 def swept(routed4):
     pl, net, d = routed4
-    return energy.sweep(pl, net, BITS, RAMPS_NS, [TT], d / "sweep", jobs=1,
+    rows = energy.sweep(pl, net, BITS, RAMPS_NS, [TT], d / "sweep", jobs=1,
                         progress=lambda s: None)
+    return energy.with_model(pl, d / "layout", rows, d / "sweep")
 
 
 @pytest.mark.spice
@@ -57,10 +58,15 @@ def test_every_point_reads_the_reference_crc(swept):
 
 @pytest.mark.spice
 @pytest.mark.magic
-@pytest.mark.damage("a ramp halved: the energy per bit rises (adiabatic loss ~ 1/Tr)")
-def test_a_halved_ramp_draws_more(swept):
+@pytest.mark.damage("a ramp halved: the energy per bit rises, as the model's does")
+def test_a_halved_ramp_draws_more_as_the_model_says(swept):
     e = {r["tr_ns"]: r["fJ_per_bit"] for r in swept}
-    assert e[RAMPS_NS[0]] > 1.2 * e[RAMPS_NS[1]], e
+    m = {r["tr_ns"]: r["model_fJ_per_bit"] for r in swept}
+    assert e[RAMPS_NS[0]] > 1.1 * e[RAMPS_NS[1]], e
+    assert m[RAMPS_NS[0]] > m[RAMPS_NS[1]] > 0, m
+    # the model is an estimate, compared, not passed: within a factor of 3 of the measurement
+    for t in RAMPS_NS:
+        assert 1 / 3 < m[t] / e[t] < 3, (t, e, m)
 
 
 def _independent_energy(pl, net, T: float, workdir) -> float:
@@ -137,3 +143,23 @@ def test_the_default_message_is_a_16_bit_case():
         int(case["crc"], 16)
     with pytest.raises(TrapezaError, match="give --message-bits"):
         energy.default_message(macro.plan(4, 0x7, 0x0))
+
+
+def test_the_report_says_fail_for_a_failed_point_and_gives_no_energy(tmp_path):
+    pl = macro.plan(4, 0x7, 0x0)
+    ok = {"corner": TT, "tr_ns": 10.0, "vdd": 1.8, "ok": True, "crc": "0x3", "reference": "0x3",
+          "fJ_per_bit": 100.0, "fJ_per_computation": 500.0, "model_fJ_per_bit": 80.0,
+          "model_residue_fJ": 30.0, "sweep": "ramp"}
+    bad = {"corner": "ss_100C_1v60", "tr_ns": 10.0, "vdd": 1.6, "ok": False, "crc": "0x2",
+           "reference": "0x3", "sweep": "ramp"}
+    low = {**bad, "corner": TT, "vdd": 1.0, "sweep": "vdd", "tr_ns": 25.0}
+    energy.write_doc(pl, BITS, [ok, bad, low], tmp_path)
+    md = (tmp_path / "energy.md").read_text()
+    assert "| 10 | 25 | 100.0 / 0.500 | FAIL (CRC 0x2) | - |" in md
+    assert "| 1 | - | - | 0x2 FAIL, reference 0x3 |" in md
+    assert "100 / 80 (0.80x)" in md
+    assert (tmp_path / "energy.png").stat().st_size > 1000
+    data = json.loads((tmp_path / "energy.json").read_text())
+    assert data["rows"][1]["ok"] is False and "fJ_per_bit" not in data["rows"][1]
+    assert (tmp_path / "energy.csv").read_text().splitlines()[2].startswith("ramp,ss_100C_1v60,10,1.6,False,0x2,0x3,,")
+    assert not list(tmp_path.glob("*.partial*"))

@@ -55,5 +55,25 @@ def sweep_control(param: str, values: list[str], tstop: str, tstep: str,
             f"  let tstep = {tstep}",
             "  tran $&tstep $&tstop 0 $&tstep",
             f"  wrdata {prefix}$v {' '.join(vectors)}",
+            "  echo TRAPEZA_POINT $v",
+            "  rusage time tranpoints traniter",
             "  destroy all",
             "end", "quit", ".endc", ".end"]
+
+
+def sweep_stats(out: str) -> dict[str, dict]:
+    """What ngspice printed after each point of sweep_control's session: {value: {'seconds':
+    analysis time, 'timepoints', 'iterations'}} (the benchmark's figures)."""
+    stats: dict[str, dict] = {}
+    cur = None
+    for ln in out.splitlines():
+        if ln.startswith("TRAPEZA_POINT "):
+            cur = stats.setdefault(ln.split()[1], {})
+        elif cur is not None and "=" in ln:
+            key, _, val = ln.partition("=")
+            name = {"Total analysis time (seconds)": "seconds",
+                    "Transient timepoints": "timepoints",
+                    "Transient iterations": "iterations"}.get(key.strip())
+            if name and name not in cur:
+                cur[name] = float(val.split()[0])
+    return stats
