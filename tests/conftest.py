@@ -92,6 +92,23 @@ def views_cache(tmp_path_factory, R, T, sizing):
     return get
 
 
+@pytest.fixture(scope="session")
+def routed4_rc(views_cache, tmp_path_factory):
+    """The 4-slice programmable macro (0x7, init 0), routed, checked and extracted flat with
+    wire R and C (layout/flat/), once per test session worker: (plan, layout dir, report)."""
+    from trapeza.assembly import layout as macro_layout
+    from trapeza.designs.crc import plan as macro
+    from trapeza.library.cells import CELLS
+    pl = macro.plan(4, 0x7, 0x0)
+    build = None
+    for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):
+        build = views_cache(c).parents[2]
+    d = tmp_path_factory.mktemp("routed4")
+    rep = macro_layout.build_layout(pl, build, d / "layout", pex=True, progress=lambda s: None)
+    assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
+    return pl, d / "layout", rep
+
+
 # ----------------------------------------------------------------------- CI stage report
 # Each test module is a CI stage. The summary prints, per stage, its count of checks, the
 # summed test time and its wall span (first start to last end, across the xdist workers),

@@ -13,7 +13,6 @@ from trapeza import TrapezaError
 from trapeza.cli import main
 from trapeza.designs.crc import energy, plan as macro
 from trapeza.designs.crc.model import lfsr
-from trapeza.library.cells import CELLS
 from trapeza.sim.decks import corner, deck_head, subckt_ports
 from trapeza.tools import ngspice
 
@@ -23,17 +22,10 @@ TT = "tt_025C_1v80"
 
 
 @pytest.fixture(scope="module")
-def routed4(views_cache, tmp_path_factory):
-    """The 4-slice programmable macro (0x7, init 0), routed, its flat R+C extraction."""
-    from trapeza.assembly import layout as macro_layout
-    pl = macro.plan(4, 0x7, 0x0)
-    build = None
-    for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):
-        build = views_cache(c).parents[2]
-    d = tmp_path_factory.mktemp("energy")
-    rep = macro_layout.build_layout(pl, build, d / "layout", pex=True, progress=lambda s: None)
-    assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
-    return pl, d / "layout" / "flat" / f"{pl.name}.rc.spice", d
+def routed4(routed4_rc, tmp_path_factory):
+    """The routed n = 4 macro (conftest): its plan, flat R+C netlist, a folder of ours."""
+    pl, lay, _ = routed4_rc
+    return pl, lay / "flat" / f"{pl.name}.rc.spice", tmp_path_factory.mktemp("energy")
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +33,7 @@ def swept(routed4):
     pl, net, d = routed4
     rows = energy.sweep(pl, net, BITS, RAMPS_NS, [TT], d / "sweep", jobs=1,
                         progress=lambda s: None)
-    return energy.with_model(pl, d / "layout", rows, d / "sweep")
+    return energy.with_model(pl, net.parents[1], rows, d / "sweep")
 
 
 @pytest.mark.spice

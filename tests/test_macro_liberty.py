@@ -10,27 +10,19 @@ from pathlib import Path
 import pytest
 
 from trapeza.assembly import liberty as al
-from trapeza.designs.crc import plan as macro, liberty as ml
-from trapeza.library.cells import CELLS
+from trapeza.designs.crc import liberty as ml
 
 T_NS = ml.REF_T * 1e9
 
 
 @pytest.fixture(scope="module")
-def routed4(views_cache, tmp_path_factory):
-    """The 4-slice programmable macro (0x7, init 0), routed and extracted with wire C, and
+def routed4(routed4_rc, tmp_path_factory):
+    """The 4-slice programmable macro (0x7, init 0), routed and extracted (conftest), and
     its Liberty at tt."""
-    from trapeza.assembly import layout as macro_layout
-    pl = macro.plan(4, 0x7, 0x0)
-    build = None
-    for c in sorted({i.cell for i in pl.insts} | {c for c in CELLS if "fill" in c or "tap" in c}):
-        build = views_cache(c).parents[2]
-    d = tmp_path_factory.mktemp("macro_lib")
-    rep = macro_layout.build_layout(pl, build, d / "layout", pex=True, progress=lambda s: None)
-    assert (rep["magic_drc"], rep["klayout_drc"], rep["lvs"]) == (0, 0, "match"), rep
-    lib = d / f"{pl.name}__tt_025C_1v80.lib"
-    data = ml.write_macro_liberty(pl, d / "layout", lib, jobs=6)
-    return pl, d / "layout", lib, data, rep
+    pl, lay, rep = routed4_rc
+    lib = tmp_path_factory.mktemp("macro_lib") / f"{pl.name}__tt_025C_1v80.lib"
+    data = ml.write_macro_liberty(pl, lay, lib, jobs=6)
+    return pl, lay, lib, data, rep
 
 
 def _sta(tmp_path, tcl: list[str]) -> str:

@@ -7,7 +7,11 @@ libraries' naming) holding one cell, the macro. It reads the routed build direct
 (Magic's flat extraction, devices and wire C, each capacitance once: docs/extraction.md),
 `<name>.lef`, `<name>.sch.spice` and `layout.json`.
 It writes nothing into `layout_dir`. The measured data go next to the Liberty as `<out>.json`,
-and the ngspice decks go to `<out stem>.work/`.
+and the ngspice decks go to `<out stem>.work/`. What any routed plan's Liberty shares (the
+deck pieces, the idle run, the PC capacitances, the arcs, the power split, the leakage
+composed from the cells, the pin check against the LEF and the writer) is in
+`src/trapeza/assembly/liberty.py`; the CRC's stimulus, its pass/fail check against the slice
+model, the skew sweep and the header comment are in `src/trapeza/designs/crc/liberty.py`.
 
 ```
 from pathlib import Path
