@@ -17,7 +17,7 @@ from __future__ import annotations
 import heapq
 from dataclasses import dataclass, field
 
-from ..tech.geom import Cell, Rect
+from ..tech.geom import Cell
 from ..tech.rules import Rules
 
 VIA_LAYERS = {"viali": ("locali", "metal1"), "via1": ("metal1", "metal2")}

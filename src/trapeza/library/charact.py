@@ -44,7 +44,6 @@ import hashlib
 import itertools
 import json
 import os
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ... import TrapezaError
 from .model import parse_int
-from .plan import plan, report, write_plan_views
+from .plan import plan, write_plan_views
 from .plan import CrcPlan as Plan
 from ...tech.names import LIB
 

@@ -16,7 +16,12 @@ over the number of message bits; per computation: that times the message length.
 input sources' energy (the drivers of m, R0..R3, G, B) is reported apart. The CRC read
 from the macro's register rails after the last bit must equal the reference (lfsr) and
 every register read must match the slice model, or the point is a failure: it is reported
-as one, never as an energy."""
+as one, never as an energy.
+
+Beside it: the adiabatic model from the same extraction (assembly/energy_model.py), the VDD
+sweep at VDD_RAMP_NS (tt; seed 000's 1.2 V knee, compared, not passed) and ngspice's cost
+per point. Written to build/macro/<name>/energy/ (energy.json, .md, .csv, .png) and, with
+--doc, to docs/ (`make energy`)."""
 from __future__ import annotations
 
 import json

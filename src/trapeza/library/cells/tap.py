@@ -5,7 +5,7 @@ from __future__ import annotations
 from ...tech.geom import Cell
 from ...tech.rules import GRID, Rules
 from ...tech.template import Template
-from .mos import diff_row, mcon, npc_band, poly_pad, rails_and_wells, tap_implants
+from .mos import diff_row, npc_band, poly_pad, rails_and_wells, tap_implants
 
 
 def _tap_stack(c: Cell, R: Rules, xc: int, half: int, y_lo: int, y_hi: int, kind: str,
