@@ -2,6 +2,7 @@
 """The list of figures not met (docs/shortfalls.toml) and `make release` (issue 16)."""
 from __future__ import annotations
 
+import json
 import os
 import re
 import subprocess
@@ -66,8 +67,8 @@ def test_a_probe_of_something_built_fails(tmp_path, monkeypatch):
     with pytest.raises(shortfalls.Built, match="tests/test_limits.py exists now"):
         shortfalls.measure("gate-limits", tmp_path)
     monkeypatch.setattr(shortfalls, "_subcommands", lambda: {"energy", "cmos"})
-    with pytest.raises(shortfalls.Built, match="`trapeza energy` exists now"):
-        shortfalls.measure("energy-sweep")
+    with pytest.raises(shortfalls.Built, match="`trapeza cmos` exists now"):
+        shortfalls.measure("cmos-reference")
     rows = [r for r in shortfalls.load() if r.id == "esp-25ns"]
     assert shortfalls.stale(rows)[0].startswith("esp-25ns: `trapeza cmos` exists now")
 
@@ -144,3 +145,33 @@ def test_release_refuses_one_row_and_a_dirty_tree(repo):
 def test_a_bad_version_line_is_named():
     with pytest.raises(TrapezaError, match="no line like __version__"):
         release.next_version('__version__ = "one"\n')
+
+
+def _energy_doc(root: Path, width: int, failed: set, model: bool, plotted: bool) -> None:
+    from trapeza.designs.crc.energy import RAMPS_NS
+    from trapeza.tech.corners import CORNERS
+    rows = [{"corner": c, "tr_ns": float(t), "ok": (c, t) not in failed, "sweep": "ramp",
+             **({"model_fJ_per_bit": 1.0} if model else {})} for c in CORNERS for t in RAMPS_NS]
+    (root / "docs").mkdir(exist_ok=True)
+    (root / "docs" / "energy.json").write_text(json.dumps({"width": width, "rows": rows}))
+    if plotted:
+        (root / "docs" / "energy.png").write_bytes(b"png")
+
+
+def test_the_energy_rows_read_the_committed_sweep(tmp_path):
+    """energy-sweep: met only when every corner and ramp of the n = 16 sweep reads the
+    reference CRC (one failed point, or n = 8, keeps the row); energy-model: met only with
+    the model beside every point and the plot."""
+    assert shortfalls.measure("energy-sweep", tmp_path).startswith("no sweep committed")
+    _energy_doc(tmp_path, 16, {("tt_025C_1v80", 2.5)}, model=True, plotted=False)
+    assert shortfalls.measure("energy-sweep", tmp_path).startswith(
+        "n = 16: 34 of 35 (corner, Tr) points read the reference CRC; missing or failed: "
+        "tt_025C_1v80 2.5 ns")
+    assert shortfalls.measure("energy-model", tmp_path).endswith("not plotted")
+    _energy_doc(tmp_path, 8, set(), model=True, plotted=True)
+    assert shortfalls.measure("energy-sweep", tmp_path).startswith("n = 8: 35 of 35")
+    assert shortfalls.measure("energy-model", tmp_path).startswith("the model beside 35 of 35")
+    _energy_doc(tmp_path, 16, set(), model=True, plotted=True)
+    for rid in ("energy-sweep", "energy-model"):
+        with pytest.raises(TrapezaError, match=f"{rid}: met"):
+            shortfalls.measure(rid, tmp_path)
