@@ -340,6 +340,10 @@ def report_md(pl: CrcPlan, bits: list[int], rows: list[dict]) -> str:
                  else "- | -")
             out.append(f"| {r['vdd']:g} | {e} | {r.get('crc')} "
                        f"{'(reference)' if r['ok'] else 'FAIL, reference ' + r['reference']} |")
+        first = next((r for r in sorted(vdd, key=lambda r: -r["vdd"]) if not r["ok"]), None)
+        if first and first.get("first"):
+            out += ["", f"The first failing VDD, {first['vdd']:g} V, reads first: "
+                    f"{first['first'][0]} (energy.json holds the others)."]
     return "\n".join(out) + "\n"
 
 

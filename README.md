@@ -85,6 +85,16 @@ they abut cleanly in any writer's GDS: `tests/test_abutment.py` places every ord
 klayout.db (no Magic) and checks both decks; the routed macro and the block are also merged
 by KLayout (docs/macro.md, docs/block.md).
 
+## Energy per CRC computation
+
+`make energy` (`trapeza energy`) measures the default macro's energy per message bit and per
+16-bit computation on its flat R+C extraction, over Tr = 2.5 .. 250 ns at the five corners
+(one ngspice session per corner, in parallel), checks the CRC read at every point, sets the
+adiabatic model (R C / T) C V^2 + 1/2 C V_res^2 from the same extraction beside it, and
+sweeps VDD at 25 ns: `docs/energy.md` (table, plot, seed 000's Table 1 beside it; about
+1.5 h on 6 cores). `docs/energy-bench.md`: ngspice's cost per point at n = 8 and 16
+(`scripts/bench_energy.py`).
+
 ## Layout of the code
 
 `src/trapeza/` is a package by stage; each stage imports only the stages below it (bottom

@@ -1,6 +1,6 @@
 # Figures not met yet
 
-Generated from `docs/shortfalls.toml` by `trapeza shortfalls --md`; do not edit. CI prints this list, measured again, at the end of every run; `make release` refuses while it holds a row. 14 rows.
+Generated from `docs/shortfalls.toml` by `trapeza shortfalls --md`; do not edit. CI prints this list, measured again, at the end of every run; `make release` refuses while it holds a row. 13 rows.
 
 | id | figure | target | source | measured now | command |
 |---|---|---|---|---|---|
@@ -9,8 +9,7 @@ Generated from `docs/shortfalls.toml` by `trapeza shortfalls --md`; do not edit.
 | leaf-liberty | leaf cells with a Liberty from our ngspice runs | 20 of 20 at 5 corners | brief: 'Each leaf cell also gets ... Liberty from our own ngspice runs'; issue 19 | 17 of 20 at 5 corners (none for: restore_1, s2a_1, the enable latch) | `make views` |
 | ramp-index | power-clock ramps indexed by the Liberty tables | 2.5, 5, 10, 25, 50, 100, 250 ns at 5 corners | brief: the energy bench 'sweeps ramp times from 2.5 ns to 250 ns'; issue 19 item 3 | 25, 50, 100, 250 ns at 5 corners | `make views` |
 | swing-fast-ramps | cells that reach the stated swing at the fast ramps (10 fF on each rail) | 0 of 85 (cell, corner) miss it at 2.5, 5 and 10 ns | brief: 'Each dual-rail output must reach a stated swing in hold', swept from 2.5 ns; issue 19 item 3 | 2.5 ns: 28; 5 ns: 10; 10 ns: 0 of 85 (cell, corner) miss the swing at 10 fF | `make views   # views/trapeza_pfal/char/<corner>.json, 'probe'` |
-| energy-sweep | energy per CRC computation after R+C extraction | n = 16 macro, Tr 2.5 to 250 ns, tt/ss/ff/sf/fs, one ngspice session per corner, CRC = reference at every point | brief: the energy bench; issue 20 | no sweep committed (docs/energy.json; `make energy` writes it) | `make energy` |
-| energy-model | E = (RC/T)·C·V² per cell, summed, beside the measured energy | plotted against the measurement over Tr, per corner, where they part stated | brief: 'We recompute E = (RC/T)·C·V² from each cell's extracted R and C and plot it against the measurement'; issue 20 item 3 | the model beside 0 of 0 measured points (docs/energy.json); not plotted | `make energy` |
+| energy-sweep | energy per CRC computation after R+C extraction | n = 16 macro, Tr 2.5 to 250 ns, tt/ss/ff/sf/fs, one ngspice session per corner, CRC = reference at every point | brief: the energy bench; issue 20 | n = 16: 25 of 35 (corner, Tr) points read the reference CRC; missing or failed: ff_n40C_1v95 2.5 ns, fs_025C_1v80 2.5 ns, fs_025C_1v80 5 ns, sf_025C_1v80 2.5 ns, sf_025C_1v80 5 ns, ss_100C_1v60 2.5 ns ... | `make energy` |
 | cmos-reference | static CMOS reference (same CRC and buffer) on sky130_fd_sc_hd | routed by OpenROAD; KLayout DRC 0, LVS match, STA met at tt, ss, ff; gate-level CRC = reference | brief part 4 (reference flow); issue 21 | not built (no `trapeza cmos`) | `trapeza cmos` |
 | esp-25ns | energy saving of the PFAL macro against the CMOS reference, ESP = (E_cmos - E_pfal) / E_cmos | >= 90 % at Tr = 25 ns, tt (seed 000 reached 89.7 % before layout, in 180 nm) | brief: 'energy per CRC computation after extraction, set beside a static CMOS version'; issue 22 item 5 | not built (no `trapeza cmos`) | `make energy   # with the CMOS block (issue 22)` |
 | buffer | latch-array message buffer | 8 words x 16 bits: write, hold 2·W cycles, read back on the cells' R+C netlists at tt and ss | brief: 'a latch-array message buffer (default 8 words by 16 bits)'; issue 23 | not built (no `trapeza buffer`) | `trapeza buffer --words 8 --bits 16` |
@@ -25,5 +24,5 @@ Generated from `docs/shortfalls.toml` by `trapeza shortfalls --md`; do not edit.
 - **macro-liberty-corners**: The measurement takes a corner (designs.crc.liberty.write_macro_liberty) but `trapeza macro` runs tt only; about 15 minutes a corner.
 - **ramp-index**: A user timing the macro at 100 MHz (Tr = 2.5 ns) reads an extrapolation today.
 - **swing-fast-ramps**: Each miss is listed with its node and level in the char JSON ('first_failure'). The issue allows the table to say where a cell stops instead of reaching it; either closes the row.
-- **energy-sweep**: The only energy figure today: the n = 16 macro Liberty's 549 fJ per power-clock cycle at tt, Tr = 25 ns, on the C-only extraction (docs/macro-liberty.md).
+- **energy-sweep**: Every corner fails at Tr = 2.5 ns and all but ff at 5 ns (ss also at 10 ns): the same cells that miss the swing at the fast ramps (row swing-fast-ramps). At 25 ns, tt: 544 fJ per bit, 8.71 pJ per 16-bit computation (the macro Liberty's 549 fJ per cycle agrees) (docs/energy.md).
 - **gate-limits**: Some gates already have just-past-limit cases (capacitance counted once at 1.03 and 0.97, the template's implant and nwell limits); the ones the issue lists do not.
