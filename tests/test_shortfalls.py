@@ -147,31 +147,25 @@ def test_a_bad_version_line_is_named():
         release.next_version('__version__ = "one"\n')
 
 
-def _energy_doc(root: Path, width: int, failed: set, model: bool, plotted: bool) -> None:
+def _energy_doc(root: Path, width: int, failed: set) -> None:
     from trapeza.designs.crc.energy import RAMPS_NS
     from trapeza.tech.corners import CORNERS
-    rows = [{"corner": c, "tr_ns": float(t), "ok": (c, t) not in failed, "sweep": "ramp",
-             **({"model_fJ_per_bit": 1.0} if model else {})} for c in CORNERS for t in RAMPS_NS]
+    rows = [{"corner": c, "tr_ns": float(t), "ok": (c, t) not in failed, "sweep": "ramp"}
+            for c in CORNERS for t in RAMPS_NS]
     (root / "docs").mkdir(exist_ok=True)
     (root / "docs" / "energy.json").write_text(json.dumps({"width": width, "rows": rows}))
-    if plotted:
-        (root / "docs" / "energy.png").write_bytes(b"png")
 
 
 def test_the_energy_rows_read_the_committed_sweep(tmp_path):
     """energy-sweep: met only when every corner and ramp of the n = 16 sweep reads the
-    reference CRC (one failed point, or n = 8, keeps the row); energy-model: met only with
-    the model beside every point and the plot."""
+    reference CRC (one failed point, or n = 8, keeps the row)."""
     assert shortfalls.measure("energy-sweep", tmp_path).startswith("no sweep committed")
-    _energy_doc(tmp_path, 16, {("tt_025C_1v80", 2.5)}, model=True, plotted=False)
+    _energy_doc(tmp_path, 16, {("tt_025C_1v80", 2.5)})
     assert shortfalls.measure("energy-sweep", tmp_path).startswith(
         "n = 16: 34 of 35 (corner, Tr) points read the reference CRC; missing or failed: "
         "tt_025C_1v80 2.5 ns")
-    assert shortfalls.measure("energy-model", tmp_path).endswith("not plotted")
-    _energy_doc(tmp_path, 8, set(), model=True, plotted=True)
+    _energy_doc(tmp_path, 8, set())
     assert shortfalls.measure("energy-sweep", tmp_path).startswith("n = 8: 35 of 35")
-    assert shortfalls.measure("energy-model", tmp_path).startswith("the model beside 35 of 35")
-    _energy_doc(tmp_path, 16, set(), model=True, plotted=True)
-    for rid in ("energy-sweep", "energy-model"):
-        with pytest.raises(TrapezaError, match=f"{rid}: met"):
-            shortfalls.measure(rid, tmp_path)
+    _energy_doc(tmp_path, 16, set())
+    with pytest.raises(TrapezaError, match="energy-sweep: met"):
+        shortfalls.measure("energy-sweep", tmp_path)

@@ -209,19 +209,6 @@ def _energy_sweep(root: Path) -> str:
             f"reference CRC" + (tail if miss else ""))
 
 
-@probe("energy-model")
-def _energy_model(root: Path) -> str:
-    d = _energy_rows(root)
-    rows = [r for r in d["rows"] if r.get("sweep", "ramp") == "ramp"] if d else []
-    with_model = [r for r in rows if "model_fJ_per_bit" in r]
-    plotted = (root / ENERGY).with_suffix(".png").exists()
-    if rows and len(with_model) == len(rows) and plotted and d["width"] == 16:
-        raise TrapezaError("energy-model: met (the model beside every point of the n = 16 "
-                           "sweep, plotted): remove the row")
-    return (f"the model beside {len(with_model)} of {len(rows)} measured points "
-            f"({ENERGY}); {'plotted' if plotted else 'not plotted'}")
-
-
 for _rid, _cmd in (("cmos-reference", "cmos"), ("esp-25ns", "cmos"), ("buffer", "buffer"),
                    ("charger", "charger")):
     probe(_rid)(_cli_absent(_cmd))
