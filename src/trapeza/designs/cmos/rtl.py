@@ -1,0 +1,285 @@
+# SPDX-License-Identifier: Apache-2.0
+"""The static CMOS reference's RTL, rtl/trapeza_cmos.v (issue 21), checked in Icarus against
+the reference LFSR (designs.crc.model.lfsr), and synthesized by Yosys to sky130_fd_sc_hd.
+
+One bench drives the module from a vector file, one command a line (`op a b`, hex):
+
+    0 poly init   rst high for one rising edge with `poly`, `init` applied (the load)
+    1 b           one message bit b (bit_en high for one rising edge)
+    2 d           an idle edge: bit_en low, din = d (the register must hold)
+    3             print crc
+    4 addr word   write `word` at `addr` of the buffer (buf_we high for one rising edge)
+    5 addr        print the buffer word at `addr` (combinational read, sampled mid-cycle)
+
+Inputs change on the falling edge of clk, every command but 3 takes one cycle. The bench is
+the same for the RTL (its parameters set by the bench) and for Yosys's gate-level netlist
+(no parameters left), which runs on the kit's functional cell models (`cell_models`,
+`CELL_DEFINES`). Every run is in a given work folder; a tool's failure is a one-line
+TrapezaError naming the tool and its log (tools.run).
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from ... import TrapezaError
+from ...paths import REPO, pdk
+from ...tools import run
+
+TOP = "trapeza_cmos"
+RTL = REPO / "rtl" / f"{TOP}.v"
+WORDS, BITS = 8, 16              # the buffer of the RTL's defaults, which the benches drive
+KIT_LIB = "sky130_fd_sc_hd"
+LIBERTY = f"{KIT_LIB}__tt_025C_1v80.lib"
+# The kit's cell models as the kit expects them in a functional run: FUNCTIONAL selects the
+# models without specify blocks, and each flip-flop's UDP takes `UNIT_DELAY as its delay.
+CELL_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1")
+TIE = f"{KIT_LIB}__conb_1"                       # hilomap: HI and LO
+INSBUF = f"{KIT_LIB}__buf_4 A X"                 # insbuf: pass-through wires
+DONT_USE = ("*__probe*", "*__lpflow_*")         # probe points and multi-power-domain cells
+HALF_NS = 50                                     # half a clock period of the bench
+IDLE_EVERY = 7                                   # an idle edge before message bits 0, 7, 14 ..
+VECTORS = "vectors.txt"
+
+
+@dataclass(frozen=True)
+class Case:
+    """A reference case: bits in shift order (MSB first), crc the LFSR's final register."""
+    width: int
+    poly: int
+    init: int
+    bits: tuple[int, ...]
+    crc: int
+
+    @classmethod
+    def from_json(cls, d: dict) -> Case:
+        """One entry of tests/cases/crc_cases.json (hex strings, bits as a 0/1 string)."""
+        return cls(int(d["width"]), int(d["poly"], 16), int(d["init"], 16),
+                   tuple(int(c) for c in d["bits"]), int(d["crc"], 16))
+
+
+@dataclass(frozen=True)
+class Result:
+    """What the bench read after a case's last bit; None when the read held x or z."""
+    case: Case
+    got: int | None
+
+    @property
+    def ok(self) -> bool:
+        return self.got == self.case.crc
+
+
+@dataclass(frozen=True)
+class Model:
+    """What a bench compiles: Verilog files, whether the top takes the bench's parameters
+    (the RTL) or has them fixed (a netlist), and the defines the files need."""
+    files: tuple[Path, ...]
+    params: bool = True
+    defines: tuple[str, ...] = ()
+
+
+@dataclass(frozen=True)
+class Netlist:
+    """A gate-level netlist of kit cells written by `synthesize`: its cells by type and
+    the area Yosys's stat gives from the Liberty (um^2)."""
+    path: Path
+    width: int
+    cells: dict[str, int]
+    area: float
+
+
+def kit_file(rel: str) -> Path:
+    """A file of the kit's sky130_fd_sc_hd under libs.ref, which must exist."""
+    p = pdk() / "libs.ref" / KIT_LIB / rel
+    if not p.is_file():
+        raise TrapezaError(f"kit file not found: {p}")
+    return p
+
+
+def liberty() -> Path:
+    return kit_file(f"lib/{LIBERTY}")
+
+
+def cell_models() -> tuple[Path, ...]:
+    """The kit's Verilog models: the UDPs, then the cells."""
+    return kit_file("verilog/primitives.v"), kit_file(f"verilog/{KIT_LIB}.v")
+
+
+def rtl_model(rtl: Path = RTL) -> Model:
+    return Model((Path(rtl),))
+
+
+def gate_model(netlist: Path) -> Model:
+    return Model((Path(netlist), *cell_models()), params=False, defines=CELL_DEFINES)
+
+
+def need(*tools: str) -> None:
+    missing = [t for t in tools if shutil.which(t) is None]
+    if missing:
+        raise TrapezaError(f"not on PATH: {', '.join(missing)}")
+
+
+# ----------------------------------------------------------------------------- the bench
+def crc_ops(case: Case) -> list[tuple[int, int, int]]:
+    """Load, the message bits with an idle edge (din the opposite of the next bit) before
+    bits 0, IDLE_EVERY, 2 IDLE_EVERY .., then a read of crc."""
+    ops = [(0, case.poly, case.init)]
+    for k, b in enumerate(case.bits):
+        if k % IDLE_EVERY == 0:
+            ops.append((2, 1 - b, 0))
+        ops.append((1, b, 0))
+    return ops + [(3, 0, 0)]
+
+
+def buffer_ops(words: list[int]) -> list[tuple[int, int, int]]:
+    """Write words[a] at address a for every a, then read every address back."""
+    return [(4, a, w) for a, w in enumerate(words)] + [(5, a, 0) for a in range(len(words))]
+
+
+BENCH = """\
+`timescale 1ns / 1ps
+// Written by trapeza.designs.cmos.rtl: {top} driven from {vectors} (see that module).
+module tb;
+  localparam N = {width}, BITS = {bits}, AW = {aw};
+  reg clk = 1'b0, rst = 1'b0, bit_en = 1'b0, din = 1'b0, buf_we = 1'b0;
+  reg [N-1:0] poly = 0, init = 0;
+  reg [AW-1:0] buf_waddr = 0, buf_raddr = 0;
+  reg [BITS-1:0] buf_wdata = 0;
+  wire [N-1:0] crc;
+  wire [BITS-1:0] buf_rdata;
+  reg [63:0] a, b;
+  integer fd, op, got;
+  {top} {params}dut (.clk(clk), .rst(rst), .poly(poly), .init(init), .bit_en(bit_en),
+    .din(din), .crc(crc), .buf_we(buf_we), .buf_waddr(buf_waddr), .buf_wdata(buf_wdata),
+    .buf_raddr(buf_raddr), .buf_rdata(buf_rdata));
+  always #{half} clk = ~clk;
+  initial begin
+    fd = $fopen("{vectors}", "r");
+    if (fd == 0) begin $display("ERROR cannot open {vectors}"); $finish; end
+    @(negedge clk);
+    got = $fscanf(fd, "%h %h %h\\n", op, a, b);
+    while (got == 3) begin
+      case (op)
+        0: begin poly = a; init = b; rst = 1'b1; @(negedge clk); rst = 1'b0; end
+        1: begin din = a[0]; bit_en = 1'b1; @(negedge clk); bit_en = 1'b0; end
+        2: begin din = a[0]; @(negedge clk); end
+        3: $display("CRC %h", crc);
+        4: begin buf_waddr = a; buf_wdata = b; buf_we = 1'b1; @(negedge clk); buf_we = 1'b0; end
+        5: begin buf_raddr = a; #{quarter}; $display("RD %h", buf_rdata); @(negedge clk); end
+        default: begin $display("ERROR op %h", op); $finish; end
+      endcase
+      got = $fscanf(fd, "%h %h %h\\n", op, a, b);
+    end
+    $display("DONE");
+    $finish;
+  end
+endmodule
+"""
+
+
+def write_bench(work: Path, width: int, ops: list[tuple[int, int, int]], *,
+                words: int = WORDS, bits: int = BITS, params: bool = True) -> Path:
+    """tb.v and the vector file into work/; returns tb.v."""
+    if not (1 <= width <= 64 and 1 <= bits <= 64 and words >= 2):
+        raise TrapezaError(f"bench: width {width}, bits {bits} (1..64), words {words} (>= 2)")
+    aw = (words - 1).bit_length()
+    for op, a, b in ops:
+        if op == 4 and (a >= words or b >> bits) or op == 5 and a >= words:
+            raise TrapezaError(f"bench: buffer access {(op, a, b)} outside {words} x {bits}")
+    par = f"#(.N({width}), .WORDS({words}), .BITS({bits})) " if params else ""
+    tb = work / "tb.v"
+    tb.write_text(BENCH.format(top=TOP, vectors=VECTORS, width=width, bits=bits, aw=aw,
+                               params=par, half=HALF_NS, quarter=HALF_NS // 2))
+    (work / VECTORS).write_text("".join(f"{op:x} {a:x} {b:x}\n" for op, a, b in ops))
+    return tb
+
+
+def read_output(out: str, ops: list[tuple[int, int, int]], log: Path) -> list[int | None]:
+    """The values the bench printed (ops 3 and 5, in order; None for x or z)."""
+    if "ERROR" in out or not re.search(r"^DONE$", out, re.M):
+        raise TrapezaError(f"vvp: the bench did not run to its end, see {log}")
+    vals = re.findall(r"^(?:CRC|RD) (\S+)$", out, re.M)
+    if len(vals) != sum(op in (3, 5) for op, _, _ in ops):
+        raise TrapezaError(f"vvp: {len(vals)} values printed, not one per read, see {log}")
+    return [int(v, 16) if re.fullmatch(r"[0-9a-f]+", v) else None for v in vals]
+
+
+def run_bench(work: Path, model: Model, width: int, ops: list[tuple[int, int, int]], *,
+              words: int = WORDS, bits: int = BITS) -> list[int | None]:
+    """Compile the bench with `model` (Icarus, -g2012) in work/ and run it; the values read."""
+    need("iverilog", "vvp")
+    work.mkdir(parents=True, exist_ok=True)
+    tb = write_bench(work, width, ops, words=words, bits=bits, params=model.params)
+    run(["iverilog", "-g2012", *(f"-D{d}" for d in model.defines), "-s", "tb", "-o", "tb.vvp",
+         tb.name, *(str(f) for f in model.files)], work, work / "iverilog.log")
+    out = run(["vvp", "-n", "tb.vvp"], work, work / "vvp.log")
+    return read_output(out, ops, work / "vvp.log")
+
+
+def check_crc(work: Path, cases: list[Case], rtl: Path = RTL,
+              gates: bool = False) -> list[Result]:
+    """Every case on the RTL (or, with gates, on its Yosys netlist), one compile per width
+    in work/n<width>/ (poly and init are inputs); the results in the order of `cases`."""
+    got: dict[int, int | None] = {}
+    for width in sorted({c.width for c in cases}):
+        idx = [i for i, c in enumerate(cases) if c.width == width]
+        d = work / f"n{width}"
+        model = gate_model(synthesize(d, width, rtl).path) if gates else rtl_model(rtl)
+        ops = [op for i in idx for op in crc_ops(cases[i])]
+        got.update(zip(idx, run_bench(d, model, width, ops)))
+    return [Result(c, got[i]) for i, c in enumerate(cases)]
+
+
+def check_buffer(work: Path, words: list[int], rtl: Path = RTL, gates: bool = False,
+                 width: int = 8) -> list[tuple[int, int, int | None]]:
+    """Write `words` into the buffer (address 0 up) and read them back on the RTL (or its
+    netlist at `width`): (address, written, read) per word."""
+    model = gate_model(synthesize(work, width, rtl).path) if gates else rtl_model(rtl)
+    got = run_bench(work, model, width, buffer_ops(words))
+    return [(a, w, g) for a, (w, g) in enumerate(zip(words, got))]
+
+
+# ----------------------------------------------------------------------------- synthesis
+def synth_script(rtl: Path, width: int, lib: Path, out: str, words: int, bits: int) -> str:
+    """Yosys: generic synthesis, flip-flops then logic mapped to the kit's cells (dont-use
+    cells left out), ties and pass-through buffers, a check that fails on any problem."""
+    dont = " ".join(f"-dont_use {c}" for c in DONT_USE)
+    return "\n".join([
+        f'read_liberty -lib "{lib}"',
+        f'read_verilog "{rtl}"',
+        f"chparam -set N {width} -set WORDS {words} -set BITS {bits} {TOP}",
+        f"synth -top {TOP} -flatten",
+        f'dfflibmap -liberty "{lib}" {dont}',
+        "opt",
+        "setundef -zero",
+        f'abc -liberty "{lib}" {dont}',
+        "splitnets",
+        "opt_clean -purge",
+        f"hilomap -singleton -hicell {TIE} HI -locell {TIE} LO",
+        f"insbuf -buf {INSBUF}",
+        "check -assert",
+        f'stat -liberty "{lib}"',
+        f"write_verilog -noattr -noexpr -nohex -nodec {out}", ""])
+
+
+def synthesize(work: Path, width: int, rtl: Path = RTL, words: int = WORDS,
+               bits: int = BITS) -> Netlist:
+    """rtl at N = width into work/<TOP>_n<width>.v (gates of the kit only), Yosys log beside."""
+    need("yosys")
+    work.mkdir(parents=True, exist_ok=True)
+    out = f"{TOP}_n{width}.v"
+    log = work / "yosys.log"
+    (work / "synth.ys").write_text(synth_script(Path(rtl).resolve(), width, liberty(), out,
+                                                words, bits))
+    text = run(["yosys", "-s", "synth.ys"], work, log)
+    net = work / out
+    cells = Counter(re.findall(r"^  (\S+) \S+ ?\($", net.read_text(), re.M))
+    foreign = sorted(c for c in cells if not c.startswith(f"{KIT_LIB}__"))
+    area = re.findall(r"Chip area for module '\\?" + TOP + r"': ([\d.]+)", text)
+    if foreign or not cells or not area:
+        raise TrapezaError(f"yosys: netlist {net.name} has cells outside {KIT_LIB} "
+                           f"({', '.join(foreign[:4]) or 'or none'}) or no area, see {log}")
+    return Netlist(net, width, dict(sorted(cells.items())), float(area[-1]))

@@ -21,8 +21,8 @@ the macro) rebuilds the cells and the macro (`tests/test_make.py`).
 
 Both create `.venv` and install the Python packages pinned in `pyproject.toml` (klayout;
 for the tests pytest, pytest-xdist and matplotlib). Magic, netgen, ngspice, KLayout,
-OpenROAD, OpenSTA and Icarus must be on PATH and `$PDK_ROOT/sky130A` must exist; otherwise a
-one-line error names what is missing. `make help` lists the targets.
+OpenROAD, OpenSTA, Icarus and Yosys must be on PATH and `$PDK_ROOT/sky130A` must exist;
+otherwise a one-line error names what is missing. `make help` lists the targets.
 
 **What is not met yet** is in one list, `docs/shortfalls.toml` (rendered as
 `docs/shortfalls.md`): each figure with its target, the brief line or issue it comes from,
@@ -127,7 +127,9 @@ first), and each folder's `__init__.py` says what it holds and what it may impor
   the router and the routed layout (`layout.py`).
 - `designs/` — `crc/` (the reference model, the slice model, the CRC plan and its proof,
   the macro Liberty, `trapeza macro`, the energy sweep `trapeza energy`), the enable
-  latch, the OpenROAD block.
+  latch, the OpenROAD block, `cmos/` (the static CMOS reference of issue 21:
+  `rtl/trapeza_cmos.v` checked in Icarus against the reference CRC, synthesized by Yosys
+  to sky130_fd_sc_hd and run again on the kit's cell models).
 - `cli.py` (the subcommand table), `shortfalls.py` and `release.py` on top.
 
 Python dependencies (pyproject.toml, pinned): `klayout` (klayout.db: GDS for the abutment,
