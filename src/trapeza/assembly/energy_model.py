@@ -69,14 +69,17 @@ def model(pl: Plan, layout_dir: Path, corner_name: str, ramps: list[float], cloa
     sizing = load_sizing(DEFAULT_SIZING, default_rules())
     vres = cell_residuals(corner_name)
     rc = instance_rc(pl, layout_dir)
-    r_ch: dict[tuple, float] = {}
+    sweeps: dict[tuple, dict] = {}       # one DC sweep per pfet size
+    r_ch: dict[tuple, float] = {}        # its mean above each cell's residual
     adiabatic_T = residue = 0.0          # adiabatic_T: the adiabatic part times T (J s)
     for i in pl.insts:
         size = CELLS[i.cell].size(sizing)
-        key = (size["wp"], size["lp"], vres[i.cell])
+        wl = (size["wp"], size["lp"])
+        key = (*wl, vres[i.cell])
+        if wl not in sweeps:
+            sweeps[wl] = pfet_resistance(corner_name, *wl, workdir)
         if key not in r_ch:
-            rv = pfet_resistance(corner_name, size["wp"], size["lp"], workdir)
-            r_ch[key] = mean_resistance(rv, vres[i.cell])
+            r_ch[key] = mean_resistance(sweeps[wl], vres[i.cell])
         C, r_wire = rc[i.name]
         if i.conns["Y"] in pl.outputs:
             C += cload

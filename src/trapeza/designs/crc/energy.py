@@ -37,7 +37,7 @@ from ...paths import REPO
 from ...sim.decks import corner as get_corner, deck_head, subckt_ports
 from ...sim.energy import delivered, sweep_control, sweep_stats
 from ...sim.waves import Wave
-from ...tech.corners import CORNERS, REF_CORNER, REF_LOAD, REF_RAMP
+from ...tech.corners import CORNERS, REF_CORNER, REF_LOAD
 from ...tools import ngspice
 from . import plan as macro
 from .model import parse_int
@@ -91,7 +91,8 @@ def sweep_deck(pl: CrcPlan, netlist: Path, corner_name: str, st: Stimulus,
     if sorted(ports) != sorted(pl.ports()):
         raise TrapezaError(f"{netlist}: subckt ports differ from the plan's: "
                            f"{sorted(set(ports) ^ set(pl.ports()))}")
-    lines = deck_head(f"{pl.name}, energy over the ramp", c, netlist, ports, swept=True)
+    lines = deck_head(f"{pl.name}, energy over the ramp", c, netlist, ports, swept=True,
+                      ramp=ramps_ns[0] * 1e-9)
     lines += macro.sources(pl, st, None, None)
     lines.append(f"Xmacro {' '.join(ports)} {pl.name}")
     lines += [f"Cl_{r} {r} 0 {cload:g}" for n in pl.outputs for r in pl.rails(n)]
@@ -101,7 +102,6 @@ def sweep_deck(pl: CrcPlan, netlist: Path, corner_name: str, st: Stimulus,
                                f"$v/{STEPS}", vectors(pl), "wave_")
     else:
         T = f"{ramps_ns[0]:g}n"
-        lines = [ln.replace(f".param T={REF_RAMP:g} ", f".param T={T} ") for ln in lines]
         lines += sweep_control("VDD", [f"{v:g}" for v in vdds], f"{periods}*{T}",
                                f"{T}/{STEPS}", vectors(pl), "wave_vdd_")
     return "\n".join(lines) + "\n"
